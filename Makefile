@@ -1,0 +1,47 @@
+# ---------------------------------------------------------------------------
+# Makefile    build, tests and sign-off of the alnstrobe slice
+# ---------------------------------------------------------------------------
+
+PYTHON  ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all build channel vref lane tests signoff pending test plots clean
+
+all: build
+
+# generated sources, rebuilt and compared with the committed copies
+build: channel vref
+
+channel:
+	$(PYTHON) scripts/gen_channel.py --check
+
+vref:
+	@mkdir -p build/generated
+	$(PYTHON) scripts/gen_rx_vref.py build/generated/rx_vref.spice
+	cmp build/generated/rx_vref.spice spice/rx_vref.spice
+
+# typical lane on transistors, one corner
+lane:
+	signoff sim signoff/alnstrobe.toml lane --corner typical
+
+tests:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@for config in $(CONFIGS); do \
+	    signoff run $$config || exit 1; \
+	done
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+# what CI runs
+test: build tests signoff pending
+
+plots:
+	$(PYTHON) scripts/plot_channel.py
+
+clean:
+	rm -rf build

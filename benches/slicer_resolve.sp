@@ -1,0 +1,205 @@
+slicer_resolve
+* ---------------------------------------------------------------------------
+* slicer_resolve.sp    slicer resolve time, trim range and energy
+* ---------------------------------------------------------------------------
+
+.param vref_frac=0.5 in_offset=0 swing=0.02 code=32
+.param vref_level={vdd*vref_frac}
+.param in_high={vref_level+in_offset+swing} in_low={vref_level+in_offset-swing}
+.param bit0={vdd*(code-2*floor(code/2))}
+.param bit1={vdd*(floor(code/2)-2*floor(code/4))}
+.param bit2={vdd*(floor(code/4)-2*floor(code/8))}
+.param bit3={vdd*(floor(code/8)-2*floor(code/16))}
+.param bit4={vdd*(floor(code/16)-2*floor(code/32))}
+.param bit5={vdd*(floor(code/32)-2*floor(code/64))}
+.csparam supply={vdd}
+
+* ---------------------------------------------------------------------------
+* Supplies and static controls
+* ---------------------------------------------------------------------------
+
+Vsupply  vdd       0         {vdd}
+Vmeter   vdd       vdd_slicer 0
+Vcal     cal       0         0
+Vtrim0   trim0     0         {bit0}
+Vtrim1   trim1     0         {bit1}
+Vtrim2   trim2     0         {bit2}
+Vtrim3   trim3     0         {bit3}
+Vtrim4   trim4     0         {bit4}
+Vtrim5   trim5     0         {bit5}
+
+* ---------------------------------------------------------------------------
+* Clock, 1 GHz, rising at 0.5 ns + k ns
+* ---------------------------------------------------------------------------
+
+Vclock   clock_drive 0       PULSE({vdd} 0 0.5n 40p 40p 460p 1n)
+XCLK     clk clock_drive vdd 0 sg13g2_inv_4
+XCLKB    clkb clk vdd 0 sg13g2_inv_2
+
+* ---------------------------------------------------------------------------
+* Reference and data
+* ---------------------------------------------------------------------------
+* Cshare is the slicer's share of the 10 pF on Vref (16 slicers). The data
+* toggles at the falling clk edge, so even cycles see in above ref.
+
+Vref     ref_source 0        {vref_level}
+Rref     ref_source ref_node 1k
+Cshare   ref_node  0         625f
+Vkick    ref_node  ref       0
+
+Vdata    data_source 0       dc {in_high} ac 1
++        PWL(0 {in_high} 20p {in_high} 980p {in_high} 1.02n {in_low} 1.98n {in_low} 2.02n {in_high}) r=20p
+Rdata    data_source data_node 50
+Vinput   data_node in        0
+
+* ---------------------------------------------------------------------------
+* Slicer and its flip-flop
+* ---------------------------------------------------------------------------
+
+XDUT     in ref clk cal trim0 trim1 trim2 trim3 trim4 trim5 out vdd_slicer 0 rx_slicer
+XFF      capture capture_b clkb out vdd vdd 0 sg13g2_dfrbp_1
+
+.control
+set num_threads=1
+
+* ---------------------------------------------------------------------------
+* Running state
+* ---------------------------------------------------------------------------
+* Every simulation opens a new plot, so the state lives in the const plot
+* and each plot is destroyed once its figures are copied out.
+
+let vmid = supply/2
+let resolve_worst = 0
+let errors = 0
+let energy_worst = 0
+let kick_worst = 0
+let ripple_worst = 0
+let input_cap = 0
+let middle = 0
+let low = 0
+let high = 0
+let offset_0 = 0
+let offset_63 = 0
+let offset_28 = 0
+let offset_36 = 0
+
+* ---------------------------------------------------------------------------
+* Resolve at three Vref levels, +/-20 mV in alternating cycles
+* ---------------------------------------------------------------------------
+* Cycle 0 only sets the SR latch from its power-up state, so the count
+* starts at cycle 1.
+
+foreach frac 0.25 0.5 0.75
+  alterparam vref_frac = $frac
+  alterparam swing = 0.02
+  alterparam in_offset = 0
+  alterparam code = 32
+  reset
+  tran 1p 9.2n 0 5p
+  let want = 0
+  let k = 1
+  while k < 9
+    let start = k*1e-9 + 0.3e-9
+    meas tran clock_edge when v(clk)=$&vmid rise=1 td=$&start
+    let before = clock_edge - 20e-12
+    let after = clock_edge + 470e-12
+    let kick_end = clock_edge + 500e-12
+    meas tran level_before find v(out) at=$&before
+    meas tran level_after find v(out) at=$&after
+    meas tran kick integ i(Vkick) from=$&clock_edge to=$&kick_end
+    let got = level_after gt vmid
+    let had = level_before gt vmid
+    if got ne want
+      let const.errors = errors + 1
+    else
+      if got ne had
+        meas tran out_edge when v(out)=$&vmid cross=1 td=$&clock_edge
+        let resolve = out_edge - clock_edge
+        if resolve gt resolve_worst
+          let const.resolve_worst = resolve
+        end
+      end
+    end
+    if abs(kick) gt kick_worst
+      let const.kick_worst = abs(kick)
+    end
+    let want = 1 - want
+    let k = k + 1
+  end
+  meas tran supply_charge integ i(Vmeter) from=1n to=9n
+  let energy = supply_charge*supply/8
+  if energy gt energy_worst
+    let const.energy_worst = energy
+  end
+  meas tran ref_high max v(ref) from=1n to=9.2n
+  meas tran ref_low min v(ref) from=1n to=9.2n
+  if ref_high - ref_low gt ripple_worst
+    let const.ripple_worst = ref_high - ref_low
+  end
+  destroy all
+end
+
+* ---------------------------------------------------------------------------
+* Input capacitance, clk low, Vref at half the supply
+* ---------------------------------------------------------------------------
+
+alterparam vref_frac = 0.5
+reset
+ac lin 1 1e9 1e9
+let const.input_cap = imag(i(Vinput)/v(in))/(2*pi*1e9)
+destroy all
+
+* ---------------------------------------------------------------------------
+* Trim offsets, bisection on the input offset at Vref half the supply
+* ---------------------------------------------------------------------------
+* Eleven halvings of +/-256 mV leave 0.25 mV. The decision of the second edge
+* is used, after the SR latch has left its operating point.
+
+foreach trim 0 63 28 36
+  let low = -0.256
+  let high = 0.256
+  let step = 0
+  while step < 11
+    let const.middle = (low + high)/2
+    alterparam vref_frac = 0.5
+    alterparam swing = 0
+    alterparam code = $trim
+    alterparam in_offset = $&middle
+    reset
+    tran 1p 2n 0 5p
+    meas tran decision find v(out) at=1.95n
+    if decision gt vmid
+      let const.high = middle
+    else
+      let const.low = middle
+    end
+    destroy all
+    let step = step + 1
+  end
+  let offset_{$trim} = (low + high)/2
+end
+
+* ---------------------------------------------------------------------------
+* Figures
+* ---------------------------------------------------------------------------
+
+let resolve_ps = resolve_worst*1e12
+let decision_errors = errors
+let trim_low_mv = offset_0*1e3
+let trim_high_mv = offset_63*1e3
+let trim_step_mv = (offset_36 - offset_28)*1e3/8
+let energy_fj = energy_worst*1e15
+let kickback_fc = kick_worst*1e15
+let ref_ripple_mv = ripple_worst*1e3
+let input_cap_ff = input_cap*1e15
+echo "resolve_ps = $&resolve_ps"
+echo "decision_errors = $&decision_errors"
+echo "trim_low_mv = $&trim_low_mv"
+echo "trim_high_mv = $&trim_high_mv"
+echo "trim_step_mv = $&trim_step_mv"
+echo "energy_fj = $&energy_fj"
+echo "kickback_fc = $&kickback_fc"
+echo "ref_ripple_mv = $&ref_ripple_mv"
+echo "input_cap_ff = $&input_cap_ff"
+.endc
+.end

@@ -1,0 +1,155 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst    review findings and the tests that cover them
+.. ---------------------------------------------------------------------------
+
+=====================
+alnstrobe design review
+=====================
+
+1. Findings
+===========
+
+The plan was reviewed before any circuit was designed, by reviewers who
+had only the specification and the plan. They worked concrete cases by
+reading and arithmetic. R1 to R11 come from that review. R12 to R14 come
+from a second reading of the plan, in which nothing was simulated. The
+table gives each failing case, its severity, the fix, and the test or run
+that covers it. A test marked "not built" does not exist yet, and its part
+stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 27 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - Each deserializer had its own divide-by-four with no reset, so the
+       rise and fall dividers could differ by a strobe cycle. With one
+       divider the word could still sit at any of 16 bit offsets, which a
+       self-synchronising PRBS checker accepts and traffic does not.
+     - High
+     - One divide-by-four with a reset in rx_clock_buffer, released while
+       the gate is closed. Word lock slips 0 to 15 bits against a PRBS7
+       restarted from a fixed seed. Bits are compared at a found latency.
+     - rx_clocks bench (divider_ok, divider_edges). Lane bench compares the
+       deserializer outputs with the bits sent at the latency it finds by
+       correlation. Word lock and its logic bench cases: not built.
+   * - R2
+     - Idle exit opened the gate partway through the preamble, so N or N-1
+       strobe edges reached the divider and every word after wake was
+       rotated by 2 bits.
+     - High
+     - Postamble before the stop. The gate closes and opens only on the
+       static low. The FIFO read pointer is frozen through idle.
+     - Wake row on the model and logic bench idle cases: not built.
+   * - R3
+     - With a 900 ps span at fast, a passing window in mid-range left
+       passing runs that touch both ends, so the search timed out for 10 to
+       14% of strobe-path delays.
+     - High
+     - Span of 1000 ps (2 UI) at fast, and a slow-to-fast delay ratio under
+       1.3 from current-starved cells.
+     - delay_line bench rows delay_span and delay_step at every corner.
+       Model search over strobe-path delays: not built.
+   * - R4
+     - One-sided errors were counted once over the whole UI, which left
+       about 80 ps a side at slow against 100 ps required.
+     - High
+     - Per-side timing budget with an eye closure target of 100 ps.
+     - Lane rows setup_margin and hold_margin. Row model_agreement and the
+       strobe-delay comparison with the model: not built.
+   * - R5
+     - The search counted 4 words of the previous code at each new code,
+       which moved the window centre toward the trailing edge.
+     - Medium
+     - Discard the four words in flight after every code change.
+     - Logic bench: not built.
+   * - R6
+     - Calibration at the Vref left after reset put the NMOS pair near
+       cut-off, and offset returned at mid-supply.
+     - Medium
+     - Calibrate at the middle Vref code, refine Vref in single codes,
+       calibrate again at the chosen Vref.
+     - Slicer mismatch bench at 25, 50 and 75% of the supply and logic
+       bench: not built. slicer_resolve bench resolves 20 mV at all three
+       Vref levels.
+   * - R7
+     - With the trim sense inverted, codes 0 and 63 still differed, the
+       search ran to an end and left at least 40 mV unflagged.
+     - High
+     - Codes 0 and 63 must give opposite decisions of the stated polarity.
+     - slicer_resolve bench prints the trim range and its sign. Logic bench
+       case with a reversed trim: not built.
+   * - R8
+     - Two thirds of a 12 mV step made the step 1.00% of the supply, on
+       the vref_step limit.
+     - Medium
+     - Ladder from 22 to 78% of the supply, 0.89% a step.
+     - vref bench rows vref_low, vref_high, vref_step and vref_monotonic.
+   * - R9
+     - A 40 ohm driver into 1.1 to 1.3 pF gave a far-pad edge of 123 to
+       147 ps at slow.
+     - Medium
+     - Driver of at most 30 ohm at slow.
+     - driver bench (driver_pullup_ohm, driver_pulldown_ohm, far edges).
+       Lane prints the far-pad 10 to 90% times.
+   * - R10
+     - A jump from code 63 to 0 with the strobe running gave pulses below
+       the kit flip-flop's minimum width, so the divider could miscount.
+     - Medium
+     - The delay code moves by one code per word clock.
+     - delay_line bench steps the code one at a time with the divider
+       running. rx_clocks bench prints the narrowest pulse at the divider.
+       Logic bench check on code steps: not built.
+   * - R11
+     - The delay_line bench left out the 16 deserializers, and the transmit
+       clock buffer was sized for nine trees.
+     - Medium
+     - The delay_line bench carries the deserializers. tx_clock_buffer
+       drives ten trees.
+     - delay_line bench and lane carry the same loads. serializer bench
+       measures the skew over all ten trees.
+   * - R12
+     - Traffic words A, B, C, then idle. The receive pipeline holds 3 words
+       and advances only on strobe edges, but the postamble was one word,
+       so C stays in the pipeline when the gate closes and is dropped with
+       the preamble at the next exit. The wake row looks only at traffic
+       after exit and passes.
+     - High
+     - Postamble of four words, which covers the receive pipeline and the
+       slip. The read pointer is frozen only after the last traffic word
+       has been read, and the drop count on exit matches.
+     - Logic bench idle-entry case judged word for word: not built.
+   * - R13
+     - With 1.6 mV trim steps and 1 mV rms noise, the final code and its
+       neighbour can both decide the same way, since a majority of 16 near
+       zero offset is close to a coin toss. About one healthy slicer in
+       five would be flagged, so nearly every calibration of 16 slicers
+       stops.
+     - High
+     - After the search, test the codes four below and four above the
+       final code, limited to 0 and 63, and require opposite decisions of
+       the stated polarity.
+     - Logic bench on the model with noise: not built.
+   * - R14
+     - PRBS7 repeats every 127 bits and eight 16-bit words are 128 bits,
+       so a slip that is wrong by one bit sees the seed word eight words
+       after the true arrival. Every slip matches somewhere within 127
+       words, so the first slip tried can lock wrongly.
+     - High
+     - Accept a match only inside a window of at most six words around
+       the restart's expected arrival. Otherwise change the slip and
+       restart the transmitter's PRBS7.
+     - Logic bench word-lock case at each of the 16 offsets: not built.
+
+2. Cases that were checked by arithmetic only
+=============================================
+
+R12 to R14 concern the logic and the model, which are not built. Their
+cases were checked by reading the plan, and no simulation was run. For
+R14, a one-bit early slip matches when 16 w - 1 is a multiple of 127,
+which first happens at w = 8 words, because 16 x 8 = 128.

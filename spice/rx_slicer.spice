@@ -1,0 +1,91 @@
+* ---------------------------------------------------------------------------
+* rx_slicer.spice    complementary StrongARM slicer with trim and latch
+* ---------------------------------------------------------------------------
+
+.subckt rx_slicer in ref clk cal trim0 trim1 trim2 trim3 trim4 trim5 out vdd vss
+
+* calibration switch
+XI1    calb cal vdd vss sg13g2_inv_1                                                                 $ static select
+XMN1   in calb sense vss sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.68p as=1.02p pd=5.36u ps=8.04u          $ data path, low R near vss
+XMP1   in cal sense vdd sg13_lv_pmos w=4u l=0.13u ng=4 ad=0.68p as=1.02p pd=5.36u ps=8.04u           $ data path, low R near vdd
+XMN2   ref cal sense vss sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.68p as=1.02p pd=5.36u ps=8.04u          $ ties sense to ref in calibration
+XMP2   ref calb sense vdd sg13_lv_pmos w=4u l=0.13u ng=4 ad=0.68p as=1.02p pd=5.36u ps=8.04u         $ ties sense to ref in calibration
+
+* ref path matched to the switch
+* The pair gates draw Miller current while the drains fall. Both gates are
+* fed through equal switch resistance and junctions, so that this kickback
+* is common mode and the calibrated offset holds in data mode.
+XMN10  ref vdd ref_gate vss sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.68p as=1.02p pd=5.36u ps=8.04u       $ always on, copies XMN1
+XMP10  ref vss ref_gate vdd sg13_lv_pmos w=4u l=0.13u ng=4 ad=0.68p as=1.02p pd=5.36u ps=8.04u       $ always on, copies XMP1
+XMN11  ref vss ref_gate vss sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.68p as=1.02p pd=5.36u ps=8.04u       $ always off, copies XMN2
+XMP11  ref vdd ref_gate vdd sg13_lv_pmos w=4u l=0.13u ng=4 ad=0.68p as=1.02p pd=5.36u ps=8.04u       $ always off, copies XMP2
+
+* nmos input pair
+XMN3   drain_in sense ntail vss sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.68p as=1.02p pd=5.36u ps=8.04u   $ gain at mid and high Vref
+XMN4   drain_ref ref_gate ntail vss sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.68p as=1.02p pd=5.36u ps=8.04u $ matched to XMN3
+XMN5   ntail clk vss vss sg13_lv_nmos w=8u l=0.13u ng=8 ad=1.36p as=1.7p pd=10.72u ps=13.4u          $ clocked tail
+
+* pmos input pair
+* The pmos pair feeds the drain on its own side, so it slows the discharge
+* of that drain as its gate falls. The bleeds below must outrun it at 22%
+* Vref, where the nmos pair is nearly off, or neither drain would fall.
+XMP3   drain_in sense ptail vdd sg13_lv_pmos w=4u l=0.13u ng=4 ad=0.68p as=1.02p pd=5.36u ps=8.04u   $ gain at low and mid Vref
+XMP4   drain_ref ref_gate ptail vdd sg13_lv_pmos w=4u l=0.13u ng=4 ad=0.68p as=1.02p pd=5.36u ps=8.04u    $ matched to XMP3
+XMP5   ptail vss vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 ad=0.34p as=0.68p pd=2.68u ps=5.36u          $ limits pmos pair current, idle in reset
+XMN6   drain_in clk vss vss sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.68p as=1.02p pd=5.36u ps=8.04u       $ common-mode bleed
+XMN7   drain_ref clk vss vss sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.68p as=1.02p pd=5.36u ps=8.04u      $ common-mode bleed
+
+* regenerative latch
+XMN8   latch_in latch_ref drain_in vss sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.34p as=0.68p pd=2.68u ps=5.36u $ cross-coupled, sized for regeneration
+XMN9   latch_ref latch_in drain_ref vss sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.34p as=0.68p pd=2.68u ps=5.36u $ cross-coupled, sized for regeneration
+XMP6   latch_in latch_ref vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ cross-coupled pull-up
+XMP7   latch_ref latch_in vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ cross-coupled pull-up
+
+* reset while clk is low
+XMP8   latch_in clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u     $ precharge, minimum that settles in 500 ps
+XMP9   latch_ref clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u    $ precharge, minimum that settles in 500 ps
+XMP12  drain_in clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u     $ precharge, minimum that settles in 500 ps
+XMP13  drain_ref clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u    $ precharge, minimum that settles in 500 ps
+
+* offset trim
+* Only drain_in is switched. drain_ref carries a fixed copy of the bank
+* with 32 units on and 31 off, so that code 32 balances the two drains.
+* The copy is driven through inverters too, because the channel charge of
+* each capacitor flows through its driver and a stiff rail on one side
+* alone gave about 20 mV of offset.
+XI2    trim_b0 trim0 vdd vss sg13g2_inv_1
+XI3    trim_b1 trim1 vdd vss sg13g2_inv_1
+XI4    trim_b2 trim2 vdd vss sg13g2_inv_1
+XI5    trim_b3 trim3 vdd vss sg13g2_inv_1
+XI6    trim_b4 trim4 vdd vss sg13g2_inv_1
+XI7    trim_b5 trim5 vdd vss sg13g2_inv_1
+XI8    fixed_on vdd vdd vss sg13g2_inv_1
+XI9    fixed_off0 vss vdd vss sg13g2_inv_1
+XI10   fixed_off1 vss vdd vss sg13g2_inv_1
+XI11   fixed_off2 vss vdd vss sg13g2_inv_1
+XI12   fixed_off3 vss vdd vss sg13g2_inv_1
+XI13   fixed_off4 vss vdd vss sg13g2_inv_1
+XMC0   trim_b0 drain_in trim_b0 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ unit capacitor, on when trim0 is set
+XMC1   trim_b1 drain_in trim_b1 vss sg13_lv_nmos w=0.3u l=0.13u ng=2 ad=0.051p as=0.102p pd=0.98u ps=1.96u $ 2 units
+XMC2   trim_b2 drain_in trim_b2 vss sg13_lv_nmos w=0.6u l=0.13u ng=4 ad=0.102p as=0.153p pd=1.96u ps=2.94u $ 4 units
+XMC3   trim_b3 drain_in trim_b3 vss sg13_lv_nmos w=1.2u l=0.13u ng=8 ad=0.204p as=0.255p pd=3.92u ps=4.9u $ 8 units
+XMC4   trim_b4 drain_in trim_b4 vss sg13_lv_nmos w=2.4u l=0.13u ng=16 ad=0.408p as=0.459p pd=7.84u ps=8.82u $ 16 units
+XMC5   trim_b5 drain_in trim_b5 vss sg13_lv_nmos w=4.8u l=0.13u ng=32 ad=0.816p as=0.867p pd=15.68u ps=16.66u $ 32 units
+XMC6   fixed_on drain_ref fixed_on vss sg13_lv_nmos w=4.8u l=0.13u ng=32 ad=0.816p as=0.867p pd=15.68u ps=16.66u $ 32 units, always on
+XMC7   fixed_off0 drain_ref fixed_off0 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ unit capacitor, always off
+XMC8   fixed_off1 drain_ref fixed_off1 vss sg13_lv_nmos w=0.3u l=0.13u ng=2 ad=0.051p as=0.102p pd=0.98u ps=1.96u  $ 2 units, always off
+XMC9   fixed_off2 drain_ref fixed_off2 vss sg13_lv_nmos w=0.6u l=0.13u ng=4 ad=0.102p as=0.153p pd=1.96u ps=2.94u  $ 4 units, always off
+XMC10  fixed_off3 drain_ref fixed_off3 vss sg13_lv_nmos w=1.2u l=0.13u ng=8 ad=0.204p as=0.255p pd=3.92u ps=4.9u   $ 8 units, always off
+XMC11  fixed_off4 drain_ref fixed_off4 vss sg13_lv_nmos w=2.4u l=0.13u ng=16 ad=0.408p as=0.459p pd=7.84u ps=8.82u $ 16 units, always off
+
+* sr latch and output
+* Inverters buffer the latch nodes because a NAND input loads them by an
+* amount that depends on the held state, which gave the slicer hysteresis.
+XI14   set latch_in vdd vss sg13g2_inv_1                $ state-free load on latch_in
+XI15   reset latch_ref vdd vss sg13g2_inv_1             $ state-free load on latch_ref
+XI16   held reset held_b vdd vss sg13g2_nor2_1          $ cleared when ref wins
+XI17   held_b set held vdd vss sg13g2_nor2_1            $ set when in wins
+XI18   out held_b reset vdd vss sg13g2_nor2_2           $ reset clears out one gate early
+
+.ends rx_slicer
+
