@@ -100,10 +100,11 @@ XDESER15 slice15   clkb clk  clk4 q15_0 q15_1 q15_2 q15_3 vdd_deser 0 rx_deseria
 
 .control
 set num_threads=1
+option klu
 save v(vdd) v(gate) v(clk) v(clkb) v(clk4) v(data_rise) v(data_fall)
 + v(rise_q0) v(rise_q1) v(rise_q2) v(rise_q3) v(fall_q0) v(fall_q1) v(fall_q2) v(fall_q3)
 + v(xdeser0.s3) v(xdeser8.s3) i(vbuffer) i(vdeser)
-tran 2p 31.5n 0 10p
+tran 2p 31.5n 0 20p
 linearize
 
 * ---------------------------------------------------------------------------

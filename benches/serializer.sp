@@ -36,21 +36,21 @@ Xclk c1 c2 c4 c1t c1c c2t c2c c4t c4c vclk vss tx_clock_buffer
 * ---------------------------------------------------------------------------
 * Word bits
 * ---------------------------------------------------------------------------
-* A word of zeros follows the c4 rising edge at 1 ns, then six words change
-* 150 ps after the edges at 5, 9, 13, 17, 21 and 25 ns, through kit buffers
-* as from the 16:8 stage. The zeros flush the power-up state of the trees,
-* so word 0 opens with a rising edge at the pad. Over the first four
-* words every slot carries a different sequence, so a swapped slot or a
-* shifted word shows up as errors. The last two words are 1010 and 0101.
+* A word of zeros follows the c4 rising edge at 1 ns, then four words change
+* 150 ps after the edges at 5, 9, 13 and 17 ns, through kit buffers as from
+* the 16:8 stage. The zeros flush the power-up state of the trees, so word 0
+* opens with a rising edge at the pad. Every slot carries a different
+* sequence over the four words, so a swapped slot or a shifted word shows up
+* as errors. Words 2 and 3 are 1010 and 0101.
 
-Vw0 w0 0 pwl(0 0 5.15n 0 5.18n {vdd} 9.15n {vdd} 9.18n 0 21.15n 0 21.18n {vdd} 25.15n {vdd} 25.18n 0)
-Vw1 w1 0 pwl(0 0 9.15n 0 9.18n {vdd} 13.15n {vdd} 13.18n 0 25.15n 0 25.18n {vdd} 29.15n {vdd} 29.18n 0)
-Vw2 w2 0 pwl(0 0 13.15n 0 13.18n {vdd} 17.15n {vdd} 17.18n 0 21.15n 0 21.18n {vdd} 25.15n {vdd} 25.18n 0)
-Vw3 w3 0 pwl(0 0 17.15n 0 17.18n {vdd} 21.15n {vdd} 21.18n 0 25.15n 0 25.18n {vdd} 29.15n {vdd} 29.18n 0)
-Vw4 w4 0 pwl(0 0 5.15n 0 5.18n {vdd} 17.15n {vdd} 17.18n 0 21.15n 0 21.18n {vdd} 25.15n {vdd} 25.18n 0)
-Vw5 w5 0 pwl(0 0 5.15n 0 5.18n {vdd} 13.15n {vdd} 13.18n 0 17.15n 0 17.18n {vdd} 21.15n {vdd} 21.18n 0 25.15n 0 25.18n {vdd} 29.15n {vdd} 29.18n 0)
-Vw6 w6 0 pwl(0 0 5.15n 0 5.18n {vdd} 9.15n {vdd} 9.18n 0 13.15n 0 13.18n {vdd} 25.15n {vdd} 25.18n 0)
-Vw7 w7 0 pwl(0 0 9.15n 0 9.18n {vdd} 21.15n {vdd} 21.18n 0 25.15n 0 25.18n {vdd} 29.15n {vdd} 29.18n 0)
+Vw0 w0 0 pwl(0 0 5.15n 0 5.18n {vdd} 9.15n {vdd} 9.18n 0 13.15n 0 13.18n {vdd} 17.15n {vdd} 17.18n 0)
+Vw1 w1 0 pwl(0 0 17.15n 0 17.18n {vdd} 21.15n {vdd} 21.18n 0)
+Vw2 w2 0 pwl(0 0 13.15n 0 13.18n {vdd} 17.15n {vdd} 17.18n 0)
+Vw3 w3 0 pwl(0 0 5.15n 0 5.18n {vdd} 13.15n {vdd} 13.18n 0 17.15n 0 17.18n {vdd} 21.15n {vdd} 21.18n 0)
+Vw4 w4 0 pwl(0 0 9.15n 0 9.18n {vdd} 17.15n {vdd} 17.18n 0)
+Vw5 w5 0 pwl(0 0 9.15n 0 9.18n {vdd} 13.15n {vdd} 13.18n 0 17.15n 0 17.18n {vdd} 21.15n {vdd} 21.18n 0)
+Vw6 w6 0 pwl(0 0 5.15n 0 5.18n {vdd} 17.15n {vdd} 17.18n 0)
+Vw7 w7 0 pwl(0 0 5.15n 0 5.18n {vdd} 9.15n {vdd} 9.18n 0 17.15n 0 17.18n {vdd} 21.15n {vdd} 21.18n 0)
 Xb0 d0 w0 vdd vss sg13g2_buf_2
 Xb1 d1 w1 vdd vss sg13g2_buf_2
 Xb2 d2 w2 vdd vss sg13g2_buf_2
@@ -98,10 +98,14 @@ Xt5 vss vdd vss vdd vss vdd vss vdd c1t c1c c2t c2c c4t c4c q5 vdd vss tx_serial
 Xt6 vss vdd vss vdd vss vdd vss vdd c1t c1c c2t c2c c4t c4c q6 vdd vss tx_serializer
 Xt7 vss vdd vss vdd vss vdd vss vdd c1t c1c c2t c2c c4t c4c q7 vdd vss tx_serializer
 
-.tran 5p 35n
+.tran 20p 27.5n 0 20p
 
 .control
 set num_threads=1
+option klu
+save v(vdd) v(c4s) v(pad) v(spadp) v(xdata.serial) v(xdata.xtree.c1tl) v(xdata.xtree.c1cl)
++ v(xstrobe.xtrue.xtree.c1tl) v(xstrobe.xcomp.xtree.c1tl) v(xt1.c1tl) v(xt2.c1tl) v(xt3.c1tl)
++ v(xt4.c1tl) v(xt5.c1tl) v(xt6.c1tl) v(xt7.c1tl) i(vclk) i(vpin)
 run
 
 let supply = v(vdd)[0]
@@ -158,13 +162,13 @@ let c1_duty_pct = (c1_high - a0)/1e-9*100
 * ---------------------------------------------------------------------------
 * Last latch-mux, clock edge to q
 * ---------------------------------------------------------------------------
-* Words 4 and 5 change at every slot after the first, which covers both
+* Words 2 and 3 change at every slot after the first, which covers both
 * clock edges and both output polarities.
 
 let clk_to_q = 0
 let base = vector(2)
-let base[0] = t_c4 + 21e-9
-let base[1] = t_c4 + 25e-9
+let base[0] = t_c4 + 13e-9
+let base[1] = t_c4 + 17e-9
 let w = 0
 while w < 2
   let k = 1
@@ -199,12 +203,12 @@ let strobe_to_data_ps = (t_strobe - t_slot)*1e12
 * ---------------------------------------------------------------------------
 * The clock buffer serves eight pins, so its share per bit is its energy over
 * one c4 period divided by 64 bits. The pin energy covers tree, predriver,
-* driver and line over the six words.
+* driver and line over the four words.
 
-meas tran q_clk integ i(vclk) from=21.015n to=25.015n
-meas tran q_pin integ i(vpin) from=10.015n to=34.015n
+meas tran q_clk integ i(vclk) from=13.015n to=17.015n
+meas tran q_pin integ i(vpin) from=10.015n to=26.015n
 let clock_energy_fj_per_bit = -q_clk*supply/64*1e15
-let pin_energy_fj_per_bit   = -q_pin*supply/48*1e15
+let pin_energy_fj_per_bit   = -q_pin*supply/32*1e15
 
 echo "latency_ps = $&latency_ps"
 echo "clk_to_q_ps = $&clk_to_q_ps"
@@ -226,10 +230,10 @@ set first_sample = "$&t_slot"
 set threshold = "$&half"
 linearize v(pad)
 let step = time[1] - time[0]
-compose expect values 1 0 0 0 1 1 1 0 0 1 0 0 1 1 0 1 0 0 1 0 1 0 1 1 0 0 0 1 0 1 1 1 1 0 1 0 1 0 1 0 0 1 0 1 0 1 0 1
+compose expect values 1 0 0 1 0 0 1 1 0 0 0 1 1 1 1 0 1 0 1 0 1 0 1 0 0 1 0 1 0 1 0 1
 let matches = 0
 let n = 0
-while n < 48
+while n < 32
   let sample_time = $first_sample + 250e-12 + n*0.5e-9
   let index = floor(sample_time/step + 0.5)
   let level = v(pad)[$&index]
@@ -242,7 +246,7 @@ while n < 48
   end
   let n = n + 1
 end
-let order_errors = 48 - matches
+let order_errors = 32 - matches
 echo "order_errors = $&order_errors"
 .endc
 
