@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build channel vref lane tests signoff pending test plots clean
+.PHONY: all setup build channel vref lane tests signoff pending test plots clean
 
 all: build
 
@@ -21,8 +21,11 @@ vref:
 	$(PYTHON) scripts/gen_rx_vref.py build/generated/rx_vref.spice
 	cmp build/generated/rx_vref.spice spice/rx_vref.spice
 
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
 # typical lane on transistors, one corner
-lane:
+lane: setup
 	signoff sim signoff/alnstrobe.toml lane --corner typical
 
 tests:
@@ -38,10 +41,11 @@ pending:
 	@cat signoff/pending
 
 # what CI runs
-test: build tests signoff pending
+test: setup build tests signoff pending
 
 plots:
 	$(PYTHON) scripts/plot_channel.py
+	$(PYTHON) scripts/plot_lane.py --corner typical
 
 clean:
 	rm -rf build

@@ -38,14 +38,16 @@ RESULTS_TABLE
 
 The project needs the tools of this machine kind: ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` (OSDI models), Python 3.11 with the packages in requirements.txt, and `signoff`, the sign-off command. `signoff` is a required tool: it runs every bench at the typical, slow and fast corners and holds each figure to the specification's limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
-Two commands set everything up on a fresh machine and run it:
+Two commands set everything up on a fresh machine and run it. Each installs the Python packages first.
 
 ```
 make lane            # the whole transistor lane at the typical corner
-bash .ci/run         # installs the Python packages, then runs `make test`
+make test            # what CI runs
 ```
 
-`make test` is the test command that CI runs. It rebuilds the generated netlists and compares them with the committed ones, runs the project's tests (`python3 -m pytest tests`), runs `signoff run` on every configuration in signoff/, and prints signoff/pending.
+`make test` is the test command that CI runs (.ci/run calls it with an empty HOME). It rebuilds the generated netlists and compares them with the committed ones, runs the project's tests (`python3 -m pytest tests`), runs `signoff run` on every configuration in signoff/, and prints signoff/pending. A whole run takes about an hour on 8 cores, most of it the lane at three corners, each about an hour of CPU time.
+
+`make plots` redraws the PNG files in doc/plots/ from the last bench runs in build/signoff/.
 
 ## 4. Layout of the repository
 
@@ -53,6 +55,7 @@ bash .ci/run         # installs the Python packages, then runs `make test`
 |---|---|
 | spice/ | leaf blocks, one subcircuit a file, and levels/ and channel/ |
 | benches/ | ngspice decks and the scripts of the command benches |
+| benches/behavioural/ | XSPICE stand-ins of the leaf blocks, on which the lane script was first closed (`benches/lane.py --blocks`); no figure comes from them |
 | python/alnstrobe/ | PRBS, waveform and measurement code of the benches |
 | scripts/ | netlist generators and plots |
 | signoff/ | the configuration, the locked limits and the pending list |
