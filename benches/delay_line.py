@@ -16,15 +16,13 @@ only the figures that do not need the loaded buffer. The buffer adds the
 same delay at every code to within 0.1 ps at typical, so it moves no step.
 """
 
-import os
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 
-from alnstrobe import delay_measure, waveform  # noqa: E402
+from alnstrobe import bench, delay_measure, waveform  # noqa: E402
 
 EDGE = 2                    # input rise that is timed, after one whole period
 STROBE_START = 0.2e-9
@@ -90,26 +88,14 @@ def control(codes, saved, prefix, vdd):
     return lines + [".endc", ".end"]
 
 
-def run(deck, workdir):
-    result = subprocess.run(["ngspice", "-b", "-o", deck.with_suffix(".log").name, deck.name],
-                            cwd=workdir)
-    log = deck.with_suffix(".log").read_text(errors="replace")
-    if result.returncode != 0 or "error" in log.lower():
-        sys.exit(f"delay_line: ngspice failed, see {deck.with_suffix('.log')}")
-
-
 # ---------------------------------------------------------------------------
 # Figures
 # ---------------------------------------------------------------------------
 
 def main():
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_IREF"):
-        if not os.environ.get(name):
-            sys.exit(f"delay_line: {name} is not set; run the bench through signoff")
-    workdir = Path(os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    iref = float(os.environ["SIGNOFF_IREF"])
-    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    run = bench.environment("delay_line")
+    workdir, vdd, iref = run.workdir, run.vdd, run.iref
+    header, netlist = run.header, run.netlist
 
     line_deck = workdir / "line.sp"
     line_deck.write_text("\n".join(
@@ -120,10 +106,9 @@ def main():
         common(header, netlist, vdd, iref) + lane_loads()
         + control((CODES[0], CODES[-1]), ["v(inp)", "v(inn)", "v(out)", "v(clk)", "v(clkb)"],
                   "loaded", vdd)) + "\n")
-    sample = bool(os.environ.get("SIGNOFF_SEED"))
-    run(line_deck, workdir)
-    if not sample:
-        run(loaded_deck, workdir)
+    bench.ngspice(line_deck, "delay_line")
+    if not run.sample:
+        bench.ngspice(loaded_deck, "delay_line")
 
     line = []
     for code in CODES:
@@ -131,7 +116,7 @@ def main():
         line.append(delay_measure.edge_delay(wave["time"], wave["v(inp)"] - wave["v(inn)"],
                                              wave["v(out)"], 0.0, vdd / 2, EDGE))
 
-    if sample:
+    if run.sample:
         figures = delay_measure.code_figures(line)
         print(f"monotonic = {figures.monotonic}")
         print(f"span_ps = {figures.span_ps:.6g}")

@@ -11,7 +11,6 @@ and exits non-zero when the simulation or a measurement fails.
 
 import argparse
 import os
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -19,7 +18,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 
-from alnstrobe import prbs, waveform, lane_measure  # noqa: E402
+from alnstrobe import bench, lane_measure, prbs, waveform  # noqa: E402
 
 UI = 500e-12
 WORD = 8 * UI               # one c4 period carries eight bits
@@ -259,12 +258,8 @@ def main():
                         "e.g. the behavioural stand-ins of benches/behavioural")
     args = parser.parse_args()
 
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_IREF"):
-        if not os.environ.get(name):
-            sys.exit(f"lane: {name} is not set; run the lane through signoff")
-    workdir = Path(os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    iref = float(os.environ["SIGNOFF_IREF"])
+    run = bench.environment("lane")
+    workdir, vdd, iref = run.workdir, run.vdd, run.iref
 
     codes = tomllib.loads(CODES_FILE.read_text())["codes"]
     if args.delay_code is not None:
@@ -276,13 +271,8 @@ def main():
               ROOT / "spice" / "channel" / "strobe_pair.spice",
               ROOT / "spice" / "levels" / "lane.spice"]
     deck = workdir / "lane.sp"
-    victim = write_deck(deck, os.environ["SIGNOFF_HEADER"],
-                        args.blocks or os.environ["SIGNOFF_NETLIST"], levels,
-                        codes, vdd, iref, args.words)
-    run = subprocess.run(["ngspice", "-b", "-o", "lane.log", "lane.sp"], cwd=workdir)
-    log = (workdir / "lane.log").read_text(errors="replace")
-    if run.returncode != 0 or "Error" in log or "error:" in log.lower():
-        sys.exit(f"lane: ngspice failed, see {workdir / 'lane.log'}")
+    write_deck(deck, run.header, args.blocks or run.netlist, levels, codes, vdd, iref, args.words)
+    bench.ngspice(deck, "lane")
 
     figures = measure(workdir / "lane.dat", prbs.prbs7_period(VICTIM_SEED), vdd, SKIP_WORDS)
     print(f"delay_code = {codes['delay']}")

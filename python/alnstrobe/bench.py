@@ -1,0 +1,40 @@
+# ---------------------------------------------------------------------------
+# bench.py    environment and ngspice runs of the command benches
+# ---------------------------------------------------------------------------
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+from typing import NamedTuple
+
+NAMES = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_IREF")
+
+
+class Run(NamedTuple):
+    header: str
+    netlist: str
+    workdir: Path
+    vdd: float
+    iref: float
+    sample: bool
+
+
+def environment(bench):
+    """The corner and files that signoff hands a command bench."""
+    for name in NAMES:
+        if not os.environ.get(name):
+            sys.exit(f"{bench}: {name} is not set; run the bench through signoff")
+    return Run(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+               Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]),
+               float(os.environ["SIGNOFF_IREF"]), bool(os.environ.get("SIGNOFF_SEED")))
+
+
+def ngspice(deck, bench):
+    """Run a deck in its folder, and stop the bench if ngspice reports an error."""
+    deck = Path(deck)
+    log = deck.with_suffix(".log")
+    result = subprocess.run(["ngspice", "-b", "-o", log.name, deck.name], cwd=deck.parent)
+    text = log.read_text(errors="replace") if log.is_file() else ""
+    if result.returncode != 0 or not text or "error" in text.lower():
+        sys.exit(f"{bench}: ngspice failed, see {log}")
