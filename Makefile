@@ -6,7 +6,10 @@ PYTHON  ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup build channel vref lane tests signoff pending test plots clean
+BLOCK_BENCHES := serializer driver slicer_resolve rx_clocks
+CORNERS       := typical slow fast
+
+.PHONY: all setup build channel vref lane blocks tests signoff pending test plots clean
 
 all: build
 
@@ -27,6 +30,14 @@ setup:
 # typical lane on transistors, one corner
 lane: setup
 	signoff sim signoff/alnstrobe.toml lane --corner typical
+
+# block benches that hold no specification row, at every corner
+blocks: setup
+	@for bench in $(BLOCK_BENCHES); do \
+	    for corner in $(CORNERS); do \
+	        signoff sim signoff/alnstrobe.toml $$bench --corner $$corner || exit 1; \
+	    done; \
+	done
 
 tests:
 	$(PYTHON) -m pytest -q tests

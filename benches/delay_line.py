@@ -26,7 +26,8 @@ from alnstrobe import bench, delay_measure, waveform  # noqa: E402
 
 EDGE = 2                    # input rise that is timed, after one whole period
 STROBE_START = 0.2e-9
-STOP = 7.0e-9
+LINE_STOP = 7.0e-9          # edge 2 leaves the line by 6.5 ns at slow
+LOADED_STOP = 8.5e-9        # and its clk pulse ends by 7.3 ns
 CODES = range(64)
 
 
@@ -77,13 +78,13 @@ def lane_loads():
     return lines
 
 
-def control(codes, saved, prefix, vdd):
+def control(codes, saved, prefix, vdd, stop):
     lines = [".control", "set num_threads=1", "option klu", "set wr_singlescale", "set wr_vecnames",
              "option numdgt=7", f"save {' '.join(saved)}"]
     for code in codes:
         for bit in range(6):
             lines.append(f"alter vcode{bit} dc = {vdd * ((code >> bit) & 1)}")
-        lines += [f"tran 5p {STOP:.3e} 0 20p", "linearize",
+        lines += [f"tran 5p {stop:.3e} 0 20p", "linearize",
                   f"wrdata {prefix}{code:02d}.dat {' '.join(saved)}", "destroy all"]
     return lines + [".endc", ".end"]
 
@@ -100,12 +101,12 @@ def main():
     line_deck = workdir / "line.sp"
     line_deck.write_text("\n".join(
         common(header, netlist, vdd, iref)
-        + control(CODES, ["v(inp)", "v(inn)", "v(out)"], "line", vdd)) + "\n")
+        + control(CODES, ["v(inp)", "v(inn)", "v(out)"], "line", vdd, LINE_STOP)) + "\n")
     loaded_deck = workdir / "loaded.sp"
     loaded_deck.write_text("\n".join(
         common(header, netlist, vdd, iref) + lane_loads()
         + control((CODES[0], CODES[-1]), ["v(inp)", "v(inn)", "v(out)", "v(clk)", "v(clkb)"],
-                  "loaded", vdd)) + "\n")
+                  "loaded", vdd, LOADED_STOP)) + "\n")
     bench.ngspice(line_deck, "delay_line")
     if not run.sample:
         bench.ngspice(loaded_deck, "delay_line")

@@ -125,8 +125,7 @@ edges, and its bits fall between those of the other in time.
 
 The figures below were printed by the block benches, run one bench at one
 corner with ``signoff sim signoff/alnstrobe.toml BENCH --corner C`` on the
-schematic with estimated wire loads. The sign-off run of section 5 repeats
-them.
+schematic with estimated wire loads.
 
 .. list-table::
    :header-rows: 1
@@ -219,7 +218,14 @@ its model has no corner dependence.
 5. Sign-off figures
 ===================
 
-SIGNOFF_TABLE
+The specification's rows, as measured on the schematic by ``signoff run``,
+are tabled in section 2 of the README, with the run that made them. At the
+typical corner the lane compares 136 PRBS7 bits after the deserializers with
+no error, with 274 ps of setup and 190 ps of hold margin at the slicer input,
+an eye of 0.93 UI at Vref and 2.40 pJ per bit. At the slow corner the codes
+from the typical sweep put the sampling edge on the data edge (13 errors of
+128 bits), and at the fast corner they leave 41 ps of hold margin. Both wait
+for trained codes.
 
 6. Training codes
 =================
@@ -235,7 +241,11 @@ and fast corners, where trained codes would differ.
 7. Verification
 ===============
 
-Every bench below runs in CI at the three corners, from ``signoff run``.
+The benches below run in CI at the three corners, from ``signoff run``,
+because a specification row reads their figures. The block benches of
+section 4 (serializer, driver, slicer_resolve and rx_clocks) hold no row, so
+``signoff run`` does not run them. ``make blocks`` runs each of them at the
+three corners with ``signoff sim``.
 
 .. list-table::
    :header-rows: 1
@@ -255,8 +265,6 @@ Every bench below runs in CI at the three corners, from ``signoff run``.
        kick-back; ten mismatch samples at typical
    * - channel
      - insertion loss and pad capacitance
-   * - serializer, driver, slicer_resolve, rx_clocks
-     - the block benches of section 4
 
 The lane and the channel are the project's own models, and no compliance
 with any standard is claimed. ngspice's devices are silent in transient, so

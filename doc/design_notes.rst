@@ -183,3 +183,30 @@ writing it.
 The serializer and rx_clocks benches first took about 30 minutes a corner,
 because a 1 ps output step also capped the internal step. They now set a
 larger step, and still take 14 to 17 CPU minutes a corner.
+
+4.4 Delay-line bench stopped at the slow corner
+-----------------------------------------------
+
+The first sign-off run stopped the delay_line bench at the slow corner. Its
+loaded deck ended at 7.0 ns, before the clk pulse of the timed edge fell at
+about 7.3 ns, so the duty measurement found no falling edge and raised. The
+loaded deck now runs to 8.5 ns, and the line deck keeps 7.0 ns.
+
+4.5 Lane at the slow corner on typical codes
+--------------------------------------------
+
+With the delay code found at the typical corner, the slow lane's slicer
+clock lands on the data edge (setup 3.6 ps, hold 2.6 ps) and 13 of 128 bits
+are wrong. The strobe path is about 1.1 ns slower at slow while the data
+path moves about 0.2 ns, so the sampling point moves by more than half a
+UI. This is what training corrects, and the row stays open until the logic
+and the model supply trained codes at each corner.
+
+4.6 Step scatter at the fast corner
+-----------------------------------
+
+At the fast corner the steps of the delay line scatter from 8 to 27 ps
+around a mean of 16 ps, and one step (code 53 to 54) exceeds the 25 ps
+limit. The scatter is larger than the typical corner's 12 to 21 ps. Its cause
+has not been separated between the switched loads and the timing resolution
+of the per-code transients.

@@ -32,7 +32,28 @@ The levels above the leaf blocks (serializer tree, transmit pin, lane) are in sp
 
 ## 2. Results
 
-RESULTS_TABLE
+The table gives the specification's rows as measured on the schematic (with estimated wire loads) by `signoff run` in a clean clone of commit 207304f, run with `bash .ci/run` on 2026-12-19. The delay rows at the slow corner come from `signoff sim signoff/alnstrobe.toml delay_line --corner slow` after a later fix to that bench's stop time, because the run above stopped on it. Rows that are not met, or whose part is not built, are listed in signoff/pending.
+
+| Row | Limit | typical | slow | fast | Status |
+|---|---|---|---|---|---|
+| PRBS7 errors, transistor lane | 0 | 0 | 13 | 0 | met at typical and fast; pending at slow |
+| PRBS7 bits compared | at least 127 | 136 | 128 | 136 | met |
+| setup margin (ps) | at least 100 | 274 | 3.6 | 431 | met at typical and fast; pending at slow |
+| hold margin (ps) | at least 100 | 190 | 2.6 | 40.6 | met at typical; pending at slow and fast |
+| eye width at the slicer input (UI) | | 0.93 | 0.02 | 0.95 | reported |
+| energy (pJ/bit) | at most 12, stretch 8 | 2.40 | 2.10 | 2.79 | met |
+| far-pad 10-90% rise / fall (ps) | | 41 / 42 | 61 / 65 | 31 / 32 | reported |
+| strobe delay monotonic | yes | yes | yes | yes | met; 10 of 10 mismatch samples |
+| strobe delay span (ps) | at least 550 | 1117 | 1314 | 1019 | met |
+| largest strobe delay step (ps) | at most 25 | 21.2 | 23.8 | 26.5 | pending at fast |
+| Vref monotonic | yes | yes | yes | yes | met; 10 of 10 mismatch samples |
+| lowest / highest Vref (% of supply) | at most 25 / at least 75 | 22.12 / 77.88 | 22.14 / 77.89 | 22.12 / 77.88 | met |
+| largest Vref step (% of supply) | at most 1 | 0.885 | 0.886 | 0.885 | met |
+| channel loss at 1 GHz (dB) | 1.9 to 2.1 | 2.00 | 2.00 | 2.00 | met |
+| pad capacitance (fF) | 140 to 160 | 149.8 | 152.6 | 147.1 | met |
+| model agreement, wake, slicer offset, logic, flow | | | | | not built, pending |
+
+The lane runs on delay code 35, Vref code 32 and trim code 32 at every corner. These codes come from a recorded sweep at the typical corner, because the training logic and the model are not built yet. At the slow corner the same delay code puts the slicer clock on the data edge, which gives the errors there, and at the fast corner it leaves 41 ps of hold margin. Each lane run compares 128 to 136 bits, so it shows that those bits were carried and proves no error rate.
 
 ## 3. Set-up and use
 
@@ -45,9 +66,9 @@ make lane            # the whole transistor lane at the typical corner
 make test            # what CI runs
 ```
 
-`make test` is the test command that CI runs (.ci/run calls it with an empty HOME). It rebuilds the generated netlists and compares them with the committed ones, runs the project's tests (`python3 -m pytest tests`), runs `signoff run` on every configuration in signoff/, and prints signoff/pending. A whole run takes about an hour on 8 cores, most of it the lane at three corners, each about an hour of CPU time.
+`make test` is the test command that CI runs (.ci/run calls it with an empty HOME). It rebuilds the generated netlists and compares them with the committed ones, runs the project's tests (`python3 -m pytest tests`), runs `signoff run` on every configuration in signoff/, and prints signoff/pending. A whole run takes about 100 minutes on 8 cores, almost all of it the transistor lane, which takes 70 to 100 CPU minutes at each corner.
 
-`make plots` redraws the PNG files in doc/plots/ from the last bench runs in build/signoff/.
+`make blocks` runs the block benches that hold no specification row (serializer, driver, slicer_resolve and rx_clocks) at the three corners, which `signoff run` leaves out. `make plots` redraws the PNG files in doc/plots/ from the last bench runs in build/signoff/.
 
 ## 4. Layout of the repository
 
