@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import os
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -38,3 +39,11 @@ def ngspice(deck, bench):
     text = log.read_text(errors="replace") if log.is_file() else ""
     if result.returncode != 0 or not text or "error" in text.lower():
         sys.exit(f"{bench}: ngspice failed, see {log}")
+
+
+def cpu_minutes():
+    """CPU time of this bench so far, its own and its finished children's."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    seconds = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+    return seconds / 60
