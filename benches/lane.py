@@ -1,63 +1,155 @@
 #!/usr/bin/env python3
 # ---------------------------------------------------------------------------
-# lane.py    whole transistor lane, PRBS7 through pads and channel
+# lane.py    model and transistor lane benches of the byte slice
 # ---------------------------------------------------------------------------
-"""Simulate one data pin and the strobe of the byte slice and judge the bits.
+"""Block runs, model, training and idle exit, then the transistor lane.
 
-Run by signoff as the lane bench, which sets SIGNOFF_HEADER, SIGNOFF_NETLIST,
-SIGNOFF_DIR, SIGNOFF_VDD and SIGNOFF_IREF. Prints its figures as name = value
-and exits non-zero when the simulation or a measurement fails.
+Run by signoff as the model bench (--bench model) or the lane bench
+(--bench lane), with SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR,
+SIGNOFF_VDD and SIGNOFF_IREF set. Prints its figures as name = value and
+exits non-zero when a simulation, the training or a measurement fails.
 """
 
 import argparse
+import json
+import math
 import os
+import re
 import sys
-import tomllib
 from pathlib import Path
+from typing import NamedTuple
+
+import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 
 from alnstrobe import bench, lane_measure, prbs, waveform  # noqa: E402
+from alnstrobe.lane_measure import LaneMeasureError  # noqa: E402
 
 UI = 500e-12
-WORD = 8 * UI               # one c4 period carries eight bits
-T0 = 1e-9                   # first c4 rising edge
+WORD = 8 * UI               # one c4 period carries one 8-bit transmit word
+T0 = 1e-9                   # frame time 0 in the deck
 EDGE = 30e-12               # bench clock edges
-DATA_EDGE = 40e-12          # PWL edges into the RTL stand-in buffers
+DATA_EDGE = 40e-12          # PWL edges into the 16:8 stand-in buffers
 NEIGHBOUR_EDGE = 100e-12    # driver-like edges on the neighbours
-DATA_LAUNCH = 150e-12       # RTL clock-to-out after the c4 edge
-STROBE_IDLE_WORDS = 1       # strobe held low while the divider is reset
+DATA_LAUNCH = 150e-12       # 16:8 stage clock-to-out after the c4 edge
 RESET_RELEASE = T0 + 2.5e-9
 GATE_OPEN = T0 + 4.5e-9
-VICTIM_SEED = prbs.VICTIM_SEED
-SKIP_WORDS = 2              # clk4 periods before the deserializers hold valid words
-NEIGHBOUR_SEEDS = (0x25, 0x5A)
+NIBBLE_SAMPLE = 1.5e-9      # after the clk4 rise that loads a nibble
+STROBE_WORD = 1             # first strobe word, P
+FRAME_OFFSET = 8            # serial bit of the first 16-bit word boundary
+STOP_MARGIN = 1.0e-9
 
-CODES_FILE = ROOT / "benches" / "lane_codes.toml"
+VICTIM_PIN = 3
+MIN_PRBS_BITS = 128         # PRBS7 bits compared, more than one period
+MIN_ZERO_BITS = 16          # zero bits compared ahead of PRBS7
+RECEIVE_PAD = "v(pad_rx)"
+SLICER_INPUT = "v(xlane.slicer_in)"     # victim slicers' data input, after the pad route
+SLICER_VREF = "v(xlane.vref_pin)"       # and their Vref, at the end of its spine
+
+SEED = 1                    # model mismatch, noise and traffic
+IDLE_WORDS = 16
+NOISE_V_RMS = 1e-3          # assumed by the estimate
+RJ_S_RMS = 2e-12
+DJ_S_PP = 20e-12
+
+LEVELS = [ROOT / "spice" / "levels" / "tx_serializer.spice",
+          ROOT / "spice" / "levels" / "tx_pin.spice",
+          ROOT / "spice" / "channel" / "data_lines.spice",
+          ROOT / "spice" / "channel" / "strobe_pair.spice",
+          ROOT / "spice" / "levels" / "lane.spice"]
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
     "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 BENCH_CELLS = ("sg13g2_buf_2",)
 
 
-# ---------------------------------------------------------------------------
-# Serializer order
-# ---------------------------------------------------------------------------
-# SERIAL_SLOT[k] is the serial slot (0 first) within a word that input dk
-# takes, and TX_LATENCY the time from a word's c4 edge to the start of its
-# slot 0 at the pad. Both follow spice/levels/tx_serializer.spice.
+class BenchError(RuntimeError):
+    """A stage of the bench that did not give its result."""
 
-SERIAL_SLOT = (0, 1, 2, 3, 4, 5, 6, 7)
-TX_LATENCY = 5.7e-9
+
+# ---------------------------------------------------------------------------
+# Patterns
+# ---------------------------------------------------------------------------
+
+def pin_seeds():
+    """PRBS7 seeds of the eight pins, 16 bits apart on the sequence from 7F."""
+    return [prbs.state_after(prbs.VICTIM_SEED, 16 * pin) for pin in range(8)]
+
+
+def victim_serial(seed, zero_bits, count):
+    """Zero bits up to a 16-bit word boundary, then PRBS7 from the seed."""
+    if (zero_bits - FRAME_OFFSET) % 16 or zero_bits < FRAME_OFFSET:
+        raise BenchError(f"PRBS7 at serial bit {zero_bits} does not start a 16-bit word")
+    if count <= zero_bits:
+        raise BenchError(f"{count} serial bits leave no room after {zero_bits} zero bits")
+    return np.concatenate((np.zeros(zero_bits, dtype=np.uint8), prbs.prbs7(seed, count - zero_bits)))
+
+
+def strobe_serial(strobe_word, count):
+    """Strobe true line, low up to the given word and then 1010 with slot 0 high."""
+    bits = np.zeros(count, dtype=np.uint8)
+    bits[8 * strobe_word::2] = 1
+    return bits
 
 
 def words_for(serial_bits):
-    """Split a serial bit list into 8-input words in tree order."""
-    words = []
-    for start in range(0, len(serial_bits), 8):
-        chunk = serial_bits[start:start + 8]
-        words.append([chunk[SERIAL_SLOT[k]] for k in range(8)])
-    return words
+    """Split a serial bit list into 8-bit transmit words, slot 0 as d0."""
+    serial_bits = list(serial_bits)
+    if len(serial_bits) % 8:
+        raise BenchError(f"{len(serial_bits)} serial bits are not whole words")
+    return [serial_bits[start:start + 8] for start in range(0, len(serial_bits), 8)]
+
+
+# ---------------------------------------------------------------------------
+# Frame arithmetic
+# ---------------------------------------------------------------------------
+# Receive bit j carries serial bit 8 P + m + j, where P is the transmit word
+# whose slot 0 holds the first strobe rise after the gate opens and m the
+# latency that word lock recorded. Clk rise i (from 1 after the gate opens)
+# falls at frame time 4P ns + rise sample + (i - 1) ns, and the nibble that
+# clk4 loads after clk rise 4n + 5 holds receive bits 8n to 8n + 7.
+#
+# The logic's 16-bit words leave with their low byte in an odd transmit
+# word, and the strobe starts in one as well, so the lane takes P = 1.
+
+class Traffic(NamedTuple):
+    strobe_word: int
+    zero_bits: int
+    nibbles: int
+    words: int
+    stop_s: float
+
+
+def plan_traffic(latency_bits, rise_sample_s,
+                 min_prbs_bits=MIN_PRBS_BITS, min_zero_bits=MIN_ZERO_BITS):
+    """Transmit words, zero bits and the run length for one lane run."""
+    first_serial = 8 * STROBE_WORD + latency_bits
+    if first_serial < 0:
+        raise BenchError(f"latency {latency_bits} bits lies before the first word")
+    frames = math.ceil((first_serial + min_zero_bits - FRAME_OFFSET) / 16)
+    zero_bits = FRAME_OFFSET + 16 * max(frames, 0)
+    zeros_compared = zero_bits - first_serial
+    nibbles = math.ceil((min_prbs_bits + zeros_compared) / 8)
+    last_rise = 4 * nibbles + 1
+    stop = T0 + STROBE_WORD * WORD + rise_sample_s + (last_rise - 1) * 1e-9 \
+        + NIBBLE_SAMPLE + STOP_MARGIN
+    words = max(math.ceil((first_serial + 8 * nibbles) / 8) + 1,
+                math.ceil((stop - T0) / WORD) + 1)
+    return Traffic(STROBE_WORD, zero_bits, nibbles, words, stop)
+
+
+def check_word_lock(latency_bits, slip, first_clk4_after_rise):
+    """The slip must put the logic's word boundary on a transmit 16-bit word.
+
+    The receive stage's first word starts at receive bit 2 f - 10 (f the
+    clk rise after which clk4 first rises), and the slipped word at slip
+    bits later, so 8 P + m + slip + 2 f - 10 must be a word boundary.
+    """
+    start = 8 * STROBE_WORD + latency_bits + slip + 2 * first_clk4_after_rise - 10
+    if (start - FRAME_OFFSET) % 16:
+        raise BenchError(f"latency {latency_bits} bits and slip {slip} start the received "
+                         f"words at serial bit {start}, which is no 16-bit word boundary")
 
 
 # ---------------------------------------------------------------------------
@@ -79,8 +171,7 @@ def pwl_levels(times_levels, edge):
 
 
 def word_source(name, node, bits_by_word, vdd):
-    steps = [(T0 + n * WORD + DATA_LAUNCH, vdd * bit)
-             for n, bit in enumerate(bits_by_word)]
+    steps = [(T0 + n * WORD + DATA_LAUNCH, vdd * bit) for n, bit in enumerate(bits_by_word)]
     return f"v{name} {node}_src 0 pwl({pwl_levels(steps, DATA_EDGE)})"
 
 
@@ -90,12 +181,29 @@ def serial_source(name, node, bits, start, vdd):
 
 
 def code_bits(code):
+    if not 0 <= code <= 63:
+        raise BenchError(f"code {code} outside 0 to 63")
     return [(code >> bit) & 1 for bit in range(6)]
 
 
 # ---------------------------------------------------------------------------
 # Deck
 # ---------------------------------------------------------------------------
+
+def subckt_ports(path, name):
+    """Port names of a subcircuit, continuation lines joined."""
+    lines = Path(path).read_text().splitlines()
+    for k, line in enumerate(lines):
+        fields = line.split()
+        if len(fields) >= 2 and fields[0].lower() == ".subckt" and fields[1] == name:
+            ports = fields[2:]
+            for more in lines[k + 1:]:
+                if not more.startswith("+"):
+                    break
+                ports += more[1:].split()
+            return ports
+    raise BenchError(f"{path}: no .subckt {name}")
+
 
 def kit_subcircuits(names, netlist_text):
     """Kit cells that the bench uses and the cell netlist does not define."""
@@ -107,18 +215,48 @@ def kit_subcircuits(names, netlist_text):
         start = text.find(f".subckt {name} ")
         stop = text.find(".ends", start)
         if start < 0 or stop < 0:
-            raise SystemExit(f"lane: kit cell {name} not found in {KIT_CELLS}")
+            raise BenchError(f"kit cell {name} not found in {KIT_CELLS}")
         found.append(text[start:stop] + ".ends")
     return "\n".join(found)
 
 
-def write_deck(path, header, netlist, levels, codes, vdd, iref, words):
-    stop = T0 + words * WORD
-    victim = prbs.prbs7(VICTIM_SEED, words * 8)
-    victim_words = words_for(victim)
+def trim_sources(ports, trims, vdd):
+    """Trim codes of the victim's slicers on whichever trim ports the lane has.
 
-    strobe_true = [0] * (STROBE_IDLE_WORDS * 8) + [1, 0] * ((words - STROBE_IDLE_WORDS) * 4)
-    strobe_words = words_for(strobe_true)
+    Returns the source lines and whether each slicer got its own code.
+    """
+    rise, fall = trims
+    if "trimr0" in ports and "trimf0" in ports:
+        lines = [f"v{prefix}{bit} {prefix}{bit} 0 {vdd * level}"
+                 for prefix, code in (("trimr", rise), ("trimf", fall))
+                 for bit, level in enumerate(code_bits(code))]
+        return lines, True
+    if "trim0" in ports:
+        # One bus serves both slicers, so the rise slicer's code is applied
+        # to both. Their nominal offsets are equal, and trained codes differ
+        # only by the model's noise.
+        lines = [f"vtrim{bit} trim{bit} 0 {vdd * level}"
+                 for bit, level in enumerate(code_bits(rise))]
+        return lines, rise == fall
+    raise BenchError("the lane has no trim ports")
+
+
+OUTPUTS = {"pad_tx", "pad_rx", "vref", "clk", "clkb", "clk4",
+           "qr0", "qr1", "qr2", "qr3", "qf0", "qf1", "qf2", "qf3"}
+
+
+def write_deck(path, header, netlist, levels, codes, vdd, iref, traffic, seeds, neighbour_latency_s):
+    """Lane deck on the trained codes.
+
+    Returns the victim's serial bits and whether both slicers got the trim
+    code that training found for each.
+    """
+    count = 8 * traffic.words
+    victim = victim_serial(seeds[VICTIM_PIN], traffic.zero_bits, count)
+    strobe = strobe_serial(traffic.strobe_word, count)
+    victim_words = words_for(victim)
+    strobe_words = words_for(strobe)
+    ports = subckt_ports(levels[-1], "lane")
 
     lines = [
         "* alnstrobe lane, written by benches/lane.py",
@@ -139,28 +277,29 @@ def write_deck(path, header, netlist, levels, codes, vdd, iref, words):
                      f"{EDGE:.3e} {EDGE:.3e} {period / 2 - EDGE:.4e} {period:.4e})")
         lines.append(f"r{name} {name}_src {name} 50")
 
-    lines += ["", "* 16:8 stage of the RTL: PWL into kit buffers"]
+    lines += ["", "* 16:8 stage of the logic, PWL into kit buffers"]
     for k in range(8):
         lines.append(word_source(f"vd{k}", f"vd{k}", [w[k] for w in victim_words], vdd))
         lines.append(f"xbvd{k} vd{k} vd{k}_src vdd_other 0 sg13g2_buf_2")
         lines.append(word_source(f"sp{k}", f"sp{k}", [w[k] for w in strobe_words], vdd))
         lines.append(f"xbsp{k} sp{k} sp{k}_src vdd_other 0 sg13g2_buf_2")
-        lines.append(word_source(f"sn{k}", f"sn{k}",
-                                 [1 - w[k] for w in strobe_words], vdd))
+        lines.append(word_source(f"sn{k}", f"sn{k}", [1 - w[k] for w in strobe_words], vdd))
         lines.append(f"xbsn{k} sn{k} sn{k}_src vdd_other 0 sg13g2_buf_2")
 
-    lines += ["", "* neighbours: PRBS7 of other seeds through 30 ohm"]
-    pad_start = T0 + TX_LATENCY
-    for side, seed in zip("ab", NEIGHBOUR_SEEDS):
-        bits = prbs.prbs7(seed, words * 8)
+    # neighbour sources start where the model's neighbour pulses were taken
+    lines += ["", "* neighbours, PRBS7 of pins 2 and 4 through 30 ohm"]
+    pad_start = T0 + neighbour_latency_s
+    for side, pin in zip("ab", (VICTIM_PIN - 1, VICTIM_PIN + 1)):
+        bits = prbs.prbs7(seeds[pin], count)
         lines.append(serial_source(f"n{side}", f"near_{side}_src", bits, pad_start, vdd))
         lines.append(f"rn{side} near_{side}_src near_{side} 30")
 
     lines += ["", "* trained codes and modes"]
-    for prefix, code in (("dcode", codes["delay"]), ("vcode", codes["vref"]),
-                         ("trim", codes["trim"])):
+    for prefix, code in (("dcode", codes["delay"]), ("vcode", codes["vref"])):
         for bit, level in enumerate(code_bits(code)):
             lines.append(f"v{prefix}{bit} {prefix}{bit} 0 {vdd * level}")
+    trim_lines, as_trained = trim_sources(ports, codes["trims"], vdd)
+    lines += trim_lines
     lines.append("vcal cal 0 0")
     lines.append("vpark park 0 0")
     lines.append(f"vreset reset 0 pwl(0 {vdd} {RESET_RELEASE:.4e} {vdd} "
@@ -168,16 +307,15 @@ def write_deck(path, header, netlist, levels, codes, vdd, iref, words):
     lines.append(f"vgate gate 0 pwl(0 0 {GATE_OPEN:.4e} 0 {GATE_OPEN + 50e-12:.4e} {vdd})")
     lines.append(f"iref vdd_shared iref {iref}")
 
-    ports = (["c1", "c2", "c4"] + [f"vd{k}" for k in range(8)]
-             + [f"sp{k}" for k in range(8)] + [f"sn{k}" for k in range(8)]
-             + ["near_a", "near_b"] + [f"dcode{b}" for b in range(6)]
-             + [f"vcode{b}" for b in range(6)] + [f"trim{b}" for b in range(6)]
-             + ["cal", "park", "gate", "reset", "iref", "pad_tx", "pad_rx", "vref",
-                "clk", "clkb", "clk4"] + [f"qr{b}" for b in range(4)]
-             + [f"qf{b}" for b in range(4)] + ["vdd_pin", "vdd_shared", "vdd_other", "0"])
-    lines += ["", "xlane " + " ".join(ports) + " lane", ""]
+    driven = {node for line in lines if line[:1] in "vrxi" for node in line.split()[1:3]}
+    driven.add("vss")
+    loose = [port for port in ports if port not in driven and port not in OUTPUTS]
+    if loose:
+        raise BenchError(f"lane ports without a source: {loose}")
+    nodes = ["0" if port == "vss" else port for port in ports]
+    lines += ["", "xlane " + " ".join(nodes) + " lane", ""]
 
-    saved = ["v(pad_tx)", "v(pad_rx)", "v(vref)", "v(clk)", "v(clkb)", "v(clk4)"]
+    saved = [RECEIVE_PAD, SLICER_INPUT, SLICER_VREF, "v(clk)", "v(clkb)", "v(clk4)"]
     saved += [f"v(qr{b})" for b in range(4)] + [f"v(qf{b})" for b in range(4)]
     saved += ["i(vpin)", "i(vshared)"]
     lines += [
@@ -188,97 +326,376 @@ def write_deck(path, header, netlist, levels, codes, vdd, iref, words):
         "set wr_vecnames",
         "option numdgt=7",
         f"save {' '.join(saved)}",
-        f"tran 5p {stop:.4e} 0 20p",
+        f"tran 5p {traffic.stop_s:.4e} 0 20p",
+        "rusage traniter tranpoints",
         "linearize",
         f"wrdata lane.dat {' '.join(saved)}",
         ".endc",
         ".end",
     ]
     path.write_text("\n".join(lines) + "\n")
-    return victim
+    return victim, as_trained
+
+
+def ngspice_effort(log_path):
+    """Transient time points and iterations from the rusage lines of a log."""
+    text = Path(log_path).read_text(errors="replace")
+    found = {}
+    for key, pattern in (("time_points", r"Transient timepoints\s*=\s*(\d+)"),
+                         ("iterations", r"Transient iterations\s*=\s*(\d+)")):
+        match = re.search(pattern, text)
+        if not match:
+            raise BenchError(f"{log_path}: no '{pattern.split(chr(92))[0]}' line")
+        found[key] = int(match.group(1))
+    return found
 
 
 # ---------------------------------------------------------------------------
-# Measurement
+# Bit comparison at the recorded latency
 # ---------------------------------------------------------------------------
 
-def measure(data_path, victim_period, vdd, skip_words):
+class Comparison(NamedTuple):
+    bits: int
+    prbs_bits: int
+    errors: int
+    correlation_latency: int
+
+
+def compare_at_latency(received, sent, first_serial, prbs_start, min_contrast=0.02):
+    """Count errors with receive bit j taken as sent bit first_serial + j.
+
+    Every other latency that fits inside the sent stream is scored too, and
+    the recorded one must be the single best match, otherwise the bench fails.
+    """
+    received = np.asarray(received, dtype=np.int8)
+    sent = np.asarray(sent, dtype=np.int8)
+    count = received.size
+    if count == 0:
+        raise LaneMeasureError("no received bits")
+    if first_serial < 0 or first_serial + count > sent.size:
+        raise LaneMeasureError(
+            f"serial bits {first_serial} to {first_serial + count - 1} lie outside the "
+            f"{sent.size} bits sent")
+    errors = int(np.count_nonzero(received != sent[first_serial:first_serial + count]))
+    prbs_bits = int(max(0, first_serial + count - max(prbs_start, first_serial)))
+
+    starts = np.arange(0, sent.size - count + 1)
+    windows = np.lib.stride_tricks.sliding_window_view(sent, count)
+    matches = (windows == received[None, :]).sum(axis=1)
+    best = int(starts[np.argmax(matches)])
+    ranked = np.sort(matches)
+    contrast = (ranked[-1] - ranked[-2]) / count if ranked.size > 1 else 1.0
+    if best != first_serial or contrast < min_contrast:
+        raise LaneMeasureError(
+            f"correlation puts receive bit 0 at serial bit {best} with {ranked[-1]} of "
+            f"{count} matching (next {ranked[-2] if ranked.size > 1 else '-'}), word lock "
+            f"at {first_serial} with {count - errors}")
+    return Comparison(count, prbs_bits, errors, best)
+
+
+# ---------------------------------------------------------------------------
+# Lane measurement
+# ---------------------------------------------------------------------------
+
+def clock_numbering(t, clk, clkb, clk4, vdd):
+    """Clock rises after the gate opens, and the clk4 rises that load nibbles."""
+    rises = waveform.crossings(t, clk, vdd / 2, "rise")
+    rises = rises[rises > GATE_OPEN]
+    falls = waveform.crossings(t, clkb, vdd / 2, "rise")
+    loads = waveform.crossings(t, clk4, vdd / 2, "rise")
+    if rises.size < 6:
+        raise LaneMeasureError(f"{rises.size} clk rises after the gate opened")
+    loads = loads[loads > rises[0]]
+
+    # clk4 must rise once after clk rises 1, 5, 9 and so on
+    expected = rises[0::4]
+    count = min(loads.size, expected.size)
+    after = np.searchsorted(rises, loads[:count])
+    if count < 2 or np.any(after != np.arange(count) * 4 + 1):
+        raise LaneMeasureError(
+            f"clk4 rises do not follow clk rises 1, 5, 9 (they follow rises {(after).tolist()})")
+    return rises, falls, loads
+
+
+def measure(data_path, traffic, sent, first_serial, prbs_start, vdd, model_rise_s, model_fall_s):
     wave = waveform.read_wrdata(data_path)
     t = wave["time"]
+    rises, falls, loads = clock_numbering(t, wave["v(clk)"], wave["v(clkb)"], wave["v(clk4)"], vdd)
 
-    # one nibble a deserializer in each clk4 period, sampled mid-period
-    clk4_rises = waveform.crossings(t, wave["v(clk4)"], vdd / 2, "rise")
-    word_times = clk4_rises[skip_words:] + 2e-9
-    word_times = word_times[word_times < t[-1] - 0.1e-9]
-    if word_times.size < 16:
-        raise lane_measure.LaneMeasureError(
-            f"only {word_times.size} whole clk4 periods to compare, 16 needed")
+    # nibbles loaded after clk rises 5, 9, ... hold receive bits from 0
+    if loads.size < traffic.nibbles + 1:
+        raise LaneMeasureError(f"{loads.size - 1} nibbles loaded, {traffic.nibbles} planned")
+    instants = loads[1:traffic.nibbles + 1] + NIBBLE_SAMPLE
     q_rise = [wave[f"v(qr{b})"] for b in range(4)]
     q_fall = [wave[f"v(qf{b})"] for b in range(4)]
-    received = lane_measure.bits_from_deserializers(t, q_rise, q_fall, word_times, vdd)
-    latency, bits, errors = lane_measure.compare_bits(received, victim_period, min_bits=127)
+    received = lane_measure.bits_from_deserializers(t, q_rise, q_fall, instants, vdd)
+    comparison = compare_at_latency(received, sent, first_serial, prbs_start)
 
-    # eye and edges over the strobe periods that the compared words sampled
-    first = clk4_rises[skip_words - 1]
-    last = word_times[-1] - 2e-9
-    margins = []
-    for clock in ("v(clk)", "v(clkb)"):
-        samples = waveform.crossings(t, wave[clock], vdd / 2, "rise")
-        samples = samples[(samples > first) & (samples < last)]
-        margins.append(lane_measure.eye_margins(t, wave["v(pad_rx)"], wave["v(vref)"],
-                                                samples, UI))
-    eye = lane_measure.worst_of(*margins)
+    # eye over the compared bits, each slicer on its own clock
+    count = 4 * traffic.nibbles
+    rise_edges = rises[:count]
+    fall_edges = falls[falls > rises[0]][:count]
+    start = rise_edges[0] - UI
+    stop = fall_edges[-1] + UI
+    vref = wave[SLICER_VREF]
+    eye = lane_measure.worst_of(
+        lane_measure.eye_margins(t, wave[SLICER_INPUT], vref, rise_edges, UI,
+                                 start=start, stop=stop),
+        lane_measure.eye_margins(t, wave[SLICER_INPUT], vref, fall_edges, UI,
+                                 start=start, stop=stop))
 
-    window = (t >= first) & (t <= last)
-    edges = lane_measure.rise_time_10_90(t[window], wave["v(pad_rx)"][window], vdd)
+    # sample instants against the model's, on the frame
+    order = np.arange(count)
+    base = T0 + traffic.strobe_word * WORD
+    rise_error = float(np.mean(rise_edges - base - order * 1e-9) - model_rise_s)
+    fall_error = float(np.mean(fall_edges - base - order * 1e-9) - model_fall_s)
 
+    window = (t >= start) & (t <= stop)
+    edges = lane_measure.rise_time_10_90(t[window], wave[RECEIVE_PAD][window], vdd)
     energy = lane_measure.energy_pj_per_bit(
         t, {"pin": wave["i(vpin)"], "shared": wave["i(vshared)"]},
-        vdd, round((last - first) / UI), {"pin": 1.0, "shared": 1.0 / 8},
-        start=first, stop=last)
+        vdd, round((stop - start) / UI), {"pin": 1.0, "shared": 1.0 / 8},
+        start=start, stop=stop)
 
     return {
-        "latency_bits": latency,
-        "bits": bits,
-        "errors": errors,
+        "errors": comparison.errors,
+        "bits": comparison.prbs_bits,
+        "bits_with_zero_words": comparison.bits,
+        "latency_bits_correlation": comparison.correlation_latency - 8 * traffic.strobe_word,
         "setup_margin_ps": eye.setup_ps,
         "hold_margin_ps": eye.hold_ps,
         "eye_width_ui": eye.eye_width_ui,
+        "strobe_rise_error_ps": rise_error * 1e12,
+        "strobe_fall_error_ps": fall_error * 1e12,
+        "strobe_delay_error_ps": max(abs(rise_error), abs(fall_error)) * 1e12,
         "energy_pj_per_bit": energy,
         "far_rise_ps": edges.rise_ps,
         "far_fall_ps": edges.fall_ps,
-    }
+        "pad_peak_high_v": float(np.max(wave[RECEIVE_PAD])),
+        "pad_peak_low_v": float(np.min(wave[RECEIVE_PAD])),
+    }, received
+
+
+# ---------------------------------------------------------------------------
+# Model against the lane
+# ---------------------------------------------------------------------------
+
+def model_eye(params, traffic, sent, neighbours, delay_code, vref_code, compared_bits):
+    """Model's deterministic eye on the lane's own patterns, worse slicer.
+
+    The window and the clock edges are those of the transistor lane's
+    compared bits, and the threshold is Vref with no offset or noise.
+    """
+    from alnstrobe.model import PulseTable
+    from alnstrobe.stat_eye import slicer_waveform
+
+    count = compared_bits // 2
+    base = traffic.strobe_word * WORD
+    rise = base + params.strobe.rise_sample_s[delay_code] + np.arange(count) * 1e-9
+    fall = base + params.strobe.fall_sample_s[delay_code] + np.arange(count) * 1e-9
+    start, stop = rise[0] - UI, fall[-1] + UI
+    times = np.arange(start - UI, stop + UI, 1e-12)
+    pulses = PulseTable(params.pulse, params.ui_s)
+    v = slicer_waveform(pulses, sent, neighbours[0], neighbours[1], times)
+    vref = params.vref_v[vref_code]
+    return lane_measure.worst_of(
+        lane_measure.eye_margins(times, v, vref, rise, UI, start=start, stop=stop),
+        lane_measure.eye_margins(times, v, vref, fall, UI, start=start, stop=stop))
+
+
+def transistor_count(deck):
+    """Transistors that ngspice evaluates in the lane, with the bench's buffers.
+
+    The blocks are counted from their schematics with the kit's cells, as
+    signoff's cell netlist repeats a kit cell once for every block using it.
+    """
+    from alnstrobe import netlist_count
+
+    files = sorted((ROOT / "spice").glob("*.spice")) + LEVELS + [KIT_CELLS]
+    text = netlist_count.read_deck(*files)
+    lane = netlist_count.count_transistors(text, "lane")
+    buffer = netlist_count.count_transistors(text, BENCH_CELLS[0])
+    stand_ins = sum(1 for line in Path(deck).read_text().splitlines()
+                    if line.startswith("xb") and line.split()[-1] == BENCH_CELLS[0])
+    return lane.evaluated + stand_ins * buffer.evaluated
+
+
+# ---------------------------------------------------------------------------
+# Stages
+# ---------------------------------------------------------------------------
+
+def train(params, params_path, workdir, for_lane):
+    """Training and idle exit of the logic on the model, under cocotb.
+
+    The transistor lane's slicers have no mismatch. For the lane, the
+    victim pin's two slicers therefore keep the nominal offset while the
+    other fourteen keep their seeded draw, so that the trims found for
+    them fit the transistor slicers.
+    """
+    from alnstrobe import training
+    from alnstrobe.model import FrontEnd
+
+    if not for_lane:
+        return training.train(params_path, workdir, seed=SEED, idle_words=IDLE_WORDS)
+    offsets = FrontEnd(params, SEED).offsets_v.copy()
+    offsets[2 * VICTIM_PIN:2 * VICTIM_PIN + 2] = params.slicer.offset_v
+    runner = training.build(workdir)
+    case = {"name": "training", "params": str(Path(params_path).resolve()), "seed": SEED,
+            "idle_words": [IDLE_WORDS], "front_end": {"slicer_offsets_v": offsets.tolist()}}
+    raw = training.run_case(runner, workdir, "training_and_wake", case)
+    result = {key: raw.get(key) for key in training.RESULT_KEYS}
+    training.check_result(result, where=str(Path(workdir) / "training.json"))
+    return result
+
+
+def model_stage(run, workdir, for_lane):
+    """Block runs, parameters, training and idle exit on the model."""
+    from alnstrobe import model_blocks, model_params
+
+    params = model_params.ModelParams.from_dict(model_blocks.extract(run, workdir / "blocks"))
+    params_path = workdir / "model_params.json"
+    model_params.save(params, params_path)
+    result = train(params, params_path, workdir / "training", for_lane)
+    (workdir / "training.json").write_text(json.dumps(result, indent=1) + "\n")
+    return params, result
+
+
+def training_figures(result):
+    figures = {"training_status": result["status"],
+               "word_clocks": result["word_clocks"],
+               "delay_code": result["delay_code"],
+               "vref_code": result["vref_code"],
+               "slip": result["slip"],
+               "latency_bits": result["latency_bits"]}
+    if result["wake_words"] is not None:
+        figures["wake_words"] = result["wake_words"]
+    for slicer, code in enumerate(result["trims"]):
+        figures[f"trim_{slicer}"] = code
+    return figures
+
+
+# budget rows printed as figures, found by a phrase of their names
+BUDGET_FIGURES = (
+    ("eye width at", "eye_width_ui"),
+    ("eye height at", "eye_height_mv"),
+    ("residual offset", "budget_offset_mv"),
+    ("trim reach", "budget_trim_reach_sigma"),
+    ("Vref set-point", "budget_vref_error_mv"),
+    ("largest swing", "budget_crosstalk_peak_mv"),
+    ("eye closure at the instant", "budget_crosstalk_mv"),
+    ("victim ISI", "budget_isi_mv"),
+    ("inner eye height", "budget_inner_eye_mv"),
+    ("sampling instant after", "budget_sample_offset_ps"),
+    ("clk to clkb skew", "budget_skew_ps"),
+    ("largest delay step", "budget_delay_step_ps"),
+)
+SHORT_WORDS = {"a", "an", "and", "at", "by", "from", "in", "of", "one", "the", "to"}
+
+
+def budget_name(row):
+    """Figure name of a budget row, from the table above or from its words."""
+    for phrase, name in BUDGET_FIGURES:
+        if phrase in row.name:
+            return name
+    words = [word for word in re.findall(r"[a-z0-9]+", row.name.lower()) if word not in SHORT_WORDS]
+    return "budget_" + "_".join(words[:4] + [re.sub(r"[^a-z]", "", row.unit.lower())])
+
+
+def estimate_figures(params, result, workdir):
+    """Estimated eye at 1e-12 and the budgets, at the trained codes."""
+    from alnstrobe import stat_eye
+
+    rows = stat_eye.budgets(params, result["delay_code"], result["vref_code"],
+                            NOISE_V_RMS, RJ_S_RMS, DJ_S_PP)
+    title = (f"Model estimate, corner {params.corner}, delay code {result['delay_code']}, "
+             f"Vref code {result['vref_code']}. Noise {NOISE_V_RMS * 1e3:g} mV rms, jitter "
+             f"{RJ_S_RMS * 1e12:g} ps rms random and {DJ_S_PP * 1e12:g} ps peak-to-peak.")
+    (workdir / "budgets.txt").write_text(stat_eye.format_budgets(rows, title) + "\n")
+
+    # error rates have no unit and stay in the table
+    figures = {"noise_mv_rms": NOISE_V_RMS * 1e3, "rj_ps_rms": RJ_S_RMS * 1e12,
+               "dj_ps_pp": DJ_S_PP * 1e12}
+    for row in rows:
+        if not row.unit:
+            continue
+        name = budget_name(row)
+        if name in figures:
+            raise BenchError(f"two budget rows print as {name}")
+        figures[name] = row.value
+    if "eye_width_ui" not in figures:
+        raise BenchError("the budgets hold no eye width at 1e-12")
+    return figures
+
+
+def lane_stage(run, workdir, params, result):
+    """Transistor lane on the trained codes, and its comparison with the model."""
+    delay, vref = result["delay_code"], result["vref_code"]
+    latency, slip = result["latency_bits"], result["slip"]
+    trims = (result["trims"][2 * VICTIM_PIN], result["trims"][2 * VICTIM_PIN + 1])
+    check_word_lock(latency, slip, params.divider.first_clk4_after_rise)
+    traffic = plan_traffic(latency, params.strobe.rise_sample_s[delay])
+    seeds = pin_seeds()
+    from alnstrobe.model_blocks import NEIGHBOUR_LATENCY
+
+    deck = workdir / "lane.sp"
+    sent, trims_as_trained = write_deck(deck, run.header, run.netlist, LEVELS,
+                      {"delay": delay, "vref": vref, "trims": trims},
+                      run.vdd, run.iref, traffic, seeds, NEIGHBOUR_LATENCY)
+    bench.ngspice(deck, "lane")
+    effort = ngspice_effort(deck.with_suffix(".log"))
+
+    first = 8 * traffic.strobe_word + latency
+    figures, _ = measure(workdir / "lane.dat", traffic, sent, first, traffic.zero_bits,
+                         run.vdd, params.strobe.rise_sample_s[delay],
+                         params.strobe.fall_sample_s[delay])
+
+    count = 8 * traffic.words
+    neighbours = [prbs.prbs7(seeds[pin], count) for pin in (VICTIM_PIN - 1, VICTIM_PIN + 1)]
+    model = model_eye(params, traffic, sent, neighbours, delay, vref,
+                      figures["bits_with_zero_words"])
+    figures["model_eye_width_ui"] = model.eye_width_ui
+    figures["eye_error_pct"] = abs(model.eye_width_ui - figures["eye_width_ui"]) \
+        / figures["eye_width_ui"] * 100
+    figures["trim_rise"], figures["trim_fall"] = trims
+    figures["trims_as_trained"] = int(trims_as_trained)
+    figures["transistors"] = transistor_count(deck)
+    figures["time_points"] = effort["time_points"]
+    figures["iterations"] = effort["iterations"]
+    figures["simulated_ns"] = traffic.stop_s * 1e9
+    return figures
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        if isinstance(value, (int, np.integer)):
+            print(f"{name} = {int(value)}")
+        else:
+            print(f"{name} = {value:.6g}")
+    sys.stdout.flush()
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--words", type=int, default=22, help="c4 periods simulated")
-    parser.add_argument("--delay-code", type=int, help="override the recorded delay code")
-    parser.add_argument("--blocks", help="leaf block netlist in place of SIGNOFF_NETLIST, "
-                        "e.g. the behavioural stand-ins of benches/behavioural")
+    parser.add_argument("--bench", choices=("model", "lane"), required=True)
     args = parser.parse_args()
+    run = bench.environment(args.bench)
 
-    run = bench.environment("lane")
-    workdir, vdd, iref = run.workdir, run.vdd, run.iref
+    params, result = model_stage(run, run.workdir, args.bench == "lane")
+    print_figures(training_figures(result))
+    if result["status"] != 0:
+        print_figures({"cpu_min": bench.cpu_minutes()})
+        sys.exit(f"{args.bench}: training ended with status {result['status']} "
+                 f"({result['status_name']})")
+    print_figures(estimate_figures(params, result, run.workdir))
 
-    codes = tomllib.loads(CODES_FILE.read_text())["codes"]
-    if args.delay_code is not None:
-        codes["delay"] = args.delay_code
-
-    levels = [ROOT / "spice" / "levels" / "tx_serializer.spice",
-              ROOT / "spice" / "levels" / "tx_pin.spice",
-              ROOT / "spice" / "channel" / "data_lines.spice",
-              ROOT / "spice" / "channel" / "strobe_pair.spice",
-              ROOT / "spice" / "levels" / "lane.spice"]
-    deck = workdir / "lane.sp"
-    write_deck(deck, run.header, args.blocks or run.netlist, levels, codes, vdd, iref, args.words)
-    bench.ngspice(deck, "lane")
-
-    figures = measure(workdir / "lane.dat", prbs.prbs7_period(VICTIM_SEED), vdd, SKIP_WORDS)
-    print(f"delay_code = {codes['delay']}")
-    print(f"vref_code = {codes['vref']}")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    if args.bench == "lane":
+        try:
+            figures = lane_stage(run, run.workdir, params, result)
+        except (BenchError, LaneMeasureError, waveform.WaveformError) as error:
+            print_figures({"cpu_min": bench.cpu_minutes()})
+            sys.exit(f"lane: {error}")
+        print_figures(figures)
+    print_figures({"cpu_min": bench.cpu_minutes()})
 
 
 if __name__ == "__main__":

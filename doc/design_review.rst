@@ -2,9 +2,9 @@
 .. design_review.rst    review findings and the tests that cover them
 .. ---------------------------------------------------------------------------
 
-=====================
+=======================
 alnstrobe design review
-=====================
+=======================
 
 1. Findings
 ===========
@@ -12,7 +12,10 @@ alnstrobe design review
 The plan was reviewed before any circuit was designed, by reviewers who
 had only the specification and the plan. They worked concrete cases by
 reading and arithmetic. R1 to R11 come from that review. R12 to R14 come
-from a second reading of the plan, in which nothing was simulated. The
+from a second reading of the plan, in which nothing was simulated. R15 to
+R21 and R27 come from a reading of the first lane as built, with its
+netlists, waveforms and figures, and R22 to R26 from a reading of the plan
+as changed after it. The
 table gives each failing case, its severity, the fix, and the test or run
 that covers it. A test marked "not built" does not exist yet, and its part
 stands in signoff/pending.
@@ -145,6 +148,113 @@ stands in signoff/pending.
        the restart's expected arrival. Otherwise change the slip and
        restart the transmitter's PRBS7.
      - Logic bench word-lock case at each of the 16 offsets: not built.
+   * - R15
+     - CI took 96 of its 120 minutes with the lane alone. Over 15 ns the
+       lane spent 103 ms of device evaluation an iteration, against 23 ms
+       with the whole-cell loads of the seven other pins removed, and each
+       delay_line run spent about 12 CPU minutes on 64 transients.
+     - High
+     - The seven other pins become load pins, one instance with m = 7 on
+       each side. The lane deck holds at most 3,000 transistors, and the
+       delay_line bench sweeps its codes in one transient.
+     - Goal on lane.transistors. Each command bench prints cpu_min. The
+       delay_line row load_pin_delay holds whole cells against load pins
+       within 3 ps at codes 0 and 63.
+   * - R16
+     - At slow the lane printed an eye of 0.02 UI while the data eye at the
+       slicer input was about 0.9 UI, because the width was the sum of the
+       margins around the sampling instant, and margins were never
+       negative.
+     - High
+     - Eye width and signed margins as the plan defines them.
+     - Known-answer tests of the eye code in tests/test_lane_measure.py,
+       including a sampling instant inside the crossing band.
+   * - R17
+     - The receive pad rang to 1.45 V and -0.29 V at typical from a driver
+       below the line impedance into an open end, and the fast corner was
+       not looked at.
+     - Medium
+     - The lane prints both peaks at every corner.
+     - lane.pad_peak_high_v and lane.pad_peak_low_v. The row at fast
+       against the ratings of the kit's process specification is not built.
+   * - R18
+     - The strobe path has 2.9 ns of fixed delay that the data path does
+       not see, so a supply droop during traffic moves the sampling
+       instant by tens of picoseconds.
+     - Medium
+     - Measure the delay change for a 1% supply step at the trained code
+       and budget it. Cut the fixed delay when rx_strobe is settled for
+       layout.
+     - Not built. It stands in signoff/pending with the drawn strobe
+       receiver.
+   * - R19
+     - Every corner ran on the typical codes, and at slow 13 of 128 bits
+       failed.
+     - High
+     - Codes, trims and slip from training on the model at each corner.
+     - The lane bench trains the RTL on the model at its own corner and
+       runs the transistor lane on the result.
+   * - R20
+     - The slicer resolves 20 mV in 416 ps at slow and its deserializer
+       captures 500 ps after clk, so inputs near the threshold are
+       captured as the previous decision.
+     - Medium
+     - A faster slicer or a later capture.
+     - Not built. slicer_resolve stands in signoff/pending.
+   * - R21
+     - The tree skew, clk to clkb skew and divider figures of the plan are
+       read by no row, so CI never runs their benches.
+     - Low
+     - Shorter benches and project rows for those figures.
+     - Not built. It stands in signoff/pending.
+   * - R22
+     - The gate closed one word after the strobe stopped, while up to 2.8
+       strobe cycles were still on their way at slow, so a word after wake
+       could be rotated.
+     - High
+     - The gate closes three words after the stop.
+     - Transistor run of rx_strobe and rx_clock_buffer at slow, code 63,
+       through idle entry and exit, counting clk rises. Logic bench idle
+       cases at several lengths.
+   * - R23
+     - The CPU budget filled before the faults and the drawn block, and a
+       4,000-transistor lane would take 28 minutes at the slowest corner.
+     - High
+     - Load pins, measured budgets per bench, 200 CPU minutes in all.
+     - The cpu_min figure of each command bench, summed in the README.
+   * - R24
+     - The plan still held one postamble word, an adjacent-code check after
+       calibration and word lock without a window.
+     - High
+     - Four postamble words, the check four codes below and above, and a
+       six-word window.
+     - Logic bench cases with noise (100 calibrations of 16 slicers) and
+       at each slip.
+   * - R25
+     - A latency one PRBS7 period off matches the same bits, and the first
+       lane started its strobe off the model's 16-bit frame.
+     - High
+     - Zero words ahead of PRBS7 on the model's frame, and comparison at
+       the absolute latency that word lock recorded.
+     - Test in tests/test_lane_bench.py in which a latency 127 bits off
+       fails. Logic bench case at a true slip of one bit.
+   * - R26
+     - Folding crossings into a fixed window splits the crossing band at
+       the window's edge, and folding both slicers together adds their
+       clock offset to the spread.
+     - Medium
+     - The largest gap on a circle, for each slicer against its own clock,
+       with signed margins.
+     - Known-answer tests at 232/232 ps and 274/190 ps with a 36 ps band.
+   * - R27
+     - Only the transmit clock routes, the receive clocks and the pad metal
+       carried wire loads, so strobe delay per code, its step and Vref
+       settling were optimistic.
+     - Medium
+     - Estimated wire loads from a byte floorplan in each block or in the
+       level that routes it.
+     - delay_line, vref and lane figures rerun with them. Route lengths
+       are tabled in the datasheet.
 
 2. Cases that were checked by arithmetic only
 =============================================

@@ -25,28 +25,34 @@ from alnstrobe import waveform  # noqa: E402
 
 UI = 500e-12
 RUNS = ROOT / "build" / "signoff"
+SLICER_INPUT = "v(xlane.slicer_in)"
+SLICER_VREF = "v(xlane.vref_pin)"
 
 
 def eye(lane_dat, out, vdd, label):
-    wave = waveform.read_wrdata(lane_dat)
+    wave = waveform.read_wrdata(lane_dat, [SLICER_INPUT, SLICER_VREF, "v(clk)", "v(clkb)"])
     t = wave["time"]
-    pad = wave["v(pad_rx)"]
+    data = wave[SLICER_INPUT]
+
+    # sampling edges of both slicers once the strobe has run 12 ns
     samples = np.sort(np.concatenate([
         waveform.crossings(t, wave["v(clk)"], vdd / 2, "rise"),
         waveform.crossings(t, wave["v(clkb)"], vdd / 2, "rise")]))
-    samples = samples[(samples > t[0] + 2 * UI + 12e-9) & (samples < t[-1] - 2 * UI)]
+    if samples.size == 0:
+        sys.exit(f"plot_lane: no clock edges in {lane_dat}")
+    samples = samples[(samples > samples[0] + 12e-9) & (samples < t[-1] - 2 * UI)]
 
     figure, axis = plt.subplots(figsize=(6.4, 4.0))
     offsets = np.linspace(-UI, UI, 401)
     for instant in samples:
-        axis.plot(offsets * 1e12, waveform.sample(t, pad, instant + offsets),
+        axis.plot(offsets * 1e12, waveform.sample(t, data, instant + offsets),
                   color="tab:blue", linewidth=0.5, alpha=0.4)
-    vref = float(np.median(wave["v(vref)"]))
+    vref = float(np.median(wave[SLICER_VREF]))
     axis.axhline(vref, color="tab:red", linewidth=1, label=f"Vref {vref:.3f} V")
     axis.axvline(0, color="black", linewidth=1, label="slicer clock edge")
     axis.set_xlabel("time from the sampling clock edge (ps)")
     axis.set_ylabel("slicer input (V)")
-    axis.set_title(f"Eye at the receive pad, {label}, {samples.size} samples")
+    axis.set_title(f"Eye at the slicer input, {label}, {samples.size} samples")
     axis.legend(loc="lower right", fontsize=8)
     axis.grid(alpha=0.3)
     figure.tight_layout()

@@ -1,7 +1,8 @@
 # ---------------------------------------------------------------------------
-# test_lane_bench.py    lane script: word order and figures
+# test_lane_bench.py    lane script: deck, frame and latency
 # ---------------------------------------------------------------------------
 
+import re
 import sys
 from pathlib import Path
 
@@ -20,87 +21,47 @@ VDD = 1.2
 UI = 500e-12
 STEP = 5e-12
 EDGE = 50e-12
-CLK_START = 10e-9
-LATENCY = 41
-RISE_SAMPLE = 230e-12       # clk rise after the start of its bit
-FALL_SAMPLE = 270e-12       # clkb rise after the start of its bit
-
-
-def ramp(t, times, levels, edge=EDGE):
-    """Piecewise waveform that moves linearly to levels[k] from times[k]."""
-    v = np.full_like(t, levels[0], dtype=float)
-    for start, before, after in zip(times[1:], levels[:-1], levels[1:]):
-        share = np.clip((t - start) / edge, 0, 1)
-        v += (after - before) * share
-    return v
-
-
-def square(t, first_rise, high, period=1e-9, edge=40e-12):
-    rises = np.arange(first_rise, t[-1], period)
-    times = [0.0]
-    levels = [0.0]
-    for rise in rises:
-        times += [rise - edge / 2, rise + high - edge / 2]
-        levels += [VDD, 0.0]
-    return ramp(t, times, levels, edge)
-
-
-def write_lane_data(path, stop=100e-9, flip=None):
-    t = np.arange(0, stop, STEP)
-    sent = prbs.prbs7_period()
-
-    # bit n starts at the data time base; clk rise samples even bits
-    bit_start = CLK_START - RISE_SAMPLE
-    count = int((stop - bit_start) / UI) + 1
-    decisions = np.array([sent[(n - LATENCY) % 127] for n in range(count)])
-    pad = ramp(t, [0.0] + [bit_start + n * UI for n in range(count)],
-               [0.0] + list(VDD * decisions))
-
-    clk = square(t, CLK_START, 0.5e-9)
-    clkb = square(t, CLK_START + UI - RISE_SAMPLE + FALL_SAMPLE, 0.5e-9)
-    clk4 = square(t, CLK_START + 0.4e-9, 2e-9, period=4e-9)
-
-    # nibble loaded at clk4 rise k holds the four strobe periods before it
-    q_rise = np.zeros((4, t.size))
-    q_fall = np.zeros((4, t.size))
-    loads = np.arange(CLK_START + 0.4e-9, stop, 4e-9)
-    for k, load in enumerate(loads):
-        span = (t >= load + 0.2e-9) & (t < load + 4.2e-9)
-        for j in range(4):
-            period = 4 * (k - 1) + j
-            if period < 0:
-                continue
-            rise_bit = decisions[2 * period]
-            fall_bit = decisions[2 * period + 1]
-            if flip == (k, j):
-                rise_bit = 1 - rise_bit
-            q_rise[j, span] = VDD * rise_bit
-            q_fall[j, span] = VDD * fall_bit
-
-    columns = {"time": t, "v(pad_tx)": pad, "v(pad_rx)": pad, "v(vref)": np.full_like(t, 0.6),
-               "v(clk)": clk, "v(clkb)": clkb, "v(clk4)": clk4}
-    for j in range(4):
-        columns[f"v(qr{j})"] = q_rise[j]
-    for j in range(4):
-        columns[f"v(qf{j})"] = q_fall[j]
-    columns["i(vpin)"] = np.full_like(t, -1e-3)
-    columns["i(vshared)"] = np.full_like(t, -8e-3)
-    names = list(columns)
-    table = np.column_stack([columns[name] for name in names])
-    with open(path, "w") as handle:
-        handle.write(" ".join(names) + "\n")
-        np.savetxt(handle, table, fmt="%.7e")
+SEED = 0x6A
+LATENCY = 7
+RISE_SAMPLE = 9.4e-9        # frame time of clk rise 1 for a strobe word 0
+FALL_AFTER = 520e-12        # clkb rise after its clk rise
+CLK4_AFTER = 390e-12        # clk4 rise after clk rises 1, 5, 9
+SETUP = 240e-12             # sampling instant after the start of each bit
 
 
 # ---------------------------------------------------------------------------
-# Word order
+# Patterns
 # ---------------------------------------------------------------------------
 
-def test_words_follow_the_serial_slots():
-    serial = list(range(16))
-    words = lane.words_for(serial)
-    assert [words[0][k] for k in range(8)] == [serial[lane.SERIAL_SLOT[k]] for k in range(8)]
-    assert words[1][0] == serial[8 + lane.SERIAL_SLOT[0]]
+def test_seeds_are_the_logic_package():
+    text = (ROOT / "rtl" / "alnstrobe_pkg.sv").read_text()
+    packed = int(re.search(r"SEEDS\s*=\s*\d+'h([0-9A-Fa-f_]+)", text).group(1), 16)
+    assert lane.pin_seeds() == [(packed >> (7 * pin)) & 0x7F for pin in range(8)]
+    assert lane.pin_seeds()[lane.VICTIM_PIN] == SEED
+
+
+def test_victim_sends_zero_words_then_prbs7_from_its_seed():
+    # 16-bit words start at odd transmit words, serial bits 8, 24, 40 ...
+    bits = lane.victim_serial(SEED, 40, 100)
+    assert bits[:40].tolist() == [0] * 40
+    assert bits[40:].tolist() == prbs.prbs7(SEED, 60).tolist()
+    with pytest.raises(lane.BenchError, match="16-bit word"):
+        lane.victim_serial(SEED, 32, 100)
+    with pytest.raises(lane.BenchError, match="no room"):
+        lane.victim_serial(SEED, 40, 40)
+
+
+def test_strobe_starts_high_in_slot_0_of_its_word():
+    bits = lane.strobe_serial(2, 32)
+    assert bits[:16].tolist() == [0] * 16
+    assert bits[16:].tolist() == [1, 0] * 8
+
+
+def test_words_take_slot_0_as_d0():
+    words = lane.words_for(range(16))
+    assert words == [list(range(8)), list(range(8, 16))]
+    with pytest.raises(lane.BenchError):
+        lane.words_for(range(12))
 
 
 def test_pwl_steps_at_their_times():
@@ -111,28 +72,271 @@ def test_pwl_steps_at_their_times():
     assert levels == pytest.approx([0, 0, 1.2, 1.2, 0])
 
 
+def test_code_bits_low_bit_first():
+    assert lane.code_bits(37) == [1, 0, 1, 0, 0, 1]
+    with pytest.raises(lane.BenchError):
+        lane.code_bits(64)
+
+
 # ---------------------------------------------------------------------------
-# Figures
+# Frame arithmetic
 # ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("latency", [7, 0, 8, 23, -8])
+def test_traffic_plan(latency):
+    traffic = lane.plan_traffic(latency, RISE_SAMPLE)
+    assert traffic.strobe_word == 1
+    assert (traffic.zero_bits - 8) % 16 == 0
+    first = 8 * traffic.strobe_word + latency
+    zeros = traffic.zero_bits - first
+    assert 16 <= zeros < 32
+    assert 8 * traffic.nibbles - zeros >= 128
+    assert 8 * traffic.words >= first + 8 * traffic.nibbles
+    # the last nibble is loaded after clk rise 4n + 1 and sampled before the stop
+    last_load = lane.T0 + traffic.strobe_word * 4e-9 + RISE_SAMPLE + 4 * traffic.nibbles * 1e-9
+    assert last_load + lane.NIBBLE_SAMPLE < traffic.stop_s < last_load + 3e-9
+
+
+def test_traffic_lasts_about_89_ns():
+    traffic = lane.plan_traffic(LATENCY, RISE_SAMPLE)
+    assert 85e-9 < traffic.stop_s < 100e-9
+
+
+@pytest.mark.parametrize("latency, slip", [(7, 1), (7, 17 - 16), (-8, 0), (23, 1), (0, 8)])
+def test_word_lock_on_a_16_bit_boundary(latency, slip):
+    # slipped words start at serial bit 8 + m + slip - 8, on 8 + 16 k
+    lane.check_word_lock(latency, slip, 1)
+
+
+@pytest.mark.parametrize("latency, slip", [(7, 2), (7, 9), (0, 0), (8, 8)])
+def test_word_lock_off_a_boundary_fails(latency, slip):
+    with pytest.raises(lane.BenchError, match="no 16-bit word boundary"):
+        lane.check_word_lock(latency, slip, 1)
+
+
+# ---------------------------------------------------------------------------
+# Latency compare
+# ---------------------------------------------------------------------------
+
+def sent_and_received(first, count=152, flips=()):
+    sent = lane.victim_serial(SEED, 40, 400)
+    received = sent[first:first + count].copy()
+    for k in flips:
+        received[k] ^= 1
+    return sent, received
+
+
+def test_compare_at_the_recorded_latency():
+    sent, received = sent_and_received(15)
+    result = lane.compare_at_latency(received, sent, 15, 40)
+    assert result == (152, 127, 0, 15)
+
+
+def test_compare_counts_every_error():
+    sent, received = sent_and_received(15, flips=(3, 40, 41, 150))
+    assert lane.compare_at_latency(received, sent, 15, 40).errors == 4
+
+
+def test_latency_one_period_off_fails():
+    # the zero words ahead of PRBS7 make a latency 127 bits off an error
+    sent, received = sent_and_received(15)
+    with pytest.raises(LaneMeasureError, match="correlation puts receive bit 0 at serial bit 15"):
+        lane.compare_at_latency(received, sent, 15 + 127, 40)
+    shifted = sent[15 + 127:15 + 127 + 152]
+    assert np.count_nonzero(shifted != received) > 5
+
+
+def test_latency_one_bit_off_fails():
+    sent, received = sent_and_received(15)
+    with pytest.raises(LaneMeasureError, match="word lock at 16"):
+        lane.compare_at_latency(received, sent, 16, 40)
+
+
+def test_prbs_alone_cannot_tell_a_period():
+    # without zero words two latencies match every bit, which the check refuses
+    sent = prbs.prbs7(SEED, 400)
+    received = sent[15:167]
+    with pytest.raises(LaneMeasureError, match="correlation"):
+        lane.compare_at_latency(received, sent, 15, 0)
+
+
+def test_compare_outside_the_sent_bits_raises():
+    sent, received = sent_and_received(15)
+    with pytest.raises(LaneMeasureError, match="outside"):
+        lane.compare_at_latency(received, sent, 300, 40)
+    with pytest.raises(LaneMeasureError, match="no received"):
+        lane.compare_at_latency([], sent, 15, 40)
+
+
+# ---------------------------------------------------------------------------
+# Deck
+# ---------------------------------------------------------------------------
+
+def test_lane_ports_read_across_continuations():
+    ports = lane.subckt_ports(lane.LEVELS[-1], "lane")
+    assert ports[:3] == ["c1", "c2", "c4"]
+    assert "pad_rx" in ports and ports[-1] == "vss"
+    with pytest.raises(lane.BenchError):
+        lane.subckt_ports(lane.LEVELS[-1], "nolane")
+
+
+def trial_deck(tmp_path, trims=(31, 31)):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* empty\n")
+    traffic = lane.plan_traffic(LATENCY, RISE_SAMPLE)
+    codes = {"delay": 37, "vref": 30, "trims": trims}
+    deck = tmp_path / "lane.sp"
+    sent, as_trained = lane.write_deck(deck, "header.spice", netlist, lane.LEVELS, codes, VDD,
+                                       50e-6, traffic, lane.pin_seeds(), 5.7e-9)
+    return deck.read_text(), sent, traffic, as_trained
+
+
+def test_deck_carries_codes_and_every_port(tmp_path):
+    text, sent, traffic, as_trained = trial_deck(tmp_path)
+    assert as_trained
+    assert "set num_threads=1" in text
+    assert "rusage traniter tranpoints" in text
+    assert f"tran 5p {traffic.stop_s:.4e}" in text
+    # delay 37 = 100101, vref 30 = 011110, low bit first
+    for bit, level in enumerate((1, 0, 1, 0, 0, 1)):
+        assert f"vdcode{bit} dcode{bit} 0 {VDD * level}" in text
+    for bit, level in enumerate((0, 1, 1, 1, 1, 0)):
+        assert f"vvcode{bit} vcode{bit} 0 {VDD * level}" in text
+    instance = [line for line in text.splitlines() if line.startswith("xlane ")][0]
+    assert instance.split()[1:-1] == ["0" if port == "vss" else port
+                                      for port in lane.subckt_ports(lane.LEVELS[-1], "lane")]
+    assert sent.size == 8 * traffic.words
+    assert sent[:traffic.zero_bits].sum() == 0
+
+
+def test_trims_on_one_bus_or_two():
+    # rise code 31 = 011111 and fall code 40 = 000101, low bit first
+    lines, as_trained = lane.trim_sources(["trimr0", "trimf0"], (31, 40), VDD)
+    assert as_trained
+    assert "vtrimr5 trimr5 0 0.0" in lines and "vtrimf3 trimf3 0 1.2" in lines
+    lines, as_trained = lane.trim_sources(["trim0"], (31, 40), VDD)
+    assert not as_trained
+    assert lines == [f"vtrim{bit} trim{bit} 0 {VDD * level}"
+                     for bit, level in enumerate((1, 1, 1, 1, 1, 0))]
+    assert lane.trim_sources(["trim0"], (31, 31), VDD)[1]
+    with pytest.raises(lane.BenchError, match="no trim ports"):
+        lane.trim_sources(["cal"], (31, 31), VDD)
+
+
+def test_ngspice_effort_from_rusage(tmp_path):
+    log = tmp_path / "lane.log"
+    log.write_text("No. of Data Rows : 2029\nTransient iterations = 4056\n\n"
+                   "Transient timepoints = 2029\n")
+    assert lane.ngspice_effort(log) == {"time_points": 2029, "iterations": 4056}
+    log.write_text("Transient iterations = 4056\n")
+    with pytest.raises(lane.BenchError, match="timepoints"):
+        lane.ngspice_effort(log)
+
+
+# ---------------------------------------------------------------------------
+# Figures from a made-up lane
+# ---------------------------------------------------------------------------
+# Strobe word 1 and latency 7, so receive bit j carries serial bit 15 + j.
+# Each bit starts 240 ps before its own sampling instant, and clkb rises
+# 520 ps after clk. Against clk the crossings lie 240 and 220 ps before the
+# sampling instant (setup 220 ps, hold 260 ps), against clkb 260 and 240 ps
+# before it (setup 240 ps, hold 240 ps), a 480 ps eye on both.
+
+def ramp(t, times, levels, edge=EDGE):
+    v = np.full_like(t, levels[0], dtype=float)
+    for start, before, after in zip(times[1:], levels[:-1], levels[1:]):
+        v += (after - before) * np.clip((t - start) / edge, 0, 1)
+    return v
+
+
+def square(t, rises, high=0.5e-9, edge=40e-12):
+    times, levels = [0.0], [0.0]
+    for rise in rises:
+        times += [rise - edge / 2, rise + high - edge / 2]
+        levels += [VDD, 0.0]
+    return ramp(t, times, levels, edge)
+
+
+def write_lane_data(path, traffic, sent, flip=None, clk_shift=0.0):
+    t = np.arange(0, traffic.stop_s + 0.2e-9, STEP)
+    first = 8 * traffic.strobe_word + LATENCY
+    clk_first = lane.T0 + 4e-9 * traffic.strobe_word + RISE_SAMPLE + clk_shift
+    rises = clk_first + np.arange(int((t[-1] - clk_first) / 1e-9) + 1) * 1e-9
+    falls = rises + FALL_AFTER
+
+    # bit j starts SETUP before its own clock edge, centred ramps
+    samples = np.empty(2 * rises.size)
+    samples[0::2], samples[1::2] = rises, falls
+    decisions = [sent[first + j] for j in range(samples.size)]
+    pad = ramp(t, [0.0] + list(samples - SETUP - EDGE / 2), [0.0] + [VDD * d for d in decisions])
+
+    loads = rises[0::4] + CLK4_AFTER
+    q_rise = np.zeros((4, t.size))
+    q_fall = np.zeros((4, t.size))
+    for n, load in enumerate(loads[1:]):
+        span = (t >= load + 0.1e-9) & (t < load + 4.1e-9)
+        for k in range(4):
+            rise_bit, fall_bit = decisions[8 * n + 2 * k], decisions[8 * n + 2 * k + 1]
+            if flip == (n, k):
+                rise_bit = 1 - rise_bit
+            q_rise[k, span] = VDD * rise_bit
+            q_fall[k, span] = VDD * fall_bit
+
+    # the receive pad rings below ground before traffic, the slicer input not
+    ringing = pad - 0.29 * ((t > 2e-9) & (t < 2.1e-9))
+    columns = {"time": t, "v(pad_rx)": ringing, lane.SLICER_INPUT: pad,
+               lane.SLICER_VREF: np.full_like(t, 0.6),
+               "v(clk)": square(t, rises), "v(clkb)": square(t, falls),
+               "v(clk4)": square(t, loads, high=2e-9)}
+    for k in range(4):
+        columns[f"v(qr{k})"] = q_rise[k]
+    for k in range(4):
+        columns[f"v(qf{k})"] = q_fall[k]
+    columns["i(vpin)"] = np.full_like(t, -1e-3)
+    columns["i(vshared)"] = np.full_like(t, -8e-3)
+    names = list(columns)
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        np.savetxt(handle, np.column_stack([columns[name] for name in names]), fmt="%.7e")
+
+
+def made_up_run(tmp_path, flip=None, latency=LATENCY, clk_shift=0.0, model_rise=RISE_SAMPLE):
+    traffic = lane.plan_traffic(LATENCY, RISE_SAMPLE)
+    sent = lane.victim_serial(SEED, traffic.zero_bits, 8 * traffic.words)
+    path = tmp_path / "lane.dat"
+    write_lane_data(path, traffic, sent, flip=flip, clk_shift=clk_shift)
+    first = 8 * traffic.strobe_word + latency
+    figures, _ = lane.measure(path, traffic, sent, first, traffic.zero_bits, VDD,
+                              model_rise, RISE_SAMPLE + FALL_AFTER)
+    return figures
+
 
 @pytest.fixture(scope="module")
 def clean_run(tmp_path_factory):
-    path = tmp_path_factory.mktemp("lane") / "lane.dat"
-    write_lane_data(path)
-    return lane.measure(path, prbs.prbs7_period(), VDD, 2)
+    return made_up_run(tmp_path_factory.mktemp("lane"))
 
 
 def test_bits_compared_without_error(clean_run):
-    assert clean_run["bits"] >= 127
     assert clean_run["errors"] == 0
+    assert clean_run["bits"] >= 128
+    assert clean_run["bits_with_zero_words"] - clean_run["bits"] >= 16
+    assert clean_run["latency_bits_correlation"] == LATENCY
 
 
 def test_margins_are_the_worse_slicer_each(clean_run):
-    # crossings at Vref lie half an edge after each bit boundary
-    assert clean_run["setup_margin_ps"] == pytest.approx(RISE_SAMPLE * 1e12 - 25, abs=1)
-    assert clean_run["hold_margin_ps"] == pytest.approx(525 - FALL_SAMPLE * 1e12, abs=1)
-    # each slicer sees the whole eye, edges one UI apart
-    assert clean_run["eye_width_ui"] == pytest.approx(1.0, abs=0.005)
+    assert clean_run["setup_margin_ps"] == pytest.approx(220, abs=1)
+    assert clean_run["hold_margin_ps"] == pytest.approx(240, abs=1)
+    assert clean_run["eye_width_ui"] == pytest.approx(0.96, abs=0.004)
+
+
+def test_strobe_delay_matches_the_model(clean_run):
+    assert clean_run["strobe_delay_error_ps"] == pytest.approx(0, abs=0.5)
+
+
+def test_strobe_delay_error_has_its_sign(tmp_path):
+    figures = made_up_run(tmp_path, model_rise=RISE_SAMPLE - 12e-12)
+    assert figures["strobe_rise_error_ps"] == pytest.approx(12, abs=0.5)
+    assert figures["strobe_delay_error_ps"] == pytest.approx(12, abs=0.5)
 
 
 def test_energy_books_an_eighth_of_the_shared_supply(clean_run):
@@ -140,20 +344,45 @@ def test_energy_books_an_eighth_of_the_shared_supply(clean_run):
     assert clean_run["energy_pj_per_bit"] == pytest.approx(1.2, rel=0.01)
 
 
-def test_far_pad_edges(clean_run):
+def test_far_pad_edges_and_peaks(clean_run):
     assert clean_run["far_rise_ps"] == pytest.approx(40, abs=1)
     assert clean_run["far_fall_ps"] == pytest.approx(40, abs=1)
+    assert clean_run["pad_peak_high_v"] == pytest.approx(VDD)
+    assert clean_run["pad_peak_low_v"] == pytest.approx(-0.29)
 
 
 def test_one_wrong_bit_is_counted(tmp_path):
-    path = tmp_path / "lane.dat"
-    write_lane_data(path, flip=(10, 2))
-    figures = lane.measure(path, prbs.prbs7_period(), VDD, 2)
+    figures = made_up_run(tmp_path, flip=(10, 2))
     assert figures["errors"] == 1
 
 
-def test_short_run_raises(tmp_path):
-    path = tmp_path / "lane.dat"
-    write_lane_data(path, stop=60e-9)
+def test_recorded_latency_one_period_off_fails(tmp_path):
     with pytest.raises(LaneMeasureError):
-        lane.measure(path, prbs.prbs7_period(), VDD, 2)
+        made_up_run(tmp_path, latency=LATENCY + 127)
+
+
+def test_recorded_latency_one_bit_off_fails(tmp_path):
+    with pytest.raises(LaneMeasureError, match="correlation"):
+        made_up_run(tmp_path, latency=LATENCY - 1)
+
+
+def test_short_run_raises(tmp_path):
+    traffic = lane.plan_traffic(LATENCY, RISE_SAMPLE)
+    short = traffic._replace(stop_s=traffic.stop_s - 20e-9)
+    sent = lane.victim_serial(SEED, traffic.zero_bits, 8 * traffic.words)
+    path = tmp_path / "lane.dat"
+    write_lane_data(path, short, sent)
+    with pytest.raises(LaneMeasureError, match="nibbles"):
+        lane.measure(path, traffic, sent, 15, traffic.zero_bits, VDD, RISE_SAMPLE,
+                     RISE_SAMPLE + FALL_AFTER)
+
+
+def test_transistor_count_adds_the_stand_in_buffers(tmp_path):
+    from alnstrobe import netlist_count
+
+    trial_deck(tmp_path)
+    files = sorted((ROOT / "spice").glob("*.spice")) + lane.LEVELS + [lane.KIT_CELLS]
+    text = netlist_count.read_deck(*files)
+    alone = netlist_count.count_transistors(text, "lane").evaluated
+    # 24 stand-in buffers of 4 transistors each
+    assert lane.transistor_count(tmp_path / "lane.sp") == alone + 24 * 4

@@ -200,72 +200,115 @@ def test_compare_rejects_non_bits():
 # ---------------------------------------------------------------------------
 # Eye margins
 # ---------------------------------------------------------------------------
-# Bits 0110100101 at 500 ps, 100 ps ramps, crossings at the bit boundaries
-# except the one at 2000 ps moved 15 ps late and the one at 4000 ps moved
-# 25 ps early. Bits 1 to 8 are sampled 280 ps after their boundary. Worked
-# by hand, the worst setup is 265 ps (bit 4) and the worst hold 195 ps
-# (bit 7). At 0.72 V the rising crossings move 10 ps late and the falling
-# ones 10 ps early.
+# PRBS7 bits at 500 ps with 100 ps ramps, each crossing moved from its bit
+# boundary by one of -18, -6, +6 and +18 ps in turn, a 36 ps band. The eye
+# runs from 18 to 482 ps after each boundary, 464 ps wide wherever the
+# clock sits. Each slicer's clock rises every 1 ns at a given time after an
+# even or an odd boundary.
 
-EYE_BITS = [0, 1, 1, 0, 1, 0, 0, 1, 0, 1]
-EYE_EDGES_PS = [500 * n for n in range(10)]
-EYE_EDGES_PS[4] += 15
-EYE_EDGES_PS[8] -= 25
-EYE_SAMPLES = np.array([500 * n + 280 for n in range(1, 9)]) * PS
+BAND_PS = (-18, -6, 6, 18)
+BAND_BITS = prbs7_period()[:64]
+BAND_EDGES_PS = [500 * n + BAND_PS[n % 4] for n in range(64)]
+BAND_START = 1000 * PS
+BAND_STOP = 31000 * PS
+
+
+def band_waveform():
+    return data_waveform(BAND_BITS, BAND_EDGES_PS)
+
+
+def clock_edges(after_boundary_ps, odd=False):
+    first = 500 * odd + after_boundary_ps
+    return (np.arange(first, 32000, 1000)) * PS
+
+
+def band_eye(module, after_boundary_ps, odd=False, vref=0.6):
+    t, v = band_waveform()
+    return module.eye_margins(t, v, vref, clock_edges(after_boundary_ps, odd), UI,
+                              start=BAND_START, stop=BAND_STOP)
 
 
 def check_eye(module):
-    t, v = data_waveform(EYE_BITS, EYE_EDGES_PS)
-    eye = module.eye_margins(t, v, 0.6, EYE_SAMPLES, UI)
-    assert eye.setup_ps == pytest.approx(265, abs=1e-3)
-    assert eye.hold_ps == pytest.approx(195, abs=1e-3)
-    assert eye.eye_width_ui == pytest.approx(0.92, abs=1e-6)
+    assert tuple(band_eye(module, 292)) == pytest.approx((274, 190, 0.928), abs=1e-6)
+    assert tuple(band_eye(module, 10)) == pytest.approx((-8, 472, 0.928), abs=1e-6)
 
 
-def test_eye_margins_known_answer():
-    check_eye(lane_measure)
+@pytest.mark.parametrize("after_boundary_ps, expected", [
+    (250, (232, 232)),
+    (292, (274, 190)),
+    (208, (190, 274)),
+])
+def test_eye_known_answer(after_boundary_ps, expected):
+    eye = band_eye(lane_measure, after_boundary_ps)
+    assert (eye.setup_ps, eye.hold_ps) == pytest.approx(expected, abs=1e-6)
+    assert eye.eye_width_ui == pytest.approx(0.928, abs=1e-9)
 
 
-def test_eye_margins_vref_level():
-    t, v = data_waveform(EYE_BITS, EYE_EDGES_PS)
-    expected = (255, 185, 0.88)
-    by_number = eye_margins(t, v, 0.72, EYE_SAMPLES, UI)
-    by_waveform = eye_margins(t, v, np.full(t.shape, 0.72), EYE_SAMPLES, UI)
-    for eye in (by_number, by_waveform):
-        assert tuple(eye) == pytest.approx(expected, abs=1e-3)
+@pytest.mark.parametrize("after_boundary_ps, expected", [
+    (10, (-8, 472)),
+    (-10, (472, -8)),
+    (0, (-18, 482)),
+])
+def test_eye_sample_inside_the_band_is_negative(after_boundary_ps, expected):
+    # the band straddles the sampling instant, so the fold splits it in two
+    eye = band_eye(lane_measure, after_boundary_ps + 1000)
+    assert (eye.setup_ps, eye.hold_ps) == pytest.approx(expected, abs=1e-6)
+    assert eye.eye_width_ui == pytest.approx(0.928, abs=1e-9)
 
 
-def test_eye_margins_vref_waveform_step():
-    # Vref steps from 0.6 to 0.72 V at 2750 ps, while the data sit high
-    t, v = data_waveform(EYE_BITS, EYE_EDGES_PS)
-    _, vref = pwl([0, 2745, 2755, 5000], [0.6, 0.6, 0.72, 0.72], 5000)
-    eye = eye_margins(t, v, vref, EYE_SAMPLES, UI)
-    assert tuple(eye) == pytest.approx((265, 185, 0.9), abs=1e-3)
+def test_eye_follows_vref():
+    # at 0.72 V rising crossings move 10 ps late and falling ones 10 ps early
+    bits = BAND_BITS
+    t, v = data_waveform(bits, [500 * n for n in range(64)])
+    edges = clock_edges(250)
+    by_level = eye_margins(t, v, 0.72, edges, UI, start=BAND_START, stop=BAND_STOP)
+    by_waveform = eye_margins(t, v, np.full(t.shape, 0.72), edges, UI,
+                              start=BAND_START, stop=BAND_STOP)
+    for eye in (by_level, by_waveform):
+        assert tuple(eye) == pytest.approx((240, 240, 0.96), abs=1e-6)
 
 
-def test_eye_margins_side_without_edge_is_one_ui():
-    t, v = data_waveform([0, 1, 1, 1, 1, 1], [0, 500, 1000, 1500, 2000, 2500])
-    eye = eye_margins(t, v, 0.6, [1200 * PS, 1800 * PS], UI)
-    assert tuple(eye) == pytest.approx((500, 500, 2.0), abs=1e-3)
+def test_eye_each_slicer_against_its_own_clock():
+    # the fall slicer's clock is 40 ps later, which would widen a shared band
+    rise = band_eye(lane_measure, 250)
+    fall = band_eye(lane_measure, 290, odd=True)
+    assert tuple(rise) == pytest.approx((232, 232, 0.928), abs=1e-6)
+    assert tuple(fall) == pytest.approx((272, 192, 0.928), abs=1e-6)
+    for first, second in ((rise, fall), (fall, rise)):
+        assert tuple(worst_of(first, second)) == pytest.approx((232, 192, 0.928), abs=1e-6)
 
 
-def test_eye_margins_crossing_on_the_sample_is_leading():
-    # dyadic time step, so the interpolated crossings land exactly on samples
-    step = 2.0 ** -33
-    t = np.arange(13) * step
-    v = np.array([0, 0, 0, 0, 0.6, 1.2, 1.2, 1.2, 0.6, 0, 0, 0, 0])
-    eye = eye_margins(t, v, 0.6, [4 * step], 4 * step)
-    assert tuple(eye) == pytest.approx((0.0, 4 * step * 1e12, 1.0), abs=1e-9)
+def test_eye_counts_only_the_window():
+    # a late crossing outside the window leaves the eye as it was
+    t, v = band_waveform()
+    v = v.copy()
+    v[(t > 31200 * PS) & (t < 31300 * PS)] = 1.2 - v[(t > 31200 * PS) & (t < 31300 * PS)]
+    eye = eye_margins(t, v, 0.6, clock_edges(250), UI, start=BAND_START, stop=BAND_STOP)
+    assert tuple(eye) == pytest.approx((232, 232, 0.928), abs=1e-6)
 
 
-def test_eye_margins_need_one_ui_around_every_sample():
-    t, v = data_waveform(EYE_BITS, EYE_EDGES_PS)
-    with pytest.raises(LaneMeasureError, match="one UI"):
-        eye_margins(t, v, 0.6, [400 * PS], UI)
-    with pytest.raises(LaneMeasureError, match="one UI"):
-        eye_margins(t, v, 0.6, [4700 * PS], UI)
-    with pytest.raises(LaneMeasureError, match="no sampling"):
-        eye_margins(t, v, 0.6, [], UI)
+def test_eye_bad_inputs_raise():
+    t, v = band_waveform()
+    edges = clock_edges(250)
+    window = {"start": BAND_START, "stop": BAND_STOP}
+    with pytest.raises(LaneMeasureError, match="0 Vref crossings"):
+        eye_margins(t, np.zeros(t.shape), 0.6, edges, UI, **window)
+    garbled = v.copy()
+    garbled[500] = np.nan
+    with pytest.raises(LaneMeasureError, match="non-finite"):
+        eye_margins(t, garbled, 0.6, edges, UI, **window)
+    with pytest.raises(LaneMeasureError, match="shapes differ"):
+        eye_margins(t, v[:-1], 0.6, edges, UI, **window)
+    with pytest.raises(LaneMeasureError, match="no clock edges"):
+        eye_margins(t, v, 0.6, [], UI, **window)
+    with pytest.raises(LaneMeasureError, match="increase"):
+        eye_margins(t, v, 0.6, edges[::-1], UI, **window)
+    with pytest.raises(LaneMeasureError, match="outside"):
+        eye_margins(t, v, 0.6, edges, UI, start=BAND_START, stop=40000 * PS)
+    with pytest.raises(LaneMeasureError, match="empty window"):
+        eye_margins(t, v, 0.6, edges, UI, start=BAND_STOP, stop=BAND_START)
+    with pytest.raises(LaneMeasureError, match="unit interval"):
+        eye_margins(t, v, 0.6, edges, 0.0, **window)
 
 
 def check_worst(module):
@@ -485,6 +528,7 @@ def mutant(tmp_path, patch_name):
     ("bug_eye_swap.patch", check_eye),
     ("bug_eye_sign.patch", check_eye),
     ("bug_eye_half.patch", check_eye),
+    ("bug_eye_window.patch", check_eye),
     ("bug_worst_max.patch", check_worst),
     ("bug_energy_sign.patch", check_energy),
 ])

@@ -81,42 +81,64 @@ def compare_bits(received, sent_period, min_bits, min_peak=0.5, min_contrast=0.3
 # Eye at the slicer input
 # ---------------------------------------------------------------------------
 
-def eye_margins(t, v_in, vref, t_samples, ui=UI):
-    """Return setup and hold margins (ps) and eye width (UI) at Vref.
+def eye_margins(t, v_in, vref, clock_edges, ui=UI, *, start, stop):
+    """Return one slicer's setup and hold margins (ps) and eye width (UI).
 
-    `vref` is a number or a waveform on the time base t. For each sampling
-    instant, the leading edge is the latest Vref crossing at or before it
-    and the trailing edge the earliest crossing after it. A side with no
-    crossing within one UI is bounded at one UI.
+    Every Vref crossing of v_in between start and stop is folded onto a
+    circle one UI round, taking its phase from the nearest of the slicer's
+    own clock edges, where the sampling instant sits at phase 0. The eye is
+    the largest gap between folded crossings. Setup runs from the start of
+    that gap to the sampling instant and hold from the sampling instant to
+    the end of the gap, so they always add up to the eye width, and an
+    instant inside the crossing band makes one of them negative. The
+    instant is placed within half a UI of the gap's centre.
     """
     if not ui > 0:
         raise LaneMeasureError(f"unit interval must be positive, got {ui}")
-    edges = crossings(t, v_in, vref, "both")
+    if not start < stop:
+        raise LaneMeasureError(f"empty window, {start:.6e} to {stop:.6e} s")
     t = np.asarray(t, dtype=float)
-    t_samples = np.atleast_1d(np.asarray(t_samples, dtype=float))
-    if t_samples.size == 0:
-        raise LaneMeasureError("no sampling instants")
-    if t_samples.min() - ui < t[0] or t_samples.max() + ui > t[-1]:
+    edges = np.atleast_1d(np.asarray(clock_edges, dtype=float))
+    if edges.size == 0:
+        raise LaneMeasureError("no clock edges")
+    if not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise LaneMeasureError("clock edges must be finite and increase strictly")
+    if start < t[0] or stop > t[-1]:
         raise LaneMeasureError(
-            "every sampling instant needs one UI of waveform on each side, "
-            f"instants {t_samples.min():.6e} to {t_samples.max():.6e} s, "
-            f"waveform {t[0]:.6e} to {t[-1]:.6e} s")
+            f"window {start:.6e} to {stop:.6e} s lies outside the waveform, "
+            f"{t[0]:.6e} to {t[-1]:.6e} s")
 
-    setup = np.full(t_samples.shape, float(ui))
-    hold = np.full(t_samples.shape, float(ui))
-    if edges.size:
-        after = np.searchsorted(edges, t_samples, side="right")
-        has_leading = after > 0
-        leading = edges[after[has_leading] - 1]
-        setup[has_leading] = np.minimum(t_samples[has_leading] - leading, ui)
-        has_trailing = after < edges.size
-        trailing = edges[after[has_trailing]]
-        hold[has_trailing] = np.minimum(trailing - t_samples[has_trailing], ui)
+    try:
+        found = crossings(t, v_in, vref, "both")
+    except WaveformError as error:
+        raise LaneMeasureError(f"slicer input: {error}") from error
+    found = found[(found >= start) & (found <= stop)]
+    if found.size < 2:
+        raise LaneMeasureError(
+            f"{found.size} Vref crossings between {start:.6e} and {stop:.6e} s, "
+            "at least 2 are needed for an eye")
 
-    setup_worst = float(setup.min())
-    hold_worst = float(hold.min())
-    return EyeMargins(setup_worst * 1e12, hold_worst * 1e12,
-                      (setup_worst + hold_worst) / ui)
+    # phase of each crossing after its nearest clock edge
+    after = np.clip(np.searchsorted(edges, found), 1, max(edges.size - 1, 1))
+    before = after - 1
+    if edges.size == 1:
+        nearest = np.zeros(found.size, dtype=int)
+    else:
+        nearest = np.where(found - edges[before] <= edges[after] - found, before, after)
+    phase = np.sort(np.mod(found - edges[nearest], ui))
+
+    # largest gap on the circle, wrapping from the last phase to the first
+    gaps = np.diff(np.concatenate((phase, [phase[0] + ui])))
+    widest = int(np.argmax(gaps))
+    width = float(gaps[widest])
+    opening = float(phase[widest])
+
+    # sampling instant within half a UI of the gap's centre
+    centre = opening + width / 2
+    offset = np.mod(-centre + ui / 2, ui) - ui / 2
+    setup = width / 2 + offset
+    hold = width / 2 - offset
+    return EyeMargins(setup * 1e12, hold * 1e12, width / ui)
 
 
 def worst_of(a, b):

@@ -1,10 +1,22 @@
 * ---------------------------------------------------------------------------
 * lane.spice    one data pin, the strobe and a byte's loads
 * ---------------------------------------------------------------------------
-* Levels and leaf blocks come from the deck's includes. Supplies are split so
-* that the lane bench can book energy: vdd_pin for the victim's own transmit
-* and receive path, vdd_shared for the strobe and the blocks the byte shares,
+* Leaf blocks and the transmit levels come from the deck's includes, and the
+* two load levels from the includes below. Supplies are split so that the
+* lane bench can book energy: vdd_pin for the victim's own transmit and
+* receive path, vdd_shared for the strobe and the blocks the byte shares,
 * vdd_other for the loads that stand for the seven other pins.
+*
+* Byte floorplan for the wire loads: ten columns at a 30 um pitch (d0 to d3,
+* strobe true and complement, d4 to d7), so the byte is 300 um wide. In each
+* column the slicers sit 100 um from the pad centre and the deserializers
+* 20 um beyond them. rx_vref and the receive clocks sit behind the strobe
+* columns, and their spines run along the slicer row, 135 um to d0 or d7.
+* The victim is d0, at the end of the Vref spine. Metal2 to Metal5 are
+* 0.103 ohm/sq in the kit's technology LEF.
+
+.include rx_pin_load.spice
+.include tx_tree_load.spice
 
 .subckt lane c1 c2 c4
 + vd0 vd1 vd2 vd3 vd4 vd5 vd6 vd7
@@ -30,13 +42,7 @@ xtxsp sp0 sp1 sp2 sp3 sp4 sp5 sp6 sp7 c1t c1c c2t c2c c4t c4c spad_p vdd_shared 
 xtxsn sn0 sn1 sn2 sn3 sn4 sn5 sn6 sn7 c1t c1c c2t c2c c4t c4c spad_n vdd_shared vss tx_pin
 
 * seven other trees on the clock buffer
-xtree1 vss vdd_other vss vdd_other vss vdd_other vss vdd_other c1t c1c c2t c2c c4t c4c tq1 vdd_other vss tx_serializer
-xtree2 vss vdd_other vss vdd_other vss vdd_other vss vdd_other c1t c1c c2t c2c c4t c4c tq2 vdd_other vss tx_serializer
-xtree3 vss vdd_other vss vdd_other vss vdd_other vss vdd_other c1t c1c c2t c2c c4t c4c tq3 vdd_other vss tx_serializer
-xtree4 vss vdd_other vss vdd_other vss vdd_other vss vdd_other c1t c1c c2t c2c c4t c4c tq4 vdd_other vss tx_serializer
-xtree5 vss vdd_other vss vdd_other vss vdd_other vss vdd_other c1t c1c c2t c2c c4t c4c tq5 vdd_other vss tx_serializer
-xtree6 vss vdd_other vss vdd_other vss vdd_other vss vdd_other c1t c1c c2t c2c c4t c4c tq6 vdd_other vss tx_serializer
-xtree7 vss vdd_other vss vdd_other vss vdd_other vss vdd_other c1t c1c c2t c2c c4t c4c tq7 vdd_other vss tx_serializer
+xtrees c1t c1c c2t c2c c4t c4c vdd_other vss tx_tree_load m=7
 
 * interposer, victim between two driven neighbours
 xdata near_a pad_tx near_b far_a pad_rx far_b vss data_lines
@@ -49,36 +55,65 @@ xpad_b far_b vdd_other vss pad_esd
 xpad_sp rpad_p vdd_shared vss pad_esd
 xpad_sn rpad_n vdd_shared vss pad_esd
 
+* ---------------------------------------------------------------------------
+* Receive routes
+* ---------------------------------------------------------------------------
+
+* pad to slicer inputs, victim and both neighbours
+XRPADV  pad_rx  slicer_in   Rparasitic R=10.3  $ 100 um of Metal3, 1 um wide
+CPADV1  pad_rx  vss 10f                        $ half of 100 um at 0.2 fF/um
+CPADV2  slicer_in vss 10f                      $ half of 100 um at 0.2 fF/um
+XRPADA  far_a   slicer_in_a Rparasitic R=10.3  $ 100 um of Metal3, 1 um wide
+CPADA1  far_a   vss 10f                        $ half of 100 um at 0.2 fF/um
+CPADA2  slicer_in_a vss 10f                    $ half of 100 um at 0.2 fF/um
+XRPADB  far_b   slicer_in_b Rparasitic R=10.3  $ 100 um of Metal3, 1 um wide
+CPADB1  far_b   vss 10f                        $ half of 100 um at 0.2 fF/um
+CPADB2  slicer_in_b vss 10f                    $ half of 100 um at 0.2 fF/um
+
+* Vref spine, rx_vref to d0 and to d7, and the drop to the victim's slicers
+XRVW    vref      vref_west Rparasitic R=6.95  $ 135 um of Metal3, 2 um wide
+CVW1    vref      vss 13.5f                    $ half of 135 um at 0.2 fF/um
+CVW2    vref_west vss 13.5f                    $ half of 135 um at 0.2 fF/um
+XRVE    vref      vref_east Rparasitic R=6.95  $ 135 um of Metal3, 2 um wide
+CVE1    vref      vss 13.5f                    $ half of 135 um at 0.2 fF/um
+CVE2    vref_east vss 13.5f                    $ half of 135 um at 0.2 fF/um
+XRVD    vref_west vref_pin  Rparasitic R=1.03  $ 10 um of Metal2, 1 um wide
+CVD1    vref_west vss 1f                       $ half of 10 um at 0.2 fF/um
+CVD2    vref_pin  vss 1f                       $ half of 10 um at 0.2 fF/um
+
+* victim clock and cal runs, as in rx_pin_load
+XRCLK   clk   clk_pin   Rparasitic R=10.3      $ 20 um of Metal2, 0.2 um wide
+CCLK1   clk   vss 2f                           $ half of 20 um at 0.2 fF/um
+CCLK2   clk_pin vss 2f                         $ half of 20 um at 0.2 fF/um
+XRCLKB  clkb  clkb_pin  Rparasitic R=10.3      $ 20 um of Metal2, 0.2 um wide
+CCLKB1  clkb  vss 2f                           $ half of 20 um at 0.2 fF/um
+CCLKB2  clkb_pin vss 2f                        $ half of 20 um at 0.2 fF/um
+XRCLK4  clk4  clk4_pin  Rparasitic R=20.6      $ 40 um of Metal2, 0.2 um wide
+CCLK41  clk4  vss 4f                           $ half of 40 um at 0.2 fF/um
+CCLK42  clk4_pin vss 4f                        $ half of 40 um at 0.2 fF/um
+XRCAL   cal   cal_pin   Rparasitic R=5.15      $ 10 um of Metal2, 0.2 um wide
+CCAL1   cal   vss 1f                           $ half of 10 um at 0.2 fF/um
+CCAL2   cal_pin vss 1f                         $ half of 10 um at 0.2 fF/um
+
+* slicer outputs to the deserializers
+XRDR    dr  dr_in  Rparasitic R=10.3           $ 20 um of Metal2, 0.2 um wide
+CDR1    dr  vss 2f                             $ half of 20 um at 0.2 fF/um
+CDR2    dr_in vss 2f                           $ half of 20 um at 0.2 fF/um
+XRDF    df  df_in  Rparasitic R=10.3           $ 20 um of Metal2, 0.2 um wide
+CDF1    df  vss 2f                             $ half of 20 um at 0.2 fF/um
+CDF2    df_in vss 2f                           $ half of 20 um at 0.2 fF/um
+
 * strobe path and shared receive blocks
 xrxs rpad_p rpad_n park dcode0 dcode1 dcode2 dcode3 dcode4 dcode5 iref sdel vdd_shared vss rx_strobe
 xrxclk sdel gate reset clk clkb clk4 vdd_shared vss rx_clock_buffer
 xvref vcode0 vcode1 vcode2 vcode3 vcode4 vcode5 vref vdd_shared vss rx_vref
 
 * victim receiver
-xsr pad_rx vref clk cal trim0 trim1 trim2 trim3 trim4 trim5 dr vdd_pin vss rx_slicer
-xsf pad_rx vref clkb cal trim0 trim1 trim2 trim3 trim4 trim5 df vdd_pin vss rx_slicer
-xdr dr clk clkb clk4 qr0 qr1 qr2 qr3 vdd_pin vss rx_deserializer
-xdf df clkb clk clk4 qf0 qf1 qf2 qf3 vdd_pin vss rx_deserializer
+xsr slicer_in vref_pin clk_pin cal_pin trim0 trim1 trim2 trim3 trim4 trim5 dr vdd_pin vss rx_slicer
+xsf slicer_in vref_pin clkb_pin cal_pin trim0 trim1 trim2 trim3 trim4 trim5 df vdd_pin vss rx_slicer
+xdr dr_in clk_pin clkb_pin clk4_pin qr0 qr1 qr2 qr3 vdd_pin vss rx_deserializer
+xdf df_in clkb_pin clk_pin clk4_pin qf0 qf1 qf2 qf3 vdd_pin vss rx_deserializer
 
 * seven other receivers
-xload1 vdd_other vref clk clkb cal trim0 trim1 trim2 trim3 trim4 trim5 clk4 vdd_other vss rx_pin_load
-xload2 vss vref clk clkb cal trim0 trim1 trim2 trim3 trim4 trim5 clk4 vdd_other vss rx_pin_load
-xload3 vdd_other vref clk clkb cal trim0 trim1 trim2 trim3 trim4 trim5 clk4 vdd_other vss rx_pin_load
-xload4 vss vref clk clkb cal trim0 trim1 trim2 trim3 trim4 trim5 clk4 vdd_other vss rx_pin_load
-xload5 vdd_other vref clk clkb cal trim0 trim1 trim2 trim3 trim4 trim5 clk4 vdd_other vss rx_pin_load
-xload6 vss vref clk clkb cal trim0 trim1 trim2 trim3 trim4 trim5 clk4 vdd_other vss rx_pin_load
-xload7 vdd_other vref clk clkb cal trim0 trim1 trim2 trim3 trim4 trim5 clk4 vdd_other vss rx_pin_load
+xloads vref clk clkb clk4 cal vdd_other vss rx_pin_load m=7
 .ends lane
-
-* ---------------------------------------------------------------------------
-* Receive pin as a load
-* ---------------------------------------------------------------------------
-* Slicers and deserializers of a pin whose data input sits at a rail. They
-* fire every strobe edge, so the clock, divider and Vref loads are real.
-
-.subckt rx_pin_load in vref clk clkb cal trim0 trim1 trim2 trim3 trim4 trim5 clk4 vdd vss
-xsr in vref clk cal trim0 trim1 trim2 trim3 trim4 trim5 dr vdd vss rx_slicer
-xsf in vref clkb cal trim0 trim1 trim2 trim3 trim4 trim5 df vdd vss rx_slicer
-xdr dr clk clkb clk4 qr0 qr1 qr2 qr3 vdd vss rx_deserializer
-xdf df clkb clk clk4 qf0 qf1 qf2 qf3 vdd vss rx_deserializer
-.ends rx_pin_load

@@ -1,0 +1,985 @@
+# ---------------------------------------------------------------------------
+# model_blocks.py    block simulations that set the lane model's parameters
+# ---------------------------------------------------------------------------
+"""Block simulations at one corner and the model parameters drawn from them.
+
+Frame time 0 is the bench c4 rising edge that launches transmit word 0. The
+decks put that edge at T0 in simulation time, as the lane bench does.
+
+    python3 -m alnstrobe.model_blocks --out params.json
+
+runs under signoff with every leaf block as a cell. A relative --out is
+taken in the run folder ($SIGNOFF_DIR).
+"""
+
+import argparse
+import json
+import os
+import re
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from . import bench, model_params, strobe_path
+from .waveform import WaveformError, crossings, read_wrdata, sample
+
+ROOT = Path(__file__).resolve().parent.parent.parent
+LEVELS = ROOT / "spice" / "levels"
+CHANNEL = ROOT / "spice" / "channel"
+KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
+    "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+CODES = 64
+TRIM_MID = 32
+VREF_MID = 32
+
+# lane timing, as benches/lane.py drives it
+UI = 500e-12
+WORD = 8 * UI
+T0 = 1e-9
+EDGE = 30e-12
+DATA_EDGE = 40e-12
+NEIGHBOUR_EDGE = 100e-12
+DATA_LAUNCH = 150e-12
+NEIGHBOUR_LATENCY = 5.7e-9      # lane.TX_LATENCY, where the neighbour sources start
+
+# pulse run
+VICTIM_WORD = 1
+NEIGHBOUR_WORDS = {"a": 1, "b": 2}
+STROBE_WORD = 1                 # strobe rise timed in slot 0 of this word
+PULSE_BEFORE = 0.5e-9           # response starts this long before slot 0
+PULSE_LENGTH = 4.0e-9
+PULSE_DT = 5e-12
+TAIL_LENGTH = 0.5e-9            # end of the response that must be quiet
+TAIL_LIMIT = 0.01               # of the supply
+QUIET_LIMIT = 0.002             # of the supply, two all-zeros words against each other
+QUIET_LENGTH = 2.5e-9           # compared at the end of the word before the victim's
+PULSE_STOP = 14.6e-9            # frame time, room for 6.1 ns of transmit latency
+NEIGHBOUR_STOP = 18.6e-9
+LATCH_MUXES = ("xm04", "xm15", "xm26", "xm37", "xeven", "xodd", "xlast")
+
+# slicer search
+SLICER_CODES = (0, 8, 15, 16, 24, 31, 32, 33, 40, 47, 48, 56, 63)
+SLICER_CHECK_CODES = (20, 44)
+SLICER_WIDE = 0.256             # bracket of codes 0, 32 and 63, 11 halvings
+SLICER_NARROW = 0.012           # bracket about the guess at other codes, 7 halvings
+SLICER_RESOLUTION = 0.25e-3
+
+# wake run
+WAKE_CODE = 63
+WAKE_RELEASE = 2e-9
+WAKE_PERIOD = 2e-9
+WAKE_STOP = 36e-9
+WAKE_SETTLED = 4                # last edges that give the settled delay
+DIVIDER_RELEASE = 0.3e-9
+DIVIDER_STOP = 7.5e-9
+WAKE_TOLERANCE = 2e-12
+
+# direct strobe check
+CHECK_CODES = (20, 40)
+CHECK_STOP = 16e-9              # frame time
+PAIR_WINDOW = 0.4e-9
+
+
+class BlockError(ValueError):
+    """A block run whose figures cannot be measured."""
+
+
+# ---------------------------------------------------------------------------
+# Shared deck parts
+# ---------------------------------------------------------------------------
+
+def kit_subcircuits(names, netlist_text):
+    text = KIT_CELLS.read_text()
+    found = []
+    for name in names:
+        if f".subckt {name} " in netlist_text:
+            continue
+        start = text.find(f".subckt {name} ")
+        stop = text.find(".ends", start)
+        if start < 0 or stop < 0:
+            raise BlockError(f"kit cell {name} not found in {KIT_CELLS}")
+        found.append(text[start:stop] + ".ends")
+    return "\n".join(found)
+
+
+def control(saved, analysis, data, extra=()):
+    return [
+        ".control",
+        "set num_threads=1",
+        "option klu",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=9",
+        f"save {' '.join(saved)}",
+        analysis,
+        *extra,
+        f"wrdata {data} {' '.join(saved)}",
+        ".endc",
+        ".end",
+    ]
+
+
+def code_sources(prefix, code, vdd):
+    return [f"v{prefix}{bit} {prefix}{bit} 0 {vdd * ((code >> bit) & 1)}" for bit in range(6)]
+
+
+def pwl_steps(steps, edge):
+    """PWL text for (time, level) steps with a fixed edge time."""
+    points = []
+    previous = None
+    for when, level in steps:
+        if previous is None:
+            points.append((0.0, level))
+        elif level != previous:
+            points += [(when, previous), (when + edge, level)]
+        previous = level
+    return " ".join(f"{t:.6e} {v:.6g}" for t, v in points)
+
+
+# ---------------------------------------------------------------------------
+# Transmit, channel and receive pads
+# ---------------------------------------------------------------------------
+# The victim's transient carries its pulse in word VICTIM_WORD with the
+# strobe running from word 0, and is taken less the all-zeros word before
+# it, at the same phase. The operating point of a latch tree is either of
+# its stored states, so the victim tree's operating point is found with its nodes held at stored zeros and its
+# pad is quiet from the start.
+#
+# The neighbours are bench sources, so their pulses come from a second deck
+# with the victim's driver held low by its predriver, in words 1 and 2 of
+# the same frame. The tree that drives that predriver in the lane holds a
+# static low while the victim sends zeros, so it is left out.
+#
+# The transmit clock buffer carries the lane's load of the seven other
+# trees (tx_tree_load, m = 7), and the receive pins have the lane's routes.
+
+def serial_bits(words, ones):
+    bits = [0] * (words * 8)
+    for word in ones:
+        bits[8 * word] = 1
+    return bits
+
+
+def transmit_lines(vdd, words, receive=()):
+    victim = serial_bits(words, [VICTIM_WORD])
+    strobe = [1, 0] * (words * 4)
+    lines = [
+        "",
+        "* supply",
+        f"vdd vdd 0 {vdd}",
+        "",
+        "* bench clocks through 50 ohm",
+    ]
+    for name, period in (("c1", 1e-9), ("c2", 2e-9), ("c4", 4e-9)):
+        lines.append(f"v{name} {name}_src 0 pulse(0 {vdd} {T0 - EDGE / 2:.4e} "
+                     f"{EDGE:.3e} {EDGE:.3e} {period / 2 - EDGE:.4e} {period:.4e})")
+        lines.append(f"r{name} {name}_src {name} 50")
+
+    lines += ["", "* 16:8 stage of the RTL: PWL into kit buffers"]
+    for k in range(8):
+        for name, bits in (("vd", victim), ("sp", strobe), ("sn", [1 - b for b in strobe])):
+            steps = [(T0 + n * WORD + DATA_LAUNCH, vdd * bits[8 * n + k]) for n in range(words)]
+            lines.append(f"v{name}{k} {name}{k}_src 0 pwl({pwl_steps(steps, DATA_EDGE)})")
+            lines.append(f"xb{name}{k} {name}{k} {name}{k}_src vdd 0 sg13g2_buf_2")
+
+    lines += ["", "* neighbours sending zeros through 30 ohm"]
+    for side in NEIGHBOUR_WORDS:
+        lines.append(f"vn{side} near_{side}_src 0 0")
+        lines.append(f"rn{side} near_{side}_src near_{side} 30")
+
+    lines += ["", "* victim tree starts from stored zeros"]
+    for mux in LATCH_MUXES:
+        for node, level in (("x0", vdd), ("y0", 0), ("x1", vdd), ("y1", 0),
+                            ("x2", vdd), ("y2", 0), ("m", vdd)):
+            lines.append(f".ic v(xtxv.xtree.{mux}.{node})={level}")
+    for node in ("xtree.s04", "xtree.s15", "xtree.s26", "xtree.s37", "xtree.even",
+                 "xtree.odd", "serial"):
+        lines.append(f".ic v(xtxv.{node})=0")
+
+    vd = " ".join(f"vd{k}" for k in range(8))
+    sp = " ".join(f"sp{k}" for k in range(8))
+    sn = " ".join(f"sn{k}" for k in range(8))
+    clocks = "c1t c1c c2t c2c c4t c4c"
+    lines += [
+        "",
+        "* transmit clocks and the ten trees of the byte",
+        "xtxclk c1 c2 c4 c1t c1c c2t c2c c4t c4c vdd 0 tx_clock_buffer",
+        f"xtxv {vd} {clocks} pad_tx vdd 0 tx_pin",
+        f"xtxsp {sp} {clocks} spad_p vdd 0 tx_pin",
+        f"xtxsn {sn} {clocks} spad_n vdd 0 tx_pin",
+    ]
+    lines.append(f"xtrees {clocks} vdd 0 tx_tree_load m=7")
+    lines += [
+        "",
+        "* interposer and receive pads",
+        "xstrobe spad_p spad_n rpad_p rpad_n 0 strobe_pair",
+        "xpad_sp rpad_p vdd 0 pad_esd",
+        "xpad_sn rpad_n vdd 0 pad_esd",
+    ] + receive_pin_lines(vdd)
+    return lines + list(receive)
+
+
+def receive_pin_lines(vdd):
+    lines = [
+        "xdata near_a pad_tx near_b far_a pad_rx far_b 0 data_lines",
+        "xpad_rx pad_rx vdd 0 pad_esd",
+        "xpad_a far_a vdd 0 pad_esd",
+        "xpad_b far_b vdd 0 pad_esd",
+        "",
+        "* pad to slicer routes, 100 um of Metal3 as in the lane",
+    ]
+    for pad, node in (("pad_rx", "slicer_in"), ("far_a", "slicer_in_a"), ("far_b", "slicer_in_b")):
+        lines += [f"xr{node} {pad} {node} Rparasitic R=10.3",
+                  f"c{node}_near {pad} 0 10f",
+                  f"c{node}_far {node} 0 10f"]
+    return lines + [
+        "",
+        "* victim slicers on bench clocks, Vref from 1 kohm and 10 pF",
+        f"vclk clk_src 0 pulse(0 {vdd} {T0 + 0.25e-9:.4e} 40p 40p 460p 1n)",
+        f"vclkb clkb_src 0 pulse(0 {vdd} {T0 + 0.75e-9:.4e} 40p 40p 460p 1n)",
+        "rclk clk_src sclk 50",
+        "rclkb clkb_src sclkb 50",
+        f"vvref vref_src 0 {0.5 * vdd}",
+        "rvref vref_src vref 1k",
+        "cvref vref 0 10p",
+        "vcal cal 0 0",
+    ] + code_sources("trim", TRIM_MID, vdd) + [
+        "xsr slicer_in vref sclk cal trim0 trim1 trim2 trim3 trim4 trim5 dr vdd 0 rx_slicer",
+        "xsf slicer_in vref sclkb cal trim0 trim1 trim2 trim3 trim4 trim5 df vdd 0 rx_slicer",
+    ]
+
+
+def neighbour_deck(run, stop, data="neighbours.dat"):
+    vdd = run.vdd
+    words = int(np.ceil((stop - T0) / WORD)) + 1
+    lines = [
+        "* neighbour pulses, written by alnstrobe.model_blocks",
+        f".include {run.header}",
+        f".include {run.netlist}",
+        f".include {CHANNEL / 'data_lines.spice'}",
+        "",
+        f"vdd vdd 0 {vdd}",
+        "",
+        "* victim sending zeros",
+        "vserial serial 0 0",
+        "xpre serial gatep gaten vdd 0 tx_predriver",
+        "xdrv gatep gaten pad_tx vdd 0 tx_driver",
+        "xesd pad_tx vdd 0 pad_esd",
+        "",
+        "* neighbours through 30 ohm with driver-like edges",
+    ]
+    for side, word in NEIGHBOUR_WORDS.items():
+        bits = serial_bits(words, [word])
+        steps = [(T0 + NEIGHBOUR_LATENCY + n * UI, vdd * bit) for n, bit in enumerate(bits)]
+        lines.append(f"vn{side} near_{side}_src 0 pwl({pwl_steps(steps, NEIGHBOUR_EDGE)})")
+        lines.append(f"rn{side} near_{side}_src near_{side} 30")
+    lines += [""] + receive_pin_lines(vdd)
+    lines += [""] + control(["v(slicer_in)"], f"tran 5p {stop:.4e} 0 20p", data)
+    return "\n".join(lines) + "\n"
+
+
+def transmit_deck(run, title, stop, receive=(), saved=(), data="pulse.dat"):
+    netlist = Path(run.netlist).read_text()
+    words = int(np.ceil((stop - T0) / WORD)) + 1
+    lines = [
+        f"* {title}, written by alnstrobe.model_blocks",
+        f".include {run.header}",
+        f".include {run.netlist}",
+        kit_subcircuits(("sg13g2_buf_2",), netlist),
+        f".include {LEVELS / 'tx_serializer.spice'}",
+        f".include {LEVELS / 'tx_pin.spice'}",
+        f".include {LEVELS / 'tx_tree_load.spice'}",
+        f".include {CHANNEL / 'data_lines.spice'}",
+        f".include {CHANNEL / 'strobe_pair.spice'}",
+    ] + transmit_lines(run.vdd, words, receive)
+    saved = ["v(pad_tx)", "v(slicer_in)", "v(rpad_p)", "v(rpad_n)", *saved]
+    lines += [""] + control(saved, f"tran 5p {stop:.4e} 0 20p", data)
+    return "\n".join(lines) + "\n"
+
+
+def pulse_response(t, v, start, words_back, length=PULSE_LENGTH, dt=PULSE_DT):
+    """Response from `start` on a grid of dt, less the waveform `words_back`
+    words earlier."""
+    grid = start + dt * np.arange(int(round(length / dt)) + 1)
+    try:
+        now = sample(t, v, grid)
+        earlier = sample(t, v, grid - words_back * WORD)
+    except WaveformError as error:
+        raise BlockError(f"pulse window at {start * 1e9:.3f} ns: {error}") from error
+    return now - earlier
+
+
+def quiet_difference(t, v, start, length=QUIET_LENGTH):
+    """Largest difference between the `length` before start and the same
+    stretch one word earlier."""
+    grid = np.linspace(start - length, start, 401)
+    try:
+        return float(np.max(np.abs(sample(t, v, grid) - sample(t, v, grid - WORD))))
+    except WaveformError as error:
+        raise BlockError(f"quiet words before {start * 1e9:.3f} ns: {error}") from error
+
+
+def tail(response, dt=PULSE_DT, length=TAIL_LENGTH):
+    """Largest magnitude over the last `length` of a response."""
+    count = max(1, int(round(length / dt)))
+    return float(np.max(np.abs(np.asarray(response)[-count:])))
+
+
+def worst(figures):
+    """Name and value of the largest figure of a dict."""
+    if not figures:
+        raise BlockError("no figures to pick the worst of")
+    name = max(figures, key=lambda key: figures[key])
+    return name, figures[name]
+
+
+def edge_near(t, v, level, direction, nominal, window=UI / 2):
+    """The one crossing within `window` of `nominal`."""
+    found = crossings(t, v, level, direction)
+    inside = found[np.abs(found - nominal) < window]
+    if inside.size != 1:
+        raise BlockError(f"{inside.size} {direction} crossings within {window * 1e12:.0f} ps "
+                         f"of {nominal * 1e9:.3f} ns, one expected")
+    return float(inside[0])
+
+
+def first_edge_after(t, v, level, direction, after):
+    found = crossings(t, v, level, direction)
+    found = found[found > after]
+    if found.size == 0:
+        raise BlockError(f"no {direction} crossing after {after * 1e9:.3f} ns")
+    return float(found[0])
+
+
+def pulse_set(t, pad, frame_start, pulses, vdd):
+    """Responses of the named pulses {name: word}, each less the all-zeros
+    word before word 1, with the tail and periodicity figures."""
+    baseline_start = T0 + frame_start
+    responses, tails = {}, {}
+    for name, word in pulses.items():
+        responses[name] = pulse_response(t, pad, T0 + word * WORD + frame_start, word)
+        tails[name] = tail(responses[name])
+    tail_name, tail_worst = worst(tails)
+    if tail_worst > TAIL_LIMIT * vdd:
+        raise BlockError(f"{tail_name} response still moves {tail_worst * 1e3:.1f} mV at the "
+                         f"end of its {PULSE_LENGTH * 1e9:.1f} ns window")
+    quiet = quiet_difference(t, pad, baseline_start + WORD)
+    if quiet > QUIET_LIMIT * vdd:
+        raise BlockError(f"the all-zeros word differs from the one before by "
+                         f"{quiet * 1e3:.1f} mV, so the baseline is not periodic")
+    before = (t > baseline_start) & (t < baseline_start + WORD)
+    return responses, tail_worst, quiet, float(np.mean(pad[before]))
+
+
+def measure_pulses(victim_path, neighbour_path, vdd):
+    wave = read_wrdata(victim_path, ["v(pad_tx)", "v(slicer_in)", "v(rpad_p)", "v(rpad_n)"])
+    t = wave["time"]
+
+    # transmit latency from the victim's pulse at its own pad
+    launch = T0 + VICTIM_WORD * WORD
+    victim_rise = first_edge_after(t, wave["v(pad_tx)"], vdd / 2, "rise", launch)
+    victim_fall = first_edge_after(t, wave["v(pad_tx)"], vdd / 2, "fall", victim_rise)
+    width = victim_fall - victim_rise
+    if not 0.6 * UI < width < 1.4 * UI:
+        raise BlockError(f"victim pulse at the transmit pad is {width * 1e12:.0f} ps wide, "
+                         f"one UI expected")
+    tx_latency = victim_rise - launch
+    frame_start = tx_latency - PULSE_BEFORE
+
+    victim, victim_tail, victim_quiet, baseline = pulse_set(
+        t, wave["v(slicer_in)"], frame_start, {"victim": VICTIM_WORD}, vdd)
+
+    neighbours = read_wrdata(neighbour_path, ["v(slicer_in)"])
+    aggressors, aggressor_tail, aggressor_quiet, _ = pulse_set(
+        neighbours["time"], neighbours["v(slicer_in)"], frame_start,
+        {f"neighbour_{side}": word for side, word in NEIGHBOUR_WORDS.items()}, vdd)
+
+    # the strobe's rising crossing at the pads that starts slot 0
+    strobe = wave["v(rpad_p)"] - wave["v(rpad_n)"]
+    strobe_rise = edge_near(t, strobe, 0.0, "rise", T0 + STROBE_WORD * WORD + tx_latency) \
+        - T0 - STROBE_WORD * WORD
+
+    return {
+        "tx_latency_s": tx_latency,
+        "pulse": {
+            "dt_s": PULSE_DT,
+            "t0_s": frame_start,
+            "victim_v": [float(x) for x in victim["victim"]],
+            "neighbour_a_v": [float(x) for x in aggressors["neighbour_a"]],
+            "neighbour_b_v": [float(x) for x in aggressors["neighbour_b"]],
+            "baseline_v": baseline,
+        },
+        "strobe_pad_rise_s": strobe_rise,
+        "figures": {
+            "tx_latency_ps": tx_latency * 1e12,
+            "pulse_peak_mv": float(np.max(victim["victim"])) * 1e3,
+            "neighbour_a_peak_mv": float(np.max(np.abs(aggressors["neighbour_a"]))) * 1e3,
+            "neighbour_b_peak_mv": float(np.max(np.abs(aggressors["neighbour_b"]))) * 1e3,
+            "pulse_tail_mv": max(victim_tail, aggressor_tail) * 1e3,
+            "pulse_quiet_mv": max(victim_quiet, aggressor_quiet) * 1e3,
+            "strobe_pad_rise_ps": strobe_rise * 1e12,
+        },
+    }
+
+
+# ---------------------------------------------------------------------------
+# Strobe delay per code
+# ---------------------------------------------------------------------------
+
+def compose_strobe(pad_rise, delays):
+    """Frame times of clk and clkb rise per code from the strobe's pad
+    crossing and the pad-to-clock delays of the sweep."""
+    delays = np.asarray(delays, dtype=float)
+    if delays.shape != (CODES, 2):
+        raise BlockError(f"strobe sweep gave {delays.shape}, ({CODES}, 2) expected")
+    if not np.all(np.isfinite(delays)):
+        raise BlockError("strobe sweep holds a non-finite delay")
+    rise = pad_rise + delays[:, 0]
+    fall = pad_rise + delays[:, 1]
+    gap = fall - rise
+    if np.any(gap <= 0) or np.any(gap >= 2 * UI):
+        raise BlockError(f"clkb rise lies {gap.min() * 1e12:.0f} to {gap.max() * 1e12:.0f} ps "
+                         f"after clk rise, not inside 2 UI")
+    return {"rise_sample_s": [float(x) for x in rise], "fall_sample_s": [float(x) for x in fall]}
+
+
+def check_receive(codes_by_slot):
+    """Receive path of the direct strobe check, code held by sources."""
+    return [
+        "",
+        "* strobe path and its lane loads",
+        f"iref vdd iref_in {{iref}}",
+        "vpark park 0 0",
+        f"vreset reset 0 pwl(0 {{vdd}} {T0 + 2.5e-9:.4e} {{vdd}} {T0 + 2.55e-9:.4e} 0)",
+        f"vgate gate 0 pwl(0 0 {T0 + 4.5e-9:.4e} 0 {T0 + 4.55e-9:.4e} {{vdd}})",
+    ] + [f"vdcode{bit} dcode{bit} 0 0" for bit in range(6)] + [
+        "xrxs rpad_p rpad_n park dcode0 dcode1 dcode2 dcode3 dcode4 dcode5 iref_in sdel vdd 0 rx_strobe",
+        "xrxclk sdel gate reset clk clkb clk4 vdd 0 rx_clock_buffer",
+        "vpad pad_src 0 {0.6*vdd}",
+        "rpad pad_src pad 50",
+    ] + strobe_path.pin_loads()
+
+
+def check_deck(run, codes, data_prefix):
+    text = transmit_deck(run, "direct strobe check", T0 + CHECK_STOP, check_receive(codes),
+                         saved=("v(clk)", "v(clkb)"), data="check.dat")
+    # one transient per code, with the code altered between them
+    runs = []
+    for code in codes:
+        runs += [f"alter vdcode{bit} dc = {run.vdd * ((code >> bit) & 1)}" for bit in range(6)]
+        runs += [f"tran 5p {T0 + CHECK_STOP:.4e} 0 10p",
+                 f"wrdata {data_prefix}{code:02d}.dat v(rpad_p) v(rpad_n) v(clk) v(clkb)",
+                 "destroy all"]
+    head, _, _ = text.partition(".control")
+    body = [".control", "set num_threads=1", "option klu", "set wr_singlescale",
+            "set wr_vecnames", "option numdgt=9", "save v(rpad_p) v(rpad_n) v(clk) v(clkb)"]
+    return head + "\n".join(body + runs + [".endc", ".end"]) + "\n"
+
+
+def direct_strobe(t, strobe, clk, clkb, vdd, tx_latency, predicted, window=PAIR_WINDOW):
+    """Frame times of the clk rise nearest the predicted one, and of the
+    clkb rise after it, for the strobe rise in slot 0 of STROBE_WORD.
+
+    Both strobe trees start from their operating point, so the first edges
+    at the pads can be runts, and the rises are paired with the prediction
+    rather than counted. A rise further than `window` from it fails.
+    """
+    shift = T0 + STROBE_WORD * WORD
+    edge_near(t, strobe, 0.0, "rise", shift + tx_latency)
+    rises_clk = crossings(t, clk, vdd / 2, "rise") - shift
+    if rises_clk.size == 0:
+        raise BlockError("clk never rises")
+    nearest = rises_clk[np.argmin(np.abs(rises_clk - predicted))]
+    if abs(nearest - predicted) > window:
+        raise BlockError(f"no clk rise within {window * 1e12:.0f} ps of the composed "
+                         f"{predicted * 1e9:.3f} ns")
+    after = crossings(t, clkb, vdd / 2, "rise") - shift
+    after = after[after > nearest]
+    if after.size == 0:
+        raise BlockError("no clkb rise after the timed clk rise")
+    return float(nearest), float(after[0])
+
+
+# ---------------------------------------------------------------------------
+# Vref per code
+# ---------------------------------------------------------------------------
+
+def vref_deck(run, data):
+    vdd = run.vdd
+    lines = [
+        "* Vref per code, written by alnstrobe.model_blocks",
+        f".include {run.header}",
+        f".include {run.netlist}",
+        "",
+        f"vdd vdd 0 {vdd}",
+        "vcodeval codeval 0 0",
+    ]
+    for bit in range(6):
+        lines.append(f"bcode{bit} cds{bit} 0 v = {vdd} * (floor((v(codeval) + 0.25) / {2 ** bit}) "
+                     f"- 2 * floor((v(codeval) + 0.25) / {2 ** (bit + 1)}))")
+        lines.append(f"rcode{bit} cds{bit} code{bit} 100")
+    lines += [
+        "xvref code0 code1 code2 code3 code4 code5 vref vdd 0 rx_vref",
+        "",
+        "* sixteen slicers on Vref, clocks low",
+        f"vdata data_src 0 {0.6 * vdd}",
+        "rdata data_src data 50",
+        "vclk clk 0 0",
+        "vcal cal 0 0",
+    ] + code_sources("trim", TRIM_MID, vdd)
+    for k in range(16):
+        lines.append(f"xs{k} data vref clk cal trim0 trim1 trim2 trim3 trim4 trim5 out{k} "
+                     f"vdd 0 rx_slicer")
+    lines += control(["v(codeval)", "v(vref)"], "dc vcodeval 0 63 1", data)
+    return "\n".join(lines) + "\n"
+
+
+def measure_vref(data_path, vdd):
+    """Vref per code from the wrdata file of the dc sweep, whose scale
+    column ngspice names v-sweep."""
+    data_path = Path(data_path)
+    try:
+        text = data_path.read_text()
+    except OSError as error:
+        raise BlockError(f"{data_path}: cannot read ({error.strerror})") from error
+    header, _, body = text.partition("\n")
+    if header.split()[:1] != ["v-sweep"]:
+        raise BlockError(f"{data_path}: not a dc sweep, header {header[:60]!r}")
+    swept = data_path.with_name(data_path.stem + "_levels.dat")
+    swept.write_text(header.replace("v-sweep", "time", 1) + "\n" + body)
+    wave = read_wrdata(swept, ["v(vref)"])
+    codes = wave["time"]
+    if codes.size != CODES or not np.allclose(codes, np.arange(CODES)):
+        raise BlockError(f"{data_path}: Vref sweep has {codes.size} points, codes 0 to 63 expected")
+    level = wave["v(vref)"]
+    if not np.all(np.diff(level) > 0):
+        raise BlockError(f"{data_path}: Vref is not monotonic in the code")
+    if not (0 < level[0] and level[-1] < vdd):
+        raise BlockError(f"{data_path}: Vref leaves the supply range")
+    return [float(x) for x in level]
+
+
+# ---------------------------------------------------------------------------
+# Slicer threshold per trim code
+# ---------------------------------------------------------------------------
+# A bisection on the input's offset from the reference for each code, run in
+# ngspice's control language. Each step is a 1.6 ns transient with clk rising
+# at 0.1 and 1.1 ns, and the decision of the second edge is used, because the
+# first starts from the SR latch's operating point. The threshold is not
+# linear in the code (the carry into bit 5 steps back), so codes other than
+# 0, 32 and 63 are searched about a parabola through those three.
+
+def slicer_deck(run, vref, codes, bracket, steps, polarity):
+    vdd = run.vdd
+    lines = [
+        "* slicer threshold per trim code, written by alnstrobe.model_blocks",
+        f".include {run.header}",
+        f".include {run.netlist}",
+        "",
+        f"vdd vdd 0 {vdd}",
+        "vcal cal 0 0",
+    ] + code_sources("trim", TRIM_MID, vdd) + [
+        f"vclk clk_src 0 pulse(0 {vdd} 0.1n 40p 40p 460p 1n)",
+        "rclk clk_src clk 50",
+        f"vref ref_src 0 {vref}",
+        "rref ref_src ref 1k",
+        "cref ref 0 625f",
+        f"vdata data_src 0 {vref}",
+        "rdata data_src in 50",
+        "xdut in ref clk cal trim0 trim1 trim2 trim3 trim4 trim5 out vdd 0 rx_slicer",
+        "xload load out vdd 0 sg13g2_inv_1",
+        "",
+        ".control",
+        "set num_threads=1",
+        f"let vmid = {vdd / 2}",
+    ]
+    for code, (low, high) in zip(codes, bracket):
+        lines += [f"alter vtrim{bit} dc = {vdd * ((code >> bit) & 1)}" for bit in range(6)]
+        lines += [
+            f"let low = {low}",
+            f"let high = {high}",
+            "let step = 0",
+            f"while step < {steps}",
+            "  let middle = (low + high) / 2",
+            f"  alter vdata dc = {vref} + middle",
+            "  tran 5p 1.6n 0 20p",
+            "  meas tran decision find v(out) at=1.55n",
+            f"  if (decision gt vmid) eq {1 if polarity > 0 else 0}",
+            "    let high = middle",
+            "  else",
+            "    let low = middle",
+            "  end",
+            "  destroy all",
+            "  let step = step + 1",
+            "end",
+            "let threshold = (low + high) / 2",
+            f"echo \"threshold_{code} = $&threshold\"",
+        ]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def polarity_deck(run, vref, swing=0.1):
+    vdd = run.vdd
+    lines = slicer_deck(run, vref, [], [], 0, 1).split(".control")[0].splitlines()
+    lines += [
+        ".control",
+        "set num_threads=1",
+        f"alter vdata dc = {vref + swing}",
+        "tran 5p 1.6n 0 20p",
+        "meas tran above find v(out) at=1.55n",
+        "echo \"decision_above = $&above\"",
+        "destroy all",
+        f"alter vdata dc = {vref - swing}",
+        "tran 5p 1.6n 0 20p",
+        "meas tran below find v(out) at=1.55n",
+        "echo \"decision_below = $&below\"",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def read_figures(log_path, names):
+    """name = value lines of an ngspice log; every name must be there once."""
+    try:
+        text = Path(log_path).read_text(errors="replace")
+    except OSError as error:
+        raise BlockError(f"{log_path}: cannot read ({error.strerror})") from error
+    figures = {}
+    for name in names:
+        found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
+        if len(found) != 1:
+            raise BlockError(f"{log_path}: {name} printed {len(found)} times, once expected")
+        try:
+            value = float(found[0])
+        except ValueError:
+            raise BlockError(f"{log_path}: {name} = {found[0]!r} is not a number") from None
+        if not np.isfinite(value):
+            raise BlockError(f"{log_path}: {name} is not finite")
+        figures[name] = value
+    return figures
+
+
+def polarity_of(above, below, vdd):
+    high_above = above > vdd / 2
+    high_below = below > vdd / 2
+    if high_above == high_below:
+        raise BlockError(f"slicer gives the same decision 100 mV above and below Vref "
+                         f"({above:.3f} and {below:.3f} V)")
+    return 1 if high_above else -1
+
+
+def trim_table(measured, check_codes=()):
+    """Threshold per code relative to TRIM_MID, interpolated between the
+    measured codes. Returns (trim_v for all codes, largest error at the
+    check codes, which are measured but left out of the interpolation)."""
+    used = {code: value for code, value in measured.items() if code not in check_codes}
+    if 0 not in used or CODES - 1 not in used or TRIM_MID not in used:
+        raise BlockError("trim needs codes 0, 32 and 63 measured")
+    codes = np.array(sorted(used))
+    values = np.array([used[code] for code in codes]) - used[TRIM_MID]
+    table = np.interp(np.arange(CODES), codes, values)
+    for code in codes:
+        table[code] = used[code] - used[TRIM_MID]
+    errors = [abs(table[code] - (measured[code] - used[TRIM_MID])) for code in check_codes]
+    return [float(x) for x in table], max(errors) if errors else 0.0
+
+
+def bisection_edges(measured, bracket, resolution):
+    """Codes whose threshold ended at an end of its bracket."""
+    return [code for code, (low, high) in bracket.items()
+            if min(measured[code] - low, high - measured[code]) < resolution]
+
+
+# ---------------------------------------------------------------------------
+# Bias wake and divider
+# ---------------------------------------------------------------------------
+# The wake is one transient at WAKE_CODE, with the strobe at half rate to
+# hold its cost, and rx_clock_buffer as the line's load. The divider is a
+# short transient at code 0 with the lane's clock loads. In both the
+# divider's reset is released while the bias is parked, so the first clk
+# rise after park release is the first that the divider counts, as after
+# idle exit.
+
+def wake_deck(run, data, code=WAKE_CODE, release=WAKE_RELEASE, period=WAKE_PERIOD,
+              stop=WAKE_STOP, loads=False):
+    vdd = run.vdd
+    lines = [
+        "* strobe bias wake, written by alnstrobe.model_blocks",
+        f".include {run.header}",
+        f".include {run.netlist}",
+        "",
+        f"vdd vdd 0 {vdd}",
+        f"vtrue true_src 0 pulse(0 {vdd} 0.2n 60p 60p {period / 2 - 60e-12:.4e} {period:.4e})",
+        f"vcomp comp_src 0 pulse({vdd} 0 0.2n 60p 60p {period / 2 - 60e-12:.4e} {period:.4e})",
+        "rtrue true_src inp 30",
+        "rcomp comp_src inn 30",
+        "xpadp inp vdd 0 pad_esd",
+        "xpadn inn vdd 0 pad_esd",
+        f"iref vdd iref {run.iref}",
+        f"vpark park 0 pwl(0 {vdd} {release:.4e} {vdd} {release + 50e-12:.4e} 0)",
+        f"vreset reset 0 pwl(0 {vdd} 0.1n {vdd} 0.15n 0)",
+        f"vgate gate 0 {vdd}",
+    ] + code_sources("code", code, vdd) + [
+        "xstrobe inp inn park code0 code1 code2 code3 code4 code5 iref out vdd 0 rx_strobe",
+        "xbuffer out gate reset clk clkb clk4 vdd 0 rx_clock_buffer",
+    ]
+    if loads:
+        lines += [
+            "",
+            "* slicer inputs of the lane loads, static",
+            f"vpad pad_src 0 {0.6 * vdd}",
+            "rpad pad_src pad 50",
+            f"vvref vref_src 0 {0.5 * vdd}",
+            "rvref vref_src vref 1k",
+        ] + strobe_path.pin_loads()
+    lines += control(["v(inp)", "v(inn)", "v(out)", "v(clk)", "v(clk4)"],
+                     f"tran 5p {stop:.4e} 0 20p", data)
+    return "\n".join(lines) + "\n"
+
+
+def wake_time(t, strobe, out, vdd, release, period=WAKE_PERIOD, tolerance=WAKE_TOLERANCE,
+              settled_edges=WAKE_SETTLED):
+    """Time from park release to the first output rise after which every
+    edge's delay lies within `tolerance` of the settled delay, the mean of
+    the last `settled_edges`.
+
+    Edges that arrive while parked are lost, so the delay is taken modulo
+    the strobe period from the last input rise and then unwrapped. The
+    settled delay is therefore known only to a whole period.
+    """
+    rises_in = crossings(t, strobe, 0.0, "rise")
+    rises_out = crossings(t, out, vdd / 2, "rise")
+    rises_out = rises_out[rises_out > release]
+    if rises_out.size < settled_edges + 3:
+        raise BlockError(f"only {rises_out.size} output rises after park release, "
+                         f"{settled_edges + 3} needed")
+    delays = []
+    for rise in rises_out:
+        before = rises_in[rises_in < rise]
+        if before.size == 0:
+            raise BlockError("output rise with no strobe rise before it")
+        delays.append(rise - before[-1])
+    delays = np.unwrap(np.array(delays) * 2 * np.pi / period) * period / (2 * np.pi)
+    settled = float(np.mean(delays[-settled_edges:]))
+    outside = np.nonzero(np.abs(delays - settled) > tolerance)[0]
+    if outside.size and outside[-1] >= delays.size - settled_edges:
+        raise BlockError("strobe delay had not settled by the end of the wake run")
+    first_good = outside[-1] + 1 if outside.size else 0
+    return float(rises_out[first_good] - release), settled
+
+
+# ---------------------------------------------------------------------------
+# Extraction
+# ---------------------------------------------------------------------------
+
+def _cpu():
+    return bench.cpu_minutes()
+
+
+def timed(name, cpu, action):
+    before = _cpu()
+    result = action()
+    cpu[name] = _cpu() - before
+    return result
+
+
+def run_slicer(run, workdir, vref):
+    vdd = run.vdd
+    deck = workdir / "slicer_polarity.sp"
+    deck.write_text(polarity_deck(run, vref))
+    bench.ngspice(deck, "model_blocks")
+    decisions = read_figures(deck.with_suffix(".log"), ["decision_above", "decision_below"])
+    polarity = polarity_of(decisions["decision_above"], decisions["decision_below"], vdd)
+
+    # the ends and the middle first, over a wide bracket
+    ends = (0, TRIM_MID, CODES - 1)
+    brackets = {code: (-SLICER_WIDE, SLICER_WIDE) for code in ends}
+    deck = workdir / "slicer_ends.sp"
+    deck.write_text(slicer_deck(run, vref, ends, [brackets[c] for c in ends], 11, polarity))
+    bench.ngspice(deck, "model_blocks")
+    values = read_figures(deck.with_suffix(".log"), [f"threshold_{c}" for c in ends])
+    measured = {code: values[f"threshold_{code}"] for code in ends}
+
+    # the rest about a parabola through the three
+    curve = np.polyfit(ends, [measured[code] for code in ends], 2)
+    others = [code for code in SLICER_CODES + SLICER_CHECK_CODES if code not in ends]
+    for code in others:
+        guess = float(np.polyval(curve, code))
+        brackets[code] = (guess - SLICER_NARROW, guess + SLICER_NARROW)
+    deck = workdir / "slicer_codes.sp"
+    deck.write_text(slicer_deck(run, vref, others, [brackets[c] for c in others], 7, polarity))
+    bench.ngspice(deck, "model_blocks")
+    values = read_figures(deck.with_suffix(".log"), [f"threshold_{c}" for c in others])
+    measured.update({code: values[f"threshold_{code}"] for code in others})
+
+    stuck = bisection_edges(measured, brackets, SLICER_RESOLUTION)
+    if stuck:
+        raise BlockError(f"slicer threshold at codes {stuck} ended at its bracket's end")
+    trim, error = trim_table(measured, SLICER_CHECK_CODES)
+    return {"offset_v": float(measured[TRIM_MID]), "trim_v": trim, "polarity": polarity}, \
+        {"slicer_offset_mv": measured[TRIM_MID] * 1e3,
+         "trim_low_mv": trim[0] * 1e3, "trim_high_mv": trim[-1] * 1e3,
+         "trim_interpolation_error_mv": error * 1e3}
+
+
+def divider_start(t, clk, clk4, vdd, release):
+    """Count (1 first) of the clk rise after release that clk4 first
+    follows, and the delay from it to that clk4 rise."""
+    clk_rises = crossings(t, clk, vdd / 2, "rise")
+    clk_rises = clk_rises[clk_rises > release]
+    clk4_rises = crossings(t, clk4, vdd / 2, "rise")
+    clk4_rises = clk4_rises[clk4_rises > release]
+    if clk4_rises.size == 0 or clk_rises.size == 0:
+        raise BlockError(f"{clk_rises.size} clk and {clk4_rises.size} clk4 rises after "
+                         f"park release")
+    before = np.nonzero(clk_rises < clk4_rises[0])[0]
+    if before.size == 0:
+        raise BlockError("clk4 rose before any clk rise")
+    count = int(before[-1]) + 1
+    delay = float(clk4_rises[0] - clk_rises[before[-1]])
+    if not 0 < delay < 1e-9:
+        raise BlockError(f"clk4 rises {delay * 1e12:.0f} ps after its clk rise, "
+                         f"not within one strobe period")
+    return count, delay
+
+
+def run_wake(run, workdir):
+    data = workdir / "wake.dat"
+    deck = workdir / "wake.sp"
+    deck.write_text(wake_deck(run, data.name))
+    bench.ngspice(deck, "model_blocks")
+    wave = read_wrdata(data, ["v(inp)", "v(inn)", "v(out)"])
+    return wake_time(wave["time"], wave["v(inp)"] - wave["v(inn)"], wave["v(out)"],
+                     run.vdd, WAKE_RELEASE)
+
+
+def run_divider(run, workdir):
+    data = workdir / "divider.dat"
+    deck = workdir / "divider.sp"
+    deck.write_text(wake_deck(run, data.name, code=0, release=DIVIDER_RELEASE, period=1e-9,
+                              stop=DIVIDER_STOP, loads=True))
+    bench.ngspice(deck, "model_blocks")
+    wave = read_wrdata(data, ["v(clk)", "v(clk4)"])
+    return divider_start(wave["time"], wave["v(clk)"], wave["v(clk4)"], run.vdd, DIVIDER_RELEASE)
+
+
+def extract(run, workdir, cpu=None, figures=None):
+    """Run every block deck at the run's corner and return the parameters."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    cpu = {} if cpu is None else cpu
+    figures = {} if figures is None else figures
+
+    # transmit, channel and pads
+    def pulses():
+        deck = workdir / "pulse.sp"
+        deck.write_text(transmit_deck(run, "victim pulse and strobe", T0 + PULSE_STOP))
+        bench.ngspice(deck, "model_blocks")
+        deck = workdir / "neighbours.sp"
+        deck.write_text(neighbour_deck(run, T0 + NEIGHBOUR_STOP))
+        bench.ngspice(deck, "model_blocks")
+        return measure_pulses(workdir / "pulse.dat", workdir / "neighbours.dat", run.vdd)
+    transmit = timed("pulse", cpu, pulses)
+    figures.update(transmit["figures"])
+
+    # strobe path per code
+    delays = timed("strobe", cpu, lambda: strobe_path.sweep(
+        run.header, run.netlist, run.vdd, run.iref, workdir))
+    strobe = compose_strobe(transmit["strobe_pad_rise_s"], delays)
+
+    # Vref and slicer
+    def vref():
+        deck = workdir / "vref.sp"
+        deck.write_text(vref_deck(run, "vref.dat"))
+        bench.ngspice(deck, "model_blocks")
+        return measure_vref(workdir / "vref.dat", run.vdd)
+    vref_v = timed("vref", cpu, vref)
+    slicer, slicer_figures = timed("slicer", cpu, lambda: run_slicer(run, workdir, vref_v[VREF_MID]))
+    figures.update(slicer_figures)
+
+    wake, settled = timed("wake", cpu, lambda: run_wake(run, workdir))
+    first_clk4, clk4_delay = timed("divider", cpu, lambda: run_divider(run, workdir))
+    figures["wake_ns"] = wake * 1e9
+    figures["wake_delay_mod_period_ps"] = settled * 1e12
+    figures["clk4_delay_ps"] = clk4_delay * 1e12
+
+    return {
+        "corner": os.environ.get("SIGNOFF_CORNER", "unknown"),
+        "vdd": run.vdd,
+        "ui_s": UI,
+        "tx_latency_s": transmit["tx_latency_s"],
+        "pulse": transmit["pulse"],
+        "strobe": strobe,
+        "vref_v": vref_v,
+        "slicer": slicer,
+        "wake_s": wake,
+        "divider": {"first_clk4_after_rise": first_clk4, "clk4_delay_s": clk4_delay},
+        "source": {"run": f"alnstrobe.model_blocks.extract at the "
+                          f"{os.environ.get('SIGNOFF_CORNER', 'unknown')} corner in {workdir}",
+                   "netlist": str(run.netlist)},
+    }
+
+
+def check_strobe(run, workdir, params, codes=CHECK_CODES):
+    """Direct run of the strobe through pads and channel at two codes,
+    against the composed strobe times. Returns the differences (s)."""
+    deck = workdir / "check.sp"
+    deck.write_text(check_deck(run, codes, "check"))
+    bench.ngspice(deck, "model_blocks")
+    differences = {}
+    for code in codes:
+        wave = read_wrdata(workdir / f"check{code:02d}.dat",
+                           ["v(rpad_p)", "v(rpad_n)", "v(clk)", "v(clkb)"])
+        rise, fall = direct_strobe(wave["time"], wave["v(rpad_p)"] - wave["v(rpad_n)"],
+                                   wave["v(clk)"], wave["v(clkb)"], run.vdd,
+                                   params["tx_latency_s"], params["strobe"]["rise_sample_s"][code])
+        differences[code] = (params["strobe"]["rise_sample_s"][code] - rise,
+                             params["strobe"]["fall_sample_s"][code] - fall)
+    return differences
+
+
+def main():
+    parser = argparse.ArgumentParser(description="block simulations for the lane model")
+    parser.add_argument("--out", required=True, help="parameter file; relative to $SIGNOFF_DIR")
+    parser.add_argument("--check-strobe", action="store_true",
+                        help="also run the strobe directly through pads and channel at two codes")
+    args = parser.parse_args()
+
+    run = bench.environment("model_blocks")
+    cpu, figures = {}, {}
+    try:
+        params = extract(run, run.workdir, cpu, figures)
+        if args.check_strobe:
+            differences = timed("check", cpu, lambda: check_strobe(run, run.workdir, params))
+            for code, (rise, fall) in differences.items():
+                figures[f"check_rise_{code}_ps"] = rise * 1e12
+                figures[f"check_fall_{code}_ps"] = fall * 1e12
+    except (BlockError, WaveformError, strobe_path.StrobePathError) as error:
+        sys.exit(f"model_blocks: {error}")
+
+    corner = params["corner"]
+    params = {"note": f"Generated by python3 -m alnstrobe.model_blocks, run by signoff sim "
+                      f"at the {corner} corner on the schematic netlist with estimated wire "
+                      f"loads, in {run.workdir}.", **params}
+    try:
+        model_params.ModelParams.from_dict(params)
+    except model_params.ModelParamsError as error:
+        sys.exit(f"model_blocks: parameters fail their own check: {error}")
+    out = Path(args.out)
+    if not out.is_absolute():
+        out = run.workdir / out
+    out.write_text(json.dumps(params, indent=1) + "\n")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    for name, minutes in cpu.items():
+        print(f"cpu_{name}_min = {minutes:.4g}")
+    print(f"cpu_min = {bench.cpu_minutes():.4g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,438 @@
+# ---------------------------------------------------------------------------
+# test_model_blocks.py    measurements of the model's block simulations
+# ---------------------------------------------------------------------------
+
+import importlib.util
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "python"))
+
+from alnstrobe import model_blocks as mb  # noqa: E402
+from alnstrobe.waveform import WaveformError  # noqa: E402
+
+VDD = 1.2
+STEP = 1e-12
+
+
+# ---------------------------------------------------------------------------
+# Synthetic waveforms
+# ---------------------------------------------------------------------------
+
+def write_wrdata(path, columns):
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    lines = [" ".join(names)] + [" ".join(f"{x:.9e}" for x in row) for row in rows]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def ramp(t, times, levels, edge=40e-12):
+    """Piecewise-linear steps: level[k] from times[k], with a linear edge."""
+    v = np.full_like(t, levels[0])
+    for start, before, after in zip(times[1:], levels[:-1], levels[1:]):
+        v += (after - before) * np.clip((t - start) / edge, 0.0, 1.0)
+    return v
+
+
+def triangle(t, start, width, height):
+    return height * np.clip(1 - np.abs(t - start - width / 2) / (width / 2), 0, None)
+
+
+def ripple(t):
+    # periodic in one word, like the clock feedthrough of the all-zeros pattern
+    return 1e-3 * np.sin(2 * np.pi * t / mb.WORD) + 0.5e-3 * np.sin(2 * np.pi * t / 1e-9)
+
+
+LATENCY = 5.5e-9
+PAIR_DELAY = 40e-12
+
+
+def victim_files(tmp_path, latency=LATENCY, stop=None):
+    stop = stop or mb.T0 + mb.PULSE_STOP
+    t = np.arange(0, stop, STEP)
+    launch = mb.T0 + mb.VICTIM_WORD * mb.WORD
+    pad_tx = ramp(t, [0, launch + latency - 20e-12, launch + latency + mb.UI - 20e-12],
+                  [0, VDD, 0])
+    pad_rx = ripple(t) + triangle(t, launch + latency + 30e-12, 600e-12, 1.3)
+
+    # strobe 1010 from its first word, slot 0 high, rising at the slot start
+    slots = np.arange(0, stop, mb.UI)
+    levels = [0.0] + [VDD * ((k + 1) % 2) for k in range(slots.size)]
+    strobe_start = mb.T0 + latency + PAIR_DELAY
+    times = [0.0] + list(strobe_start - 20e-12 + slots)
+    rpad_p = ramp(t, times, levels)
+    rpad_n = VDD - rpad_p
+    write_wrdata(tmp_path / "pulse.dat", {"time": t, "v(pad_tx)": pad_tx, "v(slicer_in)": pad_rx,
+                                          "v(rpad_p)": rpad_p, "v(rpad_n)": rpad_n})
+
+    t = np.arange(0, mb.T0 + mb.NEIGHBOUR_STOP, STEP)
+    pad = ripple(t)
+    for side, height in (("a", 0.05), ("b", -0.03)):
+        start = mb.T0 + mb.NEIGHBOUR_WORDS[side] * mb.WORD + latency + 100e-12
+        pad = pad + triangle(t, start, 300e-12, height)
+    write_wrdata(tmp_path / "neighbours.dat", {"time": t, "v(slicer_in)": pad})
+    return tmp_path / "pulse.dat", tmp_path / "neighbours.dat"
+
+
+# ---------------------------------------------------------------------------
+# Lane timing
+# ---------------------------------------------------------------------------
+
+def test_timing_follows_the_lane_bench():
+    spec = importlib.util.spec_from_file_location("lane_bench", ROOT / "benches" / "lane.py")
+    lane = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(lane)
+    assert mb.T0 == lane.T0
+    assert mb.UI == lane.UI
+    assert mb.WORD == lane.WORD
+    assert mb.EDGE == lane.EDGE
+    assert mb.DATA_EDGE == lane.DATA_EDGE
+    assert mb.DATA_LAUNCH == lane.DATA_LAUNCH
+    assert mb.NEIGHBOUR_EDGE == lane.NEIGHBOUR_EDGE
+
+
+# ---------------------------------------------------------------------------
+# Pulses
+# ---------------------------------------------------------------------------
+
+def test_pulse_response_removes_the_periodic_baseline():
+    t = np.arange(0, 20e-9, STEP)
+    start = 10e-9
+    v = ripple(t) + triangle(t, start + 0.5e-9, 500e-12, 0.8)
+    response = mb.pulse_response(t, v, start, 1)
+    grid = start + mb.PULSE_DT * np.arange(response.size)
+    assert response.size == int(round(mb.PULSE_LENGTH / mb.PULSE_DT)) + 1
+    assert np.max(np.abs(response - triangle(grid, start + 0.5e-9, 500e-12, 0.8))) < 1e-6
+    assert grid[np.argmax(response)] == pytest.approx(start + 0.75e-9, abs=mb.PULSE_DT)
+
+
+def test_pulse_response_outside_the_waveform_fails():
+    t = np.arange(0, 10e-9, STEP)
+    with pytest.raises(mb.BlockError):
+        mb.pulse_response(t, np.zeros_like(t), 8e-9, 1)
+    with pytest.raises(mb.BlockError):
+        mb.pulse_response(t, np.zeros_like(t), 3e-9, 1)
+
+
+def test_worst_in_both_orders():
+    assert mb.worst({"victim": 1e-3, "neighbour_a": 4e-3}) == ("neighbour_a", 4e-3)
+    assert mb.worst({"neighbour_a": 4e-3, "victim": 1e-3}) == ("neighbour_a", 4e-3)
+    with pytest.raises(mb.BlockError):
+        mb.worst({})
+
+
+def test_tail_reads_the_end_only():
+    response = np.zeros(801)
+    response[100] = 1.0
+    assert mb.tail(response) == 0.0
+    response[-10] = -0.02
+    assert mb.tail(response) == pytest.approx(0.02)
+
+
+def test_pulse_set_fails_on_a_live_tail_in_either_pulse():
+    t = np.arange(0, 20e-9, STEP)
+    frame_start = 5e-9
+    quiet = ripple(t)
+    for late in (1, 2):
+        v = quiet + triangle(t, mb.T0 + late * mb.WORD + frame_start + 3.7e-9, 200e-12, 0.1)
+        with pytest.raises(mb.BlockError, match="still moves"):
+            mb.pulse_set(t, v, frame_start, {"first": 1, "second": 2}, VDD)
+    mb.pulse_set(t, quiet, frame_start, {"first": 1, "second": 2}, VDD)
+
+
+def test_pulse_set_fails_on_a_baseline_that_is_not_periodic():
+    t = np.arange(0, 20e-9, STEP)
+    drift = ripple(t) + 0.05 * t / 20e-9
+    with pytest.raises(mb.BlockError, match="not periodic"):
+        mb.pulse_set(t, drift, 5e-9, {"victim": 1}, VDD)
+
+
+def test_edge_near_wants_exactly_one_crossing():
+    t = np.arange(0, 4e-9, STEP)
+    v = ramp(t, [0, 1e-9, 1.5e-9, 2e-9], [0, VDD, 0, VDD])
+    assert mb.edge_near(t, v, VDD / 2, "rise", 1.1e-9) == pytest.approx(1.02e-9, abs=1e-13)
+    with pytest.raises(mb.BlockError):
+        mb.edge_near(t, v, VDD / 2, "rise", 1.5e-9, window=0.6e-9)
+    with pytest.raises(mb.BlockError):
+        mb.edge_near(t, v, VDD / 2, "rise", 3.5e-9)
+
+
+def test_measure_pulses_known_answer(tmp_path):
+    victim, neighbours = victim_files(tmp_path)
+    result = mb.measure_pulses(victim, neighbours, VDD)
+    assert result["tx_latency_s"] == pytest.approx(LATENCY, abs=0.5e-12)
+    pulse = result["pulse"]
+    assert pulse["t0_s"] == pytest.approx(LATENCY - mb.PULSE_BEFORE, abs=0.5e-12)
+    assert pulse["dt_s"] == mb.PULSE_DT
+    grid = pulse["t0_s"] + pulse["dt_s"] * np.arange(len(pulse["victim_v"]))
+    peak = grid[int(np.argmax(pulse["victim_v"]))]
+    assert peak == pytest.approx(LATENCY + 330e-12, abs=mb.PULSE_DT)
+    assert max(pulse["victim_v"]) == pytest.approx(1.3, abs=0.01)
+    assert max(pulse["neighbour_a_v"]) == pytest.approx(0.05, abs=1e-3)
+    assert min(pulse["neighbour_b_v"]) == pytest.approx(-0.03, abs=1e-3)
+    peak_a = grid[int(np.argmax(pulse["neighbour_a_v"]))]
+    assert peak_a == pytest.approx(LATENCY + 250e-12, abs=mb.PULSE_DT)
+    assert len(pulse["neighbour_a_v"]) == len(pulse["victim_v"])
+    assert abs(pulse["baseline_v"]) < 1e-4
+    assert result["strobe_pad_rise_s"] == pytest.approx(LATENCY + PAIR_DELAY, abs=0.5e-12)
+
+
+def test_measure_pulses_missing_or_garbled_files_fail(tmp_path):
+    victim, neighbours = victim_files(tmp_path)
+    with pytest.raises(WaveformError):
+        mb.measure_pulses(victim, tmp_path / "absent.dat", VDD)
+    text = victim.read_text().splitlines()
+    victim.write_text("\n".join(text[:5000] + ["1.0e-9 nan 0 0 0"] + text[5000:]) + "\n")
+    with pytest.raises(WaveformError):
+        mb.measure_pulses(victim, neighbours, VDD)
+    victim.write_text("\n".join([text[0].replace("v(rpad_n)", "v(other)")] + text[1:]) + "\n")
+    with pytest.raises(WaveformError):
+        mb.measure_pulses(victim, neighbours, VDD)
+
+
+def test_measure_pulses_too_short_a_run_fails(tmp_path):
+    victim, neighbours = victim_files(tmp_path, stop=mb.T0 + 10e-9)
+    with pytest.raises(mb.BlockError):
+        mb.measure_pulses(victim, neighbours, VDD)
+
+
+# ---------------------------------------------------------------------------
+# Strobe
+# ---------------------------------------------------------------------------
+
+def sweep_stub(codes=range(64)):
+    # stands in for strobe_path.sweep: 3 ns at code 0, 18 ps a code, clkb 500 ps on
+    return [(3e-9 + 18e-12 * code, 3.5e-9 + 18e-12 * code) for code in codes]
+
+
+def test_compose_strobe_known_answer():
+    strobe = mb.compose_strobe(5.6e-9, sweep_stub())
+    assert strobe["rise_sample_s"][0] == pytest.approx(8.6e-9)
+    assert strobe["rise_sample_s"][63] == pytest.approx(8.6e-9 + 63 * 18e-12)
+    assert strobe["fall_sample_s"][10] - strobe["rise_sample_s"][10] == pytest.approx(0.5e-9)
+
+
+def test_compose_strobe_refuses_a_bad_sweep():
+    with pytest.raises(mb.BlockError):
+        mb.compose_strobe(5.6e-9, sweep_stub(range(63)))
+    swapped = [(fall, rise) for rise, fall in sweep_stub()]
+    with pytest.raises(mb.BlockError):
+        mb.compose_strobe(5.6e-9, swapped)
+    broken = sweep_stub()
+    broken[5] = (float("nan"), 3.5e-9)
+    with pytest.raises(mb.BlockError):
+        mb.compose_strobe(5.6e-9, broken)
+
+
+def direct_waves(path_delay):
+    t = np.arange(0, 20e-9, STEP)
+    start = mb.T0 + 1.5e-9
+    rises = start + 1e-9 * np.arange(12)
+    times = [0.0] + [x for rise in rises for x in (rise, rise + 0.5e-9)]
+    levels = [-VDD] + [VDD, -VDD] * rises.size
+    strobe = ramp(t, times, levels)
+    clk = ramp(t, [0.0] + [x + path_delay for x in times[1:]], [0.0] + [VDD, 0.0] * rises.size)
+    clkb = ramp(t, [0.0] + [x + path_delay + 0.5e-9 for x in times[1:]],
+                [0.0] + [VDD, 0.0] * rises.size)
+    latency = rises[3] - mb.T0 - mb.STROBE_WORD * mb.WORD
+    timed = rises[3] + 20e-12 - mb.T0 - mb.STROBE_WORD * mb.WORD
+    return t, strobe, clk, clkb, latency, timed
+
+
+def test_direct_strobe_pairs_with_the_prediction():
+    # a 2.7 ns path holds more than two strobe periods
+    t, strobe, clk, clkb, latency, timed = direct_waves(2.7e-9)
+    rise, fall = mb.direct_strobe(t, strobe, clk, clkb, VDD, latency, timed + 2.71e-9)
+    assert rise == pytest.approx(timed + 2.7e-9, abs=0.5e-12)
+    assert fall == pytest.approx(timed + 3.2e-9, abs=0.5e-12)
+    rise, _ = mb.direct_strobe(t, strobe, clk, clkb, VDD, latency, timed + 2.62e-9)
+    assert rise == pytest.approx(timed + 2.7e-9, abs=0.5e-12)
+
+
+def test_direct_strobe_far_from_the_prediction_fails():
+    t, strobe, clk, clkb, latency, timed = direct_waves(2.7e-9)
+    with pytest.raises(mb.BlockError):
+        mb.direct_strobe(t, strobe, clk, clkb, VDD, latency, timed + 3.2e-9)
+    with pytest.raises(mb.BlockError):
+        mb.direct_strobe(t, strobe, np.zeros_like(t), clkb, VDD, latency, timed + 2.7e-9)
+
+
+# ---------------------------------------------------------------------------
+# Vref
+# ---------------------------------------------------------------------------
+
+def write_sweep(path, levels, header="v-sweep v(codeval) v(vref)"):
+    lines = [header] + [f"{code:.6e} {code:.6e} {level:.9e}" for code, level in enumerate(levels)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_vref_known_answer(tmp_path):
+    levels = 0.264 + 0.0106 * np.arange(64)
+    write_sweep(tmp_path / "vref.dat", levels)
+    assert mb.measure_vref(tmp_path / "vref.dat", VDD) == pytest.approx(list(levels))
+
+
+def test_vref_bad_sweeps_fail(tmp_path):
+    levels = 0.264 + 0.0106 * np.arange(64)
+    path = tmp_path / "vref.dat"
+    with pytest.raises(mb.BlockError):
+        mb.measure_vref(path, VDD)
+    bent = levels.copy()
+    bent[40] = bent[38]
+    write_sweep(path, bent)
+    with pytest.raises(mb.BlockError, match="monotonic"):
+        mb.measure_vref(path, VDD)
+    write_sweep(path, levels[:63])
+    with pytest.raises(mb.BlockError):
+        mb.measure_vref(path, VDD)
+    write_sweep(path, levels, header="time v(codeval) v(vref)")
+    with pytest.raises(mb.BlockError):
+        mb.measure_vref(path, VDD)
+    write_sweep(path, levels)
+    path.write_text(path.read_text().replace("3.300000e+01 3.300000e+01", "3.3e+01 x"))
+    with pytest.raises(WaveformError):
+        mb.measure_vref(path, VDD)
+
+
+# ---------------------------------------------------------------------------
+# Slicer
+# ---------------------------------------------------------------------------
+
+def test_read_figures(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("noise\nthreshold_0 = -0.17\nthreshold_32 = 0.0141\n")
+    assert mb.read_figures(log, ["threshold_0", "threshold_32"]) == \
+        {"threshold_0": -0.17, "threshold_32": 0.0141}
+    with pytest.raises(mb.BlockError):
+        mb.read_figures(log, ["threshold_63"])
+    log.write_text("threshold_0 = -0.17\nthreshold_0 = -0.16\n")
+    with pytest.raises(mb.BlockError):
+        mb.read_figures(log, ["threshold_0"])
+    log.write_text("threshold_0 = \n")
+    with pytest.raises(mb.BlockError):
+        mb.read_figures(log, ["threshold_0"])
+    with pytest.raises(mb.BlockError):
+        mb.read_figures(tmp_path / "absent.log", ["threshold_0"])
+
+
+def test_polarity_in_both_orders():
+    assert mb.polarity_of(1.2, 0.0, VDD) == 1
+    assert mb.polarity_of(0.0, 1.2, VDD) == -1
+    with pytest.raises(mb.BlockError):
+        mb.polarity_of(1.2, 1.1, VDD)
+
+
+def curve(code):
+    return -0.17 + 0.006 * code - 0.00004 * code ** 2
+
+
+def test_trim_table_known_answer():
+    measured = {code: curve(code) for code in (0, 8, 16, 20, 24, 32, 40, 48, 56, 63)}
+    trim, error = mb.trim_table(measured, check_codes=(20,))
+    assert len(trim) == 64
+    assert trim[32] == 0.0
+    assert trim[0] == pytest.approx(curve(0) - curve(32))
+    assert trim[63] == pytest.approx(curve(63) - curve(32))
+    assert trim[12] == pytest.approx((curve(8) + curve(16)) / 2 - curve(32))
+    # code 20 is left out: the chord from 16 to 24 lies 0.64 mV below the curve there
+    assert trim[20] == pytest.approx((curve(16) + curve(24)) / 2 - curve(32))
+    assert error == pytest.approx(0.00004 * 16, rel=1e-6)
+
+
+def test_trim_table_needs_the_ends_and_the_middle():
+    for missing in (0, 32, 63):
+        measured = {code: curve(code) for code in (0, 16, 32, 48, 63) if code != missing}
+        with pytest.raises(mb.BlockError):
+            mb.trim_table(measured)
+
+
+def test_bisection_edges():
+    brackets = {8: (-0.13, -0.106), 16: (-0.08, -0.056)}
+    measured = {8: -0.118, 16: -0.0561}
+    assert mb.bisection_edges(measured, brackets, 0.25e-3) == [16]
+    measured[16] = -0.0799
+    assert mb.bisection_edges(measured, brackets, 0.25e-3) == [16]
+    measured[16] = -0.07
+    assert mb.bisection_edges(measured, brackets, 0.25e-3) == []
+
+
+# ---------------------------------------------------------------------------
+# Wake
+# ---------------------------------------------------------------------------
+
+def wake_waves(delays, period=mb.WAKE_PERIOD, release=mb.WAKE_RELEASE):
+    t = np.arange(0, release + period * (len(delays) + 2), STEP)
+    rises = release + 0.3e-9 + period * np.arange(len(delays))
+    strobe = ramp(t, [0.0] + [x for r in rises for x in (r, r + period / 2)],
+                  [-VDD] + [VDD, -VDD] * rises.size)
+    outs = rises + 20e-12 + np.asarray(delays)
+    out = ramp(t, [0.0] + [x for r in outs for x in (r, r + period / 4)],
+               [0.0] + [VDD, 0.0] * outs.size)
+    return t, strobe, out, outs
+
+
+def test_wake_known_answer():
+    delays = 0.05e-9 + 30e-12 * np.exp(-np.arange(16) / 2.0)
+    t, strobe, out, outs = wake_waves(delays)
+    wake, settled = mb.wake_time(t, strobe, out, VDD, mb.WAKE_RELEASE)
+    first = int(np.nonzero(np.abs(delays - np.mean(delays[-4:])) <= 2e-12)[0][0])
+    # the output's mid-swing crossing lies half its 40 ps edge after each start
+    assert wake == pytest.approx(outs[first] + 20e-12 - mb.WAKE_RELEASE, abs=1e-12)
+    assert settled == pytest.approx(np.mean(delays[-4:]) + 20e-12, abs=1e-12)
+
+
+def test_wake_unwraps_a_delay_that_crosses_the_period():
+    delays = 1.95e-9 + 100e-12 * (1 - np.exp(-np.arange(16) / 2.0))
+    t, strobe, out, outs = wake_waves(delays)
+    wake, _ = mb.wake_time(t, strobe, out, VDD, mb.WAKE_RELEASE)
+    first = int(np.nonzero(np.abs(delays - np.mean(delays[-4:])) <= 2e-12)[0][0])
+    assert wake == pytest.approx(outs[first] + 20e-12 - mb.WAKE_RELEASE, abs=1e-12)
+
+
+def test_wake_still_moving_fails():
+    delays = 0.05e-9 + 3e-12 * np.arange(16)
+    t, strobe, out, _ = wake_waves(delays)
+    with pytest.raises(mb.BlockError, match="settled"):
+        mb.wake_time(t, strobe, out, VDD, mb.WAKE_RELEASE)
+
+
+def test_wake_without_edges_fails():
+    t = np.arange(0, 20e-9, STEP)
+    with pytest.raises(mb.BlockError):
+        mb.wake_time(t, np.sin(t * 2e9 * np.pi), np.zeros_like(t), VDD, mb.WAKE_RELEASE)
+
+
+# ---------------------------------------------------------------------------
+# Divider
+# ---------------------------------------------------------------------------
+
+def clocks(first, delay, release=0.3e-9, count=10):
+    t = np.arange(0, release + 4e-9 + count * 1e-9, STEP)
+    rises = release + 3e-9 + 1e-9 * np.arange(count)
+    clk = ramp(t, [0.0] + [x for r in rises for x in (r, r + 0.5e-9)],
+               [0.0] + [VDD, 0.0] * rises.size)
+    starts = rises[first - 1::4] + delay
+    clk4 = ramp(t, [0.0] + [x for r in starts for x in (r, r + 2e-9)],
+                [0.0] + [VDD, 0.0] * starts.size)
+    return t, clk, clk4
+
+
+def test_divider_known_answers():
+    for first in (1, 2, 3):
+        t, clk, clk4 = clocks(first, 0.4e-9)
+        count, delay = mb.divider_start(t, clk, clk4, VDD, 0.3e-9)
+        assert count == first
+        assert delay == pytest.approx(0.4e-9, abs=1e-12)
+
+
+def test_divider_without_clk4_or_late_clk4_fails():
+    t, clk, _ = clocks(1, 0.4e-9)
+    with pytest.raises(mb.BlockError):
+        mb.divider_start(t, clk, np.zeros_like(t), VDD, 0.3e-9)
+    t, clk, clk4 = clocks(1, 0.4e-9)
+    with pytest.raises(mb.BlockError):
+        mb.divider_start(t, np.zeros_like(t), clk4, VDD, 0.3e-9)

@@ -1,0 +1,290 @@
+# ---------------------------------------------------------------------------
+# test_strobe_path.py    strobe-path sweep schedule and measurement
+# ---------------------------------------------------------------------------
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "python"))
+
+from alnstrobe import strobe_path  # noqa: E402
+from alnstrobe.strobe_path import StrobePathError  # noqa: E402
+from alnstrobe.waveform import WaveformError  # noqa: E402
+
+VDD = 1.2
+STEP = 1e-12
+
+
+def pulses(t, rises, high=500e-12, edge=50e-12, vdd=VDD):
+    """Sum of trapezoid pulses with the middle of each rise at `rises`."""
+    v = np.zeros_like(t)
+    for rise in rises:
+        up = np.clip((t - rise) / edge + 0.5, 0, 1)
+        down = np.clip((t - rise - high) / edge + 0.5, 0, 1)
+        v += vdd * (up - down)
+    return v
+
+
+def path(codes, clk_delay, clkb_lag=500e-12, buffer=300e-12, drop=None, extra=None):
+    """Waveforms of an ideal path whose clk delay is clk_delay(code, rise time)
+    for the code of the slot in which the strobe rises."""
+    slots = strobe_path.schedule(codes)
+    t = np.arange(0, slots[-1].stop + strobe_path.FLUSH, STEP)
+    rises = np.array(strobe_path.strobe_rises(slots)) + 30e-12
+    clk_rises = []
+    for rise in rises:
+        slot = next((slot for slot in slots if slot.start <= rise < slot.stop), slots[0])
+        clk_rises.append(rise + clk_delay(slot.code, rise - slot.start))
+    clk_rises = np.array(clk_rises)
+    out_rises = clk_rises - buffer
+    if drop is not None:
+        clk_rises = np.delete(clk_rises, drop)
+    if extra is not None:
+        clk_rises = np.sort(np.append(clk_rises, extra))
+    strobe = 2 * pulses(t, rises) - VDD
+    return t, strobe, pulses(t, out_rises), pulses(t, clk_rises), pulses(t, clk_rises + clkb_lag), slots
+
+
+def linear(code, since):
+    return 0.9e-9 + code * 17e-12
+
+
+# ---------------------------------------------------------------------------
+# Schedule and deck
+# ---------------------------------------------------------------------------
+
+def test_schedule_slots_follow_each_other():
+    slots = strobe_path.schedule([0, 1, 63])
+    assert [slot.code for slot in slots] == [0, 1, 63]
+    assert slots[1].start == pytest.approx(slots[0].stop)
+    assert slots[0].start >= strobe_path.START + strobe_path.WARM - strobe_path.PERIOD / 10
+    assert slots[2].stop - slots[2].start > slots[0].stop - slots[0].start
+    for slot in slots:
+        periods = (slot.stop - slot.start) / strobe_path.PERIOD
+        assert periods == pytest.approx(round(periods))
+
+
+def test_schedule_rejects_bad_codes():
+    with pytest.raises(StrobePathError):
+        strobe_path.schedule([])
+    with pytest.raises(StrobePathError):
+        strobe_path.schedule([0, 64])
+    with pytest.raises(StrobePathError):
+        strobe_path.schedule([-1])
+
+
+def test_code_pwl_changes_each_bit_at_the_slot_start():
+    slots = strobe_path.schedule([1, 2, 3])
+    fields = [float(value) for value in strobe_path.code_pwl(slots, 0, VDD).split()]
+    times, levels = fields[0::2], fields[1::2]
+    assert levels[0] == pytest.approx(VDD)
+    assert times[1] == pytest.approx(slots[1].start)
+    assert levels[2] == pytest.approx(0.0)
+    assert times[3] == pytest.approx(slots[2].start)
+    assert levels[4] == pytest.approx(VDD)
+
+
+def test_strobe_pwl_runs_through_the_slots_and_stops_low():
+    slots = strobe_path.schedule([5, 6])
+    fields = [float(value) for value in strobe_path.strobe_pwl(slots, VDD).split()]
+    times, levels = np.array(fields[0::2]), np.array(fields[1::2])
+    assert levels[0] == 0.0 and levels[-1] == 0.0
+    assert np.all(np.diff(times) > 0)
+    rises = times[1:][np.diff(levels) > 0]
+    assert rises.size == len(strobe_path.strobe_rises(slots))
+    assert np.diff(rises) == pytest.approx(strobe_path.PERIOD)
+    assert rises[-1] < slots[-1].stop
+
+
+def test_deck_rejects_unknown_loads(tmp_path):
+    with pytest.raises(StrobePathError):
+        strobe_path.deck("h.spice", "n.spice", VDD, 50e-6, [0], "none", tmp_path / "a.dat")
+
+
+def test_deck_pins_needs_the_load_pin(tmp_path, monkeypatch):
+    monkeypatch.setattr(strobe_path, "PIN_LOAD", tmp_path / "missing.spice")
+    with pytest.raises(StrobePathError):
+        strobe_path.deck("h.spice", "n.spice", VDD, 50e-6, [0], "pins", tmp_path / "a.dat")
+
+
+def test_deck_cells_carries_sixteen_slicers_and_deserializers(tmp_path):
+    text = strobe_path.deck("h.spice", "n.spice", VDD, 50e-6, [0, 63], "cells", tmp_path / "a.dat")
+    assert text.count(" rx_slicer\n") == 16
+    assert text.count(" rx_deserializer\n") == 16
+
+
+# ---------------------------------------------------------------------------
+# Measurement
+# ---------------------------------------------------------------------------
+
+def measure(waves):
+    t, strobe, out, clk, clkb, slots = waves
+    return strobe_path.measure(t, strobe, out, clk, clkb, VDD, slots)
+
+
+def test_measure_known_answer():
+    codes = [0, 1, 40, 63]
+    delays = measure(path(codes, linear, clkb_lag=507e-12))
+    for code, (rise, fall) in zip(codes, delays):
+        assert rise == pytest.approx(linear(code, 0), abs=0.05e-12)
+        assert fall == pytest.approx(linear(code, 0) + 507e-12, abs=0.05e-12)
+
+
+def test_measure_pairs_by_count_when_the_delay_exceeds_a_period():
+    def long(code, since):
+        return 2.6e-9 + code * 2e-12
+    delays = measure(path([0, 63], long, buffer=100e-12))
+    assert delays[0][0] == pytest.approx(2.6e-9, abs=0.05e-12)
+    assert delays[1][0] == pytest.approx(2.6e-9 + 63 * 2e-12, abs=0.05e-12)
+
+
+def test_measure_skips_pulses_before_the_bias_settles():
+    def settling(code, since):
+        return linear(code, since) + (20e-12 if since < strobe_path.SETTLE else 0.0)
+    delays = measure(path([10, 11], settling))
+    assert delays[1][0] == pytest.approx(linear(11, 0), abs=0.05e-12)
+
+
+def test_measure_skips_pulses_that_meet_the_next_code_step():
+    def late(code, since):
+        return linear(code, since) + 0.4e-12 * since / 1e-9
+    slots = strobe_path.schedule([20, 21])
+    delays = measure(path([20, 21], late))
+    assert delays[0][0] < late(20, slots[0].stop - slots[0].start - linear(20, 0))
+
+
+def test_measure_swapped_clocks_give_another_answer():
+    t, strobe, out, clk, clkb, slots = path([0, 63], linear)
+    rise, fall = strobe_path.measure(t, strobe, out, clkb, clk, VDD, slots)[0]
+    assert rise == pytest.approx(linear(0, 0) + 500e-12, abs=0.05e-12)
+    assert fall == pytest.approx(linear(0, 0) + 1000e-12, abs=0.05e-12)
+
+
+def test_measure_inverted_strobe_is_caught():
+    # pairing with the strobe fall takes 500 ps off every delay
+    t, strobe, out, clk, clkb, slots = path([0, 63], linear)
+    with pytest.raises(StrobePathError, match="outside"):
+        strobe_path.measure(t, -strobe, out, clk, clkb, VDD, slots)
+
+
+def test_measure_unsettled_bias_raises():
+    def drifting(code, since):
+        return 0.9e-9 + 2e-12 * since / 1e-9
+    with pytest.raises(StrobePathError, match="moved"):
+        measure(path([0, 1], drifting))
+
+
+def test_measure_lost_clk_edge_raises():
+    with pytest.raises(StrobePathError):
+        measure(path([0, 1, 2], linear, drop=4))
+
+
+def test_measure_extra_clk_edge_raises():
+    with pytest.raises(StrobePathError):
+        measure(path([0, 1], linear, extra=0.5e-9))
+
+
+def test_measure_delay_out_of_range_raises():
+    def short(code, since):
+        return 0.45e-9
+    with pytest.raises(StrobePathError):
+        measure(path([0, 1], short, buffer=100e-12))
+
+
+def test_measure_slot_too_short_raises():
+    def slow(code, since):
+        return 6.5e-9
+    with pytest.raises(StrobePathError, match="left the line"):
+        measure(path([0, 1], slow))
+
+
+def test_measure_missing_clkb_raises():
+    t, strobe, out, clk, clkb, slots = path([0, 1], linear)
+    with pytest.raises(StrobePathError):
+        strobe_path.measure(t, strobe, out, clk, np.zeros_like(clkb), VDD, slots)
+
+
+def test_measure_garbled_waveform_raises():
+    t, strobe, out, clk, clkb, slots = path([0, 1], linear)
+    clk[100] = np.nan
+    with pytest.raises(WaveformError):
+        strobe_path.measure(t, strobe, out, clk, clkb, VDD, slots)
+    with pytest.raises(WaveformError):
+        strobe_path.measure(t[:10], strobe, out, clk, clkb, VDD, slots)
+
+
+def test_timed_edges_known_answer():
+    t, strobe, out, clk, clkb, slots = path([7, 8], linear, buffer=240e-12)
+    edges = strobe_path.timed_edges(t, strobe, out, clk, clkb, VDD, slots)
+    assert edges[1].clk == pytest.approx(linear(8, 0), abs=0.05e-12)
+    assert edges[1].out == pytest.approx(linear(8, 0) - 240e-12, abs=0.05e-12)
+    assert edges[1].clk_high == pytest.approx(500e-12, abs=0.05e-12)
+
+
+# ---------------------------------------------------------------------------
+# Idle
+# ---------------------------------------------------------------------------
+
+def gate(t, opens, closes):
+    return VDD * np.any([(t > a) & (t < b) for a, b in zip(opens, closes)], axis=0)
+
+
+def test_gate_window_counts_known_answer():
+    t = np.arange(0, 60e-9, 5e-12)
+    clk = pulses(t, [2e-9 + k * 1e-9 for k in range(16)] + [40e-9 + k * 1e-9 for k in range(8)])
+    counts = strobe_path.gate_window_counts(t, clk, gate(t, [1e-9, 35e-9], [30e-9, 55e-9]), VDD)
+    assert counts == [16, 8]
+
+
+def test_gate_window_counts_edge_outside_raises():
+    t = np.arange(0, 60e-9, 5e-12)
+    clk = pulses(t, [2e-9, 3e-9, 32e-9])
+    with pytest.raises(StrobePathError, match="outside"):
+        strobe_path.gate_window_counts(t, clk, gate(t, [1e-9, 35e-9], [30e-9, 55e-9]), VDD)
+
+
+def test_gate_window_counts_gate_never_opens_raises():
+    t = np.arange(0, 10e-9, 5e-12)
+    with pytest.raises(StrobePathError):
+        strobe_path.gate_window_counts(t, pulses(t, [2e-9]), np.zeros_like(t), VDD)
+
+
+def wake_waves(delay, lost=0):
+    t = np.arange(0, 70e-9, 2e-12)
+    rises = np.arange(1e-9, 50e-9, 1e-9) + 30e-12
+    after = rises[rises > 10e-9][lost:]
+    clk = pulses(t, [rise + delay(rise - 10e-9) for rise in after])
+    return t, 2 * pulses(t, rises) - VDD, clk
+
+
+def test_wake_time_known_answer_in_both_directions():
+    for sign in (1, -1):
+        t, strobe, clk = wake_waves(lambda since: 4e-9 + sign * 30e-12 * np.exp(-since / 5e-9))
+        wake, delays = strobe_path.wake_time(t, strobe, clk, VDD, 10e-9)
+        # 30 ps exp(-t/5 ns) falls to 2 ps at 13.5 ns, and the next rise is at 14.03 ns
+        assert wake == pytest.approx(14.03e-9, abs=1e-12)
+        assert delays[-1] == pytest.approx(4e-9, abs=0.1e-12)
+
+
+def test_wake_time_pairs_past_a_pulse_lost_at_the_release():
+    t, strobe, clk = wake_waves(lambda since: 4e-9 + 30e-12 * np.exp(-since / 5e-9), lost=1)
+    wake, delays = strobe_path.wake_time(t, strobe, clk, VDD, 10e-9)
+    assert wake == pytest.approx(14.03e-9, abs=1e-12)
+    assert np.all(delays < 4.1e-9)
+
+
+def test_wake_time_unsettled_raises():
+    t, strobe, clk = wake_waves(lambda since: 4e-9 + 1e-12 * since / 1e-9)
+    with pytest.raises(StrobePathError, match="settled"):
+        strobe_path.wake_time(t, strobe, clk, VDD, 10e-9)
+
+
+def test_wake_time_run_cut_short_raises():
+    t, strobe, clk = wake_waves(lambda since: 4e-9)
+    keep = t < 50e-9
+    with pytest.raises(StrobePathError):
+        strobe_path.wake_time(t[keep], strobe[keep], clk[keep], VDD, 10e-9)
