@@ -6,15 +6,23 @@ PYTHON  ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
+RTL := rtl/alnstrobe_pkg.sv rtl/prbs7_generator.sv rtl/prbs7_checker.sv \
+       rtl/tx_serializer.sv rtl/rx_word_fifo.sv rtl/register_block.sv \
+       rtl/slicer_calibration.sv rtl/delay_vref_search.sv rtl/word_lock.sv \
+       rtl/training_sequencer.sv rtl/alnstrobe_logic.sv
+
+# BLAS threads fight the ngspice runs for the cores and slow the model
+export OPENBLAS_NUM_THREADS := 1
+
 BLOCK_BENCHES := serializer driver slicer_resolve rx_clocks
 CORNERS       := typical slow fast
 
-.PHONY: all setup build channel vref lane blocks tests signoff pending test plots clean
+.PHONY: all setup build channel vref lint lane blocks tests signoff pending test plots clean
 
 all: build
 
-# generated sources, rebuilt and compared with the committed copies
-build: channel vref
+# generated sources, rebuilt and compared with the committed copies, and the logic read
+build: channel vref lint
 
 channel:
 	$(PYTHON) scripts/gen_channel.py --check
@@ -23,6 +31,10 @@ vref:
 	@mkdir -p build/generated
 	$(PYTHON) scripts/gen_rx_vref.py build/generated/rx_vref.spice
 	cmp build/generated/rx_vref.spice spice/rx_vref.spice
+
+lint:
+	verilator --lint-only -Wall --top-module alnstrobe_logic $(RTL)
+	yosys -q -p "read_slang $(RTL) --top alnstrobe_logic; hierarchy -top alnstrobe_logic"
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
