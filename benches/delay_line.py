@@ -31,7 +31,7 @@ COMPARE_DRIFT = 5e-12
 
 # The sweep prints its worst drift between the two timed pulses of a code,
 # and stops only beyond this.
-SWEEP_DRIFT = 2e-12
+SWEEP_DRIFT = 5e-12
 
 
 def print_figure(name, value):

@@ -117,11 +117,11 @@ def deck(run, strobe_spans, gate_edges, park_edges, park_high, stop, data):
         "xstrobe inp inn park code0 code1 code2 code3 code4 code5 iref out vdd_strobe 0 rx_strobe",
         "xbuffer out gate reset clk clkb clk4 vdd 0 rx_clock_buffer",
         "",
-        f"vpad pad_source 0 {0.6 * vdd}",
-        "rpad pad_source pad 50",
+        "* eight load pins, which carry every clock device of the slicers and flip-flops",
         f"vvref vref_source 0 {0.5 * vdd}",
         "rvref vref_source vref 1k",
-    ] + strobe_path.pin_loads() + [
+        f".include {strobe_path.PIN_LOAD}",
+        "xpins vref clk clkb clk4 0 vdd 0 rx_pin_load m=8",
         "",
         ".control",
         "set num_threads=1",
@@ -154,6 +154,10 @@ def main():
     wave = read_wrdata(run.workdir / "idle.dat", SAVED)
     counts = gate_window_counts(wave["time"], wave["v(clk)"], wave["v(gate)"], run.vdd)
     clk4 = crossings(wave["time"], wave["v(clk4)"], run.vdd / 2, "rise").size
+    print(f"entry_clk_rises = {counts[0]}")
+    print(f"exit_clk_rises = {counts[1]}")
+    print(f"clk4_rises = {clk4}")
+    print(f"whole_words = {int(all(count % 8 == 0 for count in counts))}")
 
     wake = run.workdir / "wake.sp"
     wake.write_text(deck(run, [(STROBE_START, WAKE_STOP - 8e-9)], [0.5e-9],
@@ -163,13 +167,9 @@ def main():
     wake_s, delays = wake_time(wave["time"], wave["v(inp)"] - wave["v(inn)"], wave["v(clk)"],
                                run.vdd, WAKE_RELEASE)
 
-    print(f"entry_clk_rises = {counts[0]}")
-    print(f"exit_clk_rises = {counts[1]}")
-    print(f"clk4_rises = {clk4}")
-    print(f"whole_words = {int(all(count % 8 == 0 for count in counts))}")
     print(f"wake_ns = {wake_s * 1e9:.6g}")
     print(f"wake_first_delay_ps = {delays[0] * 1e12:.6g}")
-    print(f"wake_final_delay_ps = {delays[-1] * 1e12:.6g}")
+    print(f"wake_final_delay_ps = {delays[-strobe_path.WAKE_TAIL - 1] * 1e12:.6g}")
     print(f"cpu_min = {bench.cpu_minutes():.6g}")
 
 

@@ -361,12 +361,8 @@ class Comparison(NamedTuple):
     correlation_latency: int
 
 
-def compare_at_latency(received, sent, first_serial, prbs_start, min_contrast=0.02):
-    """Count errors with receive bit j taken as sent bit first_serial + j.
-
-    Every other latency that fits inside the sent stream is scored too, and
-    the recorded one must be the single best match, otherwise the bench fails.
-    """
+def count_errors(received, sent, first_serial, prbs_start):
+    """Errors with receive bit j taken as sent bit first_serial + j."""
     received = np.asarray(received, dtype=np.int8)
     sent = np.asarray(sent, dtype=np.int8)
     count = received.size
@@ -378,18 +374,36 @@ def compare_at_latency(received, sent, first_serial, prbs_start, min_contrast=0.
             f"{sent.size} bits sent")
     errors = int(np.count_nonzero(received != sent[first_serial:first_serial + count]))
     prbs_bits = int(max(0, first_serial + count - max(prbs_start, first_serial)))
+    return count, prbs_bits, errors
 
-    starts = np.arange(0, sent.size - count + 1)
+
+def correlation_start(received, sent, first_serial, min_contrast=0.02):
+    """Serial bit that best matches receive bit 0, which must be word lock's.
+
+    Every start that fits inside the sent stream is scored, and the one
+    word lock recorded must be the single best match.
+    """
+    received = np.asarray(received, dtype=np.int8)
+    sent = np.asarray(sent, dtype=np.int8)
+    count = received.size
     windows = np.lib.stride_tricks.sliding_window_view(sent, count)
     matches = (windows == received[None, :]).sum(axis=1)
-    best = int(starts[np.argmax(matches)])
+    best = int(np.argmax(matches))
     ranked = np.sort(matches)
     contrast = (ranked[-1] - ranked[-2]) / count if ranked.size > 1 else 1.0
     if best != first_serial or contrast < min_contrast:
+        recorded = int(matches[first_serial]) if 0 <= first_serial < matches.size else "-"
         raise LaneMeasureError(
             f"correlation puts receive bit 0 at serial bit {best} with {ranked[-1]} of "
             f"{count} matching (next {ranked[-2] if ranked.size > 1 else '-'}), word lock "
-            f"at {first_serial} with {count - errors}")
+            f"at {first_serial} with {recorded}")
+    return best
+
+
+def compare_at_latency(received, sent, first_serial, prbs_start):
+    """Bits, PRBS7 bits and errors at the recorded latency, cross-checked."""
+    count, prbs_bits, errors = count_errors(received, sent, first_serial, prbs_start)
+    best = correlation_start(received, sent, first_serial)
     return Comparison(count, prbs_bits, errors, best)
 
 
@@ -429,12 +443,17 @@ def measure(data_path, traffic, sent, first_serial, prbs_start, vdd, model_rise_
     q_rise = [wave[f"v(qr{b})"] for b in range(4)]
     q_fall = [wave[f"v(qf{b})"] for b in range(4)]
     received = lane_measure.bits_from_deserializers(t, q_rise, q_fall, instants, vdd)
-    comparison = compare_at_latency(received, sent, first_serial, prbs_start)
+    count, prbs_bits, errors = count_errors(received, sent, first_serial, prbs_start)
+    try:
+        disagreement = None
+        correlation_start(received, sent, first_serial)
+    except LaneMeasureError as error:
+        disagreement = str(error)
 
     # eye over the compared bits, each slicer on its own clock
-    count = 4 * traffic.nibbles
-    rise_edges = rises[:count]
-    fall_edges = falls[falls > rises[0]][:count]
+    edges_count = 4 * traffic.nibbles
+    rise_edges = rises[:edges_count]
+    fall_edges = falls[falls > rises[0]][:edges_count]
     start = rise_edges[0] - UI
     stop = fall_edges[-1] + UI
     vref = wave[SLICER_VREF]
@@ -445,7 +464,7 @@ def measure(data_path, traffic, sent, first_serial, prbs_start, vdd, model_rise_
                                  start=start, stop=stop))
 
     # sample instants against the model's, on the frame
-    order = np.arange(count)
+    order = np.arange(edges_count)
     base = T0 + traffic.strobe_word * WORD
     rise_error = float(np.mean(rise_edges - base - order * 1e-9) - model_rise_s)
     fall_error = float(np.mean(fall_edges - base - order * 1e-9) - model_fall_s)
@@ -458,10 +477,9 @@ def measure(data_path, traffic, sent, first_serial, prbs_start, vdd, model_rise_
         start=start, stop=stop)
 
     return {
-        "errors": comparison.errors,
-        "bits": comparison.prbs_bits,
-        "bits_with_zero_words": comparison.bits,
-        "latency_bits_correlation": comparison.correlation_latency - 8 * traffic.strobe_word,
+        "errors": errors,
+        "bits": prbs_bits,
+        "bits_with_zero_words": count,
         "setup_margin_ps": eye.setup_ps,
         "hold_margin_ps": eye.hold_ps,
         "eye_width_ui": eye.eye_width_ui,
@@ -473,7 +491,7 @@ def measure(data_path, traffic, sent, first_serial, prbs_start, vdd, model_rise_
         "far_fall_ps": edges.fall_ps,
         "pad_peak_high_v": float(np.max(wave[RECEIVE_PAD])),
         "pad_peak_low_v": float(np.min(wave[RECEIVE_PAD])),
-    }, received
+    }, disagreement
 
 
 # ---------------------------------------------------------------------------
@@ -645,7 +663,7 @@ def lane_stage(run, workdir, params, result):
     effort = ngspice_effort(deck.with_suffix(".log"))
 
     first = 8 * traffic.strobe_word + latency
-    figures, _ = measure(workdir / "lane.dat", traffic, sent, first, traffic.zero_bits,
+    figures, disagreement = measure(workdir / "lane.dat", traffic, sent, first, traffic.zero_bits,
                          run.vdd, params.strobe.rise_sample_s[delay],
                          params.strobe.fall_sample_s[delay])
 
@@ -662,7 +680,7 @@ def lane_stage(run, workdir, params, result):
     figures["time_points"] = effort["time_points"]
     figures["iterations"] = effort["iterations"]
     figures["simulated_ns"] = traffic.stop_s * 1e9
-    return figures
+    return figures, disagreement
 
 
 def print_figures(figures):
@@ -690,11 +708,14 @@ def main():
 
     if args.bench == "lane":
         try:
-            figures = lane_stage(run, run.workdir, params, result)
+            figures, disagreement = lane_stage(run, run.workdir, params, result)
         except (BenchError, LaneMeasureError, waveform.WaveformError) as error:
             print_figures({"cpu_min": bench.cpu_minutes()})
             sys.exit(f"lane: {error}")
         print_figures(figures)
+        if disagreement:
+            print_figures({"cpu_min": bench.cpu_minutes()})
+            sys.exit(f"lane: word lock and correlation disagree: {disagreement}")
     print_figures({"cpu_min": bench.cpu_minutes()})
 
 

@@ -306,21 +306,21 @@ def made_up_run(tmp_path, flip=None, latency=LATENCY, clk_shift=0.0, model_rise=
     path = tmp_path / "lane.dat"
     write_lane_data(path, traffic, sent, flip=flip, clk_shift=clk_shift)
     first = 8 * traffic.strobe_word + latency
-    figures, _ = lane.measure(path, traffic, sent, first, traffic.zero_bits, VDD,
-                              model_rise, RISE_SAMPLE + FALL_AFTER)
-    return figures
+    return lane.measure(path, traffic, sent, first, traffic.zero_bits, VDD,
+                        model_rise, RISE_SAMPLE + FALL_AFTER)
 
 
 @pytest.fixture(scope="module")
 def clean_run(tmp_path_factory):
-    return made_up_run(tmp_path_factory.mktemp("lane"))
+    figures, disagreement = made_up_run(tmp_path_factory.mktemp("lane"))
+    assert disagreement is None
+    return figures
 
 
 def test_bits_compared_without_error(clean_run):
     assert clean_run["errors"] == 0
     assert clean_run["bits"] >= 128
     assert clean_run["bits_with_zero_words"] - clean_run["bits"] >= 16
-    assert clean_run["latency_bits_correlation"] == LATENCY
 
 
 def test_margins_are_the_worse_slicer_each(clean_run):
@@ -334,7 +334,7 @@ def test_strobe_delay_matches_the_model(clean_run):
 
 
 def test_strobe_delay_error_has_its_sign(tmp_path):
-    figures = made_up_run(tmp_path, model_rise=RISE_SAMPLE - 12e-12)
+    figures, _ = made_up_run(tmp_path, model_rise=RISE_SAMPLE - 12e-12)
     assert figures["strobe_rise_error_ps"] == pytest.approx(12, abs=0.5)
     assert figures["strobe_delay_error_ps"] == pytest.approx(12, abs=0.5)
 
@@ -352,18 +352,22 @@ def test_far_pad_edges_and_peaks(clean_run):
 
 
 def test_one_wrong_bit_is_counted(tmp_path):
-    figures = made_up_run(tmp_path, flip=(10, 2))
+    figures, disagreement = made_up_run(tmp_path, flip=(10, 2))
     assert figures["errors"] == 1
+    assert disagreement is None
 
 
 def test_recorded_latency_one_period_off_fails(tmp_path):
-    with pytest.raises(LaneMeasureError):
+    # more than the bits sent, so no comparison at all
+    with pytest.raises(LaneMeasureError, match="outside"):
         made_up_run(tmp_path, latency=LATENCY + 127)
 
 
 def test_recorded_latency_one_bit_off_fails(tmp_path):
-    with pytest.raises(LaneMeasureError, match="correlation"):
-        made_up_run(tmp_path, latency=LATENCY - 1)
+    # the errors are counted and the disagreement is handed back to fail the bench
+    figures, disagreement = made_up_run(tmp_path, latency=LATENCY - 1)
+    assert figures["errors"] > 20
+    assert "correlation puts receive bit 0 at serial bit 15" in disagreement
 
 
 def test_short_run_raises(tmp_path):
@@ -386,3 +390,39 @@ def test_transistor_count_adds_the_stand_in_buffers(tmp_path):
     alone = netlist_count.count_transistors(text, "lane").evaluated
     # 24 stand-in buffers of 4 transistors each
     assert lane.transistor_count(tmp_path / "lane.sp") == alone + 24 * 4
+
+
+# ---------------------------------------------------------------------------
+# Bench outcome
+# ---------------------------------------------------------------------------
+
+def stub_stages(monkeypatch, status=0, disagreement=None):
+    result = {"status": status, "status_name": "stub", "word_clocks": 100, "delay_code": 30,
+              "vref_code": 31, "slip": 1, "latency_bits": 7, "wake_words": 19, "trims": [32] * 16}
+    monkeypatch.setattr(sys, "argv", ["lane.py", "--bench", "lane"])
+    monkeypatch.setattr(lane.bench, "environment", lambda name: lane.bench.Run(
+        "h", "n", Path("."), VDD, 50e-6, False))
+    monkeypatch.setattr(lane, "model_stage", lambda run, workdir, for_lane: (None, result))
+    monkeypatch.setattr(lane, "estimate_figures", lambda params, result, workdir: {"eye_width_ui": 0.8})
+    monkeypatch.setattr(lane, "lane_stage", lambda run, workdir, params, result: (
+        {"errors": 0, "bits": 128}, disagreement))
+
+
+def test_bench_passes_with_agreement(monkeypatch, capsys):
+    stub_stages(monkeypatch)
+    lane.main()
+    out = capsys.readouterr().out
+    assert "errors = 0" in out and "cpu_min = " in out
+
+
+def test_disagreement_fails_the_bench_after_its_figures(monkeypatch, capsys):
+    stub_stages(monkeypatch, disagreement="correlation puts receive bit 0 at serial bit 16")
+    with pytest.raises(SystemExit, match="disagree"):
+        lane.main()
+    assert "errors = 0" in capsys.readouterr().out
+
+
+def test_failed_training_fails_the_bench(monkeypatch):
+    stub_stages(monkeypatch, status=5)
+    with pytest.raises(SystemExit, match="status 5"):
+        lane.main()

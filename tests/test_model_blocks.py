@@ -228,6 +228,25 @@ def test_compose_strobe_refuses_a_bad_sweep():
         mb.compose_strobe(5.6e-9, broken)
 
 
+def test_interpolate_strobe_known_answer():
+    codes = [0, 16, 32, 48, 63, 24]
+    bent = {code: (3e-9 + 18e-12 * code + (2e-12 if code == 24 else 0.0),
+                   3.5e-9 + 18e-12 * code) for code in codes}
+    table, error = mb.interpolate_strobe(codes, [bent[code] for code in codes], (24,))
+    assert table.shape == (64, 2)
+    assert table[40, 0] == pytest.approx(3e-9 + 18e-12 * 40)
+    assert table[63, 1] == pytest.approx(3.5e-9 + 18e-12 * 63)
+    assert table[24, 0] == pytest.approx(3e-9 + 18e-12 * 24)
+    assert error == pytest.approx(2e-12)
+
+
+def test_interpolate_strobe_needs_both_ends():
+    with pytest.raises(mb.BlockError):
+        mb.interpolate_strobe([16, 32, 63], sweep_stub([16, 32, 63]))
+    with pytest.raises(mb.BlockError):
+        mb.interpolate_strobe([0, 32, 63, 63], sweep_stub([0, 32, 63, 63]))
+
+
 def direct_waves(path_delay):
     t = np.arange(0, 20e-9, STEP)
     start = mb.T0 + 1.5e-9

@@ -277,6 +277,14 @@ def test_wake_time_pairs_past_a_pulse_lost_at_the_release():
     assert np.all(delays < 4.1e-9)
 
 
+def test_wake_time_leaves_out_the_stop():
+    def stopping(since):
+        return 4e-9 + 30e-12 * np.exp(-since / 5e-9) + (20e-12 if since > 36e-9 else 0.0)
+    t, strobe, clk = wake_waves(stopping)
+    wake, delays = strobe_path.wake_time(t, strobe, clk, VDD, 10e-9)
+    assert wake == pytest.approx(14.03e-9, abs=1e-12)
+
+
 def test_wake_time_unsettled_raises():
     t, strobe, clk = wake_waves(lambda since: 4e-9 + 1e-12 * since / 1e-9)
     with pytest.raises(StrobePathError, match="settled"):

@@ -17,7 +17,6 @@ import json
 import os
 import re
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -78,9 +77,10 @@ DIVIDER_STOP = 7.5e-9
 WAKE_TOLERANCE = 2e-12
 
 # direct strobe check
-CHECK_CODES = (20, 40)
+CHECK_CODES = (16, 48)
 CHECK_STOP = 16e-9              # frame time
 PAIR_WINDOW = 0.4e-9
+STROBE_DRIFT_LIMIT = 2e-12      # reduced strobe sweeps only
 
 
 class BlockError(ValueError):
@@ -144,9 +144,9 @@ def pwl_steps(steps, edge):
 # ---------------------------------------------------------------------------
 # The victim's transient carries its pulse in word VICTIM_WORD with the
 # strobe running from word 0, and is taken less the all-zeros word before
-# it, at the same phase. The operating point of a latch tree is either of
-# its stored states, so the victim tree's operating point is found with its nodes held at stored zeros and its
-# pad is quiet from the start.
+# it, at the same phase. The operating point of a latch tree may hold ones,
+# so the victim tree's nodes are held at stored zeros (.ic) while it is
+# found, and its pad is quiet from the start.
 #
 # The neighbours are bench sources, so their pulses come from a second deck
 # with the victim's driver held low by its predriver, in words 1 and 2 of
@@ -446,7 +446,23 @@ def compose_strobe(pad_rise, delays):
     return {"rise_sample_s": [float(x) for x in rise], "fall_sample_s": [float(x) for x in fall]}
 
 
-def check_receive(codes_by_slot):
+def interpolate_strobe(codes, delays, check_codes=()):
+    """Delays at all 64 codes, linear in the code between the swept codes.
+    Returns the table and the largest error at the check codes, which are
+    swept but left out of the interpolation."""
+    swept = {int(code): tuple(delay) for code, delay in zip(codes, delays)}
+    used = sorted(code for code in swept if code not in check_codes)
+    if len(swept) != len(list(codes)) or not used or used[0] != 0 or used[-1] != CODES - 1:
+        raise BlockError(f"an interpolated strobe sweep needs codes 0 and 63 once each, "
+                         f"got {list(codes)}")
+    table = np.column_stack([
+        np.interp(np.arange(CODES), used, [swept[code][side] for code in used])
+        for side in (0, 1)])
+    errors = [float(np.max(np.abs(table[code] - np.array(swept[code])))) for code in check_codes]
+    return table, max(errors) if errors else 0.0
+
+
+def check_receive():
     """Receive path of the direct strobe check, code held by sources."""
     return [
         "",
@@ -456,7 +472,8 @@ def check_receive(codes_by_slot):
         f"vreset reset 0 pwl(0 {{vdd}} {T0 + 2.5e-9:.4e} {{vdd}} {T0 + 2.55e-9:.4e} 0)",
         f"vgate gate 0 pwl(0 0 {T0 + 4.5e-9:.4e} 0 {T0 + 4.55e-9:.4e} {{vdd}})",
     ] + [f"vdcode{bit} dcode{bit} 0 0" for bit in range(6)] + [
-        "xrxs rpad_p rpad_n park dcode0 dcode1 dcode2 dcode3 dcode4 dcode5 iref_in sdel vdd 0 rx_strobe",
+        "xrxs rpad_p rpad_n park dcode0 dcode1 dcode2 dcode3 dcode4 dcode5 iref_in sdel vdd 0 "
+        "rx_strobe",
         "xrxclk sdel gate reset clk clkb clk4 vdd 0 rx_clock_buffer",
         "vpad pad_src 0 {0.6*vdd}",
         "rpad pad_src pad 50",
@@ -464,7 +481,7 @@ def check_receive(codes_by_slot):
 
 
 def check_deck(run, codes, data_prefix):
-    text = transmit_deck(run, "direct strobe check", T0 + CHECK_STOP, check_receive(codes),
+    text = transmit_deck(run, "direct strobe check", T0 + CHECK_STOP, check_receive(),
                          saved=("v(clk)", "v(clkb)"), data="check.dat")
     # one transient per code, with the code altered between them
     runs = []
@@ -777,14 +794,10 @@ def wake_time(t, strobe, out, vdd, release, period=WAKE_PERIOD, tolerance=WAKE_T
 # Extraction
 # ---------------------------------------------------------------------------
 
-def _cpu():
-    return bench.cpu_minutes()
-
-
 def timed(name, cpu, action):
-    before = _cpu()
+    before = bench.cpu_minutes()
     result = action()
-    cpu[name] = _cpu() - before
+    cpu[name] = bench.cpu_minutes() - before
     return result
 
 
@@ -868,8 +881,13 @@ def run_divider(run, workdir):
     return divider_start(wave["time"], wave["v(clk)"], wave["v(clk4)"], run.vdd, DIVIDER_RELEASE)
 
 
-def extract(run, workdir, cpu=None, figures=None):
-    """Run every block deck at the run's corner and return the parameters."""
+def extract(run, workdir, cpu=None, figures=None, strobe_codes=None, strobe_check=()):
+    """Run every block deck at the run's corner and return the parameters.
+
+    With strobe_codes, the strobe path is swept at those codes only and
+    interpolated in between, and the codes in strobe_check are swept too
+    and give the interpolation error.
+    """
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     cpu = {} if cpu is None else cpu
@@ -888,8 +906,18 @@ def extract(run, workdir, cpu=None, figures=None):
     figures.update(transmit["figures"])
 
     # strobe path per code
-    delays = timed("strobe", cpu, lambda: strobe_path.sweep(
-        run.header, run.netlist, run.vdd, run.iref, workdir))
+    if strobe_codes is None:
+        delays = timed("strobe", cpu, lambda: strobe_path.sweep(
+            run.header, run.netlist, run.vdd, run.iref, workdir))
+    else:
+        swept = list(strobe_codes) + [code for code in strobe_check if code not in strobe_codes]
+        # steps of 16 codes leave the bias about 1 ps from settled after the
+        # sweep's settling time, so the drift allowed is raised to 2 ps
+        partial = timed("strobe", cpu, lambda: strobe_path.sweep(
+            run.header, run.netlist, run.vdd, run.iref, workdir, codes=swept,
+            drift_limit=STROBE_DRIFT_LIMIT))
+        delays, error = interpolate_strobe(swept, partial, strobe_check)
+        figures["strobe_interpolation_error_ps"] = error * 1e12
     strobe = compose_strobe(transmit["strobe_pad_rise_s"], delays)
 
     # Vref and slicer
@@ -948,12 +976,20 @@ def main():
     parser.add_argument("--out", required=True, help="parameter file; relative to $SIGNOFF_DIR")
     parser.add_argument("--check-strobe", action="store_true",
                         help="also run the strobe directly through pads and channel at two codes")
+    parser.add_argument("--strobe-codes", help="sweep the strobe path at these codes only, "
+                        "e.g. 0,16,32,48,63, and interpolate")
+    parser.add_argument("--strobe-check", default="", help="codes swept but left out of "
+                        "the interpolation, whose error is printed")
     args = parser.parse_args()
+
+    def code_list(text):
+        return [int(code) for code in text.split(",") if code.strip()]
 
     run = bench.environment("model_blocks")
     cpu, figures = {}, {}
     try:
-        params = extract(run, run.workdir, cpu, figures)
+        strobe_codes = code_list(args.strobe_codes) if args.strobe_codes else None
+        params = extract(run, run.workdir, cpu, figures, strobe_codes, code_list(args.strobe_check))
         if args.check_strobe:
             differences = timed("check", cpu, lambda: check_strobe(run, run.workdir, params))
             for code, (rise, fall) in differences.items():
@@ -963,9 +999,12 @@ def main():
         sys.exit(f"model_blocks: {error}")
 
     corner = params["corner"]
-    params = {"note": f"Generated by python3 -m alnstrobe.model_blocks, run by signoff sim "
-                      f"at the {corner} corner on the schematic netlist with estimated wire "
-                      f"loads, in {run.workdir}.", **params}
+    sweep = "at every code" if not args.strobe_codes else \
+        f"at codes {args.strobe_codes} and interpolated in between"
+    params = {"note": f"Generated by python3 -m alnstrobe.model_blocks {' '.join(sys.argv[1:])}, "
+                      f"run by signoff sim at the {corner} corner on the schematic netlist with "
+                      f"estimated wire loads, in {run.workdir}. The strobe path was swept "
+                      f"{sweep}.", **params}
     try:
         model_params.ModelParams.from_dict(params)
     except model_params.ModelParamsError as error:

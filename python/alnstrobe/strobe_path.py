@@ -31,6 +31,7 @@ FLUSH = 8.0e-9
 STEP = 10e-12
 DRIFT_LIMIT = 0.5e-12
 WAKE_TOLERANCE = 2e-12
+WAKE_TAIL = 8
 DELAY_LOW = 0.5e-9
 DELAY_HIGH = 9e-9
 SAVED = ("v(inp)", "v(inn)", "v(out)", "v(clk)", "v(clkb)")
@@ -296,10 +297,12 @@ def gate_window_counts(t, clk, gate, vdd):
 
 def wake_time(t, strobe, clk, vdd, release, tolerance=WAKE_TOLERANCE):
     """Time from the park release to the first strobe rise after which every
-    delay to clk lies within `tolerance` of the last one, with the delays.
+    delay to clk lies within `tolerance` of the final one, with the delays.
 
     The strobe must stop before the run ends, so that the last rises pair
     and the pairing runs back from them past any pulse cut by the release.
+    The last WAKE_TAIL pulses are left out and the one before them is the
+    final delay, because the bias moves again once the strobe stops.
     """
     rises_in = crossings(t, strobe, 0.0, "rise")
     rises_clk = crossings(t, clk, vdd / 2, "rise")
@@ -316,9 +319,10 @@ def wake_time(t, strobe, clk, vdd, release, tolerance=WAKE_TOLERANCE):
             f"delay after the release {delays.min() * 1e12:.0f} to "
             f"{delays.max() * 1e12:.0f} ps lies outside {DELAY_LOW * 1e12:.0f} to "
             f"{DELAY_HIGH * 1e12:.0f} ps")
-    off = np.nonzero(np.abs(delays - delays[-1]) > tolerance)[0]
-    if off.size and off[-1] >= count - 4:
-        raise StrobePathError("the delay has not settled within the last four pulses")
+    settled = delays[:-WAKE_TAIL]
+    off = np.nonzero(np.abs(settled - settled[-1]) > tolerance)[0]
+    if settled.size < 8 or (off.size and off[-1] >= settled.size - 4):
+        raise StrobePathError("the delay has not settled within four pulses of the end")
     first = 0 if off.size == 0 else off[-1] + 1
     return float(rises_in[first] - release), delays
 
