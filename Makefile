@@ -17,7 +17,11 @@ export OPENBLAS_NUM_THREADS := 1
 BLOCK_BENCHES := serializer driver slicer_resolve rx_clocks
 CORNERS       := typical slow fast
 
-.PHONY: all setup build channel vref lint lane blocks tests signoff pending test plots clean
+# crossings of supply, temperature and process outside the locked corners
+CROSSED_DEVICE := slow_cold,fast_hot_low,skew_sf,skew_fs
+CROSSED_ALL    := $(CROSSED_DEVICE),slow_bcs,fast_wcs
+
+.PHONY: all setup build channel vref lint lane blocks crossed tests signoff pending test plots clean
 
 all: build
 
@@ -49,6 +53,18 @@ blocks: setup
 	    for corner in $(CORNERS); do \
 	        signoff sim signoff/alnstrobe.toml $$bench --corner $$corner || exit 1; \
 	    done; \
+	done
+
+# block benches at the crossed corners, outside CI
+# Only rx_vref holds kit passives, so the passive crossings run vref and channel.
+crossed: setup
+	@for bench in channel vref; do \
+	    signoff sim benches/crossed.toml $$bench --corner $(CROSSED_ALL) --samples 0 \
+	        --out build/run/crossed/$$bench -j 1 || exit 1; \
+	done
+	@for bench in driver slicer_resolve serializer rx_clocks; do \
+	    signoff sim benches/crossed.toml $$bench --corner $(CROSSED_DEVICE) --samples 0 \
+	        --out build/run/crossed/$$bench -j 1 || exit 1; \
 	done
 
 tests:
