@@ -85,6 +85,7 @@ test: setup build tests signoff pending
 plots:
 	$(PYTHON) scripts/plot_channel.py
 	$(PYTHON) scripts/plot_lane.py --corner typical
+	$(PYTHON) scripts/plot_training.py --corner typical
 
 clean:
 	rm -rf build

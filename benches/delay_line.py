@@ -4,11 +4,13 @@
 # ---------------------------------------------------------------------------
 """Strobe-path delay at every code, from the receive pads to clk and clkb.
 
-The 64 codes are stepped one at a time in a single transient with the strobe
-running, on rx_clock_buffer loaded as in the lane (the victim pin's slicers
-and deserializers and one load pin with m = 7). A second pair of runs at the
-first and last code compares those load pins with the whole cells of eight
-pins. A mismatch sample runs the 64-code sweep only.
+The delay of every code is composed from the cell delays of 16 static runs
+on the unloaded clock buffer (alnstrobe.strobe_path). Its level is set by a
+run at code 32 with the strobe warmed for 24 ns, plus the delay that the
+lane's loads (the victim pin's slicers and deserializers and one load pin
+with m = 7) add at the first and last code. Static runs at those codes with
+the whole cells of eight pins check the load pins. A mismatch sample runs
+the 16 static runs only, because its figures are differences.
 """
 
 import sys
@@ -21,17 +23,7 @@ sys.path.insert(0, str(ROOT / "python"))
 
 from alnstrobe import bench, delay_measure, strobe_path  # noqa: E402
 
-CODES = range(64)
 ENDS = (0, 63)
-
-# The load comparison is differential, so both runs start from the same
-# bias transient and need no full warm-up.
-COMPARE_WARM = 4e-9
-COMPARE_DRIFT = 5e-12
-
-# The sweep prints its worst drift between the two timed pulses of a code,
-# and stops only beyond this.
-SWEEP_DRIFT = 5e-12
 
 
 def print_figure(name, value):
@@ -42,34 +34,50 @@ def main():
     run = bench.environment("delay_line")
     args = (run.header, run.netlist, run.vdd, run.iref, run.workdir)
 
-    slots, wave = strobe_path.run(*args, list(CODES), "pins", "sweep")
-    edges = strobe_path.timed_edges(*wave, run.vdd, slots, SWEEP_DRIFT)
-    clk = np.array([edge.clk for edge in edges])
-    figures = delay_measure.code_figures(clk)
+    # composed sweep
+    result = strobe_path.path_sweep(*args, anchor=not run.sample, load_codes=ENDS)
+    figures = delay_measure.code_figures(result.clk)
+    error_ps = result.composition_error * 1e12
+    print_figure("composition_error_ps", error_ps)
+
+    # step figures bounded by the composition error
+    # A composed step is known only to within the composition error, so the
+    # largest step is printed with the error added, and the line counts as
+    # monotonic only where its smallest step exceeds the error.
     for name, value in figures._asdict().items():
+        if name == "monotonic":
+            value = int(bool(value) and figures.step_min_ps > error_ps)
+        elif name == "step_max_ps":
+            value = figures.step_max_ps + error_ps
         print_figure(name, value)
-    print_figure("step_max_code", int(np.argmax(np.diff(clk))))
-    print_figure("drift_worst_ps", max(edge.drift for edge in edges) * 1e12)
+    print_figure("step_max_composed_ps", figures.step_max_ps)
+    print_figure("step_min_composed_ps", figures.step_min_ps)
+    print_figure("step_max_code", int(np.argmax(np.diff(result.clk))))
     (run.workdir / "delay_per_code.txt").write_text(
-        "".join(f"{code} {edge.clk * 1e12:.3f} {edge.clkb * 1e12:.3f}\n"
-                for code, edge in zip(CODES, edges)))
+        "".join(f"{code} {clk * 1e12:.3f} {clkb * 1e12:.3f}\n"
+                for code, (clk, clkb) in enumerate(zip(result.clk, result.clkb))))
 
     if not run.sample:
-        skew = max(abs(edge.clkb - edge.clk - delay_measure.PERIOD / 2) for edge in edges)
-        duty = [edge.clk_high / delay_measure.PERIOD * 100 for edge in edges]
+        anchor = result.anchor
+        print_figure("drift_worst_ps", anchor.drift * 1e12)
+        skew = np.max(np.abs(result.clkb - result.clk - delay_measure.PERIOD / 2))
+        duty = (result.clk_fall - result.clk) / delay_measure.PERIOD * 100
         print_figure("clkb_skew_worst_ps", skew * 1e12)
-        print_figure("buffer_first_ps", (edges[0].clk - edges[0].out) * 1e12)
-        print_figure("buffer_last_ps", (edges[-1].clk - edges[-1].out) * 1e12)
-        print_figure("duty_worst_pct", max(duty, key=lambda value: abs(value - 50)))
+        print_figure("duty_worst_pct", duty[np.argmax(np.abs(duty - 50))])
 
-        pins = strobe_path.sweep(*args, ENDS, "pins", "compare_pins",
-                                 COMPARE_WARM, COMPARE_DRIFT)
-        cells = strobe_path.sweep(*args, ENDS, "cells", "compare_cells",
-                                  COMPARE_WARM, COMPARE_DRIFT)
-        errors = [abs(pin[0] - cell[0]) for pin, cell in zip(pins, cells)]
+        # load pins against whole cells
+        pins = result.loaded
+        stops = [strobe_path.loaded_stop(result.static, code, strobe_path.STATIC_EDGE)
+                 for code in ENDS]
+        cells = strobe_path.static_runs(*args, ENDS, stops, "cells", "compare_cells")
+        offsets = [pins[code].clk - result.static[code].clk for code in ENDS]
+        print_figure("load_offset_spread_ps", abs(offsets[1] - offsets[0]) * 1e12)
+        errors = [abs(pins[code].clk - cells[code].clk) for code in ENDS]
+        print_figure("buffer_first_ps", (pins[ENDS[0]].clk - pins[ENDS[0]].out) * 1e12)
+        print_figure("buffer_last_ps", (pins[ENDS[1]].clk - pins[ENDS[1]].out) * 1e12)
         print_figure("load_pin_error_ps", max(errors) * 1e12)
-        print_figure("cells_first_ps", cells[0][0] * 1e12)
-        print_figure("cells_last_ps", cells[1][0] * 1e12)
+        print_figure("cells_first_ps", cells[ENDS[0]].clk * 1e12)
+        print_figure("cells_last_ps", cells[ENDS[1]].clk * 1e12)
 
     print_figure("cpu_min", bench.cpu_minutes())
 

@@ -24,7 +24,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 
-from alnstrobe import bench, lane_measure, prbs, waveform  # noqa: E402
+from alnstrobe import bench, lane_measure, model_blocks, prbs, waveform  # noqa: E402
 from alnstrobe.lane_measure import LaneMeasureError  # noqa: E402
 
 UI = 500e-12
@@ -205,21 +205,6 @@ def subckt_ports(path, name):
     raise BenchError(f"{path}: no .subckt {name}")
 
 
-def kit_subcircuits(names, netlist_text):
-    """Kit cells that the bench uses and the cell netlist does not define."""
-    text = KIT_CELLS.read_text()
-    found = []
-    for name in names:
-        if f".subckt {name} " in netlist_text:
-            continue
-        start = text.find(f".subckt {name} ")
-        stop = text.find(".ends", start)
-        if start < 0 or stop < 0:
-            raise BenchError(f"kit cell {name} not found in {KIT_CELLS}")
-        found.append(text[start:stop] + ".ends")
-    return "\n".join(found)
-
-
 def trim_sources(ports, trims, vdd):
     """Trim codes of the victim's slicers on whichever trim ports the lane has.
 
@@ -262,7 +247,7 @@ def write_deck(path, header, netlist, levels, codes, vdd, iref, traffic, seeds, 
         "* alnstrobe lane, written by benches/lane.py",
         f".include {header}",
         f".include {netlist}",
-        kit_subcircuits(BENCH_CELLS, Path(netlist).read_text()),
+        model_blocks.kit_subcircuits(BENCH_CELLS, Path(netlist).read_text()),
     ] + [f".include {level}" for level in levels] + [
         "",
         "* supplies, booked apart for energy",
@@ -704,7 +689,10 @@ def main():
         print_figures({"cpu_min": bench.cpu_minutes()})
         sys.exit(f"{args.bench}: training ended with status {result['status']} "
                  f"({result['status_name']})")
-    print_figures(estimate_figures(params, result, run.workdir))
+    estimate = estimate_figures(params, result, run.workdir)
+    if args.bench == "lane":
+        estimate["estimate_eye_width_ui"] = estimate.pop("eye_width_ui")
+    print_figures(estimate)
 
     if args.bench == "lane":
         try:

@@ -120,7 +120,402 @@ decisions of its slicer since the previous clk4 edge, q0 the earliest. The
 deserializer with clk and clkb swapped holds the decisions on the clkb
 edges, and its bits fall between those of the other in time.
 
-4. Block figures
+3.3 Floorplan and wire loads
+----------------------------
+
+Until a block is drawn, its routes carry wire loads estimated from a byte
+floorplan. Ten columns at a 30 um pitch hold d0 to d3, the strobe true and
+complement, and d4 to d7, so the byte is 300 um wide. Slicers sit 100 um
+from the pad centre and deserializers 20 um beyond them. rx_vref and the
+receive clocks sit at the centre, with spines along the slicer row. Routes
+carry 0.2 fF/um and 0.103 ohm/sq on Metal2 to Metal5, from the kit's
+technology LEF. The table gives the routes of the receive levels.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Route
+     - Layer, width
+     - Length (um)
+     - R (ohm)
+     - C (fF)
+     - Held in
+   * - Vref spine, rx_vref to d0 and to d7
+     - Metal3, 2 um
+     - 135 each
+     - 6.95
+     - 27
+     - lane
+   * - Vref drop to a pin's two slicers
+     - Metal2, 1 um
+     - 10
+     - 1.03
+     - 2
+     - lane, rx_pin_load
+   * - pad to slicer inputs
+     - Metal3, 1 um
+     - 100
+     - 10.3
+     - 20
+     - lane
+   * - slicer output to deserializer
+     - Metal2, 0.2 um
+     - 20
+     - 10.3
+     - 4
+     - lane
+   * - clk or clkb run of a pin
+     - Metal2, 0.2 um
+     - 20
+     - 10.3
+     - 4
+     - lane, rx_pin_load
+   * - clk4 run of a pin
+     - Metal2, 0.2 um
+     - 40
+     - 20.6
+     - 8
+     - lane, rx_pin_load
+   * - cal drop of a pin
+     - Metal2, 0.2 um
+     - 10
+     - 5.15
+     - 2
+     - lane, rx_pin_load
+
+Inside rx_strobe the bias and amplifier sit at the left end (30 um), the 16
+cells lie in one row at a 12 um pitch with the code drivers in a strip below
+it, and every route is Metal2. These loads add about 250 ps of fixed delay
+at typical. The transmit clock routes are 300 um of 1 um Metal3 to each
+tree. Routes inside an instance with m = 7 use plain resistors with the
+temperature coefficient of the kit's Rparasitic (3.53e-3 /K), because
+ngspice 45 does not pass m into a nested subcircuit and Rparasitic then
+ignores it.
+
+3.4 Load pins
+-------------
+
+The lane carries one data pin and the strobe in full. The seven other pins
+are two instances with m = 7 made only of the transistors that a shared net
+reaches. rx_pin_load (76 transistors) holds a pin's slicer clock devices,
+its Vref-side input pairs and calibration switches, and the clock inputs of
+its sixteen flip-flops, in their own bias and with lumped capacitors for the
+devices left out. tx_tree_load (112 transistors) holds the 16 clock devices
+of each of the seven latch-muxes of a serializer tree. Against seven whole
+receive pins at typical, the load pins move the clk delay by 0.01 ps, clk4
+by 0.46 ps and the Vref kick-back ripple by 1%. Against seven whole trees,
+the clock buffer's charge rises by 2.4% and the clock edges at a real tree
+move by at most 3 ps. The lane deck holds 2,612 transistors, against 8,964
+with whole cells.
+
+4. Logic
+========
+
+The logic is SystemVerilog in rtl/, one module a file, on the 125 MHz word
+clock at full width. It holds the transmit 16:8 stage, the receive 8:16
+stage with bit slip and a four-entry FIFO from the receive divider's clk4,
+a PRBS7 generator and checker for each pin, the register block, slicer
+offset calibration, the joint delay and Vref search, word lock, and the
+sequencer with its time-outs and idle control. Verilator lints it with
+-Wall, and Yosys reads it with read_slang (``make lint``).
+
+4.1 Ports
+---------
+
+The top module is alnstrobe_logic. The table gives its ports.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Width
+     - Function
+   * - clk_word
+     - in
+     - 1
+     - 125 MHz word clock
+   * - clk_c4
+     - in
+     - 1
+     - 250 MHz transmit clock, rising with clk_word
+   * - rst_n
+     - in
+     - 1
+     - asynchronous reset, active low
+   * - reg_address, reg_write_data, reg_write
+     - in
+     - 4, 16, 1
+     - register port on clk_word
+   * - reg_read_data
+     - out
+     - 16
+     - register read data
+   * - tx_data
+     - in
+     - 8 x 16
+     - traffic word, pin p in bits 16p+15 to 16p, bit 0 sent first
+   * - tx_ready
+     - out
+     - 1
+     - tx_data is taken at the next edge
+   * - rx_data, rx_valid
+     - out
+     - 8 x 16, 1
+     - delivered traffic words
+   * - rx_clk4
+     - in
+     - 1
+     - clk4 from the receive divide-by-four
+   * - rx_rise, rx_fall
+     - in
+     - 8 x 4
+     - deserializer nibbles, q0 in bit 0
+   * - tx_lanes
+     - out
+     - 9 x 8
+     - 8-bit words on clk_c4, bit k in slot k, lane 8 the strobe true line
+   * - delay_code, vref_code
+     - out
+     - 6, 6
+     - strobe delay and Vref codes
+   * - trim
+     - out
+     - 16 x 6
+     - slicer trims, 2p for the rise slicer of pin p and 2p+1 for the fall slicer
+   * - cal, park, gate, divider_reset
+     - out
+     - 1 each
+     - slicer calibration switch, strobe bias park, strobe gate, divider reset
+
+4.2 Registers
+-------------
+
+The register block sits on the word clock. Writes to CODES, LOCK and TRIM
+take effect only while no phase is running.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Name
+     - Fields
+   * - 0x0
+     - CONTROL
+     - [0] start (pulse), [1] idle, [4:2] phases enabled (calibration, search, lock), reset value 111
+   * - 0x1
+     - STATUS (read only)
+     - [3:0] status, [8:4] state
+   * - 0x2
+     - CODES
+     - [5:0] delay code, [13:8] Vref code
+   * - 0x3
+     - LOCK
+     - [3:0] slip, [8:4] word latency
+   * - 0x4
+     - WAKE
+     - [7:0] bias wake time in word clocks, reset value 8
+   * - 0x5
+     - FLAGS (read only)
+     - calibration flag of each slicer
+   * - 0x6
+     - ERRORS (read only)
+     - [7:0] errors of the last measurement, [15:8] measurement count
+   * - 0x8 to 0xF
+     - TRIM, pin = address - 8
+     - [5:0] rise slicer trim, [13:8] fall slicer trim
+
+4.3 Sequencer
+-------------
+
+A start is taken from off, idle (through wake), traffic or halt. Each
+training phase has a time-out in word clocks, and a time-out or a failed
+check ends training with a status code. The tables give the states and the
+status codes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - State
+     - Time-out (word clocks)
+   * - 0
+     - off
+     -
+   * - 1
+     - wake
+     - 300, for wake, open and preamble together
+   * - 2
+     - open
+     - 300
+   * - 3
+     - preamble
+     - 300
+   * - 4
+     - cal
+     - 256
+   * - 5
+     - search
+     - 24,576
+   * - 6
+     - recal
+     - 256
+   * - 7
+     - final
+     - 2,048
+   * - 8
+     - lock
+     - 512
+   * - 9
+     - traffic
+     -
+   * - 10
+     - postamble
+     -
+   * - 11
+     - stop
+     -
+   * - 12
+     - idle
+     -
+   * - 13
+     - halt
+     -
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - Status
+   * - 0
+     - trained
+   * - 1
+     - busy
+   * - 2
+     - untrained
+   * - 3
+     - cal_polarity
+   * - 4
+     - cal_margin
+   * - 5
+     - no_window
+   * - 6
+     - no_lock
+   * - 7
+     - timeout_wake
+   * - 8
+     - timeout_cal
+   * - 9
+     - timeout_search
+   * - 10
+     - timeout_lock
+
+4.4 Training
+------------
+
+Calibration loads the middle Vref code and runs a binary search on each
+slicer's trim with a majority of 16 decisions a step. Codes 0 and 63 must
+decide 1 and 0 before the search, and the codes four below and four above
+the final code must do the same after it, or the slicer is flagged and
+calibration stops. The search sweeps the 64 delay codes at the coarse Vref
+codes 4, 11 and on to 60, one code per word clock. After every code change
+it drops the four words in flight and counts errors over 16 words. The
+delay code is the centre of the widest passing window with a failing code
+on each side, ties going to the lower code. A window at another Vref code
+must be wider by at least two codes to win, and within one code the Vref
+nearer code 32 wins, because the window is 25 to 27 codes wide over most
+of the Vref range and an early coarse point otherwise won by one code.
+Vref is refined within three codes of the best coarse point, and the logic
+waits 12 words after a Vref change (eight to settle, four in flight). All
+slicers are calibrated again at the chosen Vref, and the delay sweep is
+repeated there.
+
+Word lock sends zero words and restarts PRBS7 from a fixed seed at a word
+boundary. The receive stage accepts the seed word only at a word latency of
+2 to 7, and otherwise moves the slip and restarts the transmitter. The
+latency in bits from the first strobe rising edge after the gate opens is
+16 (READ_DELAY + 1 - word latency) - slip - 2f + 10, with READ_DELAY = 4
+and f the clk rise after which clk4 first rises.
+
+On idle entry the transmitter sends four postamble words and stops the
+strobe at a word boundary with the true line low. The gate closes three
+words after the stop, the FIFO read pointer freezes after the last traffic
+word, and the bias is parked. On exit the bias is released, the gate opens
+on the static low after the WAKE time, and the strobe restarts with a
+four-word preamble. Preamble and postamble words are dropped.
+
+5. Model
+========
+
+The model in python/alnstrobe/ takes its parameters from transistor block
+runs at the bench's corner (model_blocks.py) and gives the RTL its slicer
+decisions word by word under cocotb (model.py), the statistical eye and the
+bathtub (stat_eye.py).
+
+5.1 Equations
+-------------
+
+Serial bit j = 8n + k of a pin leaves the transmit pad at 4n ns plus the
+transmit latency plus kT, with T = 500 ps. The slicer input of pin p is the
+superposition of pulse responses,
+
+    v_p(t) = v_0 + sum_j [ d_p[j] h(t - (j + e)T) + d_p-1[j] a(t - (j + e)T) + d_p+1[j] b(t - (j + e)T) ]
+
+where h is the victim's pulse response and a and b those of the lower and
+upper neighbours, all measured from the transmit pin through the line and
+the pads to the slicer input, e is an added data latency in bits, and pins
+0 and 7 have one neighbour. Slicer i = 2p + s (s = 0 rise, 1 fall) decides
+
+    q = [ v_p(t_s + J) - Vref[c] - Vos[i] - g[i] Vtrim[code_i] + N > 0 ]
+
+where t_s is the clk or clkb rise of the strobe path at the delay code, J
+is random jitter of 2 ps rms plus a dual-Dirac term of 20 ps peak to peak,
+N is 1 mV rms of noise, Vos is the slicer offset and g the trim sign. In
+calibration v_p equals Vref. A strobe rising edge leaving its pad at t_pad
+gives a clk rise at t_pad minus the transmit latency plus the measured
+strobe time at the code in force when the edge left. clk4 rises a measured
+delay after clk rises f, f + 4, f + 8 and so on after the divider reset,
+and the nibble copied after clk rise k holds the decisions of rises k - 4
+to k - 1.
+
+The statistical eye treats the cursors other than the main one as
+independent equiprobable bits. The distribution of their sum is the
+convolution of two-point distributions, and the error rate at a sampling
+instant is
+
+    BER_v(t) = 1/2 sum_x p_X(x) [ Phi((V_th - h(t) - x)/sigma) + Q((V_th - x)/sigma) ]
+
+averaged over the dual-Dirac positions and the Gaussian random jitter. The
+eye width at 1e-12 is the span around the best instant in which the rate
+stays at or below 1e-12.
+
+5.2 Assumptions
+---------------
+
+Every rate from the model is an estimate under these assumptions.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Assumed
+   * - noise at the slicer
+     - 1 mV rms, Gaussian, independent for each decision
+   * - random jitter
+     - 2 ps rms for each pin and sampling instant
+   * - deterministic jitter
+     - 20 ps peak to peak, dual-Dirac
+   * - slicer offset
+     - the transistor slicer's own offset plus a fixed-seed draw of 15 mV rms, independent of the Vref code, until the slicer mismatch bench exists
+   * - superposition
+     - pulse responses add linearly
+   * - Vref settling, slicer resolution
+     - immediate
+   * - bias wake
+     - an edge within the measured wake time after a park release is lost or kept at random
+
+
+6. Block figures
 ================
 
 The figures below were printed by the block benches, run one bench at one
@@ -215,7 +610,7 @@ Raising the trim code raises the slicer's input-referred threshold. The
 channel loses 2.00 dB at 1 GHz between 50 ohm ends at every corner, because
 its model has no corner dependence.
 
-5. Sign-off figures
+7. Sign-off figures
 ===================
 
 The specification's rows, as measured on the schematic by ``signoff run``,
@@ -227,7 +622,7 @@ from the typical sweep put the sampling edge on the data edge (13 errors of
 128 bits), and at the fast corner they leave 41 ps of hold margin. Both wait
 for trained codes.
 
-6. Training codes
+8. Training codes
 =================
 
 Until the training logic and the model exist, the lane runs on codes written
@@ -238,7 +633,7 @@ after a data edge, 29 ps after the middle of the UI, because the strobe
 leaves its pads within 5 ps of the data. The same codes are used at the slow
 and fast corners, where trained codes would differ.
 
-7. Verification
+9. Verification
 ===============
 
 The benches below run in CI at the three corners, from ``signoff run``,

@@ -413,6 +413,8 @@ def test_bench_passes_with_agreement(monkeypatch, capsys):
     lane.main()
     out = capsys.readouterr().out
     assert "errors = 0" in out and "cpu_min = " in out
+    # the estimate keeps its own name beside the lane's eye
+    assert "estimate_eye_width_ui = 0.8" in out and "\neye_width_ui" not in out
 
 
 def test_disagreement_fails_the_bench_after_its_figures(monkeypatch, capsys):

@@ -203,12 +203,27 @@ def test_handmade_channel_carries_prbs_at_the_recorded_code():
     check_stream(fe, run.after(first), words, first)
 
 
+@pytest.mark.parametrize("delay_ps", [390, 550])
+def test_copy_before_the_shift_change_keeps_the_stream(delay_ps):
+    # 550 ps lies after the clkb edge but before the rise register changes
+    data = handmade_dict()
+    data["divider"]["clk4_delay_s"] = delay_ps * PS
+    words = random_words(200)
+    fe = FrontEnd(ModelParams.from_dict(data), seed=8, slicer_offsets_v=np.zeros(16))
+    run = Run(fe, words)
+    first = run.start()
+    run.cycles(120)
+    check_stream(fe, run.after(first), words, first)
+    assert fe.hazards["clk4_race"] == 0
+
+
 # ---------------------------------------------------------------------------
 # Gate, park and divider
 # ---------------------------------------------------------------------------
 
-@pytest.mark.parametrize("delay_ps, races", [(390, False), (450, True), (550, True), (300, False)])
-def test_clk4_close_to_a_shift_edge_is_flagged(delay_ps, races):
+@pytest.mark.parametrize("delay_ps, races", [(390, False), (450, False), (550, False), (300, False),
+                                             (600, True), (100, True)])
+def test_clk4_close_to_a_shift_change_is_flagged(delay_ps, races):
     data = handmade_dict()
     data["divider"]["clk4_delay_s"] = delay_ps * PS
     fe = FrontEnd(ModelParams.from_dict(data), seed=1)

@@ -296,3 +296,260 @@ def test_wake_time_run_cut_short_raises():
     keep = t < 50e-9
     with pytest.raises(StrobePathError):
         strobe_path.wake_time(t[keep], strobe[keep], clk[keep], VDD, 10e-9)
+
+
+# ---------------------------------------------------------------------------
+# Load counts and composition
+# ---------------------------------------------------------------------------
+
+def test_load_count_follows_the_bit_map():
+    assert strobe_path.load_count(1, 1) == 1
+    assert strobe_path.load_count(3, 1) == 0
+    assert strobe_path.load_count(3, 2) == 1
+    assert strobe_path.load_count(6, 2) == 1
+    assert strobe_path.load_count(7, 2) == 0
+    assert strobe_path.load_count(14, 4) == 1
+    assert strobe_path.load_count(15, 7) == 0
+    assert strobe_path.load_count(1, 63) == 8
+    assert strobe_path.load_count(16, 63) == 7
+    assert strobe_path.load_count(9, 8 + 32) == 5
+    with pytest.raises(StrobePathError):
+        strobe_path.load_count(17, 0)
+
+
+def cell_delay(cell, count, rising):
+    """Per-cell delays that differ by cell, load count and edge."""
+    base = 150e-12 if rising else 160e-12
+    return base + cell * 1e-12 + count * (7e-12 + 0.3e-12 * cell) + 0.4e-12 * count ** 2
+
+
+def separable(codes, fixed=900e-12, rising=True):
+    delays = np.array([[cell_delay(cell, strobe_path.load_count(cell, code), rising)
+                        for cell in range(1, 17)] for code in codes])
+    return delays, fixed + delays.sum(axis=1)
+
+
+def test_compose_known_answer_at_every_code():
+    codes = list(strobe_path.BASIS)
+    for rising in (True, False):
+        delays, totals = separable(codes, rising=rising)
+        _, truth = separable(range(64), rising=rising)
+        composed = strobe_path.compose(codes, delays, totals, range(64))
+        assert composed == pytest.approx(truth, abs=1e-16)
+
+
+def test_compose_fixed_part_is_the_mean():
+    codes = list(strobe_path.BASIS)
+    delays, totals = separable(codes)
+    totals = totals + np.where(np.array(codes) == 0, 16e-12, 0.0)
+    _, truth = separable([5])
+    assert strobe_path.compose(codes, delays, totals, [5])[0] == pytest.approx(truth[0] + 1e-12)
+
+
+def test_compose_unmeasured_load_count_raises():
+    codes = [code for code in strobe_path.BASIS if code != 63]
+    delays, totals = separable(codes)
+    with pytest.raises(StrobePathError, match="load count"):
+        strobe_path.compose(codes, delays, totals, [63])
+    codes = [code for code in strobe_path.BASIS if code != 0]
+    delays, totals = separable(codes)
+    with pytest.raises(StrobePathError, match=r"\(3, 0\)"):
+        strobe_path.compose(codes, delays, totals, [1])
+
+
+def test_compose_garbled_input_raises():
+    codes = list(strobe_path.BASIS)
+    delays, totals = separable(codes)
+    with pytest.raises(StrobePathError):
+        strobe_path.compose(codes, delays[:, :15], totals, [1])
+    with pytest.raises(StrobePathError):
+        strobe_path.compose(codes, delays, totals[:-1], [1])
+    delays[3, 4] = np.nan
+    with pytest.raises(StrobePathError):
+        strobe_path.compose(codes, delays, totals, [1])
+
+
+def test_composition_error_finds_a_code_off_the_sum():
+    codes = list(strobe_path.BASIS)
+    delays, totals = separable(codes)
+    assert strobe_path.composition_error(codes, delays, totals) == pytest.approx(0, abs=1e-18)
+    for code, other in ((31, 32), (32, 31)):
+        bent = totals + np.where(np.array(codes) == code, 3e-12, 0.0)
+        assert strobe_path.composition_error(codes, delays, bent) == pytest.approx(3e-12)
+        bent = totals + np.where(np.array(codes) == other, -3e-12, 0.0)
+        assert strobe_path.composition_error(codes, delays, bent) == pytest.approx(3e-12)
+
+
+def test_composition_error_needs_the_check_runs():
+    codes = [code for code in strobe_path.BASIS if code != 31]
+    delays, totals = separable(codes)
+    with pytest.raises(StrobePathError):
+        strobe_path.composition_error(codes, delays, totals)
+
+
+def static_set(codes=strobe_path.BASIS):
+    rise, clk = separable(codes, 900e-12, True)
+    fall, clkb = separable(codes, 1400e-12, False)
+    return {code: strobe_path.StaticEdge(rise[index], fall[index], clk[index], clkb[index],
+                                         clkb[index] - 15e-12, 0.0, 0.0)
+            for index, code in enumerate(codes)}
+
+
+def test_compose_static_takes_clk_from_rise_and_clkb_from_fall():
+    series, error = strobe_path.compose_static(static_set())
+    _, clk = separable(range(64), 900e-12, True)
+    _, clkb = separable(range(64), 1400e-12, False)
+    assert series["clk"] == pytest.approx(clk, abs=1e-16)
+    assert series["clkb"] == pytest.approx(clkb, abs=1e-16)
+    assert series["clk_fall"] == pytest.approx(clkb - 15e-12, abs=1e-16)
+    assert error == pytest.approx(0, abs=1e-18)
+
+
+def test_compose_static_error_takes_the_worse_edge():
+    for field in ("clk", "clkb"):
+        static = static_set()
+        static[31] = static[31]._replace(**{field: getattr(static[31], field) + 4e-12})
+        assert strobe_path.compose_static(static)[1] == pytest.approx(4e-12)
+
+
+def test_shift_to_moves_each_series_to_its_reference():
+    series = {"clk": np.arange(64) * 1e-12, "clkb": np.arange(64) * 2e-12,
+              "clk_fall": np.zeros(64)}
+    reference = strobe_path.StaticEdge(None, None, 100e-12, 300e-12, 250e-12, 0.0, 0.0)
+    shifted = strobe_path.shift_to(series, reference)
+    assert shifted["clk"][32] == pytest.approx(100e-12)
+    assert shifted["clk"][0] == pytest.approx(68e-12)
+    assert shifted["clkb"][32] == pytest.approx(300e-12)
+    assert shifted["clkb"][63] == pytest.approx(362e-12)
+    assert shifted["clk_fall"][5] == pytest.approx(250e-12)
+
+
+# ---------------------------------------------------------------------------
+# Static edges
+# ---------------------------------------------------------------------------
+
+def levels(t, highs, edge=30e-12, vdd=VDD):
+    """High between each (start, stop) pair, with the middle of each edge there."""
+    v = np.zeros_like(t)
+    for start, stop in highs:
+        v += vdd * (np.clip((t - start) / edge + 0.5, 0, 1) - np.clip((t - stop) / edge + 0.5, 0, 1))
+    return v
+
+
+RISE_CELLS = np.array([190e-12 + 3e-12 * cell for cell in range(16)])
+FALL_CELLS = np.array([230e-12 - 2e-12 * cell for cell in range(16)])
+
+
+def static_path(pulses=2, swap=None, flat=None, lose_clk=False):
+    """Ideal path from a static start with the cell delays above, a 120 ps
+    head, 60 ps from n16 to out and 150 ps from out to clk."""
+    t = np.arange(0, 8e-9, STEP)
+    rises = strobe_path.STATIC_START + 30e-12 + np.arange(pulses) * strobe_path.PERIOD
+    strobe = 2 * levels(t, [(rise, rise + 500e-12) for rise in rises]) - VDD
+    rise_times = rises[:, None] + 120e-12 + np.concatenate([[0], np.cumsum(RISE_CELLS)])
+    fall_times = rises[:, None] + 620e-12 + np.concatenate([[0], np.cumsum(FALL_CELLS)])
+    nodes = []
+    for index in range(17):
+        v = levels(t, zip(rise_times[:, index], fall_times[:, index]))
+        nodes.append(VDD - v if index % 2 else v)
+    if swap is not None:
+        nodes[swap] = VDD - nodes[swap]
+    if flat is not None:
+        nodes[flat] = np.zeros_like(t)
+    out_rise, out_fall = rise_times[:, -1] + 60e-12, fall_times[:, -1] + 60e-12
+    out = levels(t, zip(out_rise, out_fall))
+    clk_highs = list(zip(out_rise + 150e-12, out_fall + 140e-12))
+    if lose_clk:
+        clk_highs = clk_highs[1:]
+    clk = levels(t, clk_highs)
+    clkb = levels(t, zip(out_fall + 155e-12, out_fall + 455e-12))
+    return t, strobe, nodes, out, clk, clkb
+
+
+def test_static_edges_known_answer():
+    edge = strobe_path.static_edges(*static_path(), VDD, 1)
+    assert edge.rise_cells == pytest.approx(RISE_CELLS, abs=0.05e-12)
+    assert edge.fall_cells == pytest.approx(FALL_CELLS, abs=0.05e-12)
+    assert edge.clk == pytest.approx(120e-12 + RISE_CELLS.sum() + 210e-12, abs=0.1e-12)
+    assert edge.clkb == pytest.approx(620e-12 + FALL_CELLS.sum() + 215e-12, abs=0.1e-12)
+    assert edge.clk_fall == pytest.approx(620e-12 + FALL_CELLS.sum() + 200e-12, abs=0.1e-12)
+    assert edge.out == pytest.approx(120e-12 + RISE_CELLS.sum() + 60e-12, abs=0.1e-12)
+
+
+def test_static_edges_second_pulse_and_drift():
+    edge = strobe_path.static_edges(*static_path(), VDD, 2, drift_limit=0.5e-12)
+    assert edge.clk == pytest.approx(120e-12 + RISE_CELLS.sum() + 210e-12, abs=0.1e-12)
+    assert edge.drift == pytest.approx(0, abs=0.1e-12)
+
+
+def test_static_edges_swapped_node_raises():
+    for index in (0, 5, 16):
+        with pytest.raises(StrobePathError, match="swapped"):
+            strobe_path.static_edges(*static_path(swap=index), VDD, 1)
+
+
+def test_static_edges_missing_cell_crossing_raises():
+    with pytest.raises(StrobePathError, match="n8 does not rise"):
+        strobe_path.static_edges(*static_path(flat=8), VDD, 1)
+
+
+def test_static_edges_lost_clk_edge_raises():
+    with pytest.raises(StrobePathError):
+        strobe_path.static_edges(*static_path(lose_clk=True), VDD, 2)
+
+
+def test_static_edges_missing_pulse_or_node_raises():
+    t, strobe, nodes, out, clk, clkb = static_path(pulses=1)
+    with pytest.raises(StrobePathError):
+        strobe_path.static_edges(t, strobe, nodes, out, clk, clkb, VDD, 2)
+    with pytest.raises(StrobePathError):
+        strobe_path.static_edges(t, strobe, nodes[:16], out, clk, clkb, VDD, 1)
+
+
+def test_static_deck_sets_each_code_before_its_transient(tmp_path):
+    text = strobe_path.static_deck("h.spice", "n.spice", VDD, 50e-6, [5, 32], [4e-9, 5e-9],
+                                   "light", "cells")
+    lines = text.splitlines()
+    tran = [index for index, line in enumerate(lines) if line.startswith("tran ")]
+    assert len(tran) == 2
+    assert f"alter vcode0 dc = {VDD}" in lines[tran[0] - 6:tran[0]]
+    assert "alter vcode0 dc = 0.0" in lines[tran[1] - 6:tran[1]]
+    assert f"alter vcode5 dc = {VDD}" in lines[tran[1] - 6:tran[1]]
+    assert "wrdata cells_32.dat" in text and "v(xstrobe.n16)" in text
+    assert " rx_slicer\n" not in text
+    with pytest.raises(StrobePathError):
+        strobe_path.static_deck("h.spice", "n.spice", VDD, 50e-6, [5], [4e-9], "none", "cells")
+
+
+def test_anchor_edge_adds_the_mean_load_offset():
+    def edge(clk, clkb, drift=0.0):
+        return strobe_path.StaticEdge(None, None, clk, clkb, clkb - 10e-12, clk - 200e-12, drift)
+    static = {0: edge(1000e-12, 1500e-12), 63: edge(2000e-12, 2500e-12)}
+    loaded = {0: edge(1100e-12, 1630e-12), 63: edge(2102e-12, 2630e-12)}
+    warmed = edge(1400e-12, 1900e-12, 0.2e-12)
+    anchor = strobe_path.anchor_edge(warmed, static, loaded)
+    assert anchor.clk == pytest.approx(1501e-12)
+    assert anchor.clkb == pytest.approx(2030e-12)
+    assert anchor.clk_fall == pytest.approx(2020e-12)
+    assert anchor.drift == pytest.approx(0.2e-12)
+    with pytest.raises(StrobePathError):
+        strobe_path.anchor_edge(warmed, {0: static[0]}, loaded)
+    with pytest.raises(StrobePathError):
+        strobe_path.anchor_edge(warmed, static, {})
+
+
+def test_direct_error_takes_the_worst_code_and_edge():
+    static = static_set(range(64))
+    series, _ = strobe_path.compose_static(static_set())
+    assert strobe_path.direct_error(static, series) == pytest.approx(0, abs=1e-18)
+    for field, code in (("clk", 19), ("clkb", 44)):
+        bent = dict(static)
+        bent[code] = bent[code]._replace(**{field: getattr(bent[code], field) - 6e-12})
+        assert strobe_path.direct_error(bent, series) == pytest.approx(6e-12)
+
+
+def test_stepped_sweep_measures_the_stepped_run(monkeypatch):
+    *wave, slots = path([0, 63], linear)
+    monkeypatch.setattr(strobe_path, "run", lambda *args, **kwargs: (slots, tuple(wave)))
+    delays = strobe_path.stepped_sweep("h.spice", "n.spice", VDD, 50e-6, ".", [0, 63], "light")
+    assert [clk for clk, _ in delays] == pytest.approx([linear(0, 0), linear(63, 0)], abs=0.1e-12)

@@ -49,10 +49,12 @@ OFFSET_SIGMA_V = 15e-3
 MIN_HIGH_S = 176e-12
 MIN_LOW_S  = 214e-12
 
-# A clk4 copy this close to a shift edge is flagged. The model moves the
-# shift registers at the edge itself, while the flip-flops' clock-to-output
-# and setup times (not yet measured) decide the real order.
-RACE_S = 100e-12
+# Shift registers change a clock-to-output time after their edge, so a clk4
+# copy sees the state as of its own time against that change. A copy this
+# close to a change is flagged. Both times are assumed for the kit
+# flip-flop, not measured.
+CLK_TO_Q_S = 100e-12
+RACE_S = 40e-12
 
 BYTE_BITS = (np.arange(256)[:, None] >> np.arange(8)) & 1
 
@@ -157,7 +159,7 @@ class FrontEnd:
         wake            a strobe edge inside the wake time after park release
         narrow_pulse    clk high or low for less than the kit flip-flop minimum
         reordered       a delay-code jump let one strobe edge overtake another
-        clk4_race       a clk4 rise within 100 ps of a deserializer shift edge
+        clk4_race       a clk4 rise within 40 ps of a shift register's change
         gated_edge      a strobe rising edge that found the gate closed
         parked_edge     a strobe rising edge that found the bias parked
 
@@ -228,6 +230,7 @@ class FrontEnd:
         self.departures = []
         self.arrivals = []
         self.copies = []
+        self.deferred = []
         self.strobe_in = 0
         self.clock = 0
         self.gate = False
@@ -436,39 +439,49 @@ class FrontEnd:
         first = self.params.divider.first_clk4_after_rise % 4
         delay = self.params.divider.clk4_delay_s
 
-        steps = [(time, 0, index) for index, (time, _) in enumerate(actions)]
-        steps += [(time, 1, -1) for time in self.copies]
+        # (order time, kind, sequence, edge time, clk rise, decision)
+        steps = [(time + CLK_TO_Q_S, 0, index, time, rise, decisions[index])
+                 for index, (time, rise) in enumerate(actions)]
+        steps += [(time, 1, -1, time, False, None) for time in self.copies]
+        steps += self.deferred
         self.copies = []
+        self.deferred = []
         heapq.heapify(steps)
+        sequence = len(actions)
 
         events = []
         while steps:
-            time, kind, index = heapq.heappop(steps)
-            if kind == 1:
-                if time >= stop:
+            step = heapq.heappop(steps)
+            key, kind, _, time, rise, decision = step
+            if key >= stop:
+                if kind == 1:
                     self.copies.append(time)
-                    continue
-                if time - self.shift_time < RACE_S:
+                else:
+                    self.deferred.append(step)
+                continue
+            if kind == 1:
+                if abs(time - self.shift_time) < RACE_S:
                     self.hazards["clk4_race"] += 1
                 self.copy_time = time
                 events.append(RxNibble(float(time), self._nibbles(self.shift[0]),
                                        self._nibbles(self.shift[1])))
                 continue
-            if time - self.copy_time < RACE_S:
+            if abs(key - self.copy_time) < RACE_S:
                 self.hazards["clk4_race"] += 1
-            self.shift_time = time
-            if actions[index][1]:
+            self.shift_time = key
+            if rise:
                 # clk rise: fall deserializer shifts, rise slicers decide, divider counts
                 self.shift[1] = ((self.shift[1] >> 1) & LANE_LOW3) | (self.latched[1] << 3)
-                self.latched[0] = decisions[index]
+                self.latched[0] = decision
                 if not divider_reset:
                     self.divider_state = (self.divider_state + 1) % 4
                     if self.divider_state == first:
-                        heapq.heappush(steps, (time + delay, 1, -1))
+                        heapq.heappush(steps, (time + delay, 1, sequence, time + delay, False, None))
+                        sequence += 1
             else:
                 # clkb rise: rise deserializer shifts, fall slicers decide
                 self.shift[0] = ((self.shift[0] >> 1) & LANE_LOW3) | (self.latched[0] << 3)
-                self.latched[1] = decisions[index]
+                self.latched[1] = decision
         return events
 
     @staticmethod

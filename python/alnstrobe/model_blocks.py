@@ -63,7 +63,7 @@ LATCH_MUXES = ("xm04", "xm15", "xm26", "xm37", "xeven", "xodd", "xlast")
 SLICER_CODES = (0, 8, 15, 16, 24, 31, 32, 33, 40, 47, 48, 56, 63)
 SLICER_CHECK_CODES = (20, 44)
 SLICER_WIDE = 0.256             # bracket of codes 0, 32 and 63, 11 halvings
-SLICER_NARROW = 0.012           # bracket about the guess at other codes, 7 halvings
+SLICER_NARROW = 0.048           # bracket about the guess at other codes, 9 halvings
 SLICER_RESOLUTION = 0.25e-3
 
 # wake run
@@ -825,7 +825,7 @@ def run_slicer(run, workdir, vref):
         guess = float(np.polyval(curve, code))
         brackets[code] = (guess - SLICER_NARROW, guess + SLICER_NARROW)
     deck = workdir / "slicer_codes.sp"
-    deck.write_text(slicer_deck(run, vref, others, [brackets[c] for c in others], 7, polarity))
+    deck.write_text(slicer_deck(run, vref, others, [brackets[c] for c in others], 9, polarity))
     bench.ngspice(deck, "model_blocks")
     values = read_figures(deck.with_suffix(".log"), [f"threshold_{c}" for c in others])
     measured.update({code: values[f"threshold_{code}"] for code in others})

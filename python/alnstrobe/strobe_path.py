@@ -1,13 +1,20 @@
 # ---------------------------------------------------------------------------
-# strobe_path.py    strobe-path delay per code in one transient
+# strobe_path.py    strobe-path delay per code from cell delays
 # ---------------------------------------------------------------------------
-"""Strobe-path delay of rx_strobe and rx_clock_buffer at many codes.
+"""Strobe-path delay of rx_strobe and rx_clock_buffer at every code.
 
 sweep(header, netlist, vdd, iref, workdir, codes=range(64), loads="pins")
     -> list of (clk_rise_delay_s, clkb_rise_delay_s), one per code
 
 Delays run from the rising zero crossing of inp - inn at the receive pads to
 the clk rise and to the clkb rise that follows it, both at vdd/2.
+
+Every delay cell squares its input, so its delay depends only on the load
+units on its own s node. Static runs at the BASIS codes time every cell at
+every load count it can take, and the delay of a code is the sum of its
+cells' delays plus the fixed part of the path. A light run with the strobe
+warmed at REFERENCE, plus the delay that the lane's loads add in short
+static runs, sets the absolute level.
 """
 
 from pathlib import Path
@@ -130,28 +137,26 @@ def pin_loads():
             "xpins vref clk clkb clk4 0 vdd 0 rx_pin_load m=7"]
 
 
-def deck(header, netlist, vdd, iref, codes, loads, data, warm=WARM):
-    slots = schedule(codes, warm)
+def _loads(loads):
     if loads == "pins":
-        load_lines = pin_loads()
-    elif loads == "cells":
-        load_lines = cell_loads()
-    else:
-        raise StrobePathError(f"loads must be 'pins' or 'cells', got {loads!r}")
-    stop = slots[-1].stop + FLUSH
-    first = slots[0].code
-    lines = [
-        "* strobe path over the codes, written by alnstrobe.strobe_path",
-        f".include {header}",
-        f".include {netlist}",
+        return pin_loads()
+    if loads == "cells":
+        return cell_loads()
+    if loads == "light":
+        return ["* clock buffer unloaded"]
+    raise StrobePathError(f"loads must be 'light', 'pins' or 'cells', got {loads!r}")
+
+
+def _front(vdd, iref, true_source, comp_source):
+    return [
         "",
         "* supplies",
         f"vdd vdd 0 {vdd}",
         f"vstrobe vdd_strobe 0 {vdd}",
         "",
         "* strobe pair from 30 ohm with 60 ps edges into the pads",
-        f"vtrue true_source 0 pwl({strobe_pwl(slots, vdd)})",
-        f"vcomp comp_source 0 pwl({strobe_pwl(slots, vdd, invert=True)})",
+        f"vtrue true_source 0 {true_source}",
+        f"vcomp comp_source 0 {comp_source}",
         "rtrue true_source inp 30",
         "rcomp comp_source inn 30",
         "xpadp inp vdd 0 pad_esd",
@@ -164,14 +169,11 @@ def deck(header, netlist, vdd, iref, codes, loads, data, warm=WARM):
         f"vgate gate_source 0 pwl(0 0 0.4n 0 0.45n {vdd})",
         "rreset reset_source reset 100",
         "rgate gate_source gate 100",
-        "",
-        "* code from 200 ohm with 80 ps edges",
     ]
-    for bit in range(6):
-        lines += [f"vcode{bit} code{bit}_source 0 dc {vdd * ((first >> bit) & 1)} "
-                  f"pwl({code_pwl(slots, bit, vdd)})",
-                  f"rcode{bit} code{bit}_source code{bit} 200"]
-    lines += [
+
+
+def _path(vdd, load_lines):
+    return [
         "",
         "* path under test",
         "xstrobe inp inn park code0 code1 code2 code3 code4 code5 iref out vdd_strobe 0 rx_strobe",
@@ -190,6 +192,29 @@ def deck(header, netlist, vdd, iref, codes, loads, data, warm=WARM):
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=9",
+    ]
+
+
+def deck(header, netlist, vdd, iref, codes, loads, data, warm=WARM):
+    slots = schedule(codes, warm)
+    load_lines = _loads(loads)
+    stop = slots[-1].stop + FLUSH
+    first = slots[0].code
+    lines = [
+        "* strobe path over the codes, written by alnstrobe.strobe_path",
+        f".include {header}",
+        f".include {netlist}",
+    ] + _front(vdd, iref, f"pwl({strobe_pwl(slots, vdd)})",
+               f"pwl({strobe_pwl(slots, vdd, invert=True)})") + [
+        "",
+        "* code from 200 ohm with 80 ps edges",
+    ]
+    for bit in range(6):
+        lines += [f"vcode{bit} code{bit}_source 0 dc {vdd * ((first >> bit) & 1)} "
+                  f"pwl({code_pwl(slots, bit, vdd)})",
+                  f"rcode{bit} code{bit}_source code{bit} 200"]
+    lines += [
+    ] + _path(vdd, load_lines) + [
         f"save {' '.join(SAVED)}",
         f"tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}",
         "rusage totiter traniter trantime time",
@@ -328,8 +353,358 @@ def wake_time(t, strobe, clk, vdd, release, tolerance=WAKE_TOLERANCE):
 
 
 # ---------------------------------------------------------------------------
+# Cells and load counts
+# ---------------------------------------------------------------------------
+
+CELLS         = 16
+COUNTS        = 9
+LOW_CELLS     = {0: range(1, 3), 1: range(3, 7), 2: range(7, 15)}
+BASIS         = tuple(code for base in range(0, 64, 8) for code in (base, base + 7))
+REFERENCE     = 32
+CHECK         = (31, 32)
+
+STATIC_START  = 0.5e-9
+STATIC_EDGE   = 1
+ANCHOR_WARM   = 24e-9
+LOADED_MARGIN = 0.5e-9
+STOP_MARGIN   = 0.3e-9
+CELL_LIMIT    = 0.5e-9
+STATIC_BOUND          = 5.2e-9
+STATIC_BOUND_PER_CODE = 30e-12
+NODES         = tuple(f"v(xstrobe.n{cell})" for cell in range(CELLS + 1))
+STATIC_SAVED  = ("v(inp)", "v(inn)") + NODES + ("v(out)", "v(clk)", "v(clkb)")
+
+def load_count(cell, code):
+    """Load units on the s node of cell 1 to 16 at a code."""
+    if not 1 <= cell <= CELLS:
+        raise StrobePathError(f"cells are numbered 1 to {CELLS}, got {cell}")
+    own = next((((code >> bit) & 1) for bit, cells in LOW_CELLS.items() if cell in cells), 0)
+    return own + ((code >> 3) & 1) + 2 * ((code >> 4) & 1) + 4 * ((code >> 5) & 1)
+
+
+def load_counts(code):
+    return np.array([load_count(cell, code) for cell in range(1, CELLS + 1)])
+
+
+# ---------------------------------------------------------------------------
+# Static runs
+# ---------------------------------------------------------------------------
+
+def static_stop(code, edge=STATIC_EDGE):
+    """End of a light run, past the clkb rise of `edge` at the slow corner."""
+    return STATIC_START + edge * PERIOD + STATIC_BOUND + STATIC_BOUND_PER_CODE * code
+
+
+def static_deck(header, netlist, vdd, iref, codes, stops, loads, prefix):
+    """One ngspice deck that holds each code static in its own transient,
+    each from its own operating point, with the strobe running at 1 GHz
+    from STATIC_START."""
+    load_lines = _loads(loads)
+    codes = [int(code) for code in codes]
+    if not codes or any(not 0 <= code <= 63 for code in codes):
+        raise StrobePathError(f"codes must lie in 0 to 63, got {codes}")
+    lines = [
+        "* strobe path at static codes, written by alnstrobe.strobe_path",
+        f".include {header}",
+        f".include {netlist}",
+    ] + _front(vdd, iref, f"pulse(0 {vdd} {STATIC_START:.3e} 60p 60p 440p 1n)",
+               f"pulse({vdd} 0 {STATIC_START:.3e} 60p 60p 440p 1n)") + [
+        "",
+        "* code, set before each transient",
+    ] + [f"vcode{bit} code{bit} 0 dc {vdd * ((codes[0] >> bit) & 1)}" for bit in range(6)] + [
+    ] + _path(vdd, load_lines) + [
+        f"save {' '.join(STATIC_SAVED)}",
+    ]
+    for code, stop in zip(codes, stops):
+        lines += [f"alter vcode{bit} dc = {vdd * ((code >> bit) & 1)}" for bit in range(6)]
+        lines += [f"tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}",
+                  f"wrdata {prefix}_{code:02d}.dat {' '.join(STATIC_SAVED)}",
+                  "destroy all"]
+    lines += ["rusage totiter traniter trantime time", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+class StaticEdge(NamedTuple):
+    rise_cells: np.ndarray
+    fall_cells: np.ndarray
+    clk: float
+    clkb: float
+    clk_fall: float
+    out: float
+    drift: float
+
+
+def chain(t, nodes, vdd, start, rising):
+    """Crossing times of n0 to n16 for the strobe edge at `start`. Even
+    nodes follow the strobe and odd nodes are inverted."""
+    times = []
+    previous = start
+    for index, v in enumerate(nodes):
+        direction = "rise" if (index % 2 == 0) == rising else "fall"
+        if (np.interp(previous, t, v) >= vdd / 2) == (direction == "rise"):
+            raise StrobePathError(
+                f"n{index} is already {'high' if direction == 'rise' else 'low'} when its "
+                f"{direction} is due, so the edges are swapped")
+        found = crossings(t, v, vdd / 2, direction)
+        found = found[found > previous]
+        if found.size == 0 or found[0] - previous > CELL_LIMIT:
+            raise StrobePathError(
+                f"n{index} does not {direction} within {CELL_LIMIT * 1e12:.0f} ps of its input")
+        times.append(found[0])
+        previous = found[0]
+    return np.array(times)
+
+
+def _next(times, after, name, within=PERIOD / 2):
+    found = times[times > after]
+    if found.size == 0 or found[0] - after > within:
+        raise StrobePathError(f"no {name} within {within * 1e12:.0f} ps of its input")
+    return float(found[0])
+
+
+def static_edges(t, strobe, nodes, out, clk, clkb, vdd, edge=STATIC_EDGE, drift_limit=None):
+    """Cell delays and path delays of the `edge`-th strobe pulse.
+
+    The strobe runs from a static start, so the n-th rises of strobe and
+    clk pair. With drift_limit, the clk delay of the pulse before must lie
+    within it.
+    """
+    if len(nodes) != CELLS + 1:
+        raise StrobePathError(f"{len(nodes)} line nodes given, {CELLS + 1} needed")
+    rises_in = crossings(t, strobe, 0.0, "rise")
+    falls_in = crossings(t, strobe, 0.0, "fall")
+    if rises_in.size < edge:
+        raise StrobePathError(f"strobe rises {rises_in.size} times, pulse {edge} is timed")
+    start = rises_in[edge - 1]
+    fall_start = _next(falls_in, start, "strobe fall", PERIOD)
+
+    rise_times = chain(t, nodes, vdd, start, True)
+    fall_times = chain(t, nodes, vdd, fall_start, False)
+    out_rise = _next(crossings(t, out, vdd / 2, "rise"), rise_times[-1], "out rise")
+    out_fall = _next(crossings(t, out, vdd / 2, "fall"), fall_times[-1], "out fall")
+    rises_clk = crossings(t, clk, vdd / 2, "rise")
+    clk_rise = _next(rises_clk, out_rise, "clk rise")
+    clk_fall = _next(crossings(t, clk, vdd / 2, "fall"), out_fall, "clk fall")
+    clkb_rise = _next(crossings(t, clkb, vdd / 2, "rise"), out_fall, "clkb rise")
+
+    index = int(np.nonzero(rises_clk == clk_rise)[0][0])
+    if index != edge - 1:
+        raise StrobePathError(f"clk rise of pulse {edge} is clk rise {index + 1}, so a clk "
+                              "edge was lost or added")
+    delay = clk_rise - start
+    if not DELAY_LOW < delay < DELAY_HIGH:
+        raise StrobePathError(f"clk delay {delay * 1e12:.1f} ps lies outside "
+                              f"{DELAY_LOW * 1e12:.0f} to {DELAY_HIGH * 1e12:.0f} ps")
+    drift = 0.0
+    if drift_limit is not None:
+        if edge < 2:
+            raise StrobePathError("the drift needs a pulse before the timed one")
+        drift = abs(delay - (rises_clk[index - 1] - rises_in[edge - 2]))
+        if drift > drift_limit:
+            raise StrobePathError(f"delay moved {drift * 1e12:.2f} ps from the pulse before, "
+                                  f"more than {drift_limit * 1e12:.1f} ps")
+    return StaticEdge(np.diff(rise_times), np.diff(fall_times), float(delay),
+                      clkb_rise - start, clk_fall - start, out_rise - start, float(drift))
+
+
+def static_runs(header, netlist, vdd, iref, workdir, codes, stops, loads, prefix,
+                edge=STATIC_EDGE, drift_limit=None):
+    """Simulate the codes in one deck and return their StaticEdge by code."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    codes = [int(code) for code in codes]
+    path = workdir / f"{prefix}.sp"
+    path.write_text(static_deck(header, netlist, vdd, iref, codes, stops, loads, prefix))
+    bench.ngspice(path, prefix)
+    edges = {}
+    for code in codes:
+        wave = read_wrdata(workdir / f"{prefix}_{code:02d}.dat", STATIC_SAVED)
+        try:
+            edges[code] = static_edges(
+                wave["time"], wave["v(inp)"] - wave["v(inn)"], [wave[name] for name in NODES],
+                wave["v(out)"], wave["v(clk)"], wave["v(clkb)"], vdd, edge, drift_limit)
+        except StrobePathError as error:
+            raise StrobePathError(f"{prefix} code {code}: {error}") from error
+    return edges
+
+
+# ---------------------------------------------------------------------------
+# Composition
+# ---------------------------------------------------------------------------
+
+def cell_table(codes, cell_delays):
+    """Mean delay of each cell at each load count, NaN where unmeasured."""
+    cell_delays = np.asarray(cell_delays, dtype=float)
+    if cell_delays.shape != (len(codes), CELLS) or not np.all(np.isfinite(cell_delays)):
+        raise StrobePathError(f"need {CELLS} finite cell delays per code, got shape "
+                              f"{cell_delays.shape} for {len(codes)} codes")
+    total = np.zeros((CELLS, COUNTS))
+    seen = np.zeros((CELLS, COUNTS))
+    cells = np.arange(CELLS)
+    for code, delays in zip(codes, cell_delays):
+        counts = load_counts(code)
+        total[cells, counts] += delays
+        seen[cells, counts] += 1
+    with np.errstate(invalid="ignore"):
+        return np.where(seen > 0, total / np.maximum(seen, 1), np.nan)
+
+
+def compose(codes, cell_delays, totals, targets):
+    """Path delay at `targets` as the sum of the cells' delays at their load
+    counts, plus the fixed part, the mean over the measured codes."""
+    codes = [int(code) for code in codes]
+    totals = np.asarray(totals, dtype=float)
+    if totals.shape != (len(codes),) or not np.all(np.isfinite(totals)):
+        raise StrobePathError(f"need one finite path delay per code, got {totals.shape}")
+    table = cell_table(codes, cell_delays)
+    cells = np.arange(CELLS)
+
+    def line(code):
+        delays = table[cells, load_counts(code)]
+        if not np.all(np.isfinite(delays)):
+            missing = [(int(cell) + 1, int(load_counts(code)[cell]))
+                       for cell in cells[~np.isfinite(delays)]]
+            raise StrobePathError(f"code {code} needs cell delays at (cell, load count) "
+                                  f"{missing}, which codes {codes} do not measure")
+        return float(delays.sum())
+
+    fixed = np.mean([total - line(code) for code, total in zip(codes, totals)])
+    return np.array([fixed + line(int(code)) for code in targets])
+
+
+def composition_error(codes, cell_delays, totals, check=CHECK):
+    """Largest difference between each code in `check`, composed from the
+    other codes alone, and its own run."""
+    codes = [int(code) for code in codes]
+    cell_delays = np.asarray(cell_delays, dtype=float)
+    totals = np.asarray(totals, dtype=float)
+    worst = 0.0
+    for code in check:
+        if code not in codes:
+            raise StrobePathError(f"check code {code} has no run of its own")
+        keep = [index for index, other in enumerate(codes) if other != code]
+        composed = compose([codes[index] for index in keep], cell_delays[keep], totals[keep],
+                           [code])[0]
+        worst = max(worst, abs(composed - totals[codes.index(code)]))
+    return worst
+
+
+# ---------------------------------------------------------------------------
 # Sweep
 # ---------------------------------------------------------------------------
+
+class PathSweep(NamedTuple):
+    clk: np.ndarray
+    clkb: np.ndarray
+    clk_fall: np.ndarray
+    composition_error: float
+    static: dict
+    anchor: object
+    loaded: dict
+
+
+def compose_static(static, check=CHECK):
+    """clk, clkb and clk fall delays of all 64 codes from StaticEdge by code,
+    clk from the rising strobe edge's cells and the others from the falling
+    one's, with the larger composition error of clk and clkb."""
+    codes = sorted(static)
+    rise = [static[code].rise_cells for code in codes]
+    fall = [static[code].fall_cells for code in codes]
+    series = {}
+    for field, cells in (("clk", rise), ("clkb", fall), ("clk_fall", fall)):
+        totals = [getattr(static[code], field) for code in codes]
+        series[field] = compose(codes, cells, totals, range(64))
+    error = max(composition_error(codes, rise, [static[code].clk for code in codes], check),
+                composition_error(codes, fall, [static[code].clkb for code in codes], check))
+    return series, error
+
+
+def direct_error(static, series):
+    """Largest difference of composed clk and clkb from their own runs."""
+    return max(abs(series[field][code] - getattr(static[code], field))
+               for field in ("clk", "clkb") for code in static)
+
+
+def shift_to(series, reference, code=REFERENCE):
+    """Series moved so that each equals the reference run at `code`."""
+    return {field: values + getattr(reference, field) - values[code]
+            for field, values in series.items()}
+
+
+def loaded_stop(static, code, edge):
+    return STATIC_START + (edge - 1) * PERIOD + static[code].clkb + LOADED_MARGIN
+
+
+def path_sweep(header, netlist, vdd, iref, workdir, loads="pins", name="strobe_path",
+               anchor=True, warm=ANCHOR_WARM, drift_limit=DRIFT_LIMIT, check=CHECK,
+               load_codes=(REFERENCE,), direct=False):
+    """Delays of all 64 codes composed from the light static runs, and
+    shifted to the anchor at REFERENCE when `anchor` is set. The anchor is a
+    light run with the strobe warmed for `warm`, plus the delay that `loads`
+    add at load_codes. With `direct`, all 64 codes run and the series are
+    theirs, and the composition error is the largest over every code."""
+    codes = sorted(set(range(64)) if direct else set(BASIS) | set(check))
+
+    # The end codes run to the slow corner's bound, and every other code
+    # stops STOP_MARGIN after the clkb rise interpolated between them.
+    ends = (codes[0], codes[-1])
+    static = static_runs(header, netlist, vdd, iref, workdir, ends,
+                         [static_stop(code) for code in ends], "light", f"{name}_ends")
+    inner = codes[1:-1]
+    clkb = np.interp(inner, ends, [static[code].clkb for code in ends])
+    static.update(static_runs(
+        header, netlist, vdd, iref, workdir, inner,
+        [STATIC_START + (STATIC_EDGE - 1) * PERIOD + delay + STOP_MARGIN for delay in clkb],
+        "light", f"{name}_cells"))
+    series, error = compose_static({code: static[code] for code in codes
+                                    if code in BASIS or code in check}, check)
+    if direct:
+        error = direct_error(static, series)
+        series = {field: np.array([getattr(static[code], field) for code in range(64)])
+                  for field in series}
+
+    # The drift after the strobe starts is the bias's and the loads add a
+    # constant to the buffer, so the warm run is light and the loads come
+    # from short static runs against their light runs.
+    reference = None
+    loaded = {}
+    if anchor:
+        edge = 1 + int(round(warm / PERIOD))
+        warmed = static_runs(header, netlist, vdd, iref, workdir, [REFERENCE],
+                             [loaded_stop(static, REFERENCE, edge)], "light",
+                             f"{name}_warm", edge, drift_limit)[REFERENCE]
+        loaded = static_runs(header, netlist, vdd, iref, workdir, load_codes,
+                             [loaded_stop(static, code, STATIC_EDGE) for code in load_codes],
+                             loads, f"{name}_{loads}")
+        reference = anchor_edge(warmed, static, loaded)
+        series = shift_to(series, reference)
+    return PathSweep(series["clk"], series["clkb"], series["clk_fall"], error, static,
+                     reference, loaded)
+
+
+def anchor_edge(warmed, static, loaded):
+    """The warmed light run at REFERENCE plus the mean load offset of the
+    loaded runs against the light runs at their codes."""
+    if not loaded or any(code not in static for code in loaded):
+        raise StrobePathError(f"loaded codes {sorted(loaded)} need light runs of their own")
+    offset = {field: float(np.mean([getattr(loaded[code], field) - getattr(static[code], field)
+                                    for code in loaded]))
+              for field in ("clk", "clkb", "clk_fall", "out")}
+    return warmed._replace(**{field: getattr(warmed, field) + value
+                              for field, value in offset.items()})
+
+
+def sweep(header, netlist, vdd, iref, workdir, codes=range(64), loads="pins",
+          name="strobe_path", warm=ANCHOR_WARM, drift_limit=DRIFT_LIMIT, anchor=True,
+          direct=False):
+    """Strobe-path delays at `codes` as (clk, clkb) pairs, from path_sweep."""
+    codes = [int(code) for code in codes]
+    if not codes or any(not 0 <= code <= 63 for code in codes):
+        raise StrobePathError(f"codes must lie in 0 to 63, got {codes}")
+    result = path_sweep(header, netlist, vdd, iref, workdir, loads, name, anchor, warm,
+                        drift_limit, direct=direct)
+    return [(float(result.clk[code]), float(result.clkb[code])) for code in codes]
+
 
 def run(header, netlist, vdd, iref, workdir, codes, loads, name, warm=WARM):
     """Write and simulate the deck, and return its slots and waveforms."""
@@ -345,8 +720,9 @@ def run(header, netlist, vdd, iref, workdir, codes, loads, name, warm=WARM):
                    wave["v(clk)"], wave["v(clkb)"])
 
 
-def sweep(header, netlist, vdd, iref, workdir, codes=range(64), loads="pins",
-          name="strobe_path", warm=WARM, drift_limit=DRIFT_LIMIT):
-    """Strobe-path delays at `codes`, in one operating point and one transient."""
+def stepped_sweep(header, netlist, vdd, iref, workdir, codes=range(64), loads="pins",
+                  name="strobe_path", warm=WARM, drift_limit=DRIFT_LIMIT):
+    """Direct delays at `codes`, stepped in one operating point and one
+    transient. It costs about 6 CPU s per ns with the lane's loads."""
     slots, wave = run(header, netlist, vdd, iref, workdir, list(codes), loads, name, warm)
     return measure(*wave, vdd, slots, drift_limit)

@@ -25,7 +25,8 @@
 + near_a near_b
 + dcode0 dcode1 dcode2 dcode3 dcode4 dcode5
 + vcode0 vcode1 vcode2 vcode3 vcode4 vcode5
-+ trim0 trim1 trim2 trim3 trim4 trim5
++ trimr0 trimr1 trimr2 trimr3 trimr4 trimr5
++ trimf0 trimf1 trimf2 trimf3 trimf4 trimf5
 + cal park gate reset iref
 + pad_tx pad_rx vref clk clkb clk4
 + qr0 qr1 qr2 qr3 qf0 qf1 qf2 qf3
@@ -109,8 +110,8 @@ xrxclk sdel gate reset clk clkb clk4 vdd_shared vss rx_clock_buffer
 xvref vcode0 vcode1 vcode2 vcode3 vcode4 vcode5 vref vdd_shared vss rx_vref
 
 * victim receiver
-xsr slicer_in vref_pin clk_pin cal_pin trim0 trim1 trim2 trim3 trim4 trim5 dr vdd_pin vss rx_slicer
-xsf slicer_in vref_pin clkb_pin cal_pin trim0 trim1 trim2 trim3 trim4 trim5 df vdd_pin vss rx_slicer
+xsr slicer_in vref_pin clk_pin cal_pin trimr0 trimr1 trimr2 trimr3 trimr4 trimr5 dr vdd_pin vss rx_slicer
+xsf slicer_in vref_pin clkb_pin cal_pin trimf0 trimf1 trimf2 trimf3 trimf4 trimf5 df vdd_pin vss rx_slicer
 xdr dr_in clk_pin clkb_pin clk4_pin qr0 qr1 qr2 qr3 vdd_pin vss rx_deserializer
 xdf df_in clkb_pin clk_pin clk4_pin qf0 qf1 qf2 qf3 vdd_pin vss rx_deserializer
 
