@@ -21,7 +21,7 @@ CORNERS       := typical slow fast
 CROSSED_DEVICE := slow_cold,fast_hot_low,skew_sf,skew_fs
 CROSSED_ALL    := $(CROSSED_DEVICE),slow_bcs,fast_wcs
 
-.PHONY: all setup build channel vref lint lane blocks crossed tests signoff pending test plots clean
+.PHONY: all setup build channel vref lint lane blocks idle crossed tests signoff pending test plots clean
 
 all: build
 
@@ -54,6 +54,10 @@ blocks: setup
 	        signoff sim signoff/alnstrobe.toml $$bench --corner $$corner || exit 1; \
 	    done; \
 	done
+
+# idle entry and exit of the strobe path at slow, code 63, counting clk rises
+idle: setup
+	signoff sim signoff/alnstrobe.toml idle_entry --corner slow --out build/run/idle -j 1
 
 # block benches at the crossed corners, outside CI
 # Only rx_vref holds kit passives, so the passive crossings run vref and channel.

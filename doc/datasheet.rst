@@ -25,10 +25,12 @@ Vref from a 64-tap ladder. A single divide-by-four of the delayed strobe
 clocks all 16 deserializers. Training places the strobe delay in time and
 Vref in amplitude for the whole byte.
 
-This release holds the analog data path and the strobe path on
-transistors. The training logic, the lane model, the slicer mismatch bench
-and the drawn strobe receiver are not built yet, and the lane runs on codes
-from a recorded sweep at the typical corner (section 6).
+This release holds the analog data path, the strobe path and the training
+logic. The logic trains itself on a model whose parameters come from
+transistor block runs at each corner, and the transistor lane runs on the
+codes, trims and bit slip that training found. The slicer mismatch bench,
+the drawn strobe receiver and the logic's place and route are not built
+yet.
 
 2. Operating conditions
 =======================
@@ -636,30 +638,41 @@ and fast corners, where trained codes would differ.
 9. Verification
 ===============
 
-The benches below run in CI at the three corners, from ``signoff run``,
-because a specification row reads their figures. The block benches of
-section 4 (serializer, driver, slicer_resolve and rx_clocks) hold no row, so
-``signoff run`` does not run them. ``make blocks`` runs each of them at the
-three corners with ``signoff sim``.
+The benches below run in CI from ``signoff run``, because a specification
+or project row reads their figures. The block benches of section 6
+(serializer, driver, slicer_resolve and rx_clocks) and the idle run hold no
+row, so ``signoff run`` does not run them. ``make blocks`` runs the block
+benches at the three corners, ``make idle`` the idle run at slow, and
+``make crossed`` the block benches at the crossed corners.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - What it runs
+   * - model
+     - the model's block runs at the corner (pulse responses, strobe time per
+       code, Vref per code, slicer offset and trim, bias wake and divider),
+       training of the RTL on the model under cocotb, idle exit, the
+       statistical eye and the budgets
    * - lane
-     - the whole transistor lane, PRBS7 through pads and channel, with the
-       seven other pins as real loads, bits compared after the
-       deserializers
+     - the model bench's steps, then the whole transistor lane on the
+       trained codes, trims and slip, PRBS7 through pads and channel with
+       the seven other pins as load pins, bits compared after the
+       deserializers at the latency that word lock recorded
    * - delay_line
-     - the strobe path at each of the 64 codes, and the clock buffer loaded
-       by 16 slicers and 16 deserializers at codes 0 and 63; ten mismatch
-       samples at typical
+     - the strobe path's delay at every code, composed from 16 static runs
+       and shifted to a warmed run with the lane's loads, and whole cells
+       against load pins at codes 0 and 63; ten mismatch samples at typical
    * - vref
      - Vref at each of the 64 codes loaded by 16 slicers, settling and
        kick-back; ten mismatch samples at typical
    * - channel
      - insertion loss and pad capacitance
+   * - logic
+     - the cocotb bench of the RTL on the model (training at each corner's
+       parameters, calibration failures, slips, idle cycles, code steps,
+       window centre, 100 calibrations with noise) and the Icarus reset test
 
 The lane and the channel are the project's own models, and no compliance
 with any standard is claimed. ngspice's devices are silent in transient, so

@@ -6,7 +6,7 @@
 alnstrobe design notes
 ======================
 
-Each note records one failure met while the first lane was built, its cause
+Each note records one failure met while the slice was built, its cause
 and its fix. Figures are from the schematic at the typical corner unless a
 note says otherwise.
 
@@ -210,3 +210,158 @@ around a mean of 16 ps, and one step (code 53 to 54) exceeds the 25 ps
 limit. The scatter is larger than the typical corner's 12 to 21 ps. Its cause
 has not been separated between the switched loads and the timing resolution
 of the per-code transients.
+
+4.7 Whole-cell loads cost most of the lane
+------------------------------------------
+
+The first lane spent 103 ms of device evaluation an iteration, against
+23 ms with the seven other pins' whole cells removed. The seven pins are now
+one rx_pin_load and one tx_tree_load instance, each with m = 7, made of the
+transistors that a shared net reaches. The deck fell from 8,964 to 2,612
+transistors and to about 37 ms an iteration, and the lane at typical gave
+the same errors, margins and energy within 0.1 ps and 1%. Time points per
+nanosecond did not change, so the lane still takes about 30 CPU minutes a
+corner. A study of reltol, trtol, abstol, vntol, the maximum step and gear
+integration found no setting that saves more than 6% of the iterations
+without moving a clk edge by more than 2 ps.
+
+4.8 m on an instance with kit cells inside
+------------------------------------------
+
+ngspice 45 passes an instance's m to every line inside it as m={m}. A nested
+subcircuit without parameters, such as a kit standard cell, then stops the
+run with a parameter mismatch, and the kit's Rparasitic ignores it, so a
+1 kohm resistor in an m = 7 instance drew one copy's current. The load
+levels therefore hold no kit cells, and their routes are plain resistors
+with Rparasitic's temperature coefficient. One PSP device with four fingers
+also drew 13% less gate charge than four single devices, so the load pins
+keep separate devices.
+
+4.9 One-transient strobe sweep
+------------------------------
+
+Stepping the delay code through one transient with the strobe running took
+about 670 ns of simulated time at 6 to 7 CPU s/ns with the lane's loads, 70
+to 96 CPU minutes a run, and the lane bench timed out inside it. The sweep
+now composes every code from the cell delays of 16 static runs (codes 0, 7,
+8, 15 and so on to 63, which put every cell at every load count it can
+take), shifted to a warmed run at code 32 with the lane's loads. It takes
+about 5 CPU minutes for the model and 12 for a nominal delay_line run, of
+which 6 are the whole-cell comparison.
+
+4.10 Composition error at the fast corner
+-----------------------------------------
+
+A cell's delay also depends on the loads of the cells before it, and the
+shift between a static start and the running strobe depends on the code
+(5.9 ps at code 19 and 41 ps at code 32 at fast). Codes 31 and 32, composed
+from the other 15 codes, differ from their own runs by 1.4 ps at typical,
+1.5 ps at slow and 6.7 ps at fast. The delay_line bench therefore adds the
+composition error to the largest step and counts the line as monotonic only
+where its smallest step exceeds that error. At fast this leaves the step
+and monotonicity undecided, and the one-transient sweep found a real step of
+27.8 ps there (code 33 to 34), with odd-to-even steps from 10.6 to 27.8 ps.
+
+4.11 Strobe start transient
+---------------------------
+
+Starting the strobe dips vbp by 11 mV, and the bias recovers with a time
+constant of about 5 ns, so the delay drifts by about 32 ps over 25 ns at
+typical and the first pulses after a restart are 44 to 48 ps early at slow.
+The old delay_line bench timed the second edge after the start. The anchor
+run now warms the strobe for 24 ns, and the four-word preamble covers the
+restart after idle. The idle run at slow first failed its wake time because
+the last pulses before the stop are up to 23 ps late, and it now leaves out
+the last eight pulses.
+
+4.12 Model hand-off order at clk4
+---------------------------------
+
+The model first moved the deserializers' shift registers at their clock
+edges, so a clk4 copy that came after a clkb edge took the new bit. At slow,
+clk4 follows clk by 558 ps and clkb by 517 ps, so every rise nibble slid by
+one decision, no delay code passed and training ended with no window. In
+the flip-flops the outputs change a clock-to-output time after the edge, so
+the copy still takes the old bit. The model now applies each shift 100 ps
+after its edge and flags a copy within 40 ps of a change. Both times are
+assumed for the kit flip-flop. Training at slow then finds delay code 28.
+
+4.13 Model error-rate arithmetic
+--------------------------------
+
+A 12,000-element dot product took 28 ms instead of 10 us because BLAS
+threads competed with the ngspice runs for the cores. The statistical eye
+now sums its products without BLAS, and the Makefile sets
+OPENBLAS_NUM_THREADS to 1. Q values below 1e-200 are set to zero.
+
+4.14 Block runs of the model
+----------------------------
+
+The transmit trees' operating point held ones, so the pads sat high until
+the first word arrived, and the victim's tree now starts from zero by .ic.
+The slicer threshold search at the fast corner ended at the end of its
+12 mV bracket at codes 15, 24 and 31, because the trim curve departs from a
+parabola through codes 0, 32 and 63 by more near the bit-5 carry. The
+bracket is now 48 mV with two more halvings.
+
+5. Logic
+========
+
+5.1 Vref chosen off the centre
+------------------------------
+
+With the widest window alone, ties to the lower code, training on the
+hand-made model chose Vref code 11, because the window is 25 to 27 codes
+wide over most of the Vref range and an early coarse point won by one code.
+A window at another Vref code must now be wider by two codes to win, and
+within one code the Vref nearer code 32 wins.
+
+5.2 Reset net used two ways
+---------------------------
+
+The divider reset served as the asynchronous reset of the clk4 flip-flops
+and as a synchronous clear of the read pointer, which Verilator flags. The
+sequencer now drives a separate read_clear flip-flop with the same timing.
+
+5.3 Simulator limits
+--------------------
+
+Icarus 13 rejects a variable index into a multi-dimensional packed array
+followed by another select, and array-valued parameters, so the pins are
+generate blocks with constant selects and the seeds are flat vectors. The
+first RTL took 115 CPU seconds a training in Icarus, mostly in loop-based
+PRBS functions and a variable shift. PRBS7 is now formed six bits at a time
+as vectors and the slip is an indexed part-select, which brought a training
+and idle exit to about 54 CPU seconds.
+
+5.4 Latency sign
+----------------
+
+The first latency formula added the nibble offset instead of subtracting
+it, and gave -9 bits where the model's ground truth was 7. The bench
+compares the logic's latency with the model's in every training case.
+
+6. Crossed corners
+==================
+
+6.1 Slicer at slow process and cold
+-----------------------------------
+
+At ss, 1.14 V and -40 C the slicer_resolve bench reads 8 wrong decisions of
+24. Decisions of 1 on 20 mV at 25 and 50% Vref land 527 to 538 ps after
+clk, past the clkb capture at 500 ps, while decisions of 0 take 369 to
+417 ps. Regeneration is slow because both input pairs have little overdrive
+near mid-supply when cold, and a rising output passes two NOR stages where
+a falling one passes one. A direct pull-up on the output from the set side
+is the likely mend, and it is not made yet.
+
+6.2 Vref tree at slow process and cold
+--------------------------------------
+
+At ss, 1.14 V and -40 C the Vref output resistance is 2.93 kohm at
+mid-supply, where the transmission gates run near threshold, and a step
+from code 0 to 32 is still 12 mV off at 66 ns. Widening the tree adds
+junction capacitance that note 3.7 already finds limiting, so a mend likely
+needs fewer gates in series. The vref bench settles only to code 63 and
+cannot see this case, and its DC sweeps at the default reltol read steps of
+0.82 to 0.95% there, where a reltol of 1e-6 reads 0.885%.

@@ -40,7 +40,9 @@ stands in signoff/pending.
        restarted from a fixed seed. Bits are compared at a found latency.
      - rx_clocks bench (divider_ok, divider_edges). Lane bench compares the
        deserializer outputs with the bits sent at the latency it finds by
-       correlation. Word lock and its logic bench cases: not built.
+       correlation. Logic bench cases at each of the 16 slips with random
+       divider start states. The lane compares at the latency that word
+       lock recorded on the model.
    * - R2
      - Idle exit opened the gate partway through the preamble, so N or N-1
        strobe edges reached the divider and every word after wake was
@@ -48,7 +50,8 @@ stands in signoff/pending.
      - High
      - Postamble before the stop. The gate closes and opens only on the
        static low. The FIFO read pointer is frozen through idle.
-     - Wake row on the model and logic bench idle cases: not built.
+     - Wake row on the model, and logic bench idle cases at 1, 7, 50 and
+       300 words judged word for word.
    * - R3
      - With a 900 ps span at fast, a passing window in mid-range left
        passing runs that touch both ends, so the search timed out for 10 to
@@ -57,36 +60,39 @@ stands in signoff/pending.
      - Span of 1000 ps (2 UI) at fast, and a slow-to-fast delay ratio under
        1.3 from current-starved cells.
      - delay_line bench rows delay_span and delay_step at every corner.
-       Model search over strobe-path delays: not built.
+       Training on the model at each corner's strobe delays. A search over
+       strobe-path delays spanning a whole UI is not built.
    * - R4
      - One-sided errors were counted once over the whole UI, which left
        about 80 ps a side at slow against 100 ps required.
      - High
      - Per-side timing budget with an eye closure target of 100 ps.
-     - Lane rows setup_margin and hold_margin. Row model_agreement and the
-       strobe-delay comparison with the model: not built.
+     - Lane rows setup_margin and hold_margin, row model_agreement, and the
+       project row strobe_delay_agreement (model against transistors at the
+       trained code, at most 15 ps).
    * - R5
      - The search counted 4 words of the previous code at each new code,
        which moved the window centre toward the trailing edge.
      - Medium
      - Discard the four words in flight after every code change.
-     - Logic bench: not built.
+     - Logic bench case that checks the chosen centre against the model's
+       window centre within one code, sweeping up and down.
    * - R6
      - Calibration at the Vref left after reset put the NMOS pair near
        cut-off, and offset returned at mid-supply.
      - Medium
      - Calibrate at the middle Vref code, refine Vref in single codes,
        calibrate again at the chosen Vref.
-     - Slicer mismatch bench at 25, 50 and 75% of the supply and logic
-       bench: not built. slicer_resolve bench resolves 20 mV at all three
-       Vref levels.
+     - Logic bench runs the sequence. Slicer mismatch bench at 25, 50 and
+       75% of the supply: not built. slicer_resolve bench resolves 20 mV at
+       all three Vref levels.
    * - R7
      - With the trim sense inverted, codes 0 and 63 still differed, the
        search ran to an end and left at least 40 mV unflagged.
      - High
      - Codes 0 and 63 must give opposite decisions of the stated polarity.
      - slicer_resolve bench prints the trim range and its sign. Logic bench
-       case with a reversed trim: not built.
+       case with a reversed trim, flagged with status cal_polarity.
    * - R8
      - Two thirds of a 12 mV step made the step 1.00% of the supply, on
        the vref_step limit.
@@ -107,7 +113,8 @@ stands in signoff/pending.
      - The delay code moves by one code per word clock.
      - delay_line bench steps the code one at a time with the divider
        running. rx_clocks bench prints the narrowest pulse at the divider.
-       Logic bench check on code steps: not built.
+       Logic bench check that no code step exceeds one per word clock, which
+       the planted fault logic_delay_jump breaks.
    * - R11
      - The delay_line bench left out the 16 deserializers, and the transmit
        clock buffer was sized for nine trees.
@@ -126,7 +133,8 @@ stands in signoff/pending.
      - Postamble of four words, which covers the receive pipeline and the
        slip. The read pointer is frozen only after the last traffic word
        has been read, and the drop count on exit matches.
-     - Logic bench idle-entry case judged word for word: not built.
+     - Logic bench idle cases with traffic words just before entry, judged
+       word for word.
    * - R13
      - With 1.6 mV trim steps and 1 mV rms noise, the final code and its
        neighbour can both decide the same way, since a majority of 16 near
@@ -137,7 +145,8 @@ stands in signoff/pending.
      - After the search, test the codes four below and four above the
        final code, limited to 0 and 63, and require opposite decisions of
        the stated polarity.
-     - Logic bench on the model with noise: not built.
+     - Logic bench case of 100 calibrations of 16 healthy slicers with
+       1 mV rms noise, which flagged none.
    * - R14
      - PRBS7 repeats every 127 bits and eight 16-bit words are 128 bits,
        so a slip that is wrong by one bit sees the seed word eight words
@@ -147,7 +156,8 @@ stands in signoff/pending.
      - Accept a match only inside a window of at most six words around
        the restart's expected arrival. Otherwise change the slip and
        restart the transmitter's PRBS7.
-     - Logic bench word-lock case at each of the 16 offsets: not built.
+     - Logic bench word-lock cases at each of the 16 slips, where 14 runs
+       saw the one-bit-early match outside the window and rejected it.
    * - R15
      - CI took 96 of its 120 minutes with the lane alone. Over 15 ns the
        lane spent 103 ms of device evaluation an iteration, against 23 ms
@@ -156,7 +166,7 @@ stands in signoff/pending.
      - High
      - The seven other pins become load pins, one instance with m = 7 on
        each side. The lane deck holds at most 3,000 transistors, and the
-       delay_line bench sweeps its codes in one transient.
+       delay_line bench composes its codes from 16 static runs.
      - Goal on lane.transistors. Each command bench prints cpu_min. The
        delay_line row load_pin_delay holds whole cells against load pins
        within 3 ps at codes 0 and 63.
@@ -214,8 +224,9 @@ stands in signoff/pending.
      - High
      - The gate closes three words after the stop.
      - Transistor run of rx_strobe and rx_clock_buffer at slow, code 63,
-       through idle entry and exit, counting clk rises. Logic bench idle
-       cases at several lengths.
+       through idle entry and exit, counting clk rises (``make idle``, 40
+       rises at entry and at exit, whole words). Logic bench idle cases at
+       several lengths.
    * - R23
      - The CPU budget filled before the faults and the drawn block, and a
        4,000-transistor lane would take 28 minutes at the slowest corner.
@@ -256,10 +267,10 @@ stands in signoff/pending.
      - delay_line, vref and lane figures rerun with them. Route lengths
        are tabled in the datasheet.
 
-2. Cases that were checked by arithmetic only
-=============================================
+2. Cases that were first checked by arithmetic
+==============================================
 
-R12 to R14 concern the logic and the model, which are not built. Their
-cases were checked by reading the plan, and no simulation was run. For
+R12 to R14 were first checked by reading the plan, with no simulation. For
 R14, a one-bit early slip matches when 16 w - 1 is a multiple of 127,
-which first happens at w = 8 words, because 16 x 8 = 128.
+which first happens at w = 8 words, because 16 x 8 = 128. The logic bench
+now runs each of them on the model.
