@@ -615,25 +615,65 @@ its model has no corner dependence.
 7. Sign-off figures
 ===================
 
-The specification's rows, as measured on the schematic by ``signoff run``,
-are tabled in section 2 of the README, with the run that made them. At the
-typical corner the lane compares 136 PRBS7 bits after the deserializers with
-no error, with 274 ps of setup and 190 ps of hold margin at the slicer input,
-an eye of 0.93 UI at Vref and 2.40 pJ per bit. At the slow corner the codes
-from the typical sweep put the sampling edge on the data edge (13 errors of
-128 bits), and at the fast corner they leave 41 ps of hold margin. Both wait
-for trained codes.
+The specification's rows, as measured by ``signoff run`` in the CI run of
+commit 22a38e0, are tabled in section 2 of the README. On the codes that
+training found at each corner, the transistor lane compared 128, 130 and 134
+PRBS7 bits after the deserializers at typical, slow and fast with no error.
+Setup and hold margins at the slicer input were 216.9 and 225.5 ps at
+typical, 179.3 and 250.4 ps at slow and 238.3 and 233.0 ps at fast, and the
+eye at Vref was 0.92, 0.88 and 0.95 UI (schematic). The model's
+deterministic eye agreed with the transistors within 6.6, 10.4 and 4.4%.
+Energy was 2.31 pJ per bit at typical. The model's strobe time at the
+trained code agreed with the lane's within 8.8 ps at typical and 10.3 ps at
+slow, and missed by 22.1 ps at fast, because the composed sweep carries a
+code-dependent start shift there.
 
-8. Training codes
-=================
+The composed delay sweep spans 1126, 1331 and 1011 ps. Its largest step plus
+its composition error is 22.6, 25.3 and 31.2 ps, so the step is met at
+typical and open at slow and fast. The one-transient sweep, which is too
+costly for CI, measured 23.4 ps at slow and 27.8 ps at fast (code 33 to 34),
+so the line's step at fast is a real miss that the line's load weights must
+mend.
 
-Until the training logic and the model exist, the lane runs on codes written
-in benches/lane_codes.toml: Vref at code 32, every slicer trim at code 32,
-and delay code 35. The delay code comes from the delay_line bench's sweep at
-the typical corner. Its path delay of 3779 ps puts the slicer clock 279 ps
-after a data edge, 29 ps after the middle of the UI, because the strobe
-leaves its pads within 5 ps of the data. The same codes are used at the slow
-and fast corners, where trained codes would differ.
+8. Training
+===========
+
+The logic trains itself on the model at each corner. The table gives the
+codes that training found in the lane bench of that CI run, where the
+lane's victim pin carries the transistor slicer's own offset. Trims of the
+other slicers follow the model's drawn offsets.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Delay code
+     - Vref code
+     - Latency (bits)
+     - Victim trims (rise, fall)
+     - Wake (word clocks)
+   * - typical
+     - 46
+     - 32
+     - 8
+     - 27, 27
+     - 17
+   * - slow
+     - 28
+     - 32
+     - 10
+     - 27, 27
+     - 16
+   * - fast
+     - 39
+     - 32
+     - 6
+     - 25, 25
+     - 17
+
+A training takes about 22,900 word clocks. doc/plots/training_typical.png
+shows the delay and Vref codes and the errors counted against the word
+clock at the typical corner, from the model bench of that run.
 
 9. Verification
 ===============
