@@ -107,7 +107,7 @@ def main():
     except TraceError as error:
         sys.exit(f"plot_training: {error}")
     plot(result, trace, plots / f"training_{args.corner}.png",
-         f"{args.corner} corner, model with parameters from the schematic ({found[-1].parent})")
+         f"{args.corner} corner")
 
 
 if __name__ == "__main__":
