@@ -257,10 +257,7 @@ def write_deck(path, header, netlist, levels, codes, vdd, iref, traffic, seeds, 
         "",
         "* bench clocks through 50 ohm",
     ]
-    for name, period in (("c1", 1e-9), ("c2", 2e-9), ("c4", 4e-9)):
-        lines.append(f"v{name} {name}_src 0 pulse(0 {vdd} {T0 - EDGE / 2:.4e} "
-                     f"{EDGE:.3e} {EDGE:.3e} {period / 2 - EDGE:.4e} {period:.4e})")
-        lines.append(f"r{name} {name}_src {name} 50")
+    lines += model_blocks.bench_clocks(vdd)
 
     lines += ["", "* 16:8 stage of the logic, PWL into kit buffers"]
     for k in range(8):

@@ -105,6 +105,16 @@ def kit_subcircuits(names, netlist_text):
     return "\n".join(found)
 
 
+def bench_clocks(vdd):
+    """c1, c2 and c4 from the bench through 50 ohm, rising together at T0."""
+    lines = []
+    for name, period in (("c1", 1e-9), ("c2", 2e-9), ("c4", 4e-9)):
+        lines.append(f"v{name} {name}_src 0 pulse(0 {vdd} {T0 - EDGE / 2:.4e} "
+                     f"{EDGE:.3e} {EDGE:.3e} {period / 2 - EDGE:.4e} {period:.4e})")
+        lines.append(f"r{name} {name}_src {name} 50")
+    return lines
+
+
 def control(saved, analysis, data, extra=()):
     return [
         ".control",
@@ -173,10 +183,7 @@ def transmit_lines(vdd, words, receive=()):
         "",
         "* bench clocks through 50 ohm",
     ]
-    for name, period in (("c1", 1e-9), ("c2", 2e-9), ("c4", 4e-9)):
-        lines.append(f"v{name} {name}_src 0 pulse(0 {vdd} {T0 - EDGE / 2:.4e} "
-                     f"{EDGE:.3e} {EDGE:.3e} {period / 2 - EDGE:.4e} {period:.4e})")
-        lines.append(f"r{name} {name}_src {name} 50")
+    lines += bench_clocks(vdd)
 
     lines += ["", "* 16:8 stage of the RTL: PWL into kit buffers"]
     for k in range(8):
