@@ -4,13 +4,13 @@
 # ---------------------------------------------------------------------------
 """Strobe-path delay at every code, from the receive pads to clk and clkb.
 
-The delay of every code is composed from the cell delays of 16 static runs
-on the unloaded clock buffer (alnstrobe.strobe_path). Its level is set by a
-run at code 32 with the strobe warmed for 24 ns, plus the delay that the
+The delay of every code is composed from the cell delays of static runs at
+11 codes on the unloaded clock buffer (alnstrobe.strobe_path). Its level is
+set by a run at code 32 with the strobe warmed for 24 ns, plus the delay the
 lane's loads (the victim pin's slicers and deserializers and one load pin
-with m = 7) add at the first and last code. Static runs at those codes with
-the whole cells of eight pins check the load pins. A mismatch sample runs
-the 16 static runs only, because its figures are differences.
+with m = 7) add to the clock buffer. A short run of the buffer under the
+whole cells of eight pins checks the load pin. A mismatch sample runs the
+static runs only, because its figures are differences.
 """
 
 import sys
@@ -23,9 +23,6 @@ sys.path.insert(0, str(ROOT / "python"))
 
 from alnstrobe import bench, delay_measure, strobe_path  # noqa: E402
 
-ENDS = (0, 63)
-
-
 def print_figure(name, value):
     print(f"{name} = {value:.6g}")
 
@@ -35,7 +32,7 @@ def main():
     args = (run.header, run.netlist, run.vdd, run.iref, run.workdir)
 
     # composed sweep
-    result = strobe_path.path_sweep(*args, anchor=not run.sample, load_codes=ENDS)
+    result = strobe_path.path_sweep(*args, anchor=not run.sample)
     figures = delay_measure.code_figures(result.clk)
     error_ps = result.composition_error * 1e12
     print_figure("composition_error_ps", error_ps)
@@ -59,25 +56,23 @@ def main():
 
     if not run.sample:
         anchor = result.anchor
+        reference = strobe_path.REFERENCE
         print_figure("drift_worst_ps", anchor.drift * 1e12)
+        print_figure("warm_shift_ps", (result.warmed.clk - result.static[reference].clk) * 1e12)
         skew = np.max(np.abs(result.clkb - result.clk - delay_measure.PERIOD / 2))
         duty = (result.clk_fall - result.clk) / delay_measure.PERIOD * 100
         print_figure("clkb_skew_worst_ps", skew * 1e12)
         print_figure("duty_worst_pct", duty[np.argmax(np.abs(duty - 50))])
 
-        # load pins against whole cells
-        pins = result.loaded
-        stops = [strobe_path.loaded_stop(result.static, code, strobe_path.STATIC_EDGE)
-                 for code in ENDS]
-        cells = strobe_path.static_runs(*args, ENDS, stops, "cells", "compare_cells")
-        offsets = [pins[code].clk - result.static[code].clk for code in ENDS]
-        print_figure("load_offset_spread_ps", abs(offsets[1] - offsets[0]) * 1e12)
-        errors = [abs(pins[code].clk - cells[code].clk) for code in ENDS]
-        print_figure("buffer_first_ps", (pins[ENDS[0]].clk - pins[ENDS[0]].out) * 1e12)
-        print_figure("buffer_last_ps", (pins[ENDS[1]].clk - pins[ENDS[1]].out) * 1e12)
-        print_figure("load_pin_error_ps", max(errors) * 1e12)
-        print_figure("cells_first_ps", cells[ENDS[0]].clk * 1e12)
-        print_figure("cells_last_ps", cells[ENDS[1]].clk * 1e12)
+        # load pin against whole cells
+        buffers = dict(result.buffers)
+        buffers.update(strobe_path.buffer_runs(run.header, run.netlist, run.vdd, run.workdir,
+                                               ("cells",), "compare"))
+        for load in ("light", "pins", "cells"):
+            print_figure(f"buffer_{load}_ps", buffers[load].clk * 1e12)
+        print_figure("load_pin_error_ps", max(
+            abs(getattr(buffers["pins"], edge) - getattr(buffers["cells"], edge))
+            for edge in ("clk", "clkb")) * 1e12)
 
     print_figure("cpu_min", bench.cpu_minutes())
 

@@ -37,13 +37,15 @@ DATA_LAUNCH = 150e-12       # 16:8 stage clock-to-out after the c4 edge
 RESET_RELEASE = T0 + 2.5e-9
 GATE_OPEN = T0 + 4.5e-9
 NIBBLE_SAMPLE = 1.5e-9      # after the clk4 rise that loads a nibble
+CLK4_LAG = 0.6e-9           # latest clk4 rise after its clk rise, any corner
 STROBE_WORD = 1             # first strobe word, P
 FRAME_OFFSET = 8            # serial bit of the first 16-bit word boundary
-STOP_MARGIN = 1.0e-9
+STOP_MARGIN = 0.2e-9        # after the last nibble sample
 
 VICTIM_PIN = 3
 MIN_PRBS_BITS = 128         # PRBS7 bits compared, more than one period
 MIN_ZERO_BITS = 16          # zero bits compared ahead of PRBS7
+NEIGHBOUR_LEAD = 40         # neighbour PRBS7 bits sent before the victim's first
 RECEIVE_PAD = "v(pad_rx)"
 SLICER_INPUT = "v(xlane.slicer_in)"     # victim slicers' data input, after the pad route
 SLICER_VREF = "v(xlane.vref_pin)"       # and their Vref, at the end of its spine
@@ -86,6 +88,15 @@ def victim_serial(seed, zero_bits, count):
     return np.concatenate((np.zeros(zero_bits, dtype=np.uint8), prbs.prbs7(seed, count - zero_bits)))
 
 
+def neighbour_serial(seed, zero_bits, count):
+    """Neighbour PRBS7, NEIGHBOUR_LEAD bits into its sequence where the victim's starts.
+
+    The victim's PRBS7 bits then meet the same neighbour bits at every
+    corner, whatever the zero bits ahead of them.
+    """
+    return prbs.prbs7(prbs.state_after(seed, (NEIGHBOUR_LEAD - zero_bits) % prbs.PERIOD), count)
+
+
 def strobe_serial(strobe_word, count):
     """Strobe true line, low up to the given word and then 1010 with slot 0 high."""
     bits = np.zeros(count, dtype=np.uint8)
@@ -112,6 +123,13 @@ def words_for(serial_bits):
 #
 # The logic's 16-bit words leave with their low byte in an odd transmit
 # word, and the strobe starts in one as well, so the lane takes P = 1.
+#
+# At least 16 zeros are compared, more than the longest run of zeros in
+# PRBS7 (6), so a latency one PRBS7 period off meets a 1 among them. They
+# also keep the first PRBS7 edge about 12 ns behind the first strobe edge.
+# The clk phase drifts by about 50 ps over the first 15 ns of strobe, and
+# with 7 zeros the first PRBS7 edges arrived 4 ns into it and lost 21 ps of
+# setup margin.
 
 class Traffic(NamedTuple):
     strobe_word: int
@@ -133,7 +151,7 @@ def plan_traffic(latency_bits, rise_sample_s,
     nibbles = math.ceil((min_prbs_bits + zeros_compared) / 8)
     last_rise = 4 * nibbles + 1
     stop = T0 + STROBE_WORD * WORD + rise_sample_s + (last_rise - 1) * 1e-9 \
-        + NIBBLE_SAMPLE + STOP_MARGIN
+        + CLK4_LAG + NIBBLE_SAMPLE + STOP_MARGIN
     words = max(math.ceil((first_serial + 8 * nibbles) / 8) + 1,
                 math.ceil((stop - T0) / WORD) + 1)
     return Traffic(STROBE_WORD, zero_bits, nibbles, words, stop)
@@ -170,14 +188,51 @@ def pwl_levels(times_levels, edge):
     return " ".join(f"{t:.6e} {v:.4g}" for t, v in points)
 
 
+# A PWL voltage source sets a breakpoint at every corner, where ngspice cuts
+# the step to a tenth and restarts at first order. The traffic sources are
+# therefore behavioural PWL in time, and the lane's own edges bound the step
+# wherever it moves. The pwl function extends its last segment beyond the
+# last corner, so a flat segment closes every source.
+
+HOLD_AFTER = 1e-6
+
+
+def behavioural_pwl(name, node, steps, edge):
+    points = pwl_levels(steps, edge).split()
+    points += [f"{float(points[-2]) + HOLD_AFTER:.6e}", points[-1]]
+    return f"b{name} {node} 0 v=pwl(time, {', '.join(points)})"
+
+
 def word_source(name, node, bits_by_word, vdd):
     steps = [(T0 + n * WORD + DATA_LAUNCH, vdd * bit) for n, bit in enumerate(bits_by_word)]
-    return f"v{name} {node}_src 0 pwl({pwl_levels(steps, DATA_EDGE)})"
+    return behavioural_pwl(name, f"{node}_src", steps, DATA_EDGE)
 
 
 def serial_source(name, node, bits, start, vdd):
     steps = [(start + n * UI, vdd * bit) for n, bit in enumerate(bits)]
-    return f"v{name} {node} 0 pwl({pwl_levels(steps, NEIGHBOUR_EDGE)})"
+    return behavioural_pwl(name, node, steps, NEIGHBOUR_EDGE)
+
+
+def stand_in_stage(prefix, words, vdd):
+    """16:8 stage of one pin, and the node that drives each slot's input.
+
+    Slots that carry the same bits in every word share one stand-in buffer,
+    and a slot that never changes is tied to a rail, so each strobe line
+    needs one buffer.
+    """
+    lines, nodes, shared = [], {}, {}
+    for slot in range(8):
+        bits = tuple(word[slot] for word in words)
+        port = f"{prefix}{slot}"
+        if len(set(bits)) == 1:
+            nodes[port] = "vdd_other" if bits[0] else "0"
+        elif bits in shared:
+            nodes[port] = shared[bits]
+        else:
+            shared[bits] = nodes[port] = port
+            lines.append(word_source(port, port, bits, vdd))
+            lines.append(f"xb{port} {port} {port}_src vdd_other 0 sg13g2_buf_2")
+    return lines, nodes
 
 
 def code_bits(code):
@@ -260,19 +315,18 @@ def write_deck(path, header, netlist, levels, codes, vdd, iref, traffic, seeds, 
     lines += model_blocks.bench_clocks(vdd)
 
     lines += ["", "* 16:8 stage of the logic, PWL into kit buffers"]
-    for k in range(8):
-        lines.append(word_source(f"vd{k}", f"vd{k}", [w[k] for w in victim_words], vdd))
-        lines.append(f"xbvd{k} vd{k} vd{k}_src vdd_other 0 sg13g2_buf_2")
-        lines.append(word_source(f"sp{k}", f"sp{k}", [w[k] for w in strobe_words], vdd))
-        lines.append(f"xbsp{k} sp{k} sp{k}_src vdd_other 0 sg13g2_buf_2")
-        lines.append(word_source(f"sn{k}", f"sn{k}", [1 - w[k] for w in strobe_words], vdd))
-        lines.append(f"xbsn{k} sn{k} sn{k}_src vdd_other 0 sg13g2_buf_2")
+    inputs = {}
+    for prefix, words in (("vd", victim_words), ("sp", strobe_words),
+                          ("sn", [[1 - bit for bit in word] for word in strobe_words])):
+        stage, nodes = stand_in_stage(prefix, words, vdd)
+        lines += stage
+        inputs.update(nodes)
 
     # neighbour sources start where the model's neighbour pulses were taken
     lines += ["", "* neighbours, PRBS7 of pins 2 and 4 through 30 ohm"]
     pad_start = T0 + neighbour_latency_s
     for side, pin in zip("ab", (VICTIM_PIN - 1, VICTIM_PIN + 1)):
-        bits = prbs.prbs7(seeds[pin], count)
+        bits = neighbour_serial(seeds[pin], traffic.zero_bits, count)
         lines.append(serial_source(f"n{side}", f"near_{side}_src", bits, pad_start, vdd))
         lines.append(f"rn{side} near_{side}_src near_{side} 30")
 
@@ -289,12 +343,12 @@ def write_deck(path, header, netlist, levels, codes, vdd, iref, traffic, seeds, 
     lines.append(f"vgate gate 0 pwl(0 0 {GATE_OPEN:.4e} 0 {GATE_OPEN + 50e-12:.4e} {vdd})")
     lines.append(f"iref vdd_shared iref {iref}")
 
-    driven = {node for line in lines if line[:1] in "vrxi" for node in line.split()[1:3]}
-    driven.add("vss")
-    loose = [port for port in ports if port not in driven and port not in OUTPUTS]
+    driven = {node for line in lines if line[:1] in "bvrxi" for node in line.split()[1:3]}
+    driven.update(("0", "vss"))
+    nodes = [inputs.get(port, "0" if port == "vss" else port) for port in ports]
+    loose = [port for port, node in zip(ports, nodes) if node not in driven and port not in OUTPUTS]
     if loose:
         raise BenchError(f"lane ports without a source: {loose}")
-    nodes = ["0" if port == "vss" else port for port in ports]
     lines += ["", "xlane " + " ".join(nodes) + " lane", ""]
 
     saved = [RECEIVE_PAD, SLICER_INPUT, SLICER_VREF, "v(clk)", "v(clkb)", "v(clk4)"]
@@ -650,7 +704,8 @@ def lane_stage(run, workdir, params, result):
                          params.strobe.fall_sample_s[delay])
 
     count = 8 * traffic.words
-    neighbours = [prbs.prbs7(seeds[pin], count) for pin in (VICTIM_PIN - 1, VICTIM_PIN + 1)]
+    neighbours = [neighbour_serial(seeds[pin], traffic.zero_bits, count)
+                  for pin in (VICTIM_PIN - 1, VICTIM_PIN + 1)]
     model = model_eye(params, traffic, sent, neighbours, delay, vref,
                       figures["bits_with_zero_words"])
     figures["model_eye_width_ui"] = model.eye_width_ui

@@ -158,6 +158,32 @@ With two kit delay cells, clk4 rose about 610 ps after clk, which left only
 cells were removed, so clk4 rises about 390 ps after clk, between the shift
 edges of both clock orders.
 
+3.11 clk4 moved the wrong way
+-----------------------------
+
+The model flagged 18,304 clk4 copies at slow in the training case, from an
+assumed 100 ps shift-register clock-to-output and a 40 ps window centred on
+the clk4 edge. The first mend drove clk4 from the counter's Q_N through three
+inverters with a stronger counter flop, which put clk4 469 ps after clk at
+slow and 247 ps at fast. The kit flip-flop captures well before its clock
+edge, though (its window measured 171 to 116 ps before a 60 ps bench edge at
+slow), so the earlier clk4 came within 71 ps (slow) and 47 ps (fast) of the
+shift change on clk. The divider run now measures the shift register's
+clock-to-output (231, 164 and 120 ps at slow, typical and fast) and the
+output register's capture window, and the model judges the hand-off against
+that window.
+
+3.12 Capture window on the bench edge
+-------------------------------------
+
+A weak first stage in front of an output stage of buf_8 size looked centred
+against the window measured with a 60 ps bench clock edge. On the slower
+real clk4 edge the window moved 40 to 80 ps later and left 26 ps to the clkb
+change at slow, code 63. The window is now measured on a replay of the
+measured clk4 rise, and clk4 has a steep output stage (8/16 um) after a weak
+first stage (1/1.5 um) that sets the delay. The window then lies 141 to
+61 ps before the clk4 crossing at slow and 71 to 31 ps before it at fast.
+
 4. Lane and benches
 ===================
 
@@ -205,11 +231,18 @@ and the model supply trained codes at each corner.
 4.6 Step scatter at the fast corner
 -----------------------------------
 
-At the fast corner the steps of the delay line scatter from 8 to 27 ps
-around a mean of 16 ps, and one step (code 53 to 54) exceeds the 25 ps
-limit. The scatter is larger than the typical corner's 12 to 21 ps. Its cause
-has not been separated between the switched loads and the timing resolution
-of the per-code transients.
+At the fast corner the steps of the delay line scattered from 10.6 to
+27.8 ps around a mean of 16 ps. At a fixed load count one cell's delay moved
+with the loads of the other cells (5.3 to 9.3 ps a unit in cell 14). Every
+edge kicks vbp and iref through the gate-drain capacitance of the current
+sources and the amplifier tails, and a kick moves the delay of whichever
+cells are ramping at that moment. The bias lines held only about 2 pF of
+gates. Each line now carries 10 pF of cap_cmim, one square at the bias block
+and one at each tap. Cell delays at a fixed count then agree within 0.5 ps,
+and the composed steps at fast lie between 15.2 and 18.2 ps. With 3 pF a
+line the cell delays still scattered by 1 to 2 ps, 1 pF on each code line
+did nothing, and a bias with eight times the diode current settled within
+24 ns at fast but drifted 3 ps over 22 ns at slow.
 
 4.7 Whole-cell loads cost most of the lane
 ------------------------------------------
@@ -260,7 +293,12 @@ from the other 15 codes, differ from their own runs by 1.4 ps at typical,
 composition error to the largest step and counts the line as monotonic only
 where its smallest step exceeds that error. At fast this leaves the step
 and monotonicity undecided, and the one-transient sweep found a real step of
-27.8 ps there (code 33 to 34), with odd-to-even steps from 10.6 to 27.8 ps.
+27.8 ps there (code 33 to 34), with odd-to-even steps from 10.6 to 27.8 ps. With
+the bias decoupling of note 4.6 the composition error is 0.43, 0.69 and
+0.69 ps at typical, slow and fast, and 0.63 to 3.59 ps over the ten
+mismatch samples at typical, because one load count in a cell is made of
+different units at different codes. Nine static codes now cover every cell
+at every count, and codes 19 and 32 are the checks.
 
 4.11 Strobe start transient
 ---------------------------
@@ -272,9 +310,33 @@ The old delay_line bench timed the second edge after the start. The anchor
 run now warms the strobe for 24 ns, and the four-word preamble covers the
 restart after idle. The idle run at slow first failed its wake time because
 the last pulses before the stop are up to 23 ps late, and it now leaves out
-the last eight pulses.
+the last eight pulses. With
+10 pF on each bias line the start still moves the delay by about 9 ps at
+fast, and the bias recovers with a time constant of about 25 ns, so the
+delay still drifts 0.23 ps/ns after 24 ns of warming and the wake time at
+fast grew from 21.7 to 25.7 ns.
 
-4.12 Model hand-off order at clk4
+4.12 First pulse after a rest
+-----------------------------
+
+The static runs timed the first pulse after the operating point. At slow
+and code 63 that pulse was 67 ps late on its rise and 96 ps early on its
+fall against the running strobe, because every cell remembers how long its
+input was low. The composed sweep therefore showed 129 ps of clkb skew and
+a 37.9% duty cycle at slow, and the model parameters of that run put clkb
+365 to 517 ps after clk over the codes, which fed the clk4 flags of note
+3.11. The runs now time the third pulse, which lies within 2 ps of the
+running line, and the slow skew reads 13.4 ps with a 52.1% duty cycle.
+
+4.13 Time step of the strobe path
+---------------------------------
+
+The code-32 delay reads 3131.0, 3131.9, 3135.6 and 3146.7 ps with a maximum
+step of 2.5, 5, 10 and 20 ps. The strobe runs use 10 ps, so their delays are
+about 5 ps (0.15%) long and the steps are not affected. A lane deck with a
+20 ps limit puts its strobe about 11 ps later than the model does.
+
+4.14 Model hand-off order at clk4
 ---------------------------------
 
 The model first moved the deserializers' shift registers at their clock
@@ -286,7 +348,7 @@ the copy still takes the old bit. The model now applies each shift 100 ps
 after its edge and flags a copy within 40 ps of a change. Both times are
 assumed for the kit flip-flop. Training at slow then finds delay code 28.
 
-4.13 Model error-rate arithmetic
+4.15 Model error-rate arithmetic
 --------------------------------
 
 A 12,000-element dot product took 28 ms instead of 10 us because BLAS
@@ -294,7 +356,7 @@ threads competed with the ngspice runs for the cores. The statistical eye
 now sums its products without BLAS, and the Makefile sets
 OPENBLAS_NUM_THREADS to 1. Q values below 1e-200 are set to zero.
 
-4.14 Block runs of the model
+4.16 Block runs of the model
 ----------------------------
 
 The transmit trees' operating point held ones, so the pads sat high until
@@ -303,6 +365,47 @@ The slicer threshold search at the fast corner ended at the end of its
 12 mV bracket at codes 15, 24 and 31, because the trim curve departs from a
 parabola through codes 0, 32 and 63 by more near the bit-5 carry. The
 bracket is now 48 mV with two more halvings.
+
+4.17 Behavioural sources ramp past their last corner
+----------------------------------------------------
+
+The lane's neighbours and stand-in stages now come from behavioural sources
+with pwl(time, ...), because those set no breakpoints. ngspice continues
+the last segment of such a pwl without bound, so in the first trial the
+strobe stand-in's input ramped to kilovolts and the strobe stopped at 18 ns.
+Every behavioural source now ends in a flat segment 1 us long, and a test
+runs ngspice on one to check that it holds.
+
+4.18 Lane run ended before the last nibble
+------------------------------------------
+
+A stop margin of 0.25 ns after the last clk rise ended the run before the
+last nibble was sampled, because clk4 follows clk by 0.4 ns at typical and
+up to 0.56 ns at slow. The traffic plan now adds the latest clk4 lag of any
+corner, and a test with a 560 ps lag fails on the old margin.
+
+4.19 Strobe warm-up with seven zero bits
+----------------------------------------
+
+With seven zero bits ahead of PRBS7 the first data edge came 4 ns after the
+first strobe edge. With the bias of the first lane the clk phase drifted
+about 50 ps over the first 15 ns of strobe (-20 to +28 ps), so that edge set
+the setup margin at 191 ps against 212 ps for the next one. The lane keeps
+16 zero bits. Seven would save 8 ns of traffic at typical and fast once the
+warm-up is budgeted, and note 4.6's decoupling has since made the start
+slower and smaller.
+
+4.20 Where the lane's time points come from
+-------------------------------------------
+
+Device evaluation is about 90% of the lane's transient time. Parking the
+receiver left the time points unchanged, while the interposer alone, driven
+by ideal sources, took 95% of the lane's time points, and its number of pi
+sections barely mattered. Sources without breakpoints and ten shared
+stand-in buffers instead of 24 cut the iterations of the first 32 ns by
+11%, with pad edges within 0.34 ps and clk edges within 2.8 ps. Behavioural
+bench clocks saved another 10% but moved clk edges by up to 3.3 ps and were
+not kept.
 
 5. Logic
 ========

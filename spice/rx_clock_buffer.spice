@@ -73,10 +73,16 @@ XCOUNT2 count2 count2_n clk count1   reset_n vdd vss    sg13g2_dfrbp_1  $ kit fl
 XDUMMY  dummy clkb vdd vss                              sg13g2_inv_2    $ kit inverter, matches both counter clock pins
 
 * clk4 driver
-* The counter delay and this buffer put each clk4 rise about 390 ps after a
-* clk rise at typical (280 to 550 ps over the corners). That lies between the
-* shift edges of both deserializer clock orders, so no delay cell is added.
-XCLK4   clk4 count1 vdd vss                             sg13g2_buf_8    $ kit buffer, 64 flip-flop clocks
+* The output register captures from about 140 to 60 ps (slow) or 70 to 30 ps
+* (fast) before the clk4 crossing, and earlier the steeper the clk4 edge.
+* The steep output stage and the weak first stage place that window between
+* the shift changes on clk and on clkb. It stays about 100 ps clear of the
+* change on clk at fast, and of the change on clkb at slow with a clk high
+* time as short as 365 ps.
+XMD1N  clk4_n   count1   vss      vss  sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ 1 um, fanout 10 sets the delay, about 290 ps (fast) to 560 ps (slow) after clk
+XMD1P  clk4_n   count1   vdd      vdd  sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u  $ 1.5 um, fanout 10 sets the delay
+XMD2N  clk4     clk4_n   vss      vss  sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.52p as=1.52p pd=9.52u ps=9.52u  $ 8 um, 64 flip-flop clocks and the spine
+XMD2P  clk4     clk4_n   vdd      vdd  sg13_lv_pmos w=16u l=0.13u ng=8 ad=3.04p as=3.04p pd=19.04u ps=19.04u  $ 16 um, steep rise into 64 flip-flop clocks and the spine
 
 * ---------------------------------------------------------------------------
 * Estimated wire loads

@@ -11,10 +11,12 @@
 * cell with swapped clocks holds the decisions made at the clkb rises between
 * clk rises k-4 and k.
 *
-* Timing exception: clk4 rises 280 to 550 ps after a buffer clk rise, between
-* the shift edges of both clock orders, so the copy keeps clear of the shift
-* register in either order. A clk4 edge close to a clkb edge of this cell
-* would race it.
+* Timing exception: the output register captures well before its clock edge
+* (setup 70 to 140 ps, hold -30 to -60 ps over the corners on the clk4 edge).
+* clk4 rises 290 to 560 ps after a buffer clk rise, which keeps that window
+* about 100 ps or more clear of the shift changes of either clock order.
+* Moving clk4 earlier brings the window onto the change of the register that
+* shifts on clk, and later onto the one that shifts on clkb.
 *
 * clk is not used inside. It stays in the port list so that the two
 * deserializers of a pin are one cell with its clocks swapped.

@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -51,6 +52,20 @@ def test_victim_sends_zero_words_then_prbs7_from_its_seed():
         lane.victim_serial(SEED, 40, 40)
 
 
+def test_neighbours_lead_the_victim_prbs7_by_a_fixed_count():
+    seed = lane.pin_seeds()[lane.VICTIM_PIN + 1]
+    whole = prbs.prbs7(seed, 200)
+    for zero_bits in (24, 40):
+        bits = lane.neighbour_serial(seed, zero_bits, 120)
+        lead = whole[lane.NEIGHBOUR_LEAD:lane.NEIGHBOUR_LEAD + 120 - zero_bits]
+        assert bits[zero_bits:].tolist() == lead.tolist()
+    # a longer run of zeros wraps round the PRBS7 period
+    zero_bits = lane.NEIGHBOUR_LEAD + 16
+    bits = lane.neighbour_serial(seed, zero_bits, 200)
+    lead = whole[lane.NEIGHBOUR_LEAD:lane.NEIGHBOUR_LEAD + 200 - zero_bits]
+    assert bits[zero_bits:].tolist() == lead.tolist()
+
+
 def test_strobe_starts_high_in_slot_0_of_its_word():
     bits = lane.strobe_serial(2, 32)
     assert bits[:16].tolist() == [0] * 16
@@ -89,17 +104,24 @@ def test_traffic_plan(latency):
     assert (traffic.zero_bits - 8) % 16 == 0
     first = 8 * traffic.strobe_word + latency
     zeros = traffic.zero_bits - first
-    assert 16 <= zeros < 32
+    assert lane.MIN_ZERO_BITS <= zeros < lane.MIN_ZERO_BITS + 16
     assert 8 * traffic.nibbles - zeros >= 128
     assert 8 * traffic.words >= first + 8 * traffic.nibbles
     # the last nibble is loaded after clk rise 4n + 1 and sampled before the stop
     last_load = lane.T0 + traffic.strobe_word * 4e-9 + RISE_SAMPLE + 4 * traffic.nibbles * 1e-9
-    assert last_load + lane.NIBBLE_SAMPLE < traffic.stop_s < last_load + 3e-9
+    assert last_load + lane.CLK4_LAG + lane.NIBBLE_SAMPLE < traffic.stop_s < last_load + 3e-9
 
 
-def test_traffic_lasts_about_89_ns():
+def test_traffic_lasts_about_96_ns():
     traffic = lane.plan_traffic(LATENCY, RISE_SAMPLE)
-    assert 85e-9 < traffic.stop_s < 100e-9
+    assert 94e-9 < traffic.stop_s < 98e-9
+
+
+def test_compared_zeros_outrun_prbs7():
+    # the longest run of zeros in one PRBS7 period is 6
+    bits = "".join(map(str, prbs.prbs7(SEED, 2 * 127)))
+    assert "0" * 6 in bits and "0" * 7 not in bits
+    assert lane.MIN_ZERO_BITS >= 7
 
 
 @pytest.mark.parametrize("latency, slip", [(7, 1), (7, 17 - 16), (-8, 0), (23, 1), (0, 8)])
@@ -203,10 +225,55 @@ def test_deck_carries_codes_and_every_port(tmp_path):
     for bit, level in enumerate((0, 1, 1, 1, 1, 0)):
         assert f"vvcode{bit} vcode{bit} 0 {VDD * level}" in text
     instance = [line for line in text.splitlines() if line.startswith("xlane ")][0]
-    assert instance.split()[1:-1] == ["0" if port == "vss" else port
-                                      for port in lane.subckt_ports(lane.LEVELS[-1], "lane")]
+    nodes = dict(zip(lane.subckt_ports(lane.LEVELS[-1], "lane"), instance.split()[1:-1]))
+    assert nodes["vss"] == "0" and nodes["pad_rx"] == "pad_rx"
+    assert all(nodes[f"vd{slot}"] == f"vd{slot}" for slot in range(8))
+    # strobe 1010 and 0101: even slots share one stand-in, odd slots are tied
+    assert [nodes[f"sp{slot}"] for slot in range(8)] == ["sp0", "0"] * 4
+    assert [nodes[f"sn{slot}"] for slot in range(8)] == ["sn0", "vdd_other"] * 4
+    assert len(re.findall(r"^xb\w+ .* sg13g2_buf_2$", text, re.M)) == 10
     assert sent.size == 8 * traffic.words
     assert sent[:traffic.zero_bits].sum() == 0
+
+
+def test_traffic_sources_set_no_breakpoints(tmp_path):
+    text = trial_deck(tmp_path)[0]
+    for name in ("vd0_src", "sp0_src", "sn0_src", "near_a_src", "near_b_src"):
+        source = [line for line in text.splitlines() if line.split()[1:3] == [name, "0"]]
+        assert len(source) == 1 and re.match(r"b\w+ \S+ 0 v=pwl\(time, ", source[0]), source
+    assert not re.search(r"^v(vd|sp|sn|n[ab])", text, re.M)
+
+
+def test_behavioural_source_holds_in_ngspice(tmp_path):
+    source = lane.behavioural_pwl("src", "node", [(1e-9, 0.0), (2e-9, VDD)], 40e-12)
+    deck = tmp_path / "hold.sp"
+    deck.write_text("* hold\n" + source + "\nrload node 0 1k\n.control\ntran 10p 20n\n"
+                    "meas tran late find v(node) at=19n\n.endc\n.end\n")
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path,
+                            capture_output=True, text=True, timeout=60)
+    match = re.search(r"late\s*=\s*(\S+)", result.stdout)
+    assert result.returncode == 0 and match, result.stdout + result.stderr
+    assert float(match.group(1)) == pytest.approx(VDD, abs=1e-6)
+
+
+def test_stand_ins_shared_by_equal_slots():
+    words = [[0, 1, 0, 1, 1, 0, 0, 0], [1, 1, 0, 0, 1, 0, 1, 0], [0, 1, 1, 1, 0, 0, 0, 0]]
+    lines, nodes = lane.stand_in_stage("vd", words, VDD)
+    # slot 1 always high, slots 5 and 7 always low, slots 0 and 6 carry the same bits
+    assert nodes == {"vd0": "vd0", "vd1": "vdd_other", "vd2": "vd2", "vd3": "vd3",
+                     "vd4": "vd4", "vd5": "0", "vd6": "vd0", "vd7": "0"}
+    buffers = [line.split() for line in lines if line.startswith("xb")]
+    assert [fields[1] for fields in buffers] == ["vd0", "vd2", "vd3", "vd4"]
+    source = [line for line in lines if line.startswith("bvd3 ")][0]
+    values = [float(x) for x in source[source.index("time,") + 5:-1].split(",")]
+    # slot 3 falls in word 1 and rises in word 2, after the c4 edge and launch delay
+    fall = lane.T0 + lane.WORD + lane.DATA_LAUNCH
+    rise = fall + lane.WORD
+    # and holds its last level, where ngspice would extend the last edge
+    last = rise + lane.DATA_EDGE
+    assert values[0::2] == pytest.approx([0, fall, fall + lane.DATA_EDGE, rise, last,
+                                          last + lane.HOLD_AFTER])
+    assert values[1::2] == pytest.approx([VDD, VDD, 0, 0, VDD, VDD])
 
 
 def test_trims_on_one_bus_or_two():
@@ -257,8 +324,8 @@ def square(t, rises, high=0.5e-9, edge=40e-12):
     return ramp(t, times, levels, edge)
 
 
-def write_lane_data(path, traffic, sent, flip=None, clk_shift=0.0):
-    t = np.arange(0, traffic.stop_s + 0.2e-9, STEP)
+def write_lane_data(path, traffic, sent, flip=None, clk_shift=0.0, clk4_after=CLK4_AFTER):
+    t = np.arange(0, traffic.stop_s, STEP)
     first = 8 * traffic.strobe_word + LATENCY
     clk_first = lane.T0 + 4e-9 * traffic.strobe_word + RISE_SAMPLE + clk_shift
     rises = clk_first + np.arange(int((t[-1] - clk_first) / 1e-9) + 1) * 1e-9
@@ -270,7 +337,7 @@ def write_lane_data(path, traffic, sent, flip=None, clk_shift=0.0):
     decisions = [sent[first + j] for j in range(samples.size)]
     pad = ramp(t, [0.0] + list(samples - SETUP - EDGE / 2), [0.0] + [VDD * d for d in decisions])
 
-    loads = rises[0::4] + CLK4_AFTER
+    loads = rises[0::4] + clk4_after
     q_rise = np.zeros((4, t.size))
     q_fall = np.zeros((4, t.size))
     for n, load in enumerate(loads[1:]):
@@ -300,11 +367,12 @@ def write_lane_data(path, traffic, sent, flip=None, clk_shift=0.0):
         np.savetxt(handle, np.column_stack([columns[name] for name in names]), fmt="%.7e")
 
 
-def made_up_run(tmp_path, flip=None, latency=LATENCY, clk_shift=0.0, model_rise=RISE_SAMPLE):
+def made_up_run(tmp_path, flip=None, latency=LATENCY, clk_shift=0.0, model_rise=RISE_SAMPLE,
+                clk4_after=CLK4_AFTER):
     traffic = lane.plan_traffic(LATENCY, RISE_SAMPLE)
     sent = lane.victim_serial(SEED, traffic.zero_bits, 8 * traffic.words)
     path = tmp_path / "lane.dat"
-    write_lane_data(path, traffic, sent, flip=flip, clk_shift=clk_shift)
+    write_lane_data(path, traffic, sent, flip=flip, clk_shift=clk_shift, clk4_after=clk4_after)
     first = 8 * traffic.strobe_word + latency
     return lane.measure(path, traffic, sent, first, traffic.zero_bits, VDD,
                         model_rise, RISE_SAMPLE + FALL_AFTER)
@@ -320,7 +388,7 @@ def clean_run(tmp_path_factory):
 def test_bits_compared_without_error(clean_run):
     assert clean_run["errors"] == 0
     assert clean_run["bits"] >= 128
-    assert clean_run["bits_with_zero_words"] - clean_run["bits"] >= 16
+    assert clean_run["bits_with_zero_words"] - clean_run["bits"] >= lane.MIN_ZERO_BITS
 
 
 def test_margins_are_the_worse_slicer_each(clean_run):
@@ -349,6 +417,12 @@ def test_far_pad_edges_and_peaks(clean_run):
     assert clean_run["far_fall_ps"] == pytest.approx(40, abs=1)
     assert clean_run["pad_peak_high_v"] == pytest.approx(VDD)
     assert clean_run["pad_peak_low_v"] == pytest.approx(-0.29)
+
+
+def test_run_ends_after_the_latest_nibble(tmp_path):
+    # the data end at the stop time, as the deck's do, and clk4 lags by 560 ps
+    figures, disagreement = made_up_run(tmp_path, clk4_after=560e-12)
+    assert disagreement is None and figures["errors"] == 0
 
 
 def test_one_wrong_bit_is_counted(tmp_path):
@@ -388,8 +462,8 @@ def test_transistor_count_adds_the_stand_in_buffers(tmp_path):
     files = sorted((ROOT / "spice").glob("*.spice")) + lane.LEVELS + [lane.KIT_CELLS]
     text = netlist_count.read_deck(*files)
     alone = netlist_count.count_transistors(text, "lane").evaluated
-    # 24 stand-in buffers of 4 transistors each
-    assert lane.transistor_count(tmp_path / "lane.sp") == alone + 24 * 4
+    # eight stand-in buffers for the victim and one for each strobe line
+    assert lane.transistor_count(tmp_path / "lane.sp") == alone + 10 * 4
 
 
 # ---------------------------------------------------------------------------

@@ -51,6 +51,21 @@ def one_tap(victim=1.0, neighbour_a=0.0, neighbour_b=0.0, polarity=1):
     return ModelParams.from_dict(data)
 
 
+def divider_case(**divider_ps):
+    """The hand-made set with divider figures given in ps."""
+    data = handmade_dict()
+    data["divider"].update({name: value * PS for name, value in divider_ps.items()})
+    return ModelParams.from_dict(data)
+
+
+def races(**divider_ps):
+    fe = FrontEnd(divider_case(**divider_ps), seed=1)
+    run = Run(fe, random_words(40))
+    run.start()
+    run.cycles(10)
+    return fe.hazards["clk4_race"] > 0
+
+
 def random_words(count, seed=7):
     return np.random.default_rng(seed).integers(0, 256, (count, 8))
 
@@ -206,10 +221,8 @@ def test_handmade_channel_carries_prbs_at_the_recorded_code():
 @pytest.mark.parametrize("delay_ps", [390, 550])
 def test_copy_before_the_shift_change_keeps_the_stream(delay_ps):
     # 550 ps lies after the clkb edge but before the rise register changes
-    data = handmade_dict()
-    data["divider"]["clk4_delay_s"] = delay_ps * PS
     words = random_words(200)
-    fe = FrontEnd(ModelParams.from_dict(data), seed=8, slicer_offsets_v=np.zeros(16))
+    fe = FrontEnd(divider_case(clk4_delay_s=delay_ps), seed=8, slicer_offsets_v=np.zeros(16))
     run = Run(fe, words)
     first = run.start()
     run.cycles(120)
@@ -217,20 +230,61 @@ def test_copy_before_the_shift_change_keeps_the_stream(delay_ps):
     assert fe.hazards["clk4_race"] == 0
 
 
+def late_copy_stream(shift_ps):
+    words = random_words(200)
+    fe = FrontEnd(divider_case(clk4_delay_s=600, shift_delay_s=shift_ps), seed=8,
+                  slicer_offsets_v=np.zeros(16))
+    run = Run(fe, words)
+    first = run.start()
+    run.cycles(120)
+    received = stream(run.after(first)[1:])
+    sent = serial_bits(words)[:, 8 * first + fe.latency_bits(CODE):]
+    count = min(received.shape[1], sent.shape[1] - 2)
+    assert count >= 64
+    return fe, received[:, :count], sent[:, :count + 2]
+
+
+def test_copy_follows_the_measured_shift_delay():
+    # clk4 600 ps after clk, the rise register changing 650.5 ps or 530.5 ps after it
+    fe, received, sent = late_copy_stream(150)
+    assert np.array_equal(received, sent[:, :-2])
+    assert fe.hazards["clk4_race"] == 0
+
+    fe, received, sent = late_copy_stream(30)
+    assert np.array_equal(received[:, 1::2], sent[:, 1:-2:2])
+    assert np.array_equal(received[:, 0::2], sent[:, 2::2])
+    assert fe.hazards["clk4_race"] == 0
+
+
+@pytest.mark.parametrize("shift_ps, delay_ps, flagged", [(200, 390, False), (200, 600, False),
+                                                       (200, 220, True), (200, 680, True),
+                                                       (100, 600, True), (100, 220, False)])
+def test_race_window_moves_with_the_shift_delay(shift_ps, delay_ps, flagged):
+    assert races(clk4_delay_s=delay_ps, shift_delay_s=shift_ps) == flagged
+
+
+# With shift changes 230 ps after clk and 730.5 ps after clk (clkb order), a
+# window 170 ps to 115 ps before the copy flags copies 345 to 400 ps and 845.5
+# to 900.5 ps after clk. The same window mirrored after the copy flags
+# copies 60 to 115 ps and 560.5 to 615.5 ps after clk.
+@pytest.mark.parametrize("setup_ps, hold_ps, delay_ps, flagged", [
+    (170, -115, 558, False), (170, -115, 700, False), (170, -115, 380, True),
+    (170, -115, 870, True), (170, -115, 250, False),
+    (-115, 170, 558, False), (-115, 170, 100, True), (-115, 170, 600, True),
+    (-115, 170, 380, False)])
+def test_capture_window_before_and_after_the_copy(setup_ps, hold_ps, delay_ps, flagged):
+    assert races(clk4_delay_s=delay_ps, shift_delay_s=230, copy_setup_s=setup_ps,
+                 copy_hold_s=hold_ps) == flagged
+
+
 # ---------------------------------------------------------------------------
 # Gate, park and divider
 # ---------------------------------------------------------------------------
 
-@pytest.mark.parametrize("delay_ps, races", [(390, False), (450, False), (550, False), (300, False),
+@pytest.mark.parametrize("delay_ps, flagged", [(390, False), (450, False), (550, False), (300, False),
                                              (600, True), (100, True)])
-def test_clk4_close_to_a_shift_change_is_flagged(delay_ps, races):
-    data = handmade_dict()
-    data["divider"]["clk4_delay_s"] = delay_ps * PS
-    fe = FrontEnd(ModelParams.from_dict(data), seed=1)
-    run = Run(fe, random_words(40))
-    run.start()
-    run.cycles(10)
-    assert (fe.hazards["clk4_race"] > 0) == races
+def test_clk4_close_to_a_shift_change_is_flagged(delay_ps, flagged):
+    assert races(clk4_delay_s=delay_ps) == flagged
 
 
 def test_closed_gate_passes_no_clk4():

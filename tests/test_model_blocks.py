@@ -99,6 +99,23 @@ def test_timing_follows_the_lane_bench():
 # Pulses
 # ---------------------------------------------------------------------------
 
+def test_pulse_deck_strobe_pins_keep_their_data_and_clock_loads(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt sg13g2_buf_2 X A VDD VSS\n.ends\n")
+    run = mb.bench.Run("header.spice", str(netlist), tmp_path, VDD, 50e-6, False)
+    full = mb.transmit_deck(run, "pulse", mb.T0 + mb.PULSE_STOP)
+    reduced = mb.transmit_deck(run, "pulse", mb.T0 + mb.PULSE_STOP, strobe_trees=False)
+    assert "xtxsp " in full and "xtxsn " in full
+    assert "xtxsp " not in reduced and "xtxsn " not in reduced and "vsp0 " not in reduced
+    assert "xsplast vdd 0 sp_c1t sp_c1c sp_serial vdd 0 tx_latch_mux" in reduced
+    assert "xsnlast 0 vdd sn_c1t sn_c1c sn_serial vdd 0 tx_latch_mux" in reduced
+    assert "xspdrv sp_gatep sp_gaten spad_p " in reduced
+    assert "xsndrv sn_gatep sn_gaten spad_n " in reduced
+    assert "held_c1 held_c1 c2t c2c c4t c4c vdd 0 tx_tree_load m=2" in reduced
+    assert "xtrees c1t c1c c2t c2c c4t c4c vdd 0 tx_tree_load m=7" in reduced
+    assert "xtxv vd0 " in reduced
+
+
 def test_pulse_response_removes_the_periodic_baseline():
     t = np.arange(0, 20e-9, STEP)
     start = 10e-9
@@ -455,3 +472,205 @@ def test_divider_without_clk4_or_late_clk4_fails():
     t, clk, clk4 = clocks(1, 0.4e-9)
     with pytest.raises(mb.BlockError):
         mb.divider_start(t, np.zeros_like(t), clk4, VDD, 0.3e-9)
+
+
+def shift_outputs(t, delay_rise, delay_fall, after="rise", release=0.3e-9, count=10):
+    """clk and one shift register output that toggles after every clk rise
+    (or every clk fall), rising delay_rise and falling delay_fall after it."""
+    rises = release + 3e-9 + 1e-9 * np.arange(count)
+    clk = ramp(t, [0.0] + [x for r in rises for x in (r, r + 0.5e-9)],
+               [0.0] + [VDD, 0.0] * rises.size)
+    edges = rises if after == "rise" else rises + 0.5e-9
+    times = [0.0] + [edge + (delay_rise if k % 2 == 0 else delay_fall) for k, edge in enumerate(edges)]
+    levels = [0.0] + [VDD if k % 2 == 0 else 0.0 for k in range(edges.size)]
+    return clk, ramp(t, times, levels)
+
+
+def test_shift_delay_known_answer():
+    t = np.arange(0, 15e-9, STEP)
+    clk, shift = shift_outputs(t, 170e-12, 150e-12)
+    mean, rise, fall = mb.shift_delay(t, clk, [shift, shift], VDD, 0.3e-9)
+    assert rise == pytest.approx(170e-12, abs=1e-12)
+    assert fall == pytest.approx(150e-12, abs=1e-12)
+    assert mean == pytest.approx(160e-12, abs=1e-12)
+
+
+def test_shift_delay_on_the_wrong_clock_edge_fails():
+    t = np.arange(0, 15e-9, STEP)
+    clk, shift = shift_outputs(t, 170e-12, 150e-12, after="fall")
+    with pytest.raises(mb.BlockError, match="not within half a period"):
+        mb.shift_delay(t, clk, [shift], VDD, 0.3e-9)
+
+
+def test_shift_delay_without_both_changes_fails():
+    t = np.arange(0, 15e-9, STEP)
+    clk, shift = shift_outputs(t, 170e-12, 150e-12, count=1)
+    with pytest.raises(mb.BlockError, match="no fall change"):
+        mb.shift_delay(t, clk, [shift], VDD, 0.3e-9)
+    with pytest.raises(mb.BlockError, match="no rise or fall change"):
+        mb.shift_delay(t, clk, [np.zeros_like(t)], VDD, 0.3e-9)
+    with pytest.raises(mb.BlockError, match="no clk rise"):
+        mb.shift_delay(t, np.zeros_like(t), [shift], VDD, 0.3e-9)
+
+
+def test_divider_deck_feeds_clk4_to_the_probe(monkeypatch):
+    monkeypatch.setattr(mb.strobe_path, "PIN_LOAD", ROOT / "spice" / "levels" / "rx_pin_load.spice")
+    run = mb.bench.Run("header.spice", "cells.spice", Path("."), VDD, 50e-6, False)
+    deck = mb.divider_deck(run, "divider.dat")
+    assert f"{mb.SHIFT_PROBE} clk4 clkb clk clk4 " in deck
+    assert f"{mb.SHIFT_PROBE} df0 " not in deck
+    for line in deck.splitlines():
+        if line.startswith(("save", "wrdata")):
+            assert all(node in line for node in mb.SHIFT_NODES)
+
+
+def capture_group(t, new, setup, hold, offsets, edge=1.5e-9, delay=200e-12):
+    """A flip-flop model: data more than setup ahead of the clock gives the
+    new bit after delay, data more than hold after it keeps the old bit,
+    and data in between gives the new bit later the later it comes."""
+    old_level, new_level = (0.0, VDD) if new else (VDD, 0.0)
+    pairs = []
+    for offset in offsets:
+        data = ramp(t, [0.0, edge + offset - 20e-12], [old_level, new_level])
+        if offset <= -setup:
+            output = ramp(t, [0.0, edge + delay - 20e-12], [old_level, new_level])
+        elif offset >= hold:
+            output = np.full_like(t, old_level)
+        else:
+            late = 1.2 + 0.5 * (offset + setup) / (setup + hold)
+            output = ramp(t, [0.0, edge + late * delay - 20e-12], [old_level, new_level])
+        pairs.append((data, output))
+    return new, pairs
+
+
+def capture_clock(t, edge=1.5e-9):
+    return ramp(t, [0.0, edge - 1e-9 - 20e-12, edge - 0.5e-9 - 20e-12, edge - 20e-12],
+                [0.0, VDD, 0.0, VDD])
+
+
+def grid_probe(t, clock, groups, calls=None):
+    """A probe over synthetic flip-flops, one per grid index and group."""
+    def probe(requests):
+        if calls is not None:
+            calls.append({new: list(indices) for new, indices in requests.items()})
+        found = {}
+        for new, pairs in groups:
+            indices = list(requests.get(new, ()))
+            rows = mb.capture_rows(t, clock, new, [pairs[index] for index in indices], VDD, 1.0e-9)
+            found.update({(new, index): row for index, row in zip(indices, rows)})
+        return found
+    return probe
+
+
+@pytest.mark.parametrize("setup, hold", [(170e-12, -115e-12), (-115e-12, 170e-12), (80e-12, 20e-12)])
+def test_copy_window_known_answers(setup, hold):
+    t = np.arange(0, 2.3e-9, STEP)
+    offsets = np.arange(-250, 251, 5) * 1e-12
+    groups = [capture_group(t, 1, setup, hold, offsets), capture_group(t, 0, setup, hold, offsets)]
+    calls = []
+    found_setup, found_hold = mb.copy_window(grid_probe(t, capture_clock(t), groups, calls),
+                                             offsets.size)
+    assert found_setup == pytest.approx(setup, abs=6e-12)
+    assert found_hold == pytest.approx(hold, abs=6e-12)
+    assert len(calls) <= 1 + int(np.ceil(np.log2(offsets.size - 1)))
+    assert all(len(call[new]) <= 2 for call in calls[1:] for new in call)
+
+
+def test_copy_window_takes_the_worse_group_in_either_order():
+    t = np.arange(0, 2.3e-9, STEP)
+    offsets = np.arange(-250, 251, 5) * 1e-12
+    early = capture_group(t, 1, 170e-12, -115e-12, offsets)
+    late = capture_group(t, 0, 120e-12, -60e-12, offsets)
+    for groups in ([early, late], [late, early]):
+        setup, hold = mb.copy_window(grid_probe(t, capture_clock(t), groups), offsets.size)
+        assert setup == pytest.approx(170e-12, abs=6e-12)
+        assert hold == pytest.approx(-60e-12, abs=6e-12)
+
+
+def test_copy_window_outside_the_sweep_fails():
+    t = np.arange(0, 2.3e-9, STEP)
+    offsets = np.arange(-100, 101, 5) * 1e-12
+    clock = capture_clock(t)
+
+    def window(rising, falling):
+        groups = [capture_group(t, 1, *rising, offsets), capture_group(t, 0, *falling, offsets)]
+        return mb.copy_window(grid_probe(t, clock, groups), offsets.size)
+
+    with pytest.raises(mb.BlockError, match="setup lies outside the sweep"):
+        window((170e-12, -50e-12), (50e-12, 20e-12))
+    with pytest.raises(mb.BlockError, match="setup lies outside the sweep"):
+        window((50e-12, 20e-12), (170e-12, -50e-12))
+    with pytest.raises(mb.BlockError, match="latest capture data"):
+        window((50e-12, 150e-12), (50e-12, 20e-12))
+    with pytest.raises(mb.BlockError, match="latest capture data"):
+        window((50e-12, 20e-12), (50e-12, 150e-12))
+    new, pairs = capture_group(t, 1, 50e-12, 20e-12, offsets)
+    stuck = [(data, np.zeros_like(t)) for data, _ in pairs]
+    with pytest.raises(mb.BlockError, match="did not reach the output"):
+        mb.copy_window(grid_probe(t, clock, [(1, stuck), capture_group(t, 0, 50e-12, 20e-12, offsets)]),
+                       offsets.size)
+
+
+def test_capture_rows_known_answer_and_garbled_input():
+    t = np.arange(0, 2.3e-9, STEP)
+    offsets = np.array([-200e-12, 0.0, 150e-12])
+    clock = capture_clock(t)
+    new, pairs = capture_group(t, 1, 100e-12, 100e-12, offsets)
+    rows = mb.capture_rows(t, clock, new, pairs, VDD, 1.0e-9)
+    edge = mb.crossings(t, clock, VDD / 2, "rise")[-1]
+    assert [row[0] for row in rows] == pytest.approx(offsets, abs=2e-12)
+    assert rows[0][1] == pytest.approx(200e-12, abs=2e-12)
+    assert rows[1][1] == pytest.approx(1.45 * 200e-12, abs=2e-12)
+    assert rows[2][1] == np.inf
+    assert [row[2] for row in rows] == [False, False, True]
+    assert edge == pytest.approx(1.5e-9, abs=2e-12)
+    with pytest.raises(mb.BlockError, match="changed 0 times"):
+        mb.capture_rows(t, clock, 0, pairs, VDD, 1.0e-9)
+    with pytest.raises(mb.BlockError, match="no clock rise"):
+        mb.capture_rows(t, np.zeros_like(t), new, pairs, VDD, 1.0e-9)
+
+
+def test_copy_deck_sweeps_both_data_directions(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(f".subckt {mb.COPY_CELL} Q CLK D RESET_B VDD VSS\n.ends\n")
+    run = mb.bench.Run("header.spice", str(netlist), tmp_path, VDD, 50e-6, False)
+    t = np.arange(0, 3e-9, STEP)
+    replay = mb.clock_replay(t, ramp(t, [0.0, 1e-9], [0.0, VDD], edge=100e-12), VDD)
+    deck = mb.copy_deck(run, "copy.dat", replay, 50e-12)
+    count = mb.COPY_OFFSETS.size
+    assert deck.count(f" {mb.COPY_CELL}\n") == 2 * count
+    few = mb.copy_deck(run, "copy.dat", replay, 50e-12, {1: [3], 0: [0, 30]})
+    assert few.count(f" {mb.COPY_CELL}\n") == 3
+    assert "xr3 " in few and "xf0 " in few and "xf30 " in few and "xr0 " not in few
+    assert f"vdr0 dr0_src 0 pwl(0 0.0 " in deck
+    assert f"vdf0 df0_src 0 pwl(0 {VDD} " in deck
+    source = next(line for line in deck.splitlines() if line.startswith("vclock"))
+    values = [float(x) for x in source[source.index("(") + 1:-1].split()]
+    edges = crossings_of(np.array(values[0::2]), np.array(values[1::2]))
+    assert edges == pytest.approx([mb.COPY_EDGE - 1e-9, mb.COPY_EDGE], abs=1e-12)
+
+
+def crossings_of(times, volts):
+    return list(mb.crossings(times, volts, VDD / 2, "rise"))
+
+
+def test_clock_replay_known_answer_and_missing_edge():
+    t = np.arange(0, 3e-9, STEP)
+    times, volts = mb.clock_replay(t, ramp(t, [0.0, 1e-9], [0.0, VDD], edge=100e-12), VDD)
+    assert volts[0] == pytest.approx(0.0)
+    assert volts[-1] == pytest.approx(VDD)
+    assert np.interp(0.0, times, volts) == pytest.approx(VDD / 2, abs=1e-3)
+    assert np.interp(25e-12, times, volts) == pytest.approx(0.75 * VDD, abs=1e-3)
+    with pytest.raises(mb.BlockError, match="no clk4 rise"):
+        mb.clock_replay(t, np.zeros_like(t), VDD)
+    with pytest.raises(mb.BlockError, match="too close to the end"):
+        mb.clock_replay(t, ramp(t, [0.0, 2.8e-9], [0.0, VDD]), VDD)
+
+
+def test_edge_time_known_answer_and_swapped_edge():
+    t = np.arange(0, 3e-9, STEP)
+    rising = ramp(t, [0.0, 1e-9], [0.0, VDD], edge=100e-12)
+    assert mb.edge_time(t, rising, VDD) == pytest.approx(80e-12, abs=1e-12)
+    assert mb.edge_time(t, VDD - rising, VDD, "fall") == pytest.approx(80e-12, abs=1e-12)
+    with pytest.raises(mb.BlockError, match="no rise"):
+        mb.edge_time(t, VDD - rising, VDD)

@@ -103,7 +103,8 @@ def handmade_case():
         "slicer": {"offset_v": 0.0, "trim_v": rounded([trim(c) for c in range(64)], 1e-6),
                    "polarity": 1},
         "wake_s": 40e-9,
-        "divider": {"first_clk4_after_rise": 1, "clk4_delay_s": 390 * PS},
+        "divider": {"first_clk4_after_rise": 1, "clk4_delay_s": 390 * PS, "shift_delay_s": 100 * PS,
+                    "copy_setup_s": 40 * PS, "copy_hold_s": 40 * PS},
         "source": {"run": "hand-made test case", "netlist": "none"},
     }
 
@@ -130,6 +131,9 @@ def test_handmade_loads_with_its_figures():
     assert params.strobe.rise_sample_s[35] - params.tx_latency_s == pytest.approx(3804.5 * PS)
     assert "hand-made" in params.note.lower()
     assert params.pulse.victim_v.max() == pytest.approx(1.2, rel=0.1)
+    assert params.divider.shift_delay_s == pytest.approx(100 * PS)
+    assert params.divider.copy_setup_s == pytest.approx(40 * PS)
+    assert params.divider.copy_hold_s == pytest.approx(40 * PS)
 
 
 def test_round_trip(tmp_path):
@@ -151,6 +155,14 @@ def _broken(tmp_path, change):
     (lambda d: d.pop("vdd"), "lacks vdd"),
     (lambda d: d["pulse"].pop("baseline_v"), "pulse lacks baseline_v"),
     (lambda d: d["divider"].pop("first_clk4_after_rise"), "divider lacks first_clk4_after_rise"),
+    (lambda d: d["divider"].pop("shift_delay_s"), "divider lacks shift_delay_s"),
+    (lambda d: d["divider"].update(shift_delay_s=-100 * PS), "shift_delay_s must lie inside half"),
+    (lambda d: d["divider"].update(shift_delay_s=600 * PS), "shift_delay_s must lie inside half"),
+    (lambda d: d["divider"].update(shift_delay_s="100p"), "shift_delay_s must be a number"),
+    (lambda d: d["divider"].pop("copy_hold_s"), "divider lacks copy_hold_s"),
+    (lambda d: d["divider"].update(copy_setup_s=600 * PS), "copy_setup_s must lie within half"),
+    (lambda d: d["divider"].update(copy_setup_s=-50 * PS, copy_hold_s=40 * PS),
+     "copy_setup_s plus copy_hold_s must be positive"),
     (lambda d: d.update(extra=1), "unknown keys extra"),
     (lambda d: d["strobe"]["rise_sample_s"].pop(), "must hold 64 values, got 63"),
     (lambda d: d["vref_v"].append(0.6), "must hold 64 values, got 65"),

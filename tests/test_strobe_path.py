@@ -341,7 +341,7 @@ def test_compose_known_answer_at_every_code():
 def test_compose_fixed_part_is_the_mean():
     codes = list(strobe_path.BASIS)
     delays, totals = separable(codes)
-    totals = totals + np.where(np.array(codes) == 0, 16e-12, 0.0)
+    totals = totals + np.where(np.array(codes) == 0, len(codes) * 1e-12, 0.0)
     _, truth = separable([5])
     assert strobe_path.compose(codes, delays, totals, [5])[0] == pytest.approx(truth[0] + 1e-12)
 
@@ -369,11 +369,24 @@ def test_compose_garbled_input_raises():
         strobe_path.compose(codes, delays, totals, [1])
 
 
+WITH_CHECK = sorted(set(strobe_path.BASIS) | set(strobe_path.CHECK))
+
+
+def test_basis_measures_every_cell_at_every_load_count():
+    seen = {(cell, strobe_path.load_count(cell, code))
+            for code in strobe_path.BASIS for cell in range(1, 17)}
+    wanted = {(cell, strobe_path.load_count(cell, code))
+              for code in range(64) for cell in range(1, 17)}
+    assert seen == wanted
+    assert not set(strobe_path.CHECK) & set(strobe_path.BASIS)
+    assert strobe_path.REFERENCE in strobe_path.CHECK
+
+
 def test_composition_error_finds_a_code_off_the_sum():
-    codes = list(strobe_path.BASIS)
+    codes = WITH_CHECK
     delays, totals = separable(codes)
     assert strobe_path.composition_error(codes, delays, totals) == pytest.approx(0, abs=1e-18)
-    for code, other in ((31, 32), (32, 31)):
+    for code, other in ((19, 32), (32, 19)):
         bent = totals + np.where(np.array(codes) == code, 3e-12, 0.0)
         assert strobe_path.composition_error(codes, delays, bent) == pytest.approx(3e-12)
         bent = totals + np.where(np.array(codes) == other, -3e-12, 0.0)
@@ -381,13 +394,13 @@ def test_composition_error_finds_a_code_off_the_sum():
 
 
 def test_composition_error_needs_the_check_runs():
-    codes = [code for code in strobe_path.BASIS if code != 31]
+    codes = [code for code in WITH_CHECK if code != 19]
     delays, totals = separable(codes)
     with pytest.raises(StrobePathError):
         strobe_path.composition_error(codes, delays, totals)
 
 
-def static_set(codes=strobe_path.BASIS):
+def static_set(codes=tuple(WITH_CHECK)):
     rise, clk = separable(codes, 900e-12, True)
     fall, clkb = separable(codes, 1400e-12, False)
     return {code: strobe_path.StaticEdge(rise[index], fall[index], clk[index], clkb[index],
@@ -408,7 +421,7 @@ def test_compose_static_takes_clk_from_rise_and_clkb_from_fall():
 def test_compose_static_error_takes_the_worse_edge():
     for field in ("clk", "clkb"):
         static = static_set()
-        static[31] = static[31]._replace(**{field: getattr(static[31], field) + 4e-12})
+        static[32] = static[32]._replace(**{field: getattr(static[32], field) + 4e-12})
         assert strobe_path.compose_static(static)[1] == pytest.approx(4e-12)
 
 
@@ -521,21 +534,78 @@ def test_static_deck_sets_each_code_before_its_transient(tmp_path):
         strobe_path.static_deck("h.spice", "n.spice", VDD, 50e-6, [5], [4e-9], "none", "cells")
 
 
-def test_anchor_edge_adds_the_mean_load_offset():
-    def edge(clk, clkb, drift=0.0):
-        return strobe_path.StaticEdge(None, None, clk, clkb, clkb - 10e-12, clk - 200e-12, drift)
-    static = {0: edge(1000e-12, 1500e-12), 63: edge(2000e-12, 2500e-12)}
-    loaded = {0: edge(1100e-12, 1630e-12), 63: edge(2102e-12, 2630e-12)}
-    warmed = edge(1400e-12, 1900e-12, 0.2e-12)
-    anchor = strobe_path.anchor_edge(warmed, static, loaded)
-    assert anchor.clk == pytest.approx(1501e-12)
-    assert anchor.clkb == pytest.approx(2030e-12)
-    assert anchor.clk_fall == pytest.approx(2020e-12)
+def test_anchor_edge_adds_the_buffer_load_offset():
+    warmed = strobe_path.StaticEdge(None, None, 1400e-12, 1900e-12, 1890e-12, 1200e-12, 0.2e-12)
+    light = strobe_path.BufferEdge(150e-12, 660e-12, 640e-12)
+    loaded = strobe_path.BufferEdge(170e-12, 690e-12, 655e-12)
+    anchor = strobe_path.anchor_edge(warmed, light, loaded)
+    assert anchor.clk == pytest.approx(1420e-12)
+    assert anchor.clkb == pytest.approx(1930e-12)
+    assert anchor.clk_fall == pytest.approx(1905e-12)
+    assert anchor.out == pytest.approx(1200e-12)
     assert anchor.drift == pytest.approx(0.2e-12)
+    swapped = strobe_path.anchor_edge(warmed, loaded, light)
+    assert swapped.clk == pytest.approx(1380e-12)
+
+
+# ---------------------------------------------------------------------------
+# Clock buffer under its loads
+# ---------------------------------------------------------------------------
+
+def buffer_wave(edge=30e-12, lose_clk=False, extra_clk=False, swap=False):
+    """Ideal buffer fed at 1 GHz: clk rises 150 ps after out rises and falls
+    140 ps after it falls, clkb rises 165 ps after out falls."""
+    t = np.arange(0, strobe_path.buffer_stop(), STEP)
+    rises = strobe_path.BUFFER_START + 20e-12 + np.arange(3) * strobe_path.PERIOD
+    out = levels(t, [(rise, rise + 500e-12) for rise in rises], edge)
+    clk_highs = [(rise + 150e-12, rise + 640e-12) for rise in rises]
+    if lose_clk:
+        clk_highs = clk_highs[1:]
+    if extra_clk:
+        clk_highs = [(0.1e-9, 0.3e-9)] + clk_highs
+    clk = levels(t, clk_highs, edge)
+    clkb = levels(t, [(rise + 665e-12, rise + 1150e-12) for rise in rises], edge)
+    if swap:
+        clk, clkb = clkb, clk
+    return t, out, clk, clkb
+
+
+def test_buffer_edges_known_answer():
+    edge = strobe_path.buffer_edges(*buffer_wave(), VDD)
+    assert edge.clk == pytest.approx(150e-12, abs=0.05e-12)
+    assert edge.clkb == pytest.approx(665e-12, abs=0.05e-12)
+    assert edge.clk_fall == pytest.approx(640e-12, abs=0.05e-12)
+
+
+def test_buffer_edges_swapped_clocks_raise():
+    with pytest.raises(StrobePathError, match="clk rise"):
+        strobe_path.buffer_edges(*buffer_wave(swap=True), VDD)
+
+
+def test_buffer_edges_lost_or_extra_clk_edge_raises():
+    with pytest.raises(StrobePathError, match="clk rise"):
+        strobe_path.buffer_edges(*buffer_wave(lose_clk=True), VDD)
+    with pytest.raises(StrobePathError, match="lost or added"):
+        strobe_path.buffer_edges(*buffer_wave(extra_clk=True), VDD)
+
+
+def test_buffer_edges_missing_pulse_raises():
+    t, out, clk, clkb = buffer_wave()
     with pytest.raises(StrobePathError):
-        strobe_path.anchor_edge(warmed, {0: static[0]}, loaded)
+        strobe_path.buffer_edges(t, out, clk, clkb, VDD, 2)
     with pytest.raises(StrobePathError):
-        strobe_path.anchor_edge(warmed, static, {})
+        strobe_path.buffer_edges(t, out, np.zeros_like(t), clkb, VDD)
+
+
+def test_buffer_deck_feeds_the_buffer_alone():
+    text = strobe_path.buffer_deck("h.spice", "n.spice", VDD, "cells", "compare_cells")
+    assert "rx_strobe" not in text
+    assert "xbuffer out gate reset clk clkb clk4 vdd 0 rx_clock_buffer" in text
+    assert text.count(" rx_slicer\n") == 16
+    assert "rline line_source out 100" in text
+    assert "wrdata compare_cells.dat v(out) v(clk) v(clkb)" in text
+    with pytest.raises(StrobePathError):
+        strobe_path.buffer_deck("h.spice", "n.spice", VDD, "none", "compare")
 
 
 def test_direct_error_takes_the_worst_code_and_edge():
@@ -553,3 +623,72 @@ def test_stepped_sweep_measures_the_stepped_run(monkeypatch):
     monkeypatch.setattr(strobe_path, "run", lambda *args, **kwargs: (slots, tuple(wave)))
     delays = strobe_path.stepped_sweep("h.spice", "n.spice", VDD, 50e-6, ".", [0, 63], "light")
     assert [clk for clk, _ in delays] == pytest.approx([linear(0, 0), linear(63, 0)], abs=0.1e-12)
+
+
+# ---------------------------------------------------------------------------
+# Sweep
+# ---------------------------------------------------------------------------
+
+def fake_runs(monkeypatch, warm_shift=-4e-12):
+    """Static runs from the separable cells, a warmed REFERENCE that is
+    warm_shift early, and a buffer that the pins slow by 10 ps on clk and
+    12 ps on clkb. Returns the runs asked for, as (prefix, codes, stops)."""
+    asked = []
+    truth = static_set(range(64))
+
+    def static_runs(header, netlist, vdd, iref, workdir, codes, stops, loads, prefix,
+                    edge=1, drift_limit=None):
+        asked.append((prefix, list(codes), list(stops)))
+        if edge > 1:
+            return {code: truth[code]._replace(clk=truth[code].clk + warm_shift,
+                                               clkb=truth[code].clkb + warm_shift,
+                                               drift=0.1e-12) for code in codes}
+        return {code: truth[code] for code in codes}
+
+    def buffer_runs(header, netlist, vdd, workdir, loads, name):
+        asked.append((name, list(loads), []))
+        edges = {"light": strobe_path.BufferEdge(150e-12, 660e-12, 640e-12),
+                 "pins": strobe_path.BufferEdge(160e-12, 672e-12, 650e-12)}
+        return {load: edges[load] for load in loads}
+
+    monkeypatch.setattr(strobe_path, "static_runs", static_runs)
+    monkeypatch.setattr(strobe_path, "read_static",
+                        lambda workdir, prefix, code, vdd, edge=1, drift_limit=None: truth[code])
+    monkeypatch.setattr(strobe_path, "buffer_runs", buffer_runs)
+    return asked, truth
+
+
+def test_path_sweep_known_answer_with_anchor(monkeypatch):
+    asked, truth = fake_runs(monkeypatch)
+    result = strobe_path.path_sweep("h.spice", "n.spice", VDD, 50e-6, ".")
+    clk = np.array([truth[code].clk for code in range(64)])
+    clkb = np.array([truth[code].clkb for code in range(64)])
+    assert result.clk == pytest.approx(clk - 4e-12 + 10e-12, abs=1e-16)
+    assert result.clkb == pytest.approx(clkb - 4e-12 + 12e-12, abs=1e-16)
+    assert result.composition_error == pytest.approx(0, abs=1e-18)
+    assert result.warmed.clk - result.static[32].clk == pytest.approx(-4e-12)
+    assert result.anchor.drift == pytest.approx(0.1e-12)
+
+    # the warm run comes first, and no other run repeats REFERENCE
+    prefixes = [prefix for prefix, _, _ in asked]
+    assert prefixes == ["strobe_path_warm", "strobe_path_cells", "strobe_path_buffer"]
+    cells = asked[1]
+    assert sorted(cells[1] + [32]) == sorted(set(strobe_path.BASIS) | set(strobe_path.CHECK))
+    assert asked[2][1] == ["light", "pins"]
+
+
+def test_path_sweep_stops_after_every_clkb_rise(monkeypatch):
+    asked, truth = fake_runs(monkeypatch)
+    strobe_path.path_sweep("h.spice", "n.spice", VDD, 50e-6, ".")
+    _, codes, stops = asked[1]
+    for code, stop in zip(codes, stops):
+        assert stop > strobe_path.STATIC_START + (strobe_path.STATIC_EDGE - 1) * strobe_path.PERIOD \
+            + truth[code].clkb
+
+
+def test_path_sweep_sample_runs_no_anchor(monkeypatch):
+    asked, truth = fake_runs(monkeypatch)
+    result = strobe_path.path_sweep("h.spice", "n.spice", VDD, 50e-6, ".", anchor=False)
+    assert [prefix for prefix, _, _ in asked] == ["strobe_path_reference", "strobe_path_cells"]
+    assert result.anchor is None and result.warmed is None and result.buffers == {}
+    assert result.clk == pytest.approx([truth[code].clk for code in range(64)], abs=1e-16)

@@ -24,10 +24,12 @@ T + fall_sample[code] (clkb rise), at the code in force when it leaves.
 An edge passes only while the bias is awake and the gate is open at that
 instant. The divide-by-four counts the clk rises that pass, and clk4 rises
 clk4_delay after its clk rise. Each rise deserializer shifts on clkb and
-each fall deserializer on clk, and clk4 copies both into the nibbles.
+each fall deserializer on clk, its outputs changing shift_delay after the
+edge, and clk4 copies both into the nibbles.
 """
 
 import bisect
+import collections
 import heapq
 import math
 from typing import NamedTuple
@@ -48,13 +50,6 @@ OFFSET_SIGMA_V = 15e-3
 # Kit flip-flop minimum clock pulse at slow, used to flag divider hazards
 MIN_HIGH_S = 176e-12
 MIN_LOW_S  = 214e-12
-
-# Shift registers change a clock-to-output time after their edge, so a clk4
-# copy sees the state as of its own time against that change. A copy this
-# close to a change is flagged. Both times are assumed for the kit
-# flip-flop, not measured.
-CLK_TO_Q_S = 100e-12
-RACE_S = 40e-12
 
 BYTE_BITS = (np.arange(256)[:, None] >> np.arange(8)) & 1
 
@@ -159,7 +154,7 @@ class FrontEnd:
         wake            a strobe edge inside the wake time after park release
         narrow_pulse    clk high or low for less than the kit flip-flop minimum
         reordered       a delay-code jump let one strobe edge overtake another
-        clk4_race       a clk4 rise within 40 ps of a shift register's change
+        clk4_race       a shift register change inside the capture window of a clk4 rise
         gated_edge      a strobe rising edge that found the gate closed
         parked_edge     a strobe rising edge that found the bias parked
 
@@ -240,7 +235,7 @@ class FrontEnd:
         self.strobe_source = None
         self.hazards = {"gate_cut": 0, "wake": 0, "narrow_pulse": 0, "reordered": 0, "clk4_race": 0,
                         "gated_edge": 0, "parked_edge": 0}
-        self.shift_time = -math.inf
+        self.shift_times = collections.deque([-math.inf], maxlen=4)
         self.copy_time = -math.inf
         self.first_edge_after_gate = None
 
@@ -438,9 +433,12 @@ class FrontEnd:
             self.divider_state = 0
         first = self.params.divider.first_clk4_after_rise % 4
         delay = self.params.divider.clk4_delay_s
+        shift_delay = self.params.divider.shift_delay_s
+        setup = self.params.divider.copy_setup_s
+        hold = self.params.divider.copy_hold_s
 
         # (order time, kind, sequence, edge time, clk rise, decision)
-        steps = [(time + CLK_TO_Q_S, 0, index, time, rise, decisions[index])
+        steps = [(time + shift_delay, 0, index, time, rise, decisions[index])
                  for index, (time, rise) in enumerate(actions)]
         steps += [(time, 1, -1, time, False, None) for time in self.copies]
         steps += self.deferred
@@ -460,15 +458,15 @@ class FrontEnd:
                     self.deferred.append(step)
                 continue
             if kind == 1:
-                if abs(time - self.shift_time) < RACE_S:
+                if any(-setup < change - time < hold for change in self.shift_times):
                     self.hazards["clk4_race"] += 1
                 self.copy_time = time
                 events.append(RxNibble(float(time), self._nibbles(self.shift[0]),
                                        self._nibbles(self.shift[1])))
                 continue
-            if abs(key - self.copy_time) < RACE_S:
+            if -setup < key - self.copy_time < hold:
                 self.hazards["clk4_race"] += 1
-            self.shift_time = key
+            self.shift_times.append(key)
             if rise:
                 # clk rise: fall deserializer shifts, rise slicers decide, divider counts
                 self.shift[1] = ((self.shift[1] >> 1) & LANE_LOW3) | (self.latched[1] << 3)

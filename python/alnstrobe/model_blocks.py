@@ -14,6 +14,7 @@ taken in the run folder ($SIGNOFF_DIR).
 
 import argparse
 import json
+import math
 import os
 import re
 import sys
@@ -73,7 +74,18 @@ WAKE_PERIOD = 2e-9
 WAKE_STOP = 36e-9
 WAKE_SETTLED = 4                # last edges that give the settled delay
 DIVIDER_RELEASE = 0.3e-9
-DIVIDER_STOP = 7.5e-9
+DIVIDER_STOP = 10e-9
+SHIFT_PROBE = "xdeserf0"        # victim fall deserializer, shifts on clk
+SHIFT_NODES = tuple(f"v({SHIFT_PROBE}.s{bit})" for bit in range(4))
+COPY_CELL = "sg13g2_dfrbpq_1"   # output register of rx_deserializer
+COPY_EDGE = 1.5e-9              # clock rise that the data meets, after one that loads the old bit
+COPY_STOP = 2.3e-9
+COPY_OFFSETS = np.arange(-250, 51, 10) * 1e-12
+COPY_PUSH_OUT = 1.1             # clock-to-output, of the earliest data, that still counts as a clean capture
+COPY_GLITCH = 0.1               # of the supply, on an output that keeps its bit
+COPY_SETTLED = 1.02             # spread of the three earliest clock-to-output times
+COPY_REPLAY = (-200e-12, 450e-12)   # part of the clk4 rise replayed, about its mid-supply crossing
+COPY_REPLAY_STEP = 5e-12
 WAKE_TOLERANCE = 2e-12
 
 # direct strobe check
@@ -165,6 +177,8 @@ def pwl_steps(steps, edge):
 #
 # The transmit clock buffer carries the lane's load of the seven other
 # trees (tx_tree_load, m = 7), and the receive pins have the lane's routes.
+# The strobe pins of the pulse run keep only the last rank of their trees,
+# because their fixed 1010 data leaves every other latch holding.
 
 def serial_bits(words, ones):
     bits = [0] * (words * 8)
@@ -173,9 +187,11 @@ def serial_bits(words, ones):
     return bits
 
 
-def transmit_lines(vdd, words, receive=()):
+def transmit_lines(vdd, words, receive=(), strobe_trees=True):
     victim = serial_bits(words, [VICTIM_WORD])
     strobe = [1, 0] * (words * 4)
+    sources = (("vd", victim), ("sp", strobe), ("sn", [1 - b for b in strobe])) if strobe_trees \
+        else (("vd", victim),)
     lines = [
         "",
         "* supply",
@@ -187,7 +203,7 @@ def transmit_lines(vdd, words, receive=()):
 
     lines += ["", "* 16:8 stage of the RTL: PWL into kit buffers"]
     for k in range(8):
-        for name, bits in (("vd", victim), ("sp", strobe), ("sn", [1 - b for b in strobe])):
+        for name, bits in sources:
             steps = [(T0 + n * WORD + DATA_LAUNCH, vdd * bits[8 * n + k]) for n in range(words)]
             lines.append(f"v{name}{k} {name}{k}_src 0 pwl({pwl_steps(steps, DATA_EDGE)})")
             lines.append(f"xb{name}{k} {name}{k} {name}{k}_src vdd 0 sg13g2_buf_2")
@@ -215,9 +231,12 @@ def transmit_lines(vdd, words, receive=()):
         "* transmit clocks and the ten trees of the byte",
         "xtxclk c1 c2 c4 c1t c1c c2t c2c c4t c4c vdd 0 tx_clock_buffer",
         f"xtxv {vd} {clocks} pad_tx vdd 0 tx_pin",
-        f"xtxsp {sp} {clocks} spad_p vdd 0 tx_pin",
-        f"xtxsn {sn} {clocks} spad_n vdd 0 tx_pin",
     ]
+    if strobe_trees:
+        lines += [f"xtxsp {sp} {clocks} spad_p vdd 0 tx_pin",
+                  f"xtxsn {sn} {clocks} spad_n vdd 0 tx_pin"]
+    else:
+        lines += strobe_last_rank()
     lines.append(f"xtrees {clocks} vdd 0 tx_tree_load m=7")
     lines += [
         "",
@@ -227,6 +246,30 @@ def transmit_lines(vdd, words, receive=()):
         "xpad_sn rpad_n vdd 0 pad_esd",
     ] + receive_pin_lines(vdd)
     return lines + list(receive)
+
+
+def strobe_last_rank():
+    """The strobe pins with only the last rank of their trees. With the
+    strobe's fixed data every latch of the first two ranks holds, so the
+    last rank's inputs are tied to the rails they hold, and those ranks
+    load c2 and c4 as tx_tree_load does. That load's c1 devices are held
+    off, because the two last ranks here are the c1 load. The strobe so
+    runs from the start of the run rather than from the first word."""
+    lines = ["", "* strobe pins, last rank of the trees only",
+             "vheld_c1 held_c1 0 0",
+             "xstrobe_held held_c1 held_c1 c2t c2c c4t c4c vdd 0 tx_tree_load m=2"]
+    for pin, (even, odd), pad in (("sp", ("vdd", "0"), "spad_p"), ("sn", ("0", "vdd"), "spad_n")):
+        lines += [f"xr{pin}1t c1t {pin}_c1t Rparasitic R=26.4",
+                  f"xr{pin}1c c1c {pin}_c1c Rparasitic R=26.4",
+                  f"c{pin}1tn c1t 0 30f",
+                  f"c{pin}1tf {pin}_c1t 0 30f",
+                  f"c{pin}1cn c1c 0 30f",
+                  f"c{pin}1cf {pin}_c1c 0 30f",
+                  f"x{pin}last {even} {odd} {pin}_c1t {pin}_c1c {pin}_serial vdd 0 tx_latch_mux",
+                  f"x{pin}pre {pin}_serial {pin}_gatep {pin}_gaten vdd 0 tx_predriver",
+                  f"x{pin}drv {pin}_gatep {pin}_gaten {pad} vdd 0 tx_driver",
+                  f"x{pin}esd {pad} vdd 0 pad_esd"]
+    return lines
 
 
 def receive_pin_lines(vdd):
@@ -288,7 +331,7 @@ def neighbour_deck(run, stop, data="neighbours.dat"):
     return "\n".join(lines) + "\n"
 
 
-def transmit_deck(run, title, stop, receive=(), saved=(), data="pulse.dat"):
+def transmit_deck(run, title, stop, receive=(), saved=(), data="pulse.dat", strobe_trees=True):
     netlist = Path(run.netlist).read_text()
     words = int(np.ceil((stop - T0) / WORD)) + 1
     lines = [
@@ -301,7 +344,7 @@ def transmit_deck(run, title, stop, receive=(), saved=(), data="pulse.dat"):
         f".include {LEVELS / 'tx_tree_load.spice'}",
         f".include {CHANNEL / 'data_lines.spice'}",
         f".include {CHANNEL / 'strobe_pair.spice'}",
-    ] + transmit_lines(run.vdd, words, receive)
+    ] + transmit_lines(run.vdd, words, receive, strobe_trees)
     saved = ["v(pad_tx)", "v(slicer_in)", "v(rpad_p)", "v(rpad_n)", *saved]
     lines += [""] + control(saved, f"tran 5p {stop:.4e} 0 20p", data)
     return "\n".join(lines) + "\n"
@@ -878,14 +921,239 @@ def run_wake(run, workdir):
                      run.vdd, WAKE_RELEASE)
 
 
+def shift_delay(t, clk, shifts, vdd, release):
+    """Mean time from a clk rise to the changes of the shift register outputs
+    that follow it, over rising and falling outputs, and the two means.
+
+    Every change must lie within half a strobe period after a clk rise,
+    and both directions must be seen.
+    """
+    clk_rises = crossings(t, clk, vdd / 2, "rise")
+    clk_rises = clk_rises[clk_rises > release]
+    if clk_rises.size == 0:
+        raise BlockError("no clk rise after park release")
+    delays = {"rise": [], "fall": []}
+    for wave in shifts:
+        for direction, found in delays.items():
+            for change in crossings(t, wave, vdd / 2, direction):
+                if change <= release:
+                    continue
+                before = clk_rises[clk_rises < change]
+                if before.size == 0 or change - before[-1] > 0.5e-9:
+                    raise BlockError(f"shift register output changed at {change * 1e9:.3f} ns, "
+                                     f"not within half a period after a clk rise")
+                found.append(change - before[-1])
+    missing = [direction for direction, found in delays.items() if not found]
+    if missing:
+        raise BlockError(f"no {' or '.join(missing)} change of the shift register outputs")
+    rise, fall = float(np.mean(delays["rise"])), float(np.mean(delays["fall"]))
+    return (rise + fall) / 2, rise, fall
+
+
+def divider_deck(run, data):
+    """The wake deck at code 0 with the lane's clock loads, on the strobe at
+    full rate. The victim's fall deserializer takes clk4 as its data, which
+    changes 290 to 560 ps after each clk rise, far from the clk rises that
+    sample it, so that its shift register changes every second clk rise."""
+    deck = wake_deck(run, data, code=0, release=DIVIDER_RELEASE, period=1e-9,
+                     stop=DIVIDER_STOP, loads=True)
+    probe = f"{SHIFT_PROBE} df0 clkb clk clk4 "
+    saved = "v(clk) v(clk4)"
+    if deck.count(probe) != 1 or deck.count(saved) != 2:
+        raise BlockError(f"the wake deck lacks the probe line '{probe}' or its saved clocks")
+    deck = deck.replace(probe, f"{SHIFT_PROBE} clk4 clkb clk clk4 ")
+    return deck.replace(saved, f"{saved} {' '.join(SHIFT_NODES)}")
+
+
+def clock_replay(t, clk4, vdd, span=COPY_REPLAY, step=COPY_REPLAY_STEP):
+    """The first clk4 rise of the divider run as (time from its mid-supply
+    crossing, voltage) samples over span."""
+    rises = crossings(t, clk4, vdd / 2, "rise")
+    if rises.size == 0:
+        raise BlockError("no clk4 rise to replay")
+    times = np.arange(span[0], span[1] + step / 2, step)
+    try:
+        return times, sample(t, clk4, rises[0] + times)
+    except WaveformError as error:
+        raise BlockError(f"the first clk4 rise lies too close to the end of the run ({error})") from error
+
+
+def copy_deck(run, data, replay, data_edge, requests=None):
+    """Output register flip-flops clocked by a replay of the measured clk4
+    rise, each with its data edge at another offset from it. requests maps
+    the new level (1 rising, 0 falling) to indices into COPY_OFFSETS, every
+    offset of both directions when None. An earlier replayed rise loads the
+    old bit. data_edge is the 0 to 100% time of the data ramps."""
+    vdd = run.vdd
+    netlist = Path(run.netlist).read_text()
+    if requests is None:
+        requests = {1: range(COPY_OFFSETS.size), 0: range(COPY_OFFSETS.size)}
+    times, volts = replay
+    points = [(0.0, volts[0])]
+    points += [(COPY_EDGE - 1e-9 + time, volt) for time, volt in zip(times, volts)]
+    fall = COPY_EDGE - 0.5e-9
+    points += [(fall, volts[-1]), (fall + 60e-12, volts[0])]
+    points += [(COPY_EDGE + time, volt) for time, volt in zip(times, volts)]
+    if not all(later[0] > earlier[0] for earlier, later in zip(points, points[1:])):
+        raise BlockError("the replayed clk4 rises overlap")
+    lines = [
+        "* output register capture window, written by alnstrobe.model_blocks",
+        f".include {run.header}",
+        f".include {run.netlist}",
+        kit_subcircuits((COPY_CELL,), netlist),
+        "",
+        f"vdd vdd 0 {vdd}",
+        "* clk4 as measured, so its own source resistance is already in the replay",
+        "vclock clock_src 0 pwl(" + " ".join(f"{time:.5e} {volt:.5f}" for time, volt in points) + ")",
+        "rclock clock_src clock 10",
+    ]
+    saved = ["v(clock)"]
+    for group, new, (old, level) in (("r", 1, (0.0, vdd)), ("f", 0, (vdd, 0.0))):
+        for index in sorted(requests.get(new, ())):
+            start = COPY_EDGE + COPY_OFFSETS[index] - data_edge / 2
+            name = f"{group}{index}"
+            lines += [f"vd{name} d{name}_src 0 pwl(0 {old} {start:.4e} {old} {start + data_edge:.4e} {level})",
+                      f"rd{name} d{name}_src d{name} 1k",
+                      f"x{name} q{name} clock d{name} vdd vdd 0 {COPY_CELL}",
+                      f"cq{name} q{name} 0 5f"]
+            saved += [f"v(d{name})", f"v(q{name})"]
+    lines += [""] + control(saved, f"tran 2p {COPY_STOP:.4e} 0 10p", data)
+    return "\n".join(lines) + "\n"
+
+
+def capture_rows(t, clock, new, pairs, vdd, after, glitch=COPY_GLITCH):
+    """(data lead over the clock rise, clock to output, clean) of each
+    (data, output) pair of flip-flops whose data moves to level new. The
+    clock to output is infinite when the new bit was not captured, and
+    clean means the old bit was kept without a glitch."""
+    rises = crossings(t, clock, vdd / 2, "rise")
+    rises = rises[rises > after]
+    if rises.size == 0:
+        raise BlockError("no clock rise in the capture run")
+    edge = rises[0]
+    late = t > edge
+    old_level = 0.0 if new else vdd
+    rows = []
+    for data, output in pairs:
+        changes = crossings(t, data, vdd / 2, "rise" if new else "fall")
+        changes = changes[changes > after]
+        if changes.size != 1:
+            raise BlockError(f"a capture data input changed {changes.size} times, once expected")
+        captured = (output[-1] > vdd / 2) == bool(new)
+        moved = crossings(t[late], output[late], vdd / 2, "rise" if new else "fall")
+        delay = moved[0] - edge if captured and moved.size else math.inf
+        clean = not captured and np.max(np.abs(output[late] - old_level)) < glitch * vdd
+        rows.append((changes[0] - edge, delay, clean))
+    return rows
+
+
+def copy_window(probe, count=COPY_OFFSETS.size, push_out=COPY_PUSH_OUT):
+    """Setup and hold time of the output register, the worse of rising and
+    falling data, by bisection over a grid of count data offsets.
+
+    probe(requests) runs the flip-flops of {new level: grid indices} and
+    returns {(new, index): (data lead, clock to output, clean)}. Setup is
+    the lead of the latest data that still gives the new bit within
+    push_out times the clock to output time of the earliest data. Hold is
+    the lag of the earliest data from which every later one leaves the old
+    bit without a glitch. A copy is clean when the data changes more than
+    setup before or more than hold after its clock rise. The bisection
+    assumes one pass-to-fail boundary for each limit, which is where a
+    sweep of the grid would put it.
+    """
+    last = count - 1
+    found = probe({new: [0, 1, 2, last] for new in (1, 0)})
+    for new in (1, 0):
+        earliest = [found[new, index][1] for index in (0, 1, 2)]
+        if not all(math.isfinite(delay) for delay in earliest):
+            raise BlockError("the earliest capture data did not reach the output")
+        if max(earliest) > COPY_SETTLED * min(earliest):
+            raise BlockError("the earliest capture data give no settled clock to output time, "
+                             "so setup lies outside the sweep")
+        if found[new, last][1] <= push_out * earliest[0]:
+            raise BlockError("every capture offset passed, so setup lies outside the sweep")
+        if not found[new, last][2]:
+            raise BlockError("the latest capture data still reached the output")
+
+    # good (setup) and kept (hold) brackets, low index passing setup and failing hold
+    brackets = {(new, side): [0, last] for new in (1, 0) for side in ("setup", "hold")}
+    while any(high - low > 1 for low, high in brackets.values()):
+        requests = {1: set(), 0: set()}
+        for (new, _), (low, high) in brackets.items():
+            if high - low > 1 and (new, (low + high) // 2) not in found:
+                requests[new].add((low + high) // 2)
+        if any(requests.values()):
+            found.update(probe({new: sorted(indices) for new, indices in requests.items()}))
+        for (new, side), bracket in brackets.items():
+            low, high = bracket
+            if high - low <= 1:
+                continue
+            middle = (low + high) // 2
+            _, delay, clean = found[new, middle]
+            passed = delay <= push_out * found[new, 0][1] if side == "setup" else not clean
+            bracket[0 if passed else 1] = middle
+    setups = [-found[new, brackets[new, "setup"][0]][0] for new in (1, 0)]
+    holds = [found[new, brackets[new, "hold"][1]][0] for new in (1, 0)]
+    return max(setups), max(holds)
+
+
+def edge_time(t, v, vdd, direction="rise"):
+    """10 to 90% time of the first edge of v in the given direction."""
+    first, second = (0.1, 0.9) if direction == "rise" else (0.9, 0.1)
+    starts = crossings(t, v, first * vdd, direction)
+    if starts.size == 0:
+        raise BlockError(f"no {direction} to time")
+    ends = crossings(t, v, second * vdd, direction)
+    ends = ends[ends > starts[0]]
+    if ends.size == 0:
+        raise BlockError(f"the first {direction} does not finish")
+    return float(ends[0] - starts[0])
+
+
+def run_copy(run, workdir, replay, data_edge):
+    steps = []
+
+    def probe(requests):
+        step = len(steps)
+        data = workdir / f"copy_{step}.dat"
+        deck = workdir / f"copy_{step}.sp"
+        deck.write_text(copy_deck(run, data.name, replay, data_edge, requests))
+        bench.ngspice(deck, "model_blocks")
+        steps.append(deck)
+        names = {new: [(index, f"v(d{group}{index})", f"v(q{group}{index})")
+                       for index in requests.get(new, ())]
+                 for group, new in (("r", 1), ("f", 0))}
+        wave = read_wrdata(data, ["v(clock)", *[name for rows in names.values()
+                                                for row in rows for name in row[1:]]])
+        found = {}
+        for new, rows in names.items():
+            if not rows:
+                continue
+            pairs = [(wave[d], wave[q]) for _, d, q in rows]
+            for (index, _, _), row in zip(rows, capture_rows(wave["time"], wave["v(clock)"], new,
+                                                              pairs, run.vdd, COPY_EDGE - 0.5e-9)):
+                found[new, index] = row
+        return found
+
+    return copy_window(probe)
+
+
 def run_divider(run, workdir):
     data = workdir / "divider.dat"
     deck = workdir / "divider.sp"
-    deck.write_text(wake_deck(run, data.name, code=0, release=DIVIDER_RELEASE, period=1e-9,
-                              stop=DIVIDER_STOP, loads=True))
+    deck.write_text(divider_deck(run, data.name))
     bench.ngspice(deck, "model_blocks")
-    wave = read_wrdata(data, ["v(clk)", "v(clk4)"])
-    return divider_start(wave["time"], wave["v(clk)"], wave["v(clk4)"], run.vdd, DIVIDER_RELEASE)
+    wave = read_wrdata(data, ["v(clk)", "v(clk4)", *SHIFT_NODES])
+    count, delay = divider_start(wave["time"], wave["v(clk)"], wave["v(clk4)"], run.vdd,
+                                 DIVIDER_RELEASE)
+    shift = shift_delay(wave["time"], wave["v(clk)"], [wave[node] for node in SHIFT_NODES],
+                        run.vdd, DIVIDER_RELEASE)
+
+    # output register on the measured clk4 rise, data ramps as steep as the shift outputs
+    late = wave["time"] > DIVIDER_RELEASE
+    replay = clock_replay(wave["time"], wave["v(clk4)"], run.vdd)
+    data_edge = edge_time(wave["time"][late], wave[SHIFT_NODES[0]][late], run.vdd) / 0.8
+    return count, delay, shift, run_copy(run, workdir, replay, data_edge)
 
 
 def extract(run, workdir, cpu=None, figures=None, strobe_codes=None, strobe_check=()):
@@ -903,7 +1171,8 @@ def extract(run, workdir, cpu=None, figures=None, strobe_codes=None, strobe_chec
     # transmit, channel and pads
     def pulses():
         deck = workdir / "pulse.sp"
-        deck.write_text(transmit_deck(run, "victim pulse and strobe", T0 + PULSE_STOP))
+        deck.write_text(transmit_deck(run, "victim pulse and strobe", T0 + PULSE_STOP,
+                                      strobe_trees=False))
         bench.ngspice(deck, "model_blocks")
         deck = workdir / "neighbours.sp"
         deck.write_text(neighbour_deck(run, T0 + NEIGHBOUR_STOP))
@@ -938,10 +1207,16 @@ def extract(run, workdir, cpu=None, figures=None, strobe_codes=None, strobe_chec
     figures.update(slicer_figures)
 
     wake, settled = timed("wake", cpu, lambda: run_wake(run, workdir))
-    first_clk4, clk4_delay = timed("divider", cpu, lambda: run_divider(run, workdir))
+    first_clk4, clk4_delay, shift, (copy_setup, copy_hold) = timed(
+        "divider", cpu, lambda: run_divider(run, workdir))
     figures["wake_ns"] = wake * 1e9
     figures["wake_delay_mod_period_ps"] = settled * 1e12
     figures["clk4_delay_ps"] = clk4_delay * 1e12
+    figures["shift_delay_ps"] = shift[0] * 1e12
+    figures["shift_delay_rise_ps"] = shift[1] * 1e12
+    figures["shift_delay_fall_ps"] = shift[2] * 1e12
+    figures["copy_setup_ps"] = copy_setup * 1e12
+    figures["copy_hold_ps"] = copy_hold * 1e12
 
     return {
         "corner": os.environ.get("SIGNOFF_CORNER", "unknown"),
@@ -953,7 +1228,8 @@ def extract(run, workdir, cpu=None, figures=None, strobe_codes=None, strobe_chec
         "vref_v": vref_v,
         "slicer": slicer,
         "wake_s": wake,
-        "divider": {"first_clk4_after_rise": first_clk4, "clk4_delay_s": clk4_delay},
+        "divider": {"first_clk4_after_rise": first_clk4, "clk4_delay_s": clk4_delay,
+                    "shift_delay_s": shift[0], "copy_setup_s": copy_setup, "copy_hold_s": copy_hold},
         "source": {"run": f"alnstrobe.model_blocks.extract at the "
                           f"{os.environ.get('SIGNOFF_CORNER', 'unknown')} corner in {workdir}",
                    "netlist": str(run.netlist)},

@@ -156,26 +156,46 @@ class Slicer:
 
 @dataclass(frozen=True)
 class Divider:
-    """Divide-by-four of rx_clock_buffer.
+    """Divide-by-four of rx_clock_buffer and the deserializer registers.
 
     After its reset, clk4 rises after clk rises f, f + 4, f + 8 and so on,
     f being first_clk4_after_rise. clk4_delay_s is the time from that clk
-    rise to the clk4 rise at the deserializers.
+    rise to the clk4 rise at the deserializers. shift_delay_s is the time
+    from a shift register's clock rise to the change of its outputs, the
+    mean over rising and falling outputs. A clk4 copy is clean when no
+    shift register input of the output register changes between
+    copy_setup_s before and copy_hold_s after the clk4 rise.
     """
 
     first_clk4_after_rise: int
     clk4_delay_s: float
+    shift_delay_s: float
+    copy_setup_s: float
+    copy_hold_s: float
 
     @classmethod
     def from_dict(cls, data, where="divider"):
         data = _table(data, where, [f.name for f in fields(cls)])
         divider = cls(first_clk4_after_rise=_integer(data["first_clk4_after_rise"],
                                                      f"{where}.first_clk4_after_rise"),
-                      clk4_delay_s=_number(data["clk4_delay_s"], f"{where}.clk4_delay_s"))
+                      clk4_delay_s=_number(data["clk4_delay_s"], f"{where}.clk4_delay_s"),
+                      shift_delay_s=_number(data["shift_delay_s"], f"{where}.shift_delay_s"),
+                      copy_setup_s=_number(data["copy_setup_s"], f"{where}.copy_setup_s"),
+                      copy_hold_s=_number(data["copy_hold_s"], f"{where}.copy_hold_s"))
         _require(1 <= divider.first_clk4_after_rise <= 4,
                  f"{where}.first_clk4_after_rise must be 1 to 4, got {divider.first_clk4_after_rise}")
         _require(0 < divider.clk4_delay_s < 1e-9,
                  f"{where}.clk4_delay_s must lie inside one strobe period, got {divider.clk4_delay_s}")
+        _require(0 < divider.shift_delay_s < 0.5e-9,
+                 f"{where}.shift_delay_s must lie inside half a strobe period, "
+                 f"got {divider.shift_delay_s}")
+        for name in ("copy_setup_s", "copy_hold_s"):
+            value = getattr(divider, name)
+            _require(abs(value) < 0.5e-9, f"{where}.{name} must lie within half a strobe period "
+                                          f"of the clk4 rise, got {value}")
+        _require(divider.copy_setup_s + divider.copy_hold_s > 0,
+                 f"{where}.copy_setup_s plus copy_hold_s must be positive, got "
+                 f"{divider.copy_setup_s} and {divider.copy_hold_s}")
         return divider
 
 

@@ -12,9 +12,10 @@ the clk rise and to the clkb rise that follows it, both at vdd/2.
 Every delay cell squares its input, so its delay depends only on the load
 units on its own s node. Static runs at the BASIS codes time every cell at
 every load count it can take, and the delay of a code is the sum of its
-cells' delays plus the fixed part of the path. A light run with the strobe
-warmed at REFERENCE, plus the delay that the lane's loads add in short
-static runs, sets the absolute level.
+cells' delays plus the fixed part of the path. Two more codes, composed from
+the others, give the composition error. A light run with the strobe warmed
+at REFERENCE, plus the delay that the lane's loads add to the clock buffer,
+sets the absolute level.
 """
 
 from pathlib import Path
@@ -165,6 +166,11 @@ def _front(vdd, iref, true_source, comp_source):
         "* bias, park, gate and divider reset",
         f"iref vdd_strobe iref {iref}",
         "vpark park 0 0",
+    ] + _gate(vdd)
+
+
+def _gate(vdd):
+    return [
         f"vreset reset_source 0 pwl(0 {vdd} 0.2n {vdd} 0.25n 0)",
         f"vgate gate_source 0 pwl(0 0 0.4n 0 0.45n {vdd})",
         "rreset reset_source reset 100",
@@ -177,6 +183,11 @@ def _path(vdd, load_lines):
         "",
         "* path under test",
         "xstrobe inp inn park code0 code1 code2 code3 code4 code5 iref out vdd_strobe 0 rx_strobe",
+    ] + _buffer(vdd, load_lines)
+
+
+def _buffer(vdd, load_lines):
+    return [
         "xbuffer out gate reset clk clkb clk4 vdd 0 rx_clock_buffer",
         "",
         "* slicer inputs, static",
@@ -359,18 +370,29 @@ def wake_time(t, strobe, clk, vdd, release, tolerance=WAKE_TOLERANCE):
 CELLS         = 16
 COUNTS        = 9
 LOW_CELLS     = {0: range(1, 3), 1: range(3, 7), 2: range(7, 15)}
-BASIS         = tuple(code for base in range(0, 64, 8) for code in (base, base + 7))
+BASIS         = (0, 7, 15, 23, 31, 39, 47, 55, 63)
 REFERENCE     = 32
-CHECK         = (31, 32)
+CHECK         = (19, 32)
 
+# The third pulse is timed. The first one after a rest is up to 70 ps late
+# on its rise and 100 ps early on its fall at the slow corner, because every
+# cell still remembers the long low before it, and by the third pulse the
+# line runs within 2 ps of its steady timing.
 STATIC_START  = 0.5e-9
-STATIC_EDGE   = 1
+STATIC_EDGE   = 3
 ANCHOR_WARM   = 24e-9
-LOADED_MARGIN = 0.5e-9
 STOP_MARGIN   = 0.3e-9
 CELL_LIMIT    = 0.5e-9
 STATIC_BOUND          = 5.2e-9
 STATIC_BOUND_PER_CODE = 30e-12
+SPAN_BOUND    = 0.006
+
+BUFFER_START  = 0.6e-9
+BUFFER_EDGE   = 1
+BUFFER_TAIL   = 0.6e-9
+BUFFER_SLEW   = 40e-12
+BUFFER_SOURCE = 100
+BUFFER_SAVED  = ("v(out)", "v(clk)", "v(clkb)")
 NODES         = tuple(f"v(xstrobe.n{cell})" for cell in range(CELLS + 1))
 STATIC_SAVED  = ("v(inp)", "v(inn)") + NODES + ("v(out)", "v(clk)", "v(clkb)")
 
@@ -516,15 +538,95 @@ def static_runs(header, netlist, vdd, iref, workdir, codes, stops, loads, prefix
     path = workdir / f"{prefix}.sp"
     path.write_text(static_deck(header, netlist, vdd, iref, codes, stops, loads, prefix))
     bench.ngspice(path, prefix)
+    return {code: read_static(workdir, prefix, code, vdd, edge, drift_limit) for code in codes}
+
+
+def read_static(workdir, prefix, code, vdd, edge=STATIC_EDGE, drift_limit=None):
+    wave = read_wrdata(Path(workdir) / f"{prefix}_{code:02d}.dat", STATIC_SAVED)
+    try:
+        return static_edges(
+            wave["time"], wave["v(inp)"] - wave["v(inn)"], [wave[name] for name in NODES],
+            wave["v(out)"], wave["v(clk)"], wave["v(clkb)"], vdd, edge, drift_limit)
+    except StrobePathError as error:
+        raise StrobePathError(f"{prefix} code {code}: {error}") from error
+
+
+# ---------------------------------------------------------------------------
+# Clock buffer under its loads
+# ---------------------------------------------------------------------------
+
+class BufferEdge(NamedTuple):
+    clk: float
+    clkb: float
+    clk_fall: float
+
+
+def buffer_stop():
+    """End of a buffer run, BUFFER_TAIL after the out fall of the timed pulse."""
+    return BUFFER_START + (BUFFER_EDGE - 0.5) * PERIOD + BUFFER_TAIL
+
+
+def buffer_deck(header, netlist, vdd, loads, prefix):
+    """rx_clock_buffer alone, fed at 1 GHz with the edge of the line's output
+    stage, under `loads`."""
+    return "\n".join([
+        "* clock buffer under its loads, written by alnstrobe.strobe_path",
+        f".include {header}",
+        f".include {netlist}",
+        "",
+        "* supply",
+        f"vdd vdd 0 {vdd}",
+        "",
+        f"* line output from {BUFFER_SOURCE} ohm with {BUFFER_SLEW * 1e12:.0f} ps edges",
+        f"vline line_source 0 pulse(0 {vdd} {BUFFER_START:.3e} {BUFFER_SLEW:.3e} "
+        f"{BUFFER_SLEW:.3e} {PERIOD / 2 - BUFFER_SLEW:.3e} {PERIOD:.3e})",
+        f"rline line_source out {BUFFER_SOURCE}",
+        "",
+        "* gate and divider reset",
+    ] + _gate(vdd) + ["", "* buffer under test"] + _buffer(vdd, _loads(loads)) + [
+        f"save {' '.join(BUFFER_SAVED)}",
+        f"tran {STEP:.3e} {buffer_stop():.6e} 0 {STEP:.3e}",
+        f"wrdata {prefix}.dat {' '.join(BUFFER_SAVED)}",
+        "rusage totiter traniter trantime time",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def buffer_edges(t, out, clk, clkb, vdd, edge=BUFFER_EDGE):
+    """Delays from the rise of out in pulse `edge` to the clk rise, the clkb
+    rise and the clk fall that follow it."""
+    rises_out = crossings(t, out, vdd / 2, "rise")
+    if rises_out.size < edge:
+        raise StrobePathError(f"out rises {rises_out.size} times, pulse {edge} is timed")
+    start = rises_out[edge - 1]
+    out_fall = _next(crossings(t, out, vdd / 2, "fall"), start, "out fall", PERIOD)
+    rises_clk = crossings(t, clk, vdd / 2, "rise")
+    clk_rise = _next(rises_clk, start, "clk rise")
+    if int(np.nonzero(rises_clk == clk_rise)[0][0]) != edge - 1:
+        raise StrobePathError(f"clk rise of pulse {edge} is not clk rise {edge}, so a clk "
+                              "edge was lost or added")
+    clk_fall = _next(crossings(t, clk, vdd / 2, "fall"), out_fall, "clk fall")
+    clkb_rise = _next(crossings(t, clkb, vdd / 2, "rise"), out_fall, "clkb rise")
+    return BufferEdge(float(clk_rise - start), float(clkb_rise - start), float(clk_fall - start))
+
+
+def buffer_runs(header, netlist, vdd, workdir, loads, name):
+    """BufferEdge by load set, one deck each."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
     edges = {}
-    for code in codes:
-        wave = read_wrdata(workdir / f"{prefix}_{code:02d}.dat", STATIC_SAVED)
+    for load in loads:
+        prefix = f"{name}_{load}"
+        path = workdir / f"{prefix}.sp"
+        path.write_text(buffer_deck(header, netlist, vdd, load, prefix))
+        bench.ngspice(path, prefix)
+        wave = read_wrdata(workdir / f"{prefix}.dat", BUFFER_SAVED)
         try:
-            edges[code] = static_edges(
-                wave["time"], wave["v(inp)"] - wave["v(inn)"], [wave[name] for name in NODES],
-                wave["v(out)"], wave["v(clk)"], wave["v(clkb)"], vdd, edge, drift_limit)
+            edges[load] = buffer_edges(wave["time"], wave["v(out)"], wave["v(clk)"],
+                                       wave["v(clkb)"], vdd)
         except StrobePathError as error:
-            raise StrobePathError(f"{prefix} code {code}: {error}") from error
+            raise StrobePathError(f"{prefix}: {error}") from error
     return edges
 
 
@@ -600,7 +702,8 @@ class PathSweep(NamedTuple):
     composition_error: float
     static: dict
     anchor: object
-    loaded: dict
+    warmed: object
+    buffers: dict
 
 
 def compose_static(static, check=CHECK):
@@ -631,31 +734,38 @@ def shift_to(series, reference, code=REFERENCE):
             for field, values in series.items()}
 
 
-def loaded_stop(static, code, edge):
-    return STATIC_START + (edge - 1) * PERIOD + static[code].clkb + LOADED_MARGIN
-
-
 def path_sweep(header, netlist, vdd, iref, workdir, loads="pins", name="strobe_path",
                anchor=True, warm=ANCHOR_WARM, drift_limit=DRIFT_LIMIT, check=CHECK,
-               load_codes=(REFERENCE,), direct=False):
+               direct=False):
     """Delays of all 64 codes composed from the light static runs, and
     shifted to the anchor at REFERENCE when `anchor` is set. The anchor is a
-    light run with the strobe warmed for `warm`, plus the delay that `loads`
-    add at load_codes. With `direct`, all 64 codes run and the series are
-    theirs, and the composition error is the largest over every code."""
-    codes = sorted(set(range(64)) if direct else set(BASIS) | set(check))
+    light run with the strobe warmed for `warm`, whose pulse STATIC_EDGE is
+    also the static run of REFERENCE, plus the delay that `loads` add to the
+    clock buffer. With `direct`, all 64 codes run and the series are theirs, and
+    the composition error is the largest over every code."""
+    codes = sorted((set(range(64)) if direct else set(BASIS) | set(check)) | {REFERENCE})
+    args = (header, netlist, vdd, iref, workdir)
 
-    # The end codes run to the slow corner's bound, and every other code
-    # stops STOP_MARGIN after the clkb rise interpolated between them.
-    ends = (codes[0], codes[-1])
-    static = static_runs(header, netlist, vdd, iref, workdir, ends,
-                         [static_stop(code) for code in ends], "light", f"{name}_ends")
-    inner = codes[1:-1]
-    clkb = np.interp(inner, ends, [static[code].clkb for code in ends])
+    # REFERENCE runs first, warmed or not, to the slow corner's bound. Every
+    # other code stops STOP_MARGIN after the clkb rise of REFERENCE, raised
+    # by SPAN_BOUND a code above it.
+    warmed = None
+    if anchor:
+        edge = 1 + int(round(warm / PERIOD))
+        warmed = static_runs(*args, [REFERENCE], [static_stop(REFERENCE, edge)], "light",
+                             f"{name}_warm", edge, drift_limit)[REFERENCE]
+        static = {REFERENCE: read_static(workdir, f"{name}_warm", REFERENCE, vdd)}
+    else:
+        static = static_runs(*args, [REFERENCE], [static_stop(REFERENCE)], "light",
+                             f"{name}_reference")
+    others = [code for code in codes if code != REFERENCE]
+    bound = static[REFERENCE].clkb
     static.update(static_runs(
-        header, netlist, vdd, iref, workdir, inner,
-        [STATIC_START + (STATIC_EDGE - 1) * PERIOD + delay + STOP_MARGIN for delay in clkb],
-        "light", f"{name}_cells"))
+        *args, others,
+        [STATIC_START + (STATIC_EDGE - 1) * PERIOD
+         + bound * (1 + SPAN_BOUND * max(code - REFERENCE, 0)) + STOP_MARGIN
+         for code in others], "light", f"{name}_cells"))
+
     series, error = compose_static({code: static[code] for code in codes
                                     if code in BASIS or code in check}, check)
     if direct:
@@ -663,35 +773,24 @@ def path_sweep(header, netlist, vdd, iref, workdir, loads="pins", name="strobe_p
         series = {field: np.array([getattr(static[code], field) for code in range(64)])
                   for field in series}
 
-    # The drift after the strobe starts is the bias's and the loads add a
-    # constant to the buffer, so the warm run is light and the loads come
-    # from short static runs against their light runs.
+    # The loads hang on the clock buffer's outputs, so the delay they add is
+    # the same at every code and comes from short runs of the buffer alone.
     reference = None
-    loaded = {}
+    buffers = {}
     if anchor:
-        edge = 1 + int(round(warm / PERIOD))
-        warmed = static_runs(header, netlist, vdd, iref, workdir, [REFERENCE],
-                             [loaded_stop(static, REFERENCE, edge)], "light",
-                             f"{name}_warm", edge, drift_limit)[REFERENCE]
-        loaded = static_runs(header, netlist, vdd, iref, workdir, load_codes,
-                             [loaded_stop(static, code, STATIC_EDGE) for code in load_codes],
-                             loads, f"{name}_{loads}")
-        reference = anchor_edge(warmed, static, loaded)
+        buffers = buffer_runs(header, netlist, vdd, workdir, ("light", loads), f"{name}_buffer")
+        reference = anchor_edge(warmed, buffers["light"], buffers[loads])
         series = shift_to(series, reference)
     return PathSweep(series["clk"], series["clkb"], series["clk_fall"], error, static,
-                     reference, loaded)
+                     reference, warmed, buffers)
 
 
-def anchor_edge(warmed, static, loaded):
-    """The warmed light run at REFERENCE plus the mean load offset of the
-    loaded runs against the light runs at their codes."""
-    if not loaded or any(code not in static for code in loaded):
-        raise StrobePathError(f"loaded codes {sorted(loaded)} need light runs of their own")
-    offset = {field: float(np.mean([getattr(loaded[code], field) - getattr(static[code], field)
-                                    for code in loaded]))
-              for field in ("clk", "clkb", "clk_fall", "out")}
-    return warmed._replace(**{field: getattr(warmed, field) + value
-                              for field, value in offset.items()})
+def anchor_edge(warmed, light, loaded):
+    """The warmed light run plus the delay that the loads add to the clock
+    buffer, from its light and loaded BufferEdge."""
+    return warmed._replace(**{field: getattr(warmed, field) + getattr(loaded, field)
+                              - getattr(light, field)
+                              for field in ("clk", "clkb", "clk_fall")})
 
 
 def sweep(header, netlist, vdd, iref, workdir, codes=range(64), loads="pins",
