@@ -92,7 +92,8 @@ in netlist order.
      - diodevdd_2kv, diodevss_2kv and 98 fF of pad metal
    * - rx_strobe
      - inp inn park code0..code5 iref out vdd vss
-     - strobe amplifier with park, 16-cell starved delay line
+     - strobe amplifier with park, 16-cell starved delay line, 10 pF of
+       cap_cmim on each bias line
    * - rx_clock_buffer
      - in gate reset clk clkb clk4 vdd vss
      - strobe gate, clk and clkb, divide-by-four with reset
@@ -188,7 +189,10 @@ technology LEF. The table gives the routes of the receive levels.
 Inside rx_strobe the bias and amplifier sit at the left end (30 um), the 16
 cells lie in one row at a 12 um pitch with the code drivers in a strip below
 it, and every route is Metal2. These loads add about 250 ps of fixed delay
-at typical. The transmit clock routes are 300 um of 1 um Metal3 to each
+at typical. Ten cap_cmim squares of 37 by 37 um (2 pF each) decouple vbp
+and iref, one at the bias block and one at each tap of the four-cell bias
+line, in two rows over the bias block and the cells, so they add no route.
+They take about 13,700 um2 of MIM. The transmit clock routes are 300 um of 1 um Metal3 to each
 tree. Routes inside an instance with m = 7 use plain resistors with the
 temperature coefficient of the kit's Rparasitic (3.53e-3 /K), because
 ngspice 45 does not pass m into a nested subcircuit and Rparasitic then
@@ -207,8 +211,11 @@ of each of the seven latch-muxes of a serializer tree. Against seven whole
 receive pins at typical, the load pins move the clk delay by 0.01 ps, clk4
 by 0.46 ps and the Vref kick-back ripple by 1%. Against seven whole trees,
 the clock buffer's charge rises by 2.4% and the clock edges at a real tree
-move by at most 3 ps. The lane deck holds 2,612 transistors, against 8,964
-with whole cells.
+move by at most 3 ps. The lane deck holds 2,556 transistors, against 8,964
+with whole cells. The delay_line bench holds the load pins to the whole
+cells by the clk and clkb delay of the receive clock buffer alone, fed from
+100 ohm with 40 ps edges, because the loads hang after the buffer and the
+code does not reach them.
 
 4. Logic
 ========
@@ -478,7 +485,11 @@ gives a clk rise at t_pad minus the transmit latency plus the measured
 strobe time at the code in force when the edge left. clk4 rises a measured
 delay after clk rises f, f + 4, f + 8 and so on after the divider reset,
 and the nibble copied after clk rise k holds the decisions of rises k - 4
-to k - 1.
+to k - 1. The shift registers change a measured clock-to-output time after
+their edge, and a copy is flagged when a change falls inside the output
+register's capture window. The divider run measures that window on a replay
+of the real clk4 rise, by bisection on a 10 ps grid, so its edges are known
+to 10 ps.
 
 The statistical eye treats the cursors other than the main one as
 independent equiprobable bits. The distribution of their sum is the
@@ -616,24 +627,26 @@ its model has no corner dependence.
 ===================
 
 The specification's rows, as measured by ``signoff run`` in the CI run of
-commit 22a38e0, are tabled in section 2 of the README. On the codes that
-training found at each corner, the transistor lane compared 128, 130 and 134
+commit 5c25209, are tabled in section 2 of the README. On the codes that
+training found at each corner, the transistor lane compared 135, 130 and 134
 PRBS7 bits after the deserializers at typical, slow and fast with no error.
-Setup and hold margins at the slicer input were 216.9 and 225.5 ps at
-typical, 179.3 and 250.4 ps at slow and 238.3 and 233.0 ps at fast, and the
+Setup and hold margins at the slicer input were 230.1 and 222.7 ps at
+typical, 202.6 and 230.1 ps at slow and 219.2 and 248.5 ps at fast, and the
 eye at Vref was 0.92, 0.88 and 0.95 UI (schematic). The model's
-deterministic eye agreed with the transistors within 6.6, 10.4 and 4.4%.
-Energy was 2.31 pJ per bit at typical. The model's strobe time at the
-trained code agreed with the lane's within 8.8 ps at typical and 10.3 ps at
-slow, and missed by 22.1 ps at fast, because the composed sweep carries a
-code-dependent start shift there.
+deterministic eye agreed with the transistors within 6.4, 10.1 and 5.2%, and
+its strobe time at the trained code within 7.8, 6.7 and 0.8 ps. Energy was
+2.30 pJ per bit at typical.
 
-The composed delay sweep spans 1126, 1331 and 1011 ps. Its largest step plus
-its composition error is 22.6, 25.3 and 31.2 ps, so the step is met at
-typical and open at slow and fast. The one-transient sweep, which is too
-costly for CI, measured 23.4 ps at slow and 27.8 ps at fast (code 33 to 34),
-so the line's step at fast is a real miss that the line's load weights must
-mend.
+The strobe delay spans 1146, 1293 and 1056 ps, a slow to fast ratio of
+1.22. Its largest step plus the composition error is 19.6, 22.6 and 18.9 ps,
+and its smallest step (17.0, 17.7 and 15.2 ps) lies far above that error, so
+the line is monotonic at every corner. The ten mismatch samples at typical
+are monotonic with largest steps of 20.1 to 22.5 ps and composition errors
+of 0.63 to 3.59 ps. The same bench at the four crossed device corners of
+benches/crossed.toml (ss at 1.14 V and -40 C, ff at 1.14 V and 125 C, sf and
+fs) read largest steps of 19.2 to 21.5 ps, spans of 1068 to 1261 ps and load
+pin errors of 1.0 to 1.7 ps, with every crossing monotonic (run outside CI
+with ``signoff sim``, schematic).
 
 8. Training
 ===========
@@ -653,23 +666,23 @@ other slicers follow the model's drawn offsets.
      - Victim trims (rise, fall)
      - Wake (word clocks)
    * - typical
-     - 46
+     - 19
      - 32
-     - 8
+     - 7
      - 27, 27
-     - 17
+     - 16
    * - slow
-     - 28
+     - 29
      - 32
      - 10
      - 27, 27
-     - 16
+     - 15
    * - fast
-     - 39
+     - 38
      - 32
      - 6
      - 25, 25
-     - 17
+     - 18
 
 A training takes about 22,900 word clocks. doc/plots/training_typical.png
 shows the delay and Vref codes and the errors counted against the word
@@ -701,9 +714,11 @@ benches at the three corners, ``make idle`` the idle run at slow, and
        the seven other pins as load pins, bits compared after the
        deserializers at the latency that word lock recorded
    * - delay_line
-     - the strobe path's delay at every code, composed from 16 static runs
-       and shifted to a warmed run with the lane's loads, and whole cells
-       against load pins at codes 0 and 63; ten mismatch samples at typical
+     - the strobe path's delay at every code, composed from nine static
+       runs timed on the third strobe pulse and shifted to a warmed run,
+       with the lane's loads added from runs of the receive clock buffer
+       alone, which also hold whole cells against load pins; ten mismatch
+       samples at typical
    * - vref
      - Vref at each of the 64 codes loaded by 16 slicers, settling and
        kick-back; ten mismatch samples at typical

@@ -407,6 +407,23 @@ stand-in buffers instead of 24 cut the iterations of the first 32 ns by
 bench clocks saved another 10% but moved clk edges by up to 3.3 ps and were
 not kept.
 
+4.21 Block runs of the model, second pass
+-----------------------------------------
+
+The divider run's copy window first swept 31 offsets on 62 flip-flops in
+one deck, which took the divider step to 1.9 to 2.4 CPU minutes. A
+bisection on the same 10 ps grid in six small decks brought it to about
+1.2. The window edges moved by up to one grid step, because the replayed
+clk4 crossing sat about 2 ps later under 62 flip-flops. The pulse run now
+builds each strobe pin from its last-rank latch-mux with rail-tied inputs,
+which keeps the transmit latency within 0.08 ps. Holding those pins quiet
+until 4.7 ns instead moved the fast transmit latency by 0.15 ps and the
+victim pulse by up to 14 mV on an edge, and was dropped. A 50 ps step limit
+in the 36 ns wake run left the strobe delay scattered by more than the 2 ps
+settling tolerance, so the 20 ps limit stays. One rx_slicer instance with
+m = 16 on the Vref run is refused by ngspice 45 (note 4.8), and the sixteen
+slicers move Vref by up to 255 uV at DC, so all sixteen stay.
+
 5. Logic
 ========
 

@@ -166,10 +166,10 @@ stands in signoff/pending.
      - High
      - The seven other pins become load pins, one instance with m = 7 on
        each side. The lane deck holds at most 3,000 transistors, and the
-       delay_line bench composes its codes from 16 static runs.
+       delay_line bench composes its codes from nine static runs.
      - Goal on lane.transistors. Each command bench prints cpu_min. The
        delay_line row load_pin_delay holds whole cells against load pins
-       within 3 ps at codes 0 and 63.
+       within 3 ps, on the clk and clkb delay of the receive clock buffer.
    * - R16
      - At slow the lane printed an eye of 0.02 UI while the data eye at the
        slicer input was about 0.9 UI, because the width was the sum of the

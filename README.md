@@ -25,7 +25,7 @@ The table lists the leaf blocks and the logic.
 | tx_predriver | spice/tx_predriver.spice | tapered inverters into the driver gates |
 | tx_driver | spice/tx_driver.spice | push-pull pad driver, at most 30 ohm at slow |
 | pad_esd | spice/pad_esd.spice | kit ESD diodes and pad metal, 150 fF |
-| rx_strobe | spice/rx_strobe.spice | strobe amplifier with park, starved delay line with 64 codes |
+| rx_strobe | spice/rx_strobe.spice | strobe amplifier with park, starved delay line with 64 codes, decoupled bias |
 | rx_clock_buffer | spice/rx_clock_buffer.spice | strobe gate, clk and clkb, divide-by-four with reset |
 | rx_slicer | spice/rx_slicer.spice | StrongARM with complementary pairs, capacitive trim, SR latch |
 | rx_vref | spice/rx_vref.spice | 64-tap rppd ladder, 22 to 78% of the supply, 10 pF |
@@ -36,40 +36,40 @@ The levels above the leaf blocks (serializer tree, transmit pin, load pins, lane
 
 ## 2. Results
 
-The table gives the specification's rows, and the project's own rows, as measured by `signoff run` in `bash .ci/run` on a clean clone of commit 22a38e0 with ../shared beside it, on 2026-12-20. Transistor figures come from the schematic with estimated wire loads. Model figures come from the Python model, built at each corner from that corner's transistor block runs. Rows that are not met, or whose part is not built, are listed in signoff/pending. That run ended SIGNOFF FAIL, because the pending list then lacked strobe_delay_agreement at fast and the logic fault, and because its goal on the transistor count named the bench's figure instead of a row. The commit after it adds those two pending rows, reads the count through a reported row that the goal bounds, and adds the fast corner's model parameters to the logic bench (which then ran alone with `signoff sim` and gave the same one miss in 46 cases). The whole CI was not run again on it.
+The table gives the specification's rows, and the project's own rows, as measured by `signoff run` in `bash .ci/run` on a clean clone of commit 5c25209 with ../shared beside it, on 2026-12-20. That run ended SIGNOFF OPEN: every row that failed is listed in signoff/pending, and the planted logic fault was caught. Transistor figures come from the schematic with estimated wire loads. Model figures come from the Python model, built at each corner from that corner's transistor block runs.
 
 | Row | Limit | typical | slow | fast | From | Status |
 |---|---|---|---|---|---|---|
 | PRBS7 errors, transistor lane, trained codes | 0 | 0 | 0 | 0 | schematic | met at every corner |
-| PRBS7 bits compared | at least 127 | 128 | 130 | 134 | schematic | met at every corner |
-| setup margin at the slicer input (ps) | at least 100 | 216.9 | 179.3 | 238.3 | schematic | met at every corner |
-| hold margin at the slicer input (ps) | at least 100 | 225.5 | 250.4 | 233.0 | schematic | met at every corner |
-| eye width at the slicer input (UI) | | 0.921 | 0.881 | 0.954 | schematic | reported |
-| model against transistors on eye width (%) | at most 20 | 6.6 | 10.4 | 4.4 | model, schematic | met at every corner |
-| model against transistors on strobe time at the trained code (ps), project row | at most 15 | 8.8 | 10.3 | 22.1 | model, schematic | pending at fast |
-| energy (pJ/bit) | at most 12, stretch 8 | 2.31 | 2.01 | 2.67 | schematic | met (typical row) |
-| far-pad 10-90% rise / fall (ps) | | 42.2 / 42.5 | 62.5 / 69.1 | 32.5 / 32.0 | schematic | reported |
-| receive pad peaks (V) | | 1.447 / -0.284 | 1.281 / -0.179 | 1.635 / -0.379 | schematic | reported |
-| lane transistors, goal | at most 3,000 | 2,612 | 2,612 | 2,612 | netlist | met |
-| trained delay code, Vref code, latency (bits) | | 46, 32, 8 | 28, 32, 10 | 39, 32, 6 | model | reported |
-| wake after idle (word clocks) | at most 32 | 17 | 16 | 17 | model | met |
-| eye width at 1e-12, estimate (UI) | stretch, at least 0.3 | 0.889 | 0.877 | 0.903 | model | met (stretch) |
-| strobe delay monotonic | yes | yes | yes | not decided | schematic | pending at fast; 10 of 10 mismatch samples monotonic |
-| strobe delay span (ps) | at least 550 | 1126.5 | 1331.1 | 1011.0 | schematic | met |
-| largest strobe delay step, composed plus its error (ps) | at most 25 | 22.6 | 25.3 | 31.2 | schematic | pending at slow and fast |
-| load pins against whole cells, clk delay (ps), project row | at most 3 | 1.25 | 1.75 | 0.75 | schematic | met |
+| PRBS7 bits compared | at least 127 | 135 | 130 | 134 | schematic | met at every corner |
+| setup margin at the slicer input (ps) | at least 100 | 230.1 | 202.6 | 219.2 | schematic | met at every corner |
+| hold margin at the slicer input (ps) | at least 100 | 222.7 | 230.1 | 248.5 | schematic | met at every corner |
+| eye width at the slicer input (UI) | | 0.923 | 0.883 | 0.946 | schematic | reported |
+| model against transistors on eye width (%) | at most 20 | 6.4 | 10.1 | 5.2 | model, schematic | met at every corner |
+| model against transistors on strobe time at the trained code (ps), project row | at most 15 | 7.8 | 6.7 | 0.8 | model, schematic | met at every corner |
+| energy (pJ/bit) | at most 12, stretch 8 | 2.30 | 2.01 | 2.67 | schematic | met (typical row) |
+| far-pad 10-90% rise / fall (ps) | | 42.2 / 42.6 | 63.3 / 69.6 | 32.5 / 32.0 | schematic | reported |
+| receive pad peaks (V) | | 1.447 / -0.285 | 1.278 / -0.181 | 1.636 / -0.379 | schematic | reported |
+| lane transistors, goal | at most 3,000 | 2,556 | 2,556 | 2,556 | netlist | met |
+| trained delay code, Vref code, latency (bits) | | 19, 32, 7 | 29, 32, 10 | 38, 32, 6 | model | reported |
+| wake after idle (word clocks) | at most 32 | 16 | 15 | 18 | model | met |
+| eye width at 1e-12, estimate (UI) | stretch, at least 0.3 | 0.889 | 0.876 | 0.903 | model | met (stretch) |
+| strobe delay monotonic | yes | yes | yes | yes | schematic | met; 10 of 10 mismatch samples monotonic |
+| strobe delay span (ps) | at least 550 | 1145.7 | 1292.6 | 1056.1 | schematic | met |
+| largest strobe delay step, composed plus its error (ps) | at most 25 | 19.6 | 22.6 | 18.9 | schematic | met; 20.1 to 22.5 over the mismatch samples |
+| load pins against whole cells, clk and clkb delay (ps), project row | at most 3 | 1.30 | 1.65 | 0.84 | schematic | met |
 | Vref monotonic | yes | yes | yes | yes | schematic | met; 10 of 10 mismatch samples |
 | lowest / highest Vref (% of supply) | at most 25 / at least 75 | 22.12 / 77.88 | 22.14 / 77.89 | 22.12 / 77.88 | schematic | met |
 | largest Vref step (% of supply) | at most 1 | 0.885 | 0.886 | 0.885 | schematic | met |
 | channel loss at 1 GHz (dB) | 1.9 to 2.1 | 2.00 | 2.00 | 2.00 | model of the line | met |
 | pad capacitance (fF) | 140 to 160 | 149.8 | 152.6 | 147.1 | schematic | met |
-| logic bench failures, cases | 0, at least 6 | 1, 46 | | | RTL on the model | cases met; failures pending |
+| logic bench failures, cases | 0, at least 6 | 0, 46 | | | RTL on the model | met |
 | calibration failure flagged, reset unknowns | at least 1, 0 | 1, 0 | | | RTL on the model, Icarus | met |
 | slicer offset after trim, logic flow | | | | | | not built, pending |
 
-The lane carries PRBS7 after zero words on the logic's 16-bit frame, and compares the bits after the deserializers at the latency that word lock recorded on the model, with a correlation search as a cross-check. Each lane run compares 128 to 130 PRBS7 bits, so it shows that those bits were carried and proves no error rate. The model's eye width at 1e-12 is an estimate with 1 mV rms of noise at the slicer, 2 ps rms of random jitter and 20 ps peak to peak of deterministic jitter, with slicer offsets drawn at 15 mV rms by assumption.
+The lane carries PRBS7 after zero words on the logic's 16-bit frame, and compares the bits after the deserializers at the latency that word lock recorded on the model, with a correlation search as a cross-check. Each lane run compares 130 to 135 PRBS7 bits, so it shows that those bits were carried and proves no error rate. The model's eye width at 1e-12 is an estimate with 1 mV rms of noise at the slicer, 2 ps rms of random jitter and 20 ps peak to peak of deterministic jitter, with slicer offsets drawn at 15 mV rms by assumption.
 
-The one logic bench miss is the training case at slow. It trains (delay code 28), but the model flags clk4 copies within 40 ps of a shift register's change during the search sweep. The delay step at slow and fast and monotonicity at fast are not decided by the composed sweep, whose composition error at fast is 6.7 ps. The one-transient sweep found steps of 23.4 ps at slow and 27.8 ps at fast, so the step at fast is a real miss of the line.
+The strobe delay is composed from nine static runs of the line, timed on the third strobe pulse, and its largest step is printed with the composition error added (0.43, 0.69 and 0.69 ps). The line's bias lines carry 10 pF each, which took the step scatter at fast from 10.6 to 27.8 ps down to 15.2 to 18.2 ps (design notes, section 4.6).
 
 ## 3. Set-up and use
 
@@ -88,19 +88,20 @@ Other targets: `make blocks` runs the block benches that hold no specification r
 
 ## 4. Verification and run time
 
-CI runs `signoff run` on signoff/alnstrobe.toml, which runs the benches below at the typical, slow and fast corners, the mismatch samples at typical, and the planted fault. The CPU minutes are those that each bench printed in the run of section 2, which took 302 CPU minutes and 52 minutes on 8 cores. The plan's budget is 200 CPU minutes, so the budget stands in signoff/pending.
+CI runs `signoff run` on signoff/alnstrobe.toml, which runs the benches below at the typical, slow and fast corners, the mismatch samples at typical, and the planted fault. The CPU minutes are those that each command bench printed in the run of section 2. The ngspice deck benches print none, so the vref figure is a run of that bench alone at typical on an idle machine (`signoff sim`, 4.7 CPU minutes), taken for all 13 runs. The whole run took 42 minutes on 8 cores and about 239 CPU minutes, against the plan's 200, so the budget stands in signoff/pending.
 
 | Bench | Runs | CPU minutes |
 |---|---|---|
-| lane | model bench steps, then the transistor lane (2,612 transistors, about 94 ns) | 39.8, 36.2 and 47.3 a corner |
-| model | block runs, training of the RTL on the model, idle exit, statistical eye | 10.6, 10.2 and 10.3 a corner |
-| delay_line | composed strobe sweep, load pins against whole cells | 11.2, 12.6 and 10.7 a corner, 3.4 to 3.7 a sample (10 samples) |
-| vref | Vref at every code, settling, kick-back | under 1 a run (3 corners, 10 samples) |
+| lane | model bench steps, then the transistor lane (2,556 transistors, about 96 ns) | 34.7, 28.9 and 38.1 a corner |
+| model | block runs, training of the RTL on the model, idle exit, statistical eye | 8.8, 9.0 and 8.9 a corner |
+| delay_line | strobe sweep from nine static runs and two checks, warmed run, load pins against whole cells on the clock buffer | 5.2, 5.4 and 4.5 a corner, 2.7 to 3.1 a sample (28.4 for 10 samples) |
+| vref | Vref at every code, settling and kick-back with 16 slicers clocked over 72 ns | about 4.7 a run (3 corners, 10 samples), about 61 in all |
 | channel | loss and pad capacitance | under 0.1 a corner |
 | logic | cocotb bench on the model and Icarus reset test | 2.6, once |
-| fault logic_delay_jump | logic bench on a patched copy | about 3 |
+| fault logic_delay_jump | logic bench on a patched copy | about 2.5 |
+| total | | about 239 |
 
-The lane is the costliest run, and its cost is device evaluation: about 37 ms an iteration over 51,000 to 73,000 iterations. No solver setting was found that saves more than 6% of them without moving a clk edge by more than 2 ps (design notes, section 4.7).
+The lane is the costliest run, and its cost is device evaluation: about 37 ms an iteration over 43,000 to 64,000 iterations. Most of its time points come from the interposer model, not from the transistors (design notes, section 4.20). The vref bench's 72 ns transient with 16 clocked slicers, the strobe transmitter's two ranks that only hold constants (about 480 transistors of the lane) and the deserializer's kit flip-flops are the next places to save.
 
 ## 5. Layout of the repository
 
