@@ -14,7 +14,7 @@ RTL := rtl/alnstrobe_pkg.sv rtl/prbs7_generator.sv rtl/prbs7_checker.sv \
 # BLAS threads fight the ngspice runs for the cores and slow the model
 export OPENBLAS_NUM_THREADS := 1
 
-BLOCK_BENCHES := serializer driver slicer_resolve rx_clocks
+BLOCK_BENCHES := serializer driver slicer_resolve rx_clocks vref_settle
 CORNERS       := typical slow fast
 
 # crossings of supply, temperature and process outside the locked corners
@@ -62,7 +62,7 @@ idle: setup
 # block benches at the crossed corners, outside CI
 # Only rx_vref holds kit passives, so the passive crossings run vref and channel.
 crossed: setup
-	@for bench in channel vref; do \
+	@for bench in channel vref vref_settle; do \
 	    signoff sim benches/crossed.toml $$bench --corner $(CROSSED_ALL) --samples 0 \
 	        --out build/run/crossed/$$bench -j 1 || exit 1; \
 	done

@@ -693,8 +693,9 @@ clock at the typical corner, from the model bench of that run.
 
 The benches below run in CI from ``signoff run``, because a specification
 or project row reads their figures. The block benches of section 6
-(serializer, driver, slicer_resolve and rx_clocks) and the idle run hold no
-row, so ``signoff run`` does not run them. ``make blocks`` runs the block
+(serializer, driver, slicer_resolve and rx_clocks), the Vref step with its
+kick-back ripple (vref_settle) and the idle run hold no row, so
+``signoff run`` does not run them. ``make blocks`` runs the block
 benches at the three corners, ``make idle`` the idle run at slow, and
 ``make crossed`` the block benches at the crossed corners.
 
@@ -720,8 +721,8 @@ benches at the three corners, ``make idle`` the idle run at slow, and
        alone, which also hold whole cells against load pins; ten mismatch
        samples at typical
    * - vref
-     - Vref at each of the 64 codes loaded by 16 slicers, settling and
-       kick-back; ten mismatch samples at typical
+     - Vref and its output resistance at each of the 64 codes, loaded by 16
+       slicers; ten mismatch samples at typical
    * - channel
      - insertion loss and pad capacitance
    * - logic

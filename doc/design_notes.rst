@@ -424,6 +424,16 @@ settling tolerance, so the 20 ps limit stays. One rx_slicer instance with
 m = 16 on the Vref run is refused by ngspice 45 (note 4.8), and the sixteen
 slicers move Vref by up to 255 uV at DC, so all sixteen stay.
 
+4.22 Vref bench cost
+--------------------
+
+The vref bench took about 4.7 CPU minutes a run, 61 in a CI run of 13
+runs, where the plan allows 0.5. Its two DC sweeps over the code took
+1.25 minutes and the 72 ns Vref step with 16 clocked slicers the rest,
+though no row reads the step's settling time or ripple. The step now sits
+in its own block bench, vref_settle, which ``make blocks`` runs, and both
+decks include one fixture of rx_vref and its 16 slicers.
+
 5. Logic
 ========
 

@@ -84,24 +84,24 @@ make test            # what CI runs
 
 `make test` is the test command that CI runs (.ci/run calls it with an empty HOME). It rebuilds the generated netlists and compares them with the committed ones, lints the logic with Verilator and reads it with Yosys, runs the project's tests (`python3 -m pytest tests`), runs `signoff run` on every configuration in signoff/, and prints signoff/pending.
 
-Other targets: `make blocks` runs the block benches that hold no specification row (serializer, driver, slicer_resolve and rx_clocks) at the three corners, which `signoff run` leaves out. `make crossed` runs the block benches at the crossed corners of benches/crossed.toml (slow process cold, fast process hot at 1.14 V, passives against transistors, sf and fs), outside CI. `make lint` lints the logic. `make plots` redraws the PNG files in doc/plots/ from the last bench runs in build/signoff/.
+Other targets: `make blocks` runs the block benches that hold no specification row (serializer, driver, slicer_resolve, rx_clocks and vref_settle, the Vref step with its kick-back ripple) at the three corners, which `signoff run` leaves out. `make crossed` runs the block benches at the crossed corners of benches/crossed.toml (slow process cold, fast process hot at 1.14 V, passives against transistors, sf and fs), outside CI. `make lint` lints the logic. `make plots` redraws the PNG files in doc/plots/ from the last bench runs in build/signoff/.
 
 ## 4. Verification and run time
 
-CI runs `signoff run` on signoff/alnstrobe.toml, which runs the benches below at the typical, slow and fast corners, the mismatch samples at typical, and the planted fault. The CPU minutes are those that each command bench printed in the run of section 2. The ngspice deck benches print none, so the vref figure is a run of that bench alone at typical on an idle machine (`signoff sim`, 4.7 CPU minutes), taken for all 13 runs. The whole run took 42 minutes on 8 cores and about 239 CPU minutes, against the plan's 200, so the budget stands in signoff/pending.
+CI runs `signoff run` on signoff/alnstrobe.toml, which runs the benches below at the typical, slow and fast corners, the mismatch samples at typical, and the planted fault. The CPU minutes are those that each command bench printed in the run of section 2. The ngspice deck benches print none, so the vref figure is a run of that bench alone at typical on an idle machine (`ngspice` on the deck of a `signoff sim` run), taken for all 13 runs. The whole run took 42 minutes on 8 cores and about 239 CPU minutes, 61 of them in the vref bench, whose 72 ns Vref step with 16 clocked slicers feeds no row. After that run the step moved to its own block bench (vref_settle, run by `make blocks`), and the vref bench keeps the two DC sweeps that its rows read, 1.25 CPU minutes a run alone at typical. On those figures the same CI comes to about 194 CPU minutes. A whole CI run has not been made on that change, so the budget stays in signoff/pending until one has.
 
 | Bench | Runs | CPU minutes |
 |---|---|---|
 | lane | model bench steps, then the transistor lane (2,556 transistors, about 96 ns) | 34.7, 28.9 and 38.1 a corner |
 | model | block runs, training of the RTL on the model, idle exit, statistical eye | 8.8, 9.0 and 8.9 a corner |
 | delay_line | strobe sweep from nine static runs and two checks, warmed run, load pins against whole cells on the clock buffer | 5.2, 5.4 and 4.5 a corner, 2.7 to 3.1 a sample (28.4 for 10 samples) |
-| vref | Vref at every code, settling and kick-back with 16 slicers clocked over 72 ns | about 4.7 a run (3 corners, 10 samples), about 61 in all |
+| vref | Vref and its output resistance at every code, 16 slicers as load | 4.7 a run in that CI with the Vref step, 1.25 a run without it (3 corners, 10 samples) |
 | channel | loss and pad capacitance | under 0.1 a corner |
 | logic | cocotb bench on the model and Icarus reset test | 2.6, once |
 | fault logic_delay_jump | logic bench on a patched copy | about 2.5 |
-| total | | about 239 |
+| total | | about 239 in that CI, about 194 with the vref bench as it is now |
 
-The lane is the costliest run, and its cost is device evaluation: about 37 ms an iteration over 43,000 to 64,000 iterations. Most of its time points come from the interposer model, not from the transistors (design notes, section 4.20). The vref bench's 72 ns transient with 16 clocked slicers, the strobe transmitter's two ranks that only hold constants (about 480 transistors of the lane) and the deserializer's kit flip-flops are the next places to save.
+The lane is the costliest run, and its cost is device evaluation: about 37 ms an iteration over 43,000 to 64,000 iterations. Most of its time points come from the interposer model, not from the transistors (design notes, section 4.20). The strobe transmitter's two ranks that only hold constants (about 480 transistors of the lane) and the deserializer's kit flip-flops are the next places to save.
 
 ## 5. Layout of the repository
 
