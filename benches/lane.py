@@ -235,6 +235,34 @@ def stand_in_stage(prefix, words, vdd):
     return lines, nodes
 
 
+# The strobe's trees hold fixed words, so the lane keeps only their last
+# ranks and drives each one's even and odd inputs from the bench. The last
+# rank sends slot 0 of transmit word n on the c1 rise at T0 + n WORD + 5 ns,
+# and a change of its inputs anywhere between the c1 rise before and about
+# 100 ps ahead of that rise leaves the pad unchanged. The inputs step 0.75 ns
+# after that earlier rise, where the second rank's outputs step at slow and
+# fast within 0.45 ns, and at the start they hold ones, as the trees'
+# operating point does at every corner, so the pads start high as before.
+LAST_RANK_STEP = 4.75e-9    # after the word's frame time
+STROBE_START_LEVEL = 1
+
+
+def strobe_sources(strobe_words, vdd):
+    """Even and odd inputs of the two strobe last ranks, and their nodes."""
+    lines, nodes = [], {}
+    for parity, first in (("even", 0), ("odd", 1)):
+        bits = [word[first] for word in strobe_words]
+        if any(word[slot] != word[first] for word in strobe_words for slot in range(first, 8, 2)):
+            raise BenchError(f"the strobe words differ between {parity} slots")
+        for pin, level_of in (("sp", lambda bit: bit), ("sn", lambda bit: 1 - bit)):
+            steps = [(0.0, vdd * STROBE_START_LEVEL)] + \
+                [(T0 + n * WORD + LAST_RANK_STEP, vdd * level_of(bit)) for n, bit in enumerate(bits)]
+            node = f"{pin}_{parity}"
+            lines.append(behavioural_pwl(node, node, steps, DATA_EDGE))
+            nodes[node] = node
+    return lines, nodes
+
+
 def code_bits(code):
     if not 0 <= code <= 63:
         raise BenchError(f"code {code} outside 0 to 63")
@@ -315,12 +343,12 @@ def write_deck(path, header, netlist, levels, codes, vdd, iref, traffic, seeds, 
     lines += model_blocks.bench_clocks(vdd)
 
     lines += ["", "* 16:8 stage of the logic, PWL into kit buffers"]
-    inputs = {}
-    for prefix, words in (("vd", victim_words), ("sp", strobe_words),
-                          ("sn", [[1 - bit for bit in word] for word in strobe_words])):
-        stage, nodes = stand_in_stage(prefix, words, vdd)
-        lines += stage
-        inputs.update(nodes)
+    stage_lines, stage_nodes = stand_in_stage("vd", victim_words, vdd)
+    lines, inputs = lines + stage_lines, dict(stage_nodes)
+    lines += ["", "* last ranks of the strobe trees"]
+    strobe_lines, strobe_nodes = strobe_sources(strobe_words, vdd)
+    lines += strobe_lines
+    inputs.update(strobe_nodes)
 
     # neighbour sources start where the model's neighbour pulses were taken
     lines += ["", "* neighbours, PRBS7 of pins 2 and 4 through 30 ohm"]

@@ -4,9 +4,27 @@ vref bench
 * ---------------------------------------------------------------------------
 
 .include vref_fixture.inc
+.include ../spice/levels/rx_pin_load.spice
+
+* ---------------------------------------------------------------------------
+* Sixteen slicers on Vref, as the load pins of eight receive pins
+* ---------------------------------------------------------------------------
+* At DC a slicer loads Vref only through the leakage of its Vref-side
+* devices, which rx_pin_load holds with the cell's sizes and junctions. At
+* typical, eight load pins read the same levels as sixteen whole slicers to
+* 1 uV, in a quarter of the time. Clocks and cal are low, as at the start of
+* the settle bench.
+VCLKL   clkl    0       0
+VCALL   call    0       0
+XLOADS  vref clkl clkl clkl call vdd vss rx_pin_load m=8
 
 .control
 set num_threads=1
+
+* The steps are 10 mV, so the sweep solves to 1 uV rather than to the
+* default relative tolerance, which moves a step by up to 0.07% of the
+* supply.
+option reltol=1e-6 vntol=1e-9
 
 * ---------------------------------------------------------------------------
 * Levels and output resistance at every code

@@ -4,6 +4,7 @@ vref settle bench
 * ---------------------------------------------------------------------------
 
 .include vref_fixture.inc
+.include vref_slicers.inc
 
 .control
 set num_threads=1

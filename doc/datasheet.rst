@@ -206,13 +206,18 @@ are two instances with m = 7 made only of the transistors that a shared net
 reaches. rx_pin_load (76 transistors) holds a pin's slicer clock devices,
 its Vref-side input pairs and calibration switches, and the clock inputs of
 its sixteen flip-flops, in their own bias and with lumped capacitors for the
-devices left out. tx_tree_load (112 transistors) holds the 16 clock devices
-of each of the seven latch-muxes of a serializer tree. Against seven whole
+devices left out. tx_tree_load.spice holds the 16 clock devices of each of
+the seven latch-muxes of a serializer tree, as tx_tree_held (the first two
+ranks, 96 transistors) and tx_tree_last (the last rank, 16). Against seven whole
 receive pins at typical, the load pins move the clk delay by 0.01 ps, clk4
 by 0.46 ps and the Vref kick-back ripple by 1%. Against seven whole trees,
 the clock buffer's charge rises by 2.4% and the clock edges at a real tree
-move by at most 3 ps. The lane deck holds 2,556 transistors, against 8,964
-with whole cells. The delay_line bench holds the load pins to the whole
+move by at most 3 ps. The strobe's two trees keep only their last rank
+with its predriver, driver and pad, because their fixed words leave every
+latch of the first two ranks holding: the held-rank load instance counts
+them (m = 9 against m = 7 for the last ranks), and the bench drives each
+last rank's even and odd inputs (design notes, section 4.24). The lane deck
+holds 2,068 transistors, against 8,964 with whole cells. The delay_line bench holds the load pins to the whole
 cells by the clk and clkb delay of the receive clock buffer alone, fed from
 100 ohm with 40 ps edges, because the loads hang after the buffer and the
 code does not reach them.

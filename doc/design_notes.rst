@@ -434,6 +434,42 @@ though no row reads the step's settling time or ripple. The step now sits
 in its own block bench, vref_settle, which ``make blocks`` runs, and both
 decks include one fixture of rx_vref and its 16 slicers.
 
+4.23 Slicers in the Vref DC sweeps
+----------------------------------
+
+The vref bench's two DC sweeps still took 1.25 CPU minutes a run, nearly
+all of it in the 16 whole slicers of the shared fixture, about 17 ms an
+iteration against 4 ms for rx_vref alone. At DC a slicer loads Vref only
+through the leakage of its Vref-side devices, and rx_pin_load holds those
+devices with the cell's sizes and junctions. With eight load pins (m = 8)
+in place of the sixteen slicers, the sweeps at typical read the same levels
+to the 1 uV that wrdata prints, in 25 CPU seconds instead of 101; without
+any load they read levels up to 0.7 uV off. The slicers now sit in a file
+of their own that only vref_settle includes, whose step needs their
+kick-back. The sweeps also solve to a relative tolerance of 1e-6, because at
+the default one a 10 mV step moved by up to 0.07% of the supply (note 6.2).
+Thirteen runs (three corners and ten samples) took 5.6 CPU minutes
+together in ``signoff sim`` with five at a time.
+
+4.24 Strobe transmitter in the lane
+-----------------------------------
+
+The strobe's transmit words are fixed, so the six latch-muxes of the first
+two ranks of each strobe tree only hold, and their 480 transistors were
+about a fifth of the lane's device evaluation. The lane now keeps the last
+rank of each strobe tree with its predriver, driver and pad, and drives
+each last rank's even and odd inputs from the bench, 0.75 ns after the c1
+rise before the one that sends them. The tree load is split into its held
+ranks (tx_tree_held) and its last rank (tx_tree_last), so that one
+held-rank instance with m = 9 loads c2 and c4 for the seven other trees and
+both strobe trees, and one last-rank instance with m = 7 loads c1. The lane
+deck fell from 2,556 to 2,068 transistors. In 12 ns runs of the lane deck
+at slow and fast, with the held ranks still a second tree-load instance
+(m = 2), the strobe pad edges of the first words lay within 0.5 ps (slow)
+and 1.7 ps (fast) of the whole trees, and the runs took 17% and 11% less
+CPU time. The operating point of the victim's tree changed with it at fast:
+its pad now starts low instead of high, before any word is sent.
+
 5. Logic
 ========
 
@@ -493,5 +529,6 @@ mid-supply, where the transmission gates run near threshold, and a step
 from code 0 to 32 is still 12 mV off at 66 ns. Widening the tree adds
 junction capacitance that note 3.7 already finds limiting, so a mend likely
 needs fewer gates in series. The vref bench settles only to code 63 and
-cannot see this case, and its DC sweeps at the default reltol read steps of
-0.82 to 0.95% there, where a reltol of 1e-6 reads 0.885%.
+cannot see this case. Its DC sweeps at the default reltol read steps of
+0.82 to 0.95% there; they now solve to a reltol of 1e-6 (note 4.23) and
+read 0.885%.

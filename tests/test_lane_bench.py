@@ -228,17 +228,17 @@ def test_deck_carries_codes_and_every_port(tmp_path):
     nodes = dict(zip(lane.subckt_ports(lane.LEVELS[-1], "lane"), instance.split()[1:-1]))
     assert nodes["vss"] == "0" and nodes["pad_rx"] == "pad_rx"
     assert all(nodes[f"vd{slot}"] == f"vd{slot}" for slot in range(8))
-    # strobe 1010 and 0101: even slots share one stand-in, odd slots are tied
-    assert [nodes[f"sp{slot}"] for slot in range(8)] == ["sp0", "0"] * 4
-    assert [nodes[f"sn{slot}"] for slot in range(8)] == ["sn0", "vdd_other"] * 4
-    assert len(re.findall(r"^xb\w+ .* sg13g2_buf_2$", text, re.M)) == 10
+    # the strobe's last ranks take their even and odd inputs from the bench
+    assert all(nodes[f"{pin}_{parity}"] == f"{pin}_{parity}"
+               for pin in ("sp", "sn") for parity in ("even", "odd"))
+    assert len(re.findall(r"^xb\w+ .* sg13g2_buf_2$", text, re.M)) == 8
     assert sent.size == 8 * traffic.words
     assert sent[:traffic.zero_bits].sum() == 0
 
 
 def test_traffic_sources_set_no_breakpoints(tmp_path):
     text = trial_deck(tmp_path)[0]
-    for name in ("vd0_src", "sp0_src", "sn0_src", "near_a_src", "near_b_src"):
+    for name in ("vd0_src", "sp_even", "sn_odd", "near_a_src", "near_b_src"):
         source = [line for line in text.splitlines() if line.split()[1:3] == [name, "0"]]
         assert len(source) == 1 and re.match(r"b\w+ \S+ 0 v=pwl\(time, ", source[0]), source
     assert not re.search(r"^v(vd|sp|sn|n[ab])", text, re.M)
@@ -254,6 +254,39 @@ def test_behavioural_source_holds_in_ngspice(tmp_path):
     match = re.search(r"late\s*=\s*(\S+)", result.stdout)
     assert result.returncode == 0 and match, result.stdout + result.stderr
     assert float(match.group(1)) == pytest.approx(VDD, abs=1e-6)
+
+
+def pwl_steps_of(line):
+    """(time, level) corners of a behavioural PWL source line."""
+    values = [float(x) for x in re.search(r"pwl\(time, (.*)\)", line).group(1).split(", ")]
+    return [(round(time * 1e12, 3), level) for time, level in zip(values[0::2], values[1::2])]
+
+
+def test_strobe_last_ranks_step_where_the_trees_would():
+    words = lane.words_for(lane.strobe_serial(1, 24))
+    lines, nodes = lane.strobe_sources(words, VDD)
+    assert sorted(nodes) == ["sn_even", "sn_odd", "sp_even", "sp_odd"]
+    source = {line.split()[1]: pwl_steps_of(line) for line in lines}
+    # times in ps, to the 6 digits that the source prints
+    step0 = round((lane.T0 + lane.LAST_RANK_STEP) * 1e12, 3)
+    step1 = round(step0 + lane.WORD * 1e12, 3)
+    edge = round(lane.DATA_EDGE * 1e12, 3)
+    # both trees start from ones; word 0 is all low on the true line
+    assert source["sp_even"][:5] == [(0.0, VDD), (step0, VDD), (step0 + edge, 0.0),
+                                     (step1, 0.0), (step1 + edge, VDD)]
+    assert source["sp_odd"][:3] == [(0.0, VDD), (step0, VDD), (step0 + edge, 0.0)]
+    assert all(level == 0.0 for _, level in source["sp_odd"][2:])
+    # the complement: even falls at word 1, odd never leaves the supply
+    assert source["sn_even"][:3] == [(0.0, VDD), (step1, VDD), (step1 + edge, 0.0)]
+    assert all(level == VDD for _, level in source["sn_odd"])
+    assert 4e-9 < lane.LAST_RANK_STEP < 5e-9
+
+
+def test_strobe_words_with_unequal_even_slots_fail():
+    words = lane.words_for(lane.strobe_serial(1, 24))
+    words[2][4] = 0
+    with pytest.raises(lane.BenchError):
+        lane.strobe_sources(words, VDD)
 
 
 def test_stand_ins_shared_by_equal_slots():
@@ -462,8 +495,8 @@ def test_transistor_count_adds_the_stand_in_buffers(tmp_path):
     files = sorted((ROOT / "spice").glob("*.spice")) + lane.LEVELS + [lane.KIT_CELLS]
     text = netlist_count.read_deck(*files)
     alone = netlist_count.count_transistors(text, "lane").evaluated
-    # eight stand-in buffers for the victim and one for each strobe line
-    assert lane.transistor_count(tmp_path / "lane.sp") == alone + 10 * 4
+    # eight stand-in buffers for the victim
+    assert lane.transistor_count(tmp_path / "lane.sp") == alone + 8 * 4
 
 
 # ---------------------------------------------------------------------------

@@ -277,6 +277,49 @@ def test_capture_window_before_and_after_the_copy(setup_ps, hold_ps, delay_ps, f
                  copy_hold_s=hold_ps) == flagged
 
 
+def copied(**divider_ps):
+    """Nibble stream and race count of 20 words with the given divider."""
+    fe = FrontEnd(divider_case(**divider_ps), seed=1)
+    run = Run(fe, random_words(40))
+    run.start()
+    run.cycles(20)
+    return stream([event for _, event in run.events]), fe.hazards["clk4_race"]
+
+
+def test_shift_change_after_the_window_keeps_the_old_bit():
+    # Shift changes 100 ps after clk and after clkb (600 ps after clk). The
+    # window ends 50 ps before the copy, so copies 580 and 620 ps after clk
+    # both close their window before the change at 600 ps and keep the old bit.
+    early, early_races = copied(clk4_delay_s=580, shift_delay_s=100, copy_setup_s=100,
+                                copy_hold_s=-50)
+    late, late_races = copied(clk4_delay_s=620, shift_delay_s=100, copy_setup_s=100,
+                              copy_hold_s=-50)
+    assert early_races == late_races == 0
+    assert early.shape == late.shape and np.array_equal(early, late)
+    # past the change plus setup the copy takes the new bit
+    later, later_races = copied(clk4_delay_s=800, shift_delay_s=100, copy_setup_s=100,
+                                copy_hold_s=-50)
+    assert later_races == 0 and not np.array_equal(early, later)
+
+
+def test_copy_ahead_of_its_own_shift_keeps_the_old_bit():
+    # With the shift 200 ps after clk, copies 100 and 150 ps after clk close
+    # their window before it, and a copy 300 ps after clk takes the new bit.
+    first, first_races = copied(clk4_delay_s=100, shift_delay_s=200, copy_setup_s=50,
+                                copy_hold_s=20)
+    second, second_races = copied(clk4_delay_s=150, shift_delay_s=200, copy_setup_s=50,
+                                  copy_hold_s=20)
+    third, third_races = copied(clk4_delay_s=300, shift_delay_s=200, copy_setup_s=50,
+                                copy_hold_s=20)
+    assert first_races == second_races == third_races == 0
+    assert np.array_equal(first, second) and not np.array_equal(first, third)
+
+
+def test_window_ending_before_the_clk_rise_fails():
+    with pytest.raises(FrontEndError):
+        FrontEnd(divider_case(clk4_delay_s=100, copy_setup_s=200, copy_hold_s=-120), seed=1)
+
+
 # ---------------------------------------------------------------------------
 # Gate, park and divider
 # ---------------------------------------------------------------------------

@@ -111,8 +111,9 @@ def test_pulse_deck_strobe_pins_keep_their_data_and_clock_loads(tmp_path):
     assert "xsnlast 0 vdd sn_c1t sn_c1c sn_serial vdd 0 tx_latch_mux" in reduced
     assert "xspdrv sp_gatep sp_gaten spad_p " in reduced
     assert "xsndrv sn_gatep sn_gaten spad_n " in reduced
-    assert "held_c1 held_c1 c2t c2c c4t c4c vdd 0 tx_tree_load m=2" in reduced
-    assert "xtrees c1t c1c c2t c2c c4t c4c vdd 0 tx_tree_load m=7" in reduced
+    assert "xstrobe_held c2t c2c c4t c4c vdd 0 tx_tree_held m=2" in reduced
+    assert "xtrees_held c2t c2c c4t c4c vdd 0 tx_tree_held m=7" in reduced
+    assert "xtrees_last c1t c1c vdd 0 tx_tree_last m=7" in reduced
     assert "xtxv vd0 " in reduced
 
 

@@ -201,6 +201,11 @@ class FrontEnd:
             self.divider_state = int(divider_start)
         else:
             raise FrontEndError(f"divider_start must be 0 to 3 or None, got {divider_start}")
+        divider = params.divider
+        if divider.clk4_delay_s + divider.copy_hold_s <= 0:
+            raise FrontEndError(f"clk4 delay {divider.clk4_delay_s * 1e12:.0f} ps and copy hold "
+                                f"{divider.copy_hold_s * 1e12:.0f} ps end the capture window "
+                                f"before its clk rise")
         self.lanes = np.array([1 << (4 * pin) for pin in range(PINS)], dtype=np.int64)
         self.latched = [int(self.rng.integers(0, 2, PINS) @ self.lanes) for _ in range(2)]
         self.shift = [int(self.rng.integers(0, 16, PINS) @ self.lanes) for _ in range(2)]
@@ -224,7 +229,6 @@ class FrontEnd:
         self.strobe_bit = 0
         self.departures = []
         self.arrivals = []
-        self.copies = []
         self.deferred = []
         self.strobe_in = 0
         self.clock = 0
@@ -437,12 +441,17 @@ class FrontEnd:
         setup = self.params.divider.copy_setup_s
         hold = self.params.divider.copy_hold_s
 
-        # (order time, kind, sequence, edge time, clk rise, decision)
+        # The output register takes the shift register as it stands at the
+        # end of its capture window, copy_hold_s after the clk4 rise, and a
+        # shift change inside the window is a race. The divider counts at
+        # the clk rise itself, so a copy never waits for its own clk's shift.
+        # (order time, kind, sequence, edge time, clk rise, decision);
+        # kind 0 shifts a deserializer, 1 copies it, 2 counts the divider
         steps = [(time + shift_delay, 0, index, time, rise, decisions[index])
                  for index, (time, rise) in enumerate(actions)]
-        steps += [(time, 1, -1, time, False, None) for time in self.copies]
+        steps += [(time, 2, index, time, True, None)
+                  for index, (time, rise) in enumerate(actions) if rise]
         steps += self.deferred
-        self.copies = []
         self.deferred = []
         heapq.heapify(steps)
         sequence = len(actions)
@@ -452,10 +461,15 @@ class FrontEnd:
             step = heapq.heappop(steps)
             key, kind, _, time, rise, decision = step
             if key >= stop:
-                if kind == 1:
-                    self.copies.append(time)
-                else:
-                    self.deferred.append(step)
+                self.deferred.append(step)
+                continue
+            if kind == 2:
+                if not divider_reset:
+                    self.divider_state = (self.divider_state + 1) % 4
+                    if self.divider_state == first:
+                        heapq.heappush(steps, (time + delay + hold, 1, sequence, time + delay,
+                                               False, None))
+                        sequence += 1
                 continue
             if kind == 1:
                 if any(-setup < change - time < hold for change in self.shift_times):
@@ -468,14 +482,9 @@ class FrontEnd:
                 self.hazards["clk4_race"] += 1
             self.shift_times.append(key)
             if rise:
-                # clk rise: fall deserializer shifts, rise slicers decide, divider counts
+                # clk rise: fall deserializer shifts, rise slicers decide
                 self.shift[1] = ((self.shift[1] >> 1) & LANE_LOW3) | (self.latched[1] << 3)
                 self.latched[0] = decision
-                if not divider_reset:
-                    self.divider_state = (self.divider_state + 1) % 4
-                    if self.divider_state == first:
-                        heapq.heappush(steps, (time + delay, 1, sequence, time + delay, False, None))
-                        sequence += 1
             else:
                 # clkb rise: rise deserializer shifts, fall slicers decide
                 self.shift[0] = ((self.shift[0] >> 1) & LANE_LOW3) | (self.latched[0] << 3)

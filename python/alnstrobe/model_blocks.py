@@ -176,7 +176,7 @@ def pwl_steps(steps, edge):
 # static low while the victim sends zeros, so it is left out.
 #
 # The transmit clock buffer carries the lane's load of the seven other
-# trees (tx_tree_load, m = 7), and the receive pins have the lane's routes.
+# trees (tx_tree_held and tx_tree_last, m = 7), and the receive pins have the lane's routes.
 # The strobe pins of the pulse run keep only the last rank of their trees,
 # because their fixed 1010 data leaves every other latch holding.
 
@@ -237,7 +237,8 @@ def transmit_lines(vdd, words, receive=(), strobe_trees=True):
                   f"xtxsn {sn} {clocks} spad_n vdd 0 tx_pin"]
     else:
         lines += strobe_last_rank()
-    lines.append(f"xtrees {clocks} vdd 0 tx_tree_load m=7")
+    lines += ["xtrees_held c2t c2c c4t c4c vdd 0 tx_tree_held m=7",
+              "xtrees_last c1t c1c vdd 0 tx_tree_last m=7"]
     lines += [
         "",
         "* interposer and receive pads",
@@ -252,12 +253,10 @@ def strobe_last_rank():
     """The strobe pins with only the last rank of their trees. With the
     strobe's fixed data every latch of the first two ranks holds, so the
     last rank's inputs are tied to the rails they hold, and those ranks
-    load c2 and c4 as tx_tree_load does. That load's c1 devices are held
-    off, because the two last ranks here are the c1 load. The strobe so
+    load c2 and c4 as two held-rank loads (tx_tree_held). The strobe so
     runs from the start of the run rather than from the first word."""
     lines = ["", "* strobe pins, last rank of the trees only",
-             "vheld_c1 held_c1 0 0",
-             "xstrobe_held held_c1 held_c1 c2t c2c c4t c4c vdd 0 tx_tree_load m=2"]
+             "xstrobe_held c2t c2c c4t c4c vdd 0 tx_tree_held m=2"]
     for pin, (even, odd), pad in (("sp", ("vdd", "0"), "spad_p"), ("sn", ("0", "vdd"), "spad_n")):
         lines += [f"xr{pin}1t c1t {pin}_c1t Rparasitic R=26.4",
                   f"xr{pin}1c c1c {pin}_c1c Rparasitic R=26.4",
@@ -1022,10 +1021,11 @@ def copy_deck(run, data, replay, data_edge, requests=None):
 
 
 def capture_rows(t, clock, new, pairs, vdd, after, glitch=COPY_GLITCH):
-    """(data lead over the clock rise, clock to output, clean) of each
-    (data, output) pair of flip-flops whose data moves to level new. The
-    clock to output is infinite when the new bit was not captured, and
-    clean means the old bit was kept without a glitch."""
+    """(data time less clock rise time, negative when the data leads;
+    clock to output; clean) of each (data, output) pair of flip-flops whose
+    data moves to level new. The clock to output is infinite when the new
+    bit was not captured, and clean means the old bit was kept without a
+    glitch."""
     rises = crossings(t, clock, vdd / 2, "rise")
     rises = rises[rises > after]
     if rises.size == 0:
@@ -1052,7 +1052,8 @@ def copy_window(probe, count=COPY_OFFSETS.size, push_out=COPY_PUSH_OUT):
     falling data, by bisection over a grid of count data offsets.
 
     probe(requests) runs the flip-flops of {new level: grid indices} and
-    returns {(new, index): (data lead, clock to output, clean)}. Setup is
+    returns {(new, index): (data time less clock time, clock to output,
+    clean)}, the first negative when the data leads the clock. Setup is
     the lead of the latest data that still gives the new bit within
     push_out times the clock to output time of the earliest data. Hold is
     the lag of the earliest data from which every later one leaves the old

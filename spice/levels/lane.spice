@@ -20,8 +20,7 @@
 
 .subckt lane c1 c2 c4
 + vd0 vd1 vd2 vd3 vd4 vd5 vd6 vd7
-+ sp0 sp1 sp2 sp3 sp4 sp5 sp6 sp7
-+ sn0 sn1 sn2 sn3 sn4 sn5 sn6 sn7
++ sp_even sp_odd sn_even sn_odd
 + near_a near_b
 + dcode0 dcode1 dcode2 dcode3 dcode4 dcode5
 + vcode0 vcode1 vcode2 vcode3 vcode4 vcode5
@@ -38,12 +37,35 @@ xtxclk c1 c2 c4 c1t c1c c2t c2c c4t c4c vdd_shared vss tx_clock_buffer
 * victim transmitter
 xtxv vd0 vd1 vd2 vd3 vd4 vd5 vd6 vd7 c1t c1c c2t c2c c4t c4c pad_tx vdd_pin vss tx_pin
 
-* strobe transmitter, true and complement
-xtxsp sp0 sp1 sp2 sp3 sp4 sp5 sp6 sp7 c1t c1c c2t c2c c4t c4c spad_p vdd_shared vss tx_pin
-xtxsn sn0 sn1 sn2 sn3 sn4 sn5 sn6 sn7 c1t c1c c2t c2c c4t c4c spad_n vdd_shared vss tx_pin
+* strobe transmitter, true and complement, last rank of each tree
+* The strobe's words are fixed, so every latch of the first two ranks of
+* its trees holds, and their 480 transistors would only load c2 and c4.
+* Those ranks are two more held-rank loads below, and the bench drives each
+* last rank's even and odd inputs where the second rank's outputs would step.
+XRSP1T  c1t  sp_c1t  Rparasitic R=26.4          $ 300 um route, Metal3 1 um wide, as in tx_serializer
+XRSP1C  c1c  sp_c1c  Rparasitic R=26.4          $ 300 um route, Metal3 1 um wide, as in tx_serializer
+XRSN1T  c1t  sn_c1t  Rparasitic R=26.4          $ 300 um route, Metal3 1 um wide, as in tx_serializer
+XRSN1C  c1c  sn_c1c  Rparasitic R=26.4          $ 300 um route, Metal3 1 um wide, as in tx_serializer
+CSP1TN  c1t    vss 30f                          $ wire load, half of 300 um at 0.2 fF/um
+CSP1TF  sp_c1t vss 30f                          $ wire load, half of 300 um at 0.2 fF/um
+CSP1CN  c1c    vss 30f                          $ wire load, half of 300 um at 0.2 fF/um
+CSP1CF  sp_c1c vss 30f                          $ wire load, half of 300 um at 0.2 fF/um
+CSN1TN  c1t    vss 30f                          $ wire load, half of 300 um at 0.2 fF/um
+CSN1TF  sn_c1t vss 30f                          $ wire load, half of 300 um at 0.2 fF/um
+CSN1CN  c1c    vss 30f                          $ wire load, half of 300 um at 0.2 fF/um
+CSN1CF  sn_c1c vss 30f                          $ wire load, half of 300 um at 0.2 fF/um
+xtxsplast sp_even sp_odd sp_c1t sp_c1c sp_serial vdd_shared vss tx_latch_mux
+xtxsppre  sp_serial sp_gatep sp_gaten vdd_shared vss tx_predriver
+xtxspdrv  sp_gatep sp_gaten spad_p vdd_shared vss tx_driver
+xtxspesd  spad_p vdd_shared vss pad_esd
+xtxsnlast sn_even sn_odd sn_c1t sn_c1c sn_serial vdd_shared vss tx_latch_mux
+xtxsnpre  sn_serial sn_gatep sn_gaten vdd_shared vss tx_predriver
+xtxsndrv  sn_gatep sn_gaten spad_n vdd_shared vss tx_driver
+xtxsnesd  spad_n vdd_shared vss pad_esd
 
-* seven other trees on the clock buffer
-xtrees c1t c1c c2t c2c c4t c4c vdd_other vss tx_tree_load m=7
+* seven other trees on the clock buffer, and the strobe trees' first two ranks
+xtrees_held c2t c2c c4t c4c vdd_other vss tx_tree_held m=9
+xtrees_last c1t c1c vdd_other vss tx_tree_last m=7
 
 * interposer, victim between two driven neighbours
 xdata near_a pad_tx near_b far_a pad_rx far_b vss data_lines

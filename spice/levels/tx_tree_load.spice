@@ -6,30 +6,28 @@
 * tree's own clock routes. The tree's data inputs are tied alternately low
 * and high (d0 low), so every latch holds and only the last rank's mux node
 * switches. A device whose source or drain sits on a held node is tied to
-* the rail that node holds. The lane places seven trees as one instance with
-* m = 7.
+* the rail that node holds.
+*
+* A tree is two subcircuits: tx_tree_held, its first two ranks on c4 and c2,
+* and tx_tree_last, its last rank on c1. The lane places the seven other
+* trees as one instance of each with m = 7, and the strobe trees, whose last
+* ranks it simulates in full, add two to the held ranks (m = 9).
 *
 * Route resistors are plain R with the temperature coefficient of the kit's
 * Rparasitic, because ngspice 45 does not pass an instance's m into the
 * Rparasitic subcircuit.
 
-.subckt tx_tree_load c1t c1c c2t c2c c4t c4c vdd vss
+.subckt tx_tree_held c2t c2c c4t c4c vdd vss
 
 * ---------------------------------------------------------------------------
 * Clock route
 * ---------------------------------------------------------------------------
-* 300 um of 1 um Metal3 from the clock buffer, as in tx_serializer.
+* 300 um of 1 um Metal3 from the clock buffer, as in tx_serializer (c2 and c4).
 
-R1t  c1t c1tl 26.4  tc1=3.53e-3   $ 300 um route, Metal3 1 um wide
-R1c  c1c c1cl 26.4  tc1=3.53e-3   $ 300 um route, Metal3 1 um wide
 R2t  c2t c2tl 26.4  tc1=3.53e-3   $ 300 um route, Metal3 1 um wide
 R2c  c2c c2cl 26.4  tc1=3.53e-3   $ 300 um route, Metal3 1 um wide
 R4t  c4t c4tl 26.4  tc1=3.53e-3   $ 300 um route, Metal3 1 um wide
 R4c  c4c c4cl 26.4  tc1=3.53e-3   $ 300 um route, Metal3 1 um wide
-C1tn c1t  vss 30f                 $ wire load, half of 300 um at 0.2 fF/um
-C1tf c1tl vss 30f                 $ wire load, half of 300 um at 0.2 fF/um
-C1cn c1c  vss 30f                 $ wire load, half of 300 um at 0.2 fF/um
-C1cf c1cl vss 30f                 $ wire load, half of 300 um at 0.2 fF/um
 C2tn c2t  vss 30f                 $ wire load, half of 300 um at 0.2 fF/um
 C2tf c2tl vss 30f                 $ wire load, half of 300 um at 0.2 fF/um
 C2cn c2c  vss 30f                 $ wire load, half of 300 um at 0.2 fF/um
@@ -141,7 +139,25 @@ XODDP32    vss  c2cl  vss  vdd sg13_lv_pmos w=12u  l=0.13u ng=4 ad=2.28p  as=3.1
 XODDN32    vss  c2tl  vss  vss sg13_lv_nmos w=6u   l=0.13u ng=2 ad=1.14p  as=2.04p  pd=6.76u ps=13.36u $ d0 output leg, data high, nodes low
 XODDP42    vss  c2tl  vss  vdd sg13_lv_pmos w=12u  l=0.13u ng=4 ad=2.28p  as=3.18p  pd=13.52u ps=20.12u $ d1 output leg, data high, nodes low
 XODDN42    vss  c2cl  vss  vss sg13_lv_nmos w=6u   l=0.13u ng=2 ad=1.14p  as=2.04p  pd=6.76u ps=13.36u $ d1 output leg, data high, nodes low
+.ends tx_tree_held
 
+.subckt tx_tree_last c1t c1c vdd vss
+
+* ---------------------------------------------------------------------------
+* Clock route
+* ---------------------------------------------------------------------------
+* 300 um of 1 um Metal3 from the clock buffer, as in tx_serializer (c1).
+
+R1t  c1t c1tl 26.4  tc1=3.53e-3   $ 300 um route, Metal3 1 um wide
+R1c  c1c c1cl 26.4  tc1=3.53e-3   $ 300 um route, Metal3 1 um wide
+C1tn c1t  vss 30f                 $ wire load, half of 300 um at 0.2 fF/um
+C1tf c1tl vss 30f                 $ wire load, half of 300 um at 0.2 fF/um
+C1cn c1c  vss 30f                 $ wire load, half of 300 um at 0.2 fF/um
+C1cf c1cl vss 30f                 $ wire load, half of 300 um at 0.2 fF/um
+
+* ---------------------------------------------------------------------------
+* Latch-mux clock inputs
+* ---------------------------------------------------------------------------
 * last rank on c1, even low and odd high, so only mux switches
 XLASTP2    vdd  c1tl  vdd  vdd sg13_lv_pmos w=1u   l=0.13u ng=1 ad=0.34p  as=0.34p  pd=2.68u ps=2.68u  $ d0 latch input, even low, nodes high
 XLASTN2    vdd  c1cl  vdd  vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u  $ d0 latch input, even low, nodes high
@@ -161,4 +177,4 @@ XLASTP42   mux  c1tl  mux  vdd sg13_lv_pmos w=12u  l=0.13u ng=4 ad=2.28p  as=3.1
 XLASTN42   mux  c1cl  vss  vss sg13_lv_nmos w=6u   l=0.13u ng=2 ad=1.14p  as=2.04p  pd=6.76u ps=13.36u $ d1 output leg, drives mux low, its data device on
 
 CMUX mux vss 12f                $ output inverter gates left out, 9 um
-.ends tx_tree_load
+.ends tx_tree_last

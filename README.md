@@ -95,7 +95,7 @@ CI runs `signoff run` on signoff/alnstrobe.toml, which runs the benches below at
 | lane | model bench steps, then the transistor lane (2,556 transistors, about 96 ns) | 34.7, 28.9 and 38.1 a corner |
 | model | block runs, training of the RTL on the model, idle exit, statistical eye | 8.8, 9.0 and 8.9 a corner |
 | delay_line | strobe sweep from nine static runs and two checks, warmed run, load pins against whole cells on the clock buffer | 5.2, 5.4 and 4.5 a corner, 2.7 to 3.1 a sample (28.4 for 10 samples) |
-| vref | Vref and its output resistance at every code, 16 slicers as load | 4.7 a run in that CI with the Vref step, 1.25 a run without it (3 corners, 10 samples) |
+| vref | Vref and its output resistance at every code, the 16 slicers as eight load pins | 4.7 a run in that CI with the Vref step, 1.25 a run without it (3 corners, 10 samples) |
 | channel | loss and pad capacitance | under 0.1 a corner |
 | logic | cocotb bench on the model and Icarus reset test | 2.6, once |
 | fault logic_delay_jump | logic bench on a patched copy | about 2.5 |
