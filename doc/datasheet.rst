@@ -632,14 +632,14 @@ its model has no corner dependence.
 ===================
 
 The specification's rows, as measured by ``signoff run`` in the CI run of
-commit 5c25209, are tabled in section 2 of the README. On the codes that
+commit 579e2c7, are tabled in section 2 of the README. On the codes that
 training found at each corner, the transistor lane compared 135, 130 and 134
 PRBS7 bits after the deserializers at typical, slow and fast with no error.
-Setup and hold margins at the slicer input were 230.1 and 222.7 ps at
-typical, 202.6 and 230.1 ps at slow and 219.2 and 248.5 ps at fast, and the
-eye at Vref was 0.92, 0.88 and 0.95 UI (schematic). The model's
-deterministic eye agreed with the transistors within 6.4, 10.1 and 5.2%, and
-its strobe time at the trained code within 7.8, 6.7 and 0.8 ps. Energy was
+Setup and hold margins at the slicer input were 230.1 and 223.3 ps at
+typical, 202.6 and 229.8 ps at slow and 218.4 and 248.8 ps at fast, and the
+eye at Vref was 0.92, 0.88 and 0.94 UI (schematic). The model's
+deterministic eye agreed with the transistors within 6.3, 9.8 and 5.4%, and
+its strobe time at the trained code within 7.7, 6.7 and 1.3 ps. Energy was
 2.30 pJ per bit at typical.
 
 The strobe delay spans 1146, 1293 and 1056 ps, a slow to fast ratio of

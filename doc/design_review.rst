@@ -232,7 +232,9 @@ stands in signoff/pending.
        4,000-transistor lane would take 28 minutes at the slowest corner.
      - High
      - Load pins, measured budgets per bench, 200 CPU minutes in all.
-     - The cpu_min figure of each command bench, summed in the README.
+     - The cpu_min figure of each command bench, summed in the README:
+       about 184 CPU minutes in the CI run of commit 579e2c7. The budgets
+       of single runs are still missed and listed in signoff/pending.
    * - R24
      - The plan still held one postamble word, an adjacent-code check after
        calibration and word lock without a window.

@@ -36,21 +36,21 @@ The levels above the leaf blocks (serializer tree, transmit pin, load pins, lane
 
 ## 2. Results
 
-The table gives the specification's rows, and the project's own rows, as measured by `signoff run` in `bash .ci/run` on a clean clone of commit 5c25209 with ../shared beside it, on 2026-12-20. That run ended SIGNOFF OPEN: every row that failed is listed in signoff/pending, and the planted logic fault was caught. Transistor figures come from the schematic with estimated wire loads. Model figures come from the Python model, built at each corner from that corner's transistor block runs.
+The table gives the specification's rows, and the project's own rows, as measured by `signoff run` in `bash .ci/run` on a clean clone of commit 579e2c7 with ../shared beside it, on 2026-12-21 (40 minutes on 8 cores). That run ended SIGNOFF OPEN: every row that failed is listed in signoff/pending, and the planted logic fault was caught. Transistor figures come from the schematic with estimated wire loads. Model figures come from the Python model, built at each corner from that corner's transistor block runs.
 
 | Row | Limit | typical | slow | fast | From | Status |
 |---|---|---|---|---|---|---|
 | PRBS7 errors, transistor lane, trained codes | 0 | 0 | 0 | 0 | schematic | met at every corner |
 | PRBS7 bits compared | at least 127 | 135 | 130 | 134 | schematic | met at every corner |
-| setup margin at the slicer input (ps) | at least 100 | 230.1 | 202.6 | 219.2 | schematic | met at every corner |
-| hold margin at the slicer input (ps) | at least 100 | 222.7 | 230.1 | 248.5 | schematic | met at every corner |
-| eye width at the slicer input (UI) | | 0.923 | 0.883 | 0.946 | schematic | reported |
-| model against transistors on eye width (%) | at most 20 | 6.4 | 10.1 | 5.2 | model, schematic | met at every corner |
-| model against transistors on strobe time at the trained code (ps), project row | at most 15 | 7.8 | 6.7 | 0.8 | model, schematic | met at every corner |
+| setup margin at the slicer input (ps) | at least 100 | 230.1 | 202.6 | 218.4 | schematic | met at every corner |
+| hold margin at the slicer input (ps) | at least 100 | 223.3 | 229.8 | 248.8 | schematic | met at every corner |
+| eye width at the slicer input (UI) | | 0.924 | 0.885 | 0.944 | schematic | reported |
+| model against transistors on eye width (%) | at most 20 | 6.3 | 9.8 | 5.4 | model, schematic | met at every corner |
+| model against transistors on strobe time at the trained code (ps), project row | at most 15 | 7.7 | 6.7 | 1.3 | model, schematic | met at every corner |
 | energy (pJ/bit) | at most 12, stretch 8 | 2.30 | 2.01 | 2.67 | schematic | met (typical row) |
-| far-pad 10-90% rise / fall (ps) | | 42.2 / 42.6 | 63.3 / 69.6 | 32.5 / 32.0 | schematic | reported |
-| receive pad peaks (V) | | 1.447 / -0.285 | 1.278 / -0.181 | 1.636 / -0.379 | schematic | reported |
-| lane transistors, goal | at most 3,000 | 2,556 | 2,556 | 2,556 | netlist | met |
+| far-pad 10-90% rise / fall (ps) | | 42.1 / 42.4 | 63.6 / 69.3 | 32.5 / 32.0 | schematic | reported |
+| receive pad peaks (V) | | 1.446 / -0.284 | 1.275 / -0.180 | 1.637 / -0.379 | schematic | reported |
+| lane transistors, goal | at most 3,000 | 2,068 | 2,068 | 2,068 | netlist | met |
 | trained delay code, Vref code, latency (bits) | | 19, 32, 7 | 29, 32, 10 | 38, 32, 6 | model | reported |
 | wake after idle (word clocks) | at most 32 | 16 | 15 | 18 | model | met |
 | eye width at 1e-12, estimate (UI) | stretch, at least 0.3 | 0.889 | 0.876 | 0.903 | model | met (stretch) |
@@ -88,20 +88,20 @@ Other targets: `make blocks` runs the block benches that hold no specification r
 
 ## 4. Verification and run time
 
-CI runs `signoff run` on signoff/alnstrobe.toml, which runs the benches below at the typical, slow and fast corners, the mismatch samples at typical, and the planted fault. The CPU minutes are those that each command bench printed in the run of section 2. The ngspice deck benches print none, so the vref figure is a run of that bench alone at typical on an idle machine (`ngspice` on the deck of a `signoff sim` run), taken for all 13 runs. The whole run took 42 minutes on 8 cores and about 239 CPU minutes, 61 of them in the vref bench, whose 72 ns Vref step with 16 clocked slicers feeds no row. After that run the step moved to its own block bench (vref_settle, run by `make blocks`), and the vref bench keeps the two DC sweeps that its rows read, 1.25 CPU minutes a run alone at typical. On those figures the same CI comes to about 194 CPU minutes. A whole CI run has not been made on that change, so the budget stays in signoff/pending until one has.
+CI runs `signoff run` on signoff/alnstrobe.toml, which runs the benches below at the typical, slow and fast corners, the mismatch samples at typical, and the planted fault. The CPU minutes are those that each command bench printed in the run of section 2, on a machine running eight benches at a time. The ngspice deck benches print none, so the vref and channel figures are the wall time of each run in that CI, which on a single-threaded run bounds its CPU time from above. The whole run took 40 minutes on 8 cores and about 184 CPU minutes, within the plan's 200. The same benches printed up to 15% more or less CPU time from one CI run to the next on this machine (delay_line 5.3 to 5.4 a corner in the run before, 5.7 to 6.3 in this one), so the margin of about 8% is not large.
 
 | Bench | Runs | CPU minutes |
 |---|---|---|
-| lane | model bench steps, then the transistor lane (2,556 transistors, about 96 ns) | 34.7, 28.9 and 38.1 a corner |
-| model | block runs, training of the RTL on the model, idle exit, statistical eye | 8.8, 9.0 and 8.9 a corner |
-| delay_line | strobe sweep from nine static runs and two checks, warmed run, load pins against whole cells on the clock buffer | 5.2, 5.4 and 4.5 a corner, 2.7 to 3.1 a sample (28.4 for 10 samples) |
-| vref | Vref and its output resistance at every code, the 16 slicers as eight load pins | 4.7 a run in that CI with the Vref step, 1.25 a run without it (3 corners, 10 samples) |
-| channel | loss and pad capacitance | under 0.1 a corner |
-| logic | cocotb bench on the model and Icarus reset test | 2.6, once |
-| fault logic_delay_jump | logic bench on a patched copy | about 2.5 |
-| total | | about 239 in that CI, about 194 with the vref bench as it is now |
+| lane | model bench steps, then the transistor lane (2,068 transistors, about 96 ns) | 30.8, 26.7 and 34.1 a corner (typical, slow, fast), 91.6 in all |
+| model | block runs, training of the RTL on the model, idle exit, statistical eye | 10.9, 10.7 and 11.0 a corner, 32.6 in all |
+| delay_line | strobe sweep from nine static runs and two checks, warmed run, load pins against whole cells on the clock buffer | 6.3, 6.1 and 5.7 a corner, 2.9 to 3.5 a sample, 50.3 in all |
+| vref | Vref and its output resistance at every code, the 16 slicers as eight load pins | 18 to 29 s a run by wall time, 4.9 for 13 runs |
+| channel | loss and pad capacitance | about 1 s a corner by wall time |
+| logic | cocotb bench on the model and Icarus reset test | 2.2, once |
+| fault logic_delay_jump | logic bench on a patched copy | about 2.6 (154 s by wall time) |
+| total | | about 184 |
 
-The lane is the costliest run, and its cost is device evaluation: about 37 ms an iteration over 43,000 to 64,000 iterations. Most of its time points come from the interposer model, not from the transistors (design notes, section 4.20). The strobe transmitter's two ranks that only hold constants (about 480 transistors of the lane) and the deserializer's kit flip-flops are the next places to save.
+The lane is the costliest run, and its cost is device evaluation: about 23 ms an iteration on an idle machine over 43,000 to 64,000 iterations, and 91% of a 30 ns run's time went to loading the matrix (design notes, sections 4.20 and 4.24). In the run of section 2 its transient took 16 to 23 minutes a corner by wall time and the model's block runs and training about 11 more, against the plan's 20 for the whole lane bench, and the model bench takes about 11 against 6; those budgets of plan section 5 stay in signoff/pending. The deserializer's kit flip-flops (512 of the lane's 2,068 transistors) are the next place to save.
 
 ## 5. Layout of the repository
 
