@@ -483,18 +483,20 @@ the pads to the slicer input, e is an added data latency in bits, and pins
     q = [ v_p(t_s + J) - Vref[c] - Vos[i] - g[i] Vtrim[code_i] + N > 0 ]
 
 where t_s is the clk or clkb rise of the strobe path at the delay code, J
-is random jitter of 2 ps rms plus a dual-Dirac term of 20 ps peak to peak,
-N is 1 mV rms of noise, Vos is the slicer offset and g the trim sign. In
+is random jitter of 2 ps rms plus a dual-Dirac term of 20 ps peak to peak, N
+is 1 mV rms of noise, Vos is the slicer offset and g the trim sign. In
 calibration v_p equals Vref. A strobe rising edge leaving its pad at t_pad
 gives a clk rise at t_pad minus the transmit latency plus the measured
 strobe time at the code in force when the edge left. clk4 rises a measured
-delay after clk rises f, f + 4, f + 8 and so on after the divider reset,
-and the nibble copied after clk rise k holds the decisions of rises k - 4
-to k - 1. The shift registers change a measured clock-to-output time after
-their edge, and a copy is flagged when a change falls inside the output
-register's capture window. The divider run measures that window on a replay
-of the real clk4 rise, by bisection on a 10 ps grid, so its edges are known
-to 10 ps.
+delay after clk rises f, f + 4, f + 8 and so on after the divider reset, and
+the nibble copied after clk rise k holds the decisions of rises k - 4 to
+k - 1. The shift registers change a measured clock-to-output time after
+their edge. The output register takes them as they stand at the end of its
+capture window, the measured hold time after the clk4 rise (a negative hold
+ends it before the rise), and a copy is flagged when a change falls inside
+the window. The divider counts at the clk rise itself. The divider run
+measures that window on a replay of the real clk4 rise, by bisection on a 10
+ps grid, so its edges are known to 10 ps.
 
 The statistical eye treats the cursors other than the main one as
 independent equiprobable bits. The distribution of their sum is the
