@@ -630,11 +630,13 @@ def train(params, params_path, workdir, for_lane):
     return result
 
 
-def model_stage(run, workdir, for_lane):
-    """Block runs, parameters, training and idle exit on the model."""
-    from alnstrobe import model_blocks, model_params
+def model_stage(run, workdir, for_lane, figures):
+    """Block runs, parameters, training and idle exit on the model. The
+    block runs' own figures go into `figures`."""
+    from alnstrobe import model_params
 
-    params = model_params.ModelParams.from_dict(model_blocks.extract(run, workdir / "blocks"))
+    params = model_params.ModelParams.from_dict(
+        model_blocks.extract(run, workdir / "blocks", figures=figures))
     params_path = workdir / "model_params.json"
     model_params.save(params, params_path)
     result = train(params, params_path, workdir / "training", for_lane)
@@ -748,6 +750,9 @@ def lane_stage(run, workdir, params, result):
     return figures, disagreement
 
 
+WAKE_FIGURES = ("bias_wake_ns", "bias_wake_measured")
+
+
 def print_figures(figures):
     for name, value in figures.items():
         if isinstance(value, (int, np.integer)):
@@ -763,7 +768,19 @@ def main():
     args = parser.parse_args()
     run = bench.environment(args.bench)
 
-    params, result = model_stage(run, run.workdir, args.bench == "lane")
+    block_figures = {}
+    try:
+        params, result = model_stage(run, run.workdir, args.bench == "lane", block_figures)
+    except model_blocks.BiasWakeError as error:
+        # The wake budget fails on the bias wake alone, so the block runs,
+        # training and the lane stop there. The bench still exits 0, and the
+        # rows that read the figures it could not print get none.
+        print_figures({name: block_figures[name] for name in WAKE_FIGURES})
+        print_figures({"cpu_min": bench.cpu_minutes()})
+        print(f"{args.bench}: {error}; the other block runs, training"
+              f"{' and the lane' if args.bench == 'lane' else ''} were not run", file=sys.stderr)
+        return
+    print_figures({name: block_figures[name] for name in WAKE_FIGURES})
     print_figures(training_figures(result))
     if result["status"] != 0:
         print_figures({"cpu_min": bench.cpu_minutes()})

@@ -712,10 +712,12 @@ benches at the three corners, ``make idle`` the idle run at slow, and
    * - Bench
      - What it runs
    * - model
-     - the model's block runs at the corner (pulse responses, strobe time per
-       code, Vref per code, slicer offset and trim, bias wake and divider),
-       training of the RTL on the model under cocotb, idle exit, the
-       statistical eye and the budgets
+     - the model's block runs at the corner (bias wake first, then pulse
+       responses, strobe time per code, Vref per code, slicer offset and
+       trim, and divider), training of the RTL on the model under cocotb,
+       idle exit, the statistical eye and the budgets; the bias wake is a
+       project row (bias_wake, at most 64 ns, the plan's eight word clocks),
+       and the bench stops after it when it is exceeded
    * - lane
      - the model bench's steps, then the whole transistor lane on the
        trained codes, trims and slip, PRBS7 through pads and channel with
@@ -728,8 +730,8 @@ benches at the three corners, ``make idle`` the idle run at slow, and
        alone, which also hold whole cells against load pins; ten mismatch
        samples at typical
    * - vref
-     - Vref and its output resistance at each of the 64 codes, loaded by 16
-       slicers; ten mismatch samples at typical
+     - Vref and its output resistance at each of the 64 codes, loaded by the
+       16 slicers as eight load pins; ten mismatch samples at typical
    * - channel
      - insertion loss and pad capacitance
    * - logic

@@ -470,6 +470,35 @@ and 1.7 ps (fast) of the whole trees, and the runs took 17% and 11% less
 CPU time. The operating point of the victim's tree changed with it at fast:
 its pad now starts low instead of high, before any word is sent.
 
+4.25 Bias wake past its allowance
+----------------------------------
+
+The model's wake run timed the bias wake after a park release within its
+own 36 ns, and raised an error where it found too few edges or a delay
+still moving at its end. A release too weak for the wake budget therefore
+stopped the model bench with an error instead of failing a row, and a
+planted fault must fail a row. The wake run now takes a second run to 80 ns
+when the first cannot time the wake, and where that cannot either, it gives
+the time to its end (78 ns) as a lower bound. It runs first among the block
+runs, and when the wake exceeds the plan's allowance of eight word clocks
+(64 ns), the model and lane benches print the wake and stop, because
+training and the lane would only spend CPU time on a slice that misses its
+wake budget, and the rows that read the figures they no longer print get
+none. The project row bias_wake holds the wake within 64 ns at every
+corner. Its fault, strobe_bias_parked, wires the park pull-down of the
+amplifier output to the n bias line: park then discharges iref and its 10
+pF, and on release only the 50 uA reference recharges them. In a 150 ns
+wake run at fast the first output edge after the release came 99 ns late,
+and in the fault's runs (signoff run, three corners, one at a time) the row
+read at least 78 ns at every corner, after 2.1 to 2.6 CPU minutes a corner.
+
+Taking the healthy wake run at fast to 150 ns showed that the 36 ns run's
+reference, the mean of its last four edges, is still drifting: the delay
+starts 5.5 ps short of its settled value and is within 2 ps after about 38
+to 50 ns, where the 36 ns run reads 25.7 ns. The row and the WAKE register
+use the shorter figure; the gap is listed in signoff/pending
+(wake_reference).
+
 5. Logic
 ========
 

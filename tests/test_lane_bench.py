@@ -509,7 +509,10 @@ def stub_stages(monkeypatch, status=0, disagreement=None):
     monkeypatch.setattr(sys, "argv", ["lane.py", "--bench", "lane"])
     monkeypatch.setattr(lane.bench, "environment", lambda name: lane.bench.Run(
         "h", "n", Path("."), VDD, 50e-6, False))
-    monkeypatch.setattr(lane, "model_stage", lambda run, workdir, for_lane: (None, result))
+    def model_stage(run, workdir, for_lane, figures):
+        figures.update({"bias_wake_ns": 25.7, "bias_wake_measured": 1})
+        return None, result
+    monkeypatch.setattr(lane, "model_stage", model_stage)
     monkeypatch.setattr(lane, "estimate_figures", lambda params, result, workdir: {"eye_width_ui": 0.8})
     monkeypatch.setattr(lane, "lane_stage", lambda run, workdir, params, result: (
         {"errors": 0, "bits": 128}, disagreement))
@@ -529,6 +532,31 @@ def test_disagreement_fails_the_bench_after_its_figures(monkeypatch, capsys):
     with pytest.raises(SystemExit, match="disagree"):
         lane.main()
     assert "errors = 0" in capsys.readouterr().out
+
+
+def test_bench_prints_the_bias_wake(monkeypatch, capsys):
+    stub_stages(monkeypatch)
+    lane.main()
+    out = capsys.readouterr().out
+    assert "bias_wake_ns = 25.7" in out and "bias_wake_measured = 1" in out
+
+
+@pytest.mark.parametrize("bench_name", ["model", "lane"])
+def test_slow_bias_wake_stops_after_the_wake_figures(monkeypatch, capsys, bench_name):
+    stub_stages(monkeypatch)
+    monkeypatch.setattr(sys, "argv", ["lane.py", "--bench", bench_name])
+
+    def slow_wake(run, workdir, for_lane, figures):
+        figures.update({"bias_wake_ns": 78.0, "bias_wake_measured": 0})
+        raise lane.model_blocks.BiasWakeError(78e-9, False)
+    monkeypatch.setattr(lane, "model_stage", slow_wake)
+    monkeypatch.setattr(lane, "estimate_figures", lambda *args: pytest.fail("estimate ran"))
+    monkeypatch.setattr(lane, "lane_stage", lambda *args: pytest.fail("lane ran"))
+    lane.main()
+    captured = capsys.readouterr()
+    assert "bias_wake_ns = 78" in captured.out and "bias_wake_measured = 0" in captured.out
+    assert "cpu_min = " in captured.out and "training_status" not in captured.out
+    assert "at least 78.0 ns" in captured.err
 
 
 def test_failed_training_fails_the_bench(monkeypatch):

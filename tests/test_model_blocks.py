@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import importlib.util
+import re
 import sys
 from pathlib import Path
 
@@ -441,6 +442,82 @@ def test_wake_without_edges_fails():
     t = np.arange(0, 20e-9, STEP)
     with pytest.raises(mb.BlockError):
         mb.wake_time(t, np.sin(t * 2e9 * np.pi), np.zeros_like(t), VDD, mb.WAKE_RELEASE)
+
+
+def fake_wake_runs(monkeypatch, tmp_path, waves_by_stop):
+    """run_wake on stand-in runs: the waves of each deck come from its stop
+    time, and a stop with no waves leaves no output edge."""
+    stops = []
+
+    def ngspice(deck, name):
+        text = Path(deck).read_text()
+        stops.append(float(re.search(r"^tran 5p (\S+)", text, re.M).group(1)))
+
+    def read(data, names):
+        waves = waves_by_stop.get(round(stops[-1] * 1e9))
+        if waves is None:
+            t = np.arange(0, stops[-1], STEP)
+            waves = (t, np.sin(t * 1e9 * np.pi), np.zeros_like(t))
+        t, strobe, out = waves
+        return {"time": t, "v(inp)": strobe / 2, "v(inn)": -strobe / 2, "v(out)": out}
+
+    monkeypatch.setattr(mb.bench, "ngspice", ngspice)
+    monkeypatch.setattr(mb, "read_wrdata", read)
+    run = mb.bench.Run("header.spice", "cells.spice", tmp_path, VDD, 50e-6, False)
+    return run, stops
+
+
+def test_wake_timed_in_the_first_run(monkeypatch, tmp_path):
+    delays = 0.05e-9 + 30e-12 * np.exp(-np.arange(16) / 2.0)
+    t, strobe, out, _ = wake_waves(delays)
+    run, stops = fake_wake_runs(monkeypatch, tmp_path, {36: (t, strobe, out)})
+    wake, settled, measured = mb.run_wake(run, tmp_path)
+    assert measured and stops == [mb.WAKE_STOP]
+    assert (wake, settled) == mb.wake_time(t, strobe, out, VDD, mb.WAKE_RELEASE)
+
+
+def test_wake_timed_in_the_longer_run(monkeypatch, tmp_path):
+    delays = 0.05e-9 + 30e-12 * np.exp(-np.arange(36) / 8.0)
+    t, strobe, out, _ = wake_waves(delays)
+    run, stops = fake_wake_runs(monkeypatch, tmp_path, {80: (t, strobe, out)})
+    wake, _, measured = mb.run_wake(run, tmp_path)
+    assert measured and stops == [mb.WAKE_STOP, mb.WAKE_LONG_STOP]
+    assert wake == mb.wake_time(t, strobe, out, VDD, mb.WAKE_RELEASE)[0]
+    assert wake > 20e-9
+
+
+def test_wake_beyond_the_longer_run_is_a_lower_bound(monkeypatch, tmp_path):
+    run, stops = fake_wake_runs(monkeypatch, tmp_path, {})
+    wake, settled, measured = mb.run_wake(run, tmp_path)
+    assert not measured and np.isnan(settled)
+    assert wake == pytest.approx(mb.WAKE_LONG_STOP - mb.WAKE_RELEASE)
+    assert wake > mb.BIAS_WAKE_ALLOWANCE
+
+
+def test_slow_bias_wake_stops_the_block_runs_first(monkeypatch, tmp_path):
+    monkeypatch.setattr(mb, "run_wake", lambda run, workdir: (78e-9, float("nan"), False))
+    monkeypatch.setattr(mb, "transmit_deck", lambda *args, **kwargs: pytest.fail("pulse run"))
+    run = mb.bench.Run("header.spice", "cells.spice", tmp_path, VDD, 50e-6, False)
+    figures = {}
+    with pytest.raises(mb.BiasWakeError, match="at least 78.0 ns"):
+        mb.extract(run, tmp_path, figures=figures)
+    assert figures == {"bias_wake_ns": pytest.approx(78.0), "bias_wake_measured": 0}
+
+
+def test_bias_wake_within_its_allowance_goes_on(monkeypatch, tmp_path):
+    monkeypatch.setattr(mb, "run_wake", lambda run, workdir: (25e-9, 1.4e-9, True))
+
+    class PulseRun(Exception):
+        pass
+
+    def pulse(*args, **kwargs):
+        raise PulseRun
+    monkeypatch.setattr(mb, "transmit_deck", pulse)
+    run = mb.bench.Run("header.spice", "cells.spice", tmp_path, VDD, 50e-6, False)
+    figures = {}
+    with pytest.raises(PulseRun):
+        mb.extract(run, tmp_path, figures=figures)
+    assert figures == {"bias_wake_ns": pytest.approx(25.0), "bias_wake_measured": 1}
 
 
 # ---------------------------------------------------------------------------

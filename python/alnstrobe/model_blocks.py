@@ -72,6 +72,8 @@ WAKE_CODE = 63
 WAKE_RELEASE = 2e-9
 WAKE_PERIOD = 2e-9
 WAKE_STOP = 36e-9
+WAKE_LONG_STOP = 80e-9          # second run when the first cannot time the wake
+BIAS_WAKE_ALLOWANCE = 64e-9     # plan section 5, eight word clocks
 WAKE_SETTLED = 4                # last edges that give the settled delay
 DIVIDER_RELEASE = 0.3e-9
 DIVIDER_STOP = 10e-9
@@ -93,6 +95,17 @@ CHECK_CODES = (16, 48)
 CHECK_STOP = 16e-9              # frame time
 PAIR_WINDOW = 0.4e-9
 STROBE_DRIFT_LIMIT = 2e-12      # reduced strobe sweeps only
+
+
+class BiasWakeError(RuntimeError):
+    """The strobe path wakes later than its allowance after a park release."""
+
+    def __init__(self, wake_s, measured):
+        self.wake_s = wake_s
+        self.measured = measured
+        bound = "" if measured else "at least "
+        super().__init__(f"strobe bias wake {bound}{wake_s * 1e9:.1f} ns, against an allowance "
+                         f"of {BIAS_WAKE_ALLOWANCE * 1e9:.0f} ns")
 
 
 class BlockError(ValueError):
@@ -910,14 +923,29 @@ def divider_start(t, clk, clk4, vdd, release):
     return count, delay
 
 
-def run_wake(run, workdir):
-    data = workdir / "wake.dat"
-    deck = workdir / "wake.sp"
-    deck.write_text(wake_deck(run, data.name))
-    bench.ngspice(deck, "model_blocks")
-    wave = read_wrdata(data, ["v(inp)", "v(inn)", "v(out)"])
-    return wake_time(wave["time"], wave["v(inp)"] - wave["v(inn)"], wave["v(out)"],
-                     run.vdd, WAKE_RELEASE)
+def run_wake(run, workdir, stops=(WAKE_STOP, WAKE_LONG_STOP)):
+    """Bias wake after a park release: (wake, settled delay, measured).
+
+    A run too short to time the wake (too few edges after the release, or
+    a delay still moving at its end) is followed by a longer one. Where the
+    longest run cannot time it either, the wake is given as the time from
+    the release to that run's end, a lower bound, with measured False and
+    no settled delay.
+    """
+    for index, stop in enumerate(stops):
+        name = "wake" if index == 0 else f"wake_{index}"
+        data = workdir / f"{name}.dat"
+        deck = workdir / f"{name}.sp"
+        deck.write_text(wake_deck(run, data.name, stop=stop))
+        bench.ngspice(deck, "model_blocks")
+        wave = read_wrdata(data, ["v(inp)", "v(inn)", "v(out)"])
+        try:
+            wake, settled = wake_time(wave["time"], wave["v(inp)"] - wave["v(inn)"],
+                                      wave["v(out)"], run.vdd, WAKE_RELEASE)
+        except BlockError:
+            continue
+        return wake, settled, True
+    return stops[-1] - WAKE_RELEASE, float("nan"), False
 
 
 def shift_delay(t, clk, shifts, vdd, release):
@@ -1169,6 +1197,14 @@ def extract(run, workdir, cpu=None, figures=None, strobe_codes=None, strobe_chec
     cpu = {} if cpu is None else cpu
     figures = {} if figures is None else figures
 
+    # The bias wake runs first: a slice that cannot wake within its
+    # allowance fails its wake budget, and the costly runs are skipped.
+    wake, settled, measured = timed("wake", cpu, lambda: run_wake(run, workdir))
+    figures["bias_wake_ns"] = wake * 1e9
+    figures["bias_wake_measured"] = int(measured)
+    if wake > BIAS_WAKE_ALLOWANCE:
+        raise BiasWakeError(wake, measured)
+
     # transmit, channel and pads
     def pulses():
         deck = workdir / "pulse.sp"
@@ -1207,10 +1243,8 @@ def extract(run, workdir, cpu=None, figures=None, strobe_codes=None, strobe_chec
     slicer, slicer_figures = timed("slicer", cpu, lambda: run_slicer(run, workdir, vref_v[VREF_MID]))
     figures.update(slicer_figures)
 
-    wake, settled = timed("wake", cpu, lambda: run_wake(run, workdir))
     first_clk4, clk4_delay, shift, (copy_setup, copy_hold) = timed(
         "divider", cpu, lambda: run_divider(run, workdir))
-    figures["wake_ns"] = wake * 1e9
     figures["wake_delay_mod_period_ps"] = settled * 1e12
     figures["clk4_delay_ps"] = clk4_delay * 1e12
     figures["shift_delay_ps"] = shift[0] * 1e12
@@ -1279,7 +1313,7 @@ def main():
             for code, (rise, fall) in differences.items():
                 figures[f"check_rise_{code}_ps"] = rise * 1e12
                 figures[f"check_fall_{code}_ps"] = fall * 1e12
-    except (BlockError, WaveformError, strobe_path.StrobePathError) as error:
+    except (BlockError, BiasWakeError, WaveformError, strobe_path.StrobePathError) as error:
         sys.exit(f"model_blocks: {error}")
 
     corner = params["corner"]
