@@ -634,7 +634,7 @@ its model has no corner dependence.
 ===================
 
 The specification's rows, as measured by ``signoff run`` in the CI run of
-commit 579e2c7, are tabled in section 2 of the README. On the codes that
+commit e6865a6, are tabled in section 2 of the README. On the codes that
 training found at each corner, the transistor lane compared 135, 130 and 134
 PRBS7 bits after the deserializers at typical, slow and fast with no error.
 Setup and hold margins at the slicer input were 230.1 and 223.3 ps at

@@ -233,8 +233,10 @@ stands in signoff/pending.
      - High
      - Load pins, measured budgets per bench, 200 CPU minutes in all.
      - The cpu_min figure of each command bench, summed in the README:
-       about 184 CPU minutes in the CI run of commit 579e2c7. The budgets
-       of single runs are still missed and listed in signoff/pending.
+       about 184 and 186 CPU minutes in the CI runs of commits 579e2c7 and
+       b08d175, and about 211 in that of e6865a6, which added a fault; the
+       same decks print up to 14% more CPU time from one run to the next.
+       The whole-run and single-run budgets stay in signoff/pending.
    * - R24
      - The plan still held one postamble word, an adjacent-code check after
        calibration and word lock without a window.

@@ -36,7 +36,7 @@ The levels above the leaf blocks (serializer tree, transmit pin, load pins, lane
 
 ## 2. Results
 
-The table gives the specification's rows, and the project's own rows, as measured by `signoff run` in `bash .ci/run` on a clean clone of commit 579e2c7 with ../shared beside it, on 2026-12-21 (40 minutes on 8 cores). That run ended SIGNOFF OPEN: every row that failed is listed in signoff/pending, and the planted logic fault was caught. Transistor figures come from the schematic with estimated wire loads. Model figures come from the Python model, built at each corner from that corner's transistor block runs.
+The table gives the specification's rows, and the project's own rows, as measured by `signoff run` in `bash .ci/run` on a clean clone of commit e6865a6 with ../shared beside it, on 2026-12-21 (43 minutes on 8 cores). That run ended SIGNOFF OPEN: every row that failed is listed in signoff/pending, and both planted faults (one in the logic, one in rx_strobe aimed at the model bench) were caught. Transistor figures come from the schematic with estimated wire loads. Model figures come from the Python model, built at each corner from that corner's transistor block runs.
 
 | Row | Limit | typical | slow | fast | From | Status |
 |---|---|---|---|---|---|---|
@@ -53,6 +53,7 @@ The table gives the specification's rows, and the project's own rows, as measure
 | lane transistors, goal | at most 3,000 | 2,068 | 2,068 | 2,068 | netlist | met |
 | trained delay code, Vref code, latency (bits) | | 19, 32, 7 | 29, 32, 10 | 38, 32, 6 | model | reported |
 | wake after idle (word clocks) | at most 32 | 16 | 15 | 18 | model | met |
+| bias wake after a park release (ns), project row | at most 64 | 14.5 | 11.8 | 25.7 | schematic block run of the model | met; its planted fault reads at least 78 |
 | eye width at 1e-12, estimate (UI) | stretch, at least 0.3 | 0.889 | 0.876 | 0.903 | model | met (stretch) |
 | strobe delay monotonic | yes | yes | yes | yes | schematic | met; 10 of 10 mismatch samples monotonic |
 | strobe delay span (ps) | at least 550 | 1145.7 | 1292.6 | 1056.1 | schematic | met |
@@ -88,20 +89,23 @@ Other targets: `make blocks` runs the block benches that hold no specification r
 
 ## 4. Verification and run time
 
-CI runs `signoff run` on signoff/alnstrobe.toml, which runs the benches below at the typical, slow and fast corners, the mismatch samples at typical, and the planted fault. The CPU minutes are those that each command bench printed in the run of section 2, on a machine running eight benches at a time. The ngspice deck benches print none, so the vref and channel figures are the wall time of each run in that CI, which on a single-threaded run bounds its CPU time from above. The whole run took 40 minutes on 8 cores and about 184 CPU minutes, within the plan's 200. The same benches printed up to 15% more or less CPU time from one CI run to the next on this machine (delay_line 5.3 to 5.4 a corner in the run before, 5.7 to 6.3 in this one), so the margin of about 8% is not large.
+CI runs `signoff run` on signoff/alnstrobe.toml, which runs the benches below at the typical, slow and fast corners, the mismatch samples at typical, and the two planted faults. The CPU minutes are those that each command bench printed in the run of section 2, on a machine running eight benches at a time. The ngspice deck benches print none, so the vref and channel figures are the wall time of each run in that CI, which on a single-threaded run bounds its CPU time from above. That run took 43 minutes on 8 cores and about 211 CPU minutes, over the plan's 200.
 
 | Bench | Runs | CPU minutes |
 |---|---|---|
-| lane | model bench steps, then the transistor lane (2,068 transistors, about 96 ns) | 30.8, 26.7 and 34.1 a corner (typical, slow, fast), 91.6 in all |
-| model | block runs, training of the RTL on the model, idle exit, statistical eye | 10.9, 10.7 and 11.0 a corner, 32.6 in all |
-| delay_line | strobe sweep from nine static runs and two checks, warmed run, load pins against whole cells on the clock buffer | 6.3, 6.1 and 5.7 a corner, 2.9 to 3.5 a sample, 50.3 in all |
-| vref | Vref and its output resistance at every code, the 16 slicers as eight load pins | 18 to 29 s a run by wall time, 4.9 for 13 runs |
+| lane | model bench steps, then the transistor lane (2,068 transistors, about 96 ns) | 36.0, 29.7 and 39.0 a corner (typical, slow, fast), 104.6 in all |
+| model | bias wake, block runs, training of the RTL on the model, idle exit, statistical eye | 11.4, 11.1 and 11.4 a corner, 33.9 in all |
+| delay_line | strobe sweep from nine static runs and two checks, warmed run, load pins against whole cells on the clock buffer | 6.4, 5.9 and 6.0 a corner, 3.0 to 4.0 a sample, 52.8 in all |
+| vref | Vref and its output resistance at every code, the 16 slicers as eight load pins | 21 to 30 s a run by wall time, 5.4 for 13 runs |
 | channel | loss and pad capacitance | about 1 s a corner by wall time |
-| logic | cocotb bench on the model and Icarus reset test | 2.2, once |
-| fault logic_delay_jump | logic bench on a patched copy | about 2.6 (154 s by wall time) |
-| total | | about 184 |
+| logic | cocotb bench on the model and Icarus reset test | 3.1, once |
+| fault logic_delay_jump | logic bench on a patched copy | about 3.4 (205 s by wall time) |
+| fault strobe_bias_parked | bias wake runs of the model bench at three corners on a patched copy | 2.4, 2.6 and 2.4, 7.4 in all |
+| total | | about 211 |
 
-The lane is the costliest run, and its cost is device evaluation: about 23 ms an iteration on an idle machine over 43,000 to 64,000 iterations, and 91% of a 30 ns run's time went to loading the matrix (design notes, sections 4.20 and 4.24). In the run of section 2 its transient took 16 to 23 minutes a corner by wall time and the model's block runs and training about 11 more, against the plan's 20 for the whole lane bench, and the model bench takes about 11 against 6; those budgets of plan section 5 stay in signoff/pending. The deserializer's kit flip-flops (512 of the lane's 2,068 transistors) are the next place to save.
+The same benches print different CPU times from one run to the next on this machine. Two clean-clone CI runs of the commits before the bias wake row and its fault, with the same lane, printed about 184 CPU minutes (579e2c7, 37 minutes) and about 186 (b08d175, 42 minutes, with other runs of mine beside it); the lane alone printed 91.6, 95.5 and, in the run above, 104.6 for identical decks, time points and iterations. The whole-CI budget is therefore met in some runs and missed in others, and it stays in signoff/pending.
+
+The lane is the costliest run, and its cost is device evaluation: about 23 ms an iteration on an idle machine over 43,000 to 64,000 iterations, and 91% of a 30 ns run's time went to loading the matrix (design notes, sections 4.20 and 4.24). In the run of section 2 its transient took about 19 to 27 minutes a corner by wall time and the model's block runs and training about 11 to 12 more, against the plan's 20 for the whole lane bench, and the model bench takes about 11 against 6; those budgets of plan section 5 stay in signoff/pending. The deserializer's kit flip-flops (512 of the lane's 2,068 transistors) are the next place to save.
 
 ## 5. Layout of the repository
 
