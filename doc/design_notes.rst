@@ -451,16 +451,24 @@ the default one a 10 mV step moved by up to 0.07% of the supply (note 6.2).
 Thirteen runs (three corners and ten samples) took 5.6 CPU minutes
 together in ``signoff sim`` with five at a time.
 
+The model's Vref run, which the model and lane benches make at every
+corner, now takes the same eight load pins in place of its 16 whole
+slicers, whose data inputs sat at 60% of the supply. Its levels moved by at
+most 0.65 uV at typical (a whole model bench run) and 31 uV at slow (the
+Vref run alone), against steps of about 10.6 mV, and the run took 10 CPU
+seconds at slow instead of 47.
+
 4.24 Strobe transmitter in the lane
 -----------------------------------
 
 The strobe's transmit words are fixed, so the six latch-muxes of the first
 two ranks of each strobe tree only hold, and their 480 transistors were
 about a fifth of the lane's device evaluation. The lane now keeps the last
-rank of each strobe tree with its predriver, driver and pad, and drives
-each last rank's even and odd inputs from the bench, 0.75 ns after the c1
-rise before the one that sends them. The tree load is split into its held
-ranks (tx_tree_held) and its last rank (tx_tree_last), so that one
+rank of each strobe tree with its predriver, driver and pad (tx_last_rank,
+a level that the model's pulse run now shares instead of its own lines), and
+drives each last rank's even and odd inputs from the bench, 0.75 ns after
+the c1 rise before the one that sends them. The tree load is split into its
+held ranks (tx_tree_held) and its last rank (tx_tree_last), so that one
 held-rank instance with m = 9 loads c2 and c4 for the seven other trees and
 both strobe trees, and one last-rank instance with m = 7 loads c1. The lane
 deck fell from 2,556 to 2,068 transistors. In 12 ns runs of the lane deck

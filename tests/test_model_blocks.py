@@ -108,10 +108,8 @@ def test_pulse_deck_strobe_pins_keep_their_data_and_clock_loads(tmp_path):
     reduced = mb.transmit_deck(run, "pulse", mb.T0 + mb.PULSE_STOP, strobe_trees=False)
     assert "xtxsp " in full and "xtxsn " in full
     assert "xtxsp " not in reduced and "xtxsn " not in reduced and "vsp0 " not in reduced
-    assert "xsplast vdd 0 sp_c1t sp_c1c sp_serial vdd 0 tx_latch_mux" in reduced
-    assert "xsnlast 0 vdd sn_c1t sn_c1c sn_serial vdd 0 tx_latch_mux" in reduced
-    assert "xspdrv sp_gatep sp_gaten spad_p " in reduced
-    assert "xsndrv sn_gatep sn_gaten spad_n " in reduced
+    assert "xsplast vdd 0 c1t c1c spad_p vdd 0 tx_last_rank" in reduced
+    assert "xsnlast 0 vdd c1t c1c spad_n vdd 0 tx_last_rank" in reduced
     assert "xstrobe_held c2t c2c c4t c4c vdd 0 tx_tree_held m=2" in reduced
     assert "xtrees_held c2t c2c c4t c4c vdd 0 tx_tree_held m=7" in reduced
     assert "xtrees_last c1t c1c vdd 0 tx_tree_last m=7" in reduced

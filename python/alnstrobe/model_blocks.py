@@ -271,16 +271,7 @@ def strobe_last_rank():
     lines = ["", "* strobe pins, last rank of the trees only",
              "xstrobe_held c2t c2c c4t c4c vdd 0 tx_tree_held m=2"]
     for pin, (even, odd), pad in (("sp", ("vdd", "0"), "spad_p"), ("sn", ("0", "vdd"), "spad_n")):
-        lines += [f"xr{pin}1t c1t {pin}_c1t Rparasitic R=26.4",
-                  f"xr{pin}1c c1c {pin}_c1c Rparasitic R=26.4",
-                  f"c{pin}1tn c1t 0 30f",
-                  f"c{pin}1tf {pin}_c1t 0 30f",
-                  f"c{pin}1cn c1c 0 30f",
-                  f"c{pin}1cf {pin}_c1c 0 30f",
-                  f"x{pin}last {even} {odd} {pin}_c1t {pin}_c1c {pin}_serial vdd 0 tx_latch_mux",
-                  f"x{pin}pre {pin}_serial {pin}_gatep {pin}_gaten vdd 0 tx_predriver",
-                  f"x{pin}drv {pin}_gatep {pin}_gaten {pad} vdd 0 tx_driver",
-                  f"x{pin}esd {pad} vdd 0 pad_esd"]
+        lines.append(f"x{pin}last {even} {odd} c1t c1c {pad} vdd 0 tx_last_rank")
     return lines
 
 
@@ -354,6 +345,7 @@ def transmit_deck(run, title, stop, receive=(), saved=(), data="pulse.dat", stro
         f".include {LEVELS / 'tx_serializer.spice'}",
         f".include {LEVELS / 'tx_pin.spice'}",
         f".include {LEVELS / 'tx_tree_load.spice'}",
+        f".include {LEVELS / 'tx_last_rank.spice'}",
         f".include {CHANNEL / 'data_lines.spice'}",
         f".include {CHANNEL / 'strobe_pair.spice'}",
     ] + transmit_lines(run.vdd, words, receive, strobe_trees)
@@ -603,15 +595,12 @@ def vref_deck(run, data):
     lines += [
         "xvref code0 code1 code2 code3 code4 code5 vref vdd 0 rx_vref",
         "",
-        "* sixteen slicers on Vref, clocks low",
-        f"vdata data_src 0 {0.6 * vdd}",
-        "rdata data_src data 50",
+        "* sixteen slicers on Vref as the load pins of eight receive pins, clocks low",
+        f".include {LEVELS / 'rx_pin_load.spice'}",
         "vclk clk 0 0",
         "vcal cal 0 0",
-    ] + code_sources("trim", TRIM_MID, vdd)
-    for k in range(16):
-        lines.append(f"xs{k} data vref clk cal trim0 trim1 trim2 trim3 trim4 trim5 out{k} "
-                     f"vdd 0 rx_slicer")
+        "xloads vref clk clk clk cal vdd 0 rx_pin_load m=8",
+    ]
     lines += control(["v(codeval)", "v(vref)"], "dc vcodeval 0 63 1", data)
     return "\n".join(lines) + "\n"
 
@@ -1202,7 +1191,7 @@ def extract(run, workdir, cpu=None, figures=None, strobe_codes=None, strobe_chec
     wake, settled, measured = timed("wake", cpu, lambda: run_wake(run, workdir))
     figures["bias_wake_ns"] = wake * 1e9
     figures["bias_wake_measured"] = int(measured)
-    if wake > BIAS_WAKE_ALLOWANCE:
+    if not measured or wake > BIAS_WAKE_ALLOWANCE:
         raise BiasWakeError(wake, measured)
 
     # transmit, channel and pads

@@ -17,6 +17,7 @@
 
 .include rx_pin_load.spice
 .include tx_tree_load.spice
+.include tx_last_rank.spice
 
 .subckt lane c1 c2 c4
 + vd0 vd1 vd2 vd3 vd4 vd5 vd6 vd7
@@ -42,26 +43,8 @@ xtxv vd0 vd1 vd2 vd3 vd4 vd5 vd6 vd7 c1t c1c c2t c2c c4t c4c pad_tx vdd_pin vss 
 * its trees holds, and their 480 transistors would only load c2 and c4.
 * Those ranks are two more held-rank loads below, and the bench drives each
 * last rank's even and odd inputs where the second rank's outputs would step.
-XRSP1T  c1t  sp_c1t  Rparasitic R=26.4          $ 300 um route, Metal3 1 um wide, as in tx_serializer
-XRSP1C  c1c  sp_c1c  Rparasitic R=26.4          $ 300 um route, Metal3 1 um wide, as in tx_serializer
-XRSN1T  c1t  sn_c1t  Rparasitic R=26.4          $ 300 um route, Metal3 1 um wide, as in tx_serializer
-XRSN1C  c1c  sn_c1c  Rparasitic R=26.4          $ 300 um route, Metal3 1 um wide, as in tx_serializer
-CSP1TN  c1t    vss 30f                          $ wire load, half of 300 um at 0.2 fF/um
-CSP1TF  sp_c1t vss 30f                          $ wire load, half of 300 um at 0.2 fF/um
-CSP1CN  c1c    vss 30f                          $ wire load, half of 300 um at 0.2 fF/um
-CSP1CF  sp_c1c vss 30f                          $ wire load, half of 300 um at 0.2 fF/um
-CSN1TN  c1t    vss 30f                          $ wire load, half of 300 um at 0.2 fF/um
-CSN1TF  sn_c1t vss 30f                          $ wire load, half of 300 um at 0.2 fF/um
-CSN1CN  c1c    vss 30f                          $ wire load, half of 300 um at 0.2 fF/um
-CSN1CF  sn_c1c vss 30f                          $ wire load, half of 300 um at 0.2 fF/um
-xtxsplast sp_even sp_odd sp_c1t sp_c1c sp_serial vdd_shared vss tx_latch_mux
-xtxsppre  sp_serial sp_gatep sp_gaten vdd_shared vss tx_predriver
-xtxspdrv  sp_gatep sp_gaten spad_p vdd_shared vss tx_driver
-xtxspesd  spad_p vdd_shared vss pad_esd
-xtxsnlast sn_even sn_odd sn_c1t sn_c1c sn_serial vdd_shared vss tx_latch_mux
-xtxsnpre  sn_serial sn_gatep sn_gaten vdd_shared vss tx_predriver
-xtxsndrv  sn_gatep sn_gaten spad_n vdd_shared vss tx_driver
-xtxsnesd  spad_n vdd_shared vss pad_esd
+xtxsp sp_even sp_odd c1t c1c spad_p vdd_shared vss tx_last_rank
+xtxsn sn_even sn_odd c1t c1c spad_n vdd_shared vss tx_last_rank
 
 * seven other trees on the clock buffer, and the strobe trees' first two ranks
 xtrees_held c2t c2c c4t c4c vdd_other vss tx_tree_held m=9
