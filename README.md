@@ -36,7 +36,7 @@ The levels above the leaf blocks (serializer tree, transmit pin, load pins, lane
 
 ## 2. Results
 
-The table gives the specification's rows, and the project's own rows, as measured by `signoff run` in `bash .ci/run` on a clean clone of commit e6865a6 with ../shared beside it, on 2026-12-21 (43 minutes on 8 cores). That run ended SIGNOFF OPEN: every row that failed is listed in signoff/pending, and both planted faults (one in the logic, one in rx_strobe aimed at the model bench) were caught. Transistor figures come from the schematic with estimated wire loads. Model figures come from the Python model, built at each corner from that corner's transistor block runs.
+The table gives the specification's rows, and the project's own rows, as measured by `signoff run` in `bash .ci/run` on a clean clone of commit e6865a6 with ../shared beside it, on 2026-12-21 (43 minutes on 8 cores). That run ended SIGNOFF OPEN: every row that failed is listed in signoff/pending, and both planted faults (one in the logic, one in rx_strobe aimed at the model bench) were caught. The commits after it move the strobe pins' last rank into one level that the lane and the model's pulse run share (the same circuit, identical pulse and strobe figures in a model bench run at typical), put the eight load pins of the vref bench into the model's Vref run (Vref levels within 0.65 uV at typical) and change documents; the table is not rerun for them. Transistor figures come from the schematic with estimated wire loads. Model figures come from the Python model, built at each corner from that corner's transistor block runs.
 
 | Row | Limit | typical | slow | fast | From | Status |
 |---|---|---|---|---|---|---|
