@@ -121,7 +121,7 @@ def deck(run, strobe_spans, gate_edges, park_edges, park_high, stop, data):
         f"vvref vref_source 0 {0.5 * vdd}",
         "rvref vref_source vref 1k",
         f".include {strobe_path.PIN_LOAD}",
-        "xpins vref clk clkb clk4 0 vdd 0 rx_pin_load m=8",
+        "xpins vref clk clkb clk4 0 park vdd 0 rx_pin_load m=8",
         "",
         ".control",
         "set num_threads=1",

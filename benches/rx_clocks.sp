@@ -59,22 +59,22 @@ XBUFFER strobe gate reset clk clkb clk4 vdd_buffer 0 rx_clock_buffer
 * Lane loads
 * ---------------------------------------------------------------------------
 * slicers, 8 on clk and 8 on clkb, trim code 32
-XSLICE0  pad vref clk  0 0 0 0 0 0 vdd slice0  vdd 0 rx_slicer
-XSLICE1  pad vref clk  0 0 0 0 0 0 vdd slice1  vdd 0 rx_slicer
-XSLICE2  pad vref clk  0 0 0 0 0 0 vdd slice2  vdd 0 rx_slicer
-XSLICE3  pad vref clk  0 0 0 0 0 0 vdd slice3  vdd 0 rx_slicer
-XSLICE4  pad vref clk  0 0 0 0 0 0 vdd slice4  vdd 0 rx_slicer
-XSLICE5  pad vref clk  0 0 0 0 0 0 vdd slice5  vdd 0 rx_slicer
-XSLICE6  pad vref clk  0 0 0 0 0 0 vdd slice6  vdd 0 rx_slicer
-XSLICE7  pad vref clk  0 0 0 0 0 0 vdd slice7  vdd 0 rx_slicer
-XSLICE8  pad vref clkb 0 0 0 0 0 0 vdd slice8  vdd 0 rx_slicer
-XSLICE9  pad vref clkb 0 0 0 0 0 0 vdd slice9  vdd 0 rx_slicer
-XSLICE10 pad vref clkb 0 0 0 0 0 0 vdd slice10 vdd 0 rx_slicer
-XSLICE11 pad vref clkb 0 0 0 0 0 0 vdd slice11 vdd 0 rx_slicer
-XSLICE12 pad vref clkb 0 0 0 0 0 0 vdd slice12 vdd 0 rx_slicer
-XSLICE13 pad vref clkb 0 0 0 0 0 0 vdd slice13 vdd 0 rx_slicer
-XSLICE14 pad vref clkb 0 0 0 0 0 0 vdd slice14 vdd 0 rx_slicer
-XSLICE15 pad vref clkb 0 0 0 0 0 0 vdd slice15 vdd 0 rx_slicer
+XSLICE0  pad vref clk  0 0 0 0 0 0 0 vdd slice0  vdd 0 rx_slicer
+XSLICE1  pad vref clk  0 0 0 0 0 0 0 vdd slice1  vdd 0 rx_slicer
+XSLICE2  pad vref clk  0 0 0 0 0 0 0 vdd slice2  vdd 0 rx_slicer
+XSLICE3  pad vref clk  0 0 0 0 0 0 0 vdd slice3  vdd 0 rx_slicer
+XSLICE4  pad vref clk  0 0 0 0 0 0 0 vdd slice4  vdd 0 rx_slicer
+XSLICE5  pad vref clk  0 0 0 0 0 0 0 vdd slice5  vdd 0 rx_slicer
+XSLICE6  pad vref clk  0 0 0 0 0 0 0 vdd slice6  vdd 0 rx_slicer
+XSLICE7  pad vref clk  0 0 0 0 0 0 0 vdd slice7  vdd 0 rx_slicer
+XSLICE8  pad vref clkb 0 0 0 0 0 0 0 vdd slice8  vdd 0 rx_slicer
+XSLICE9  pad vref clkb 0 0 0 0 0 0 0 vdd slice9  vdd 0 rx_slicer
+XSLICE10 pad vref clkb 0 0 0 0 0 0 0 vdd slice10 vdd 0 rx_slicer
+XSLICE11 pad vref clkb 0 0 0 0 0 0 0 vdd slice11 vdd 0 rx_slicer
+XSLICE12 pad vref clkb 0 0 0 0 0 0 0 vdd slice12 vdd 0 rx_slicer
+XSLICE13 pad vref clkb 0 0 0 0 0 0 0 vdd slice13 vdd 0 rx_slicer
+XSLICE14 pad vref clkb 0 0 0 0 0 0 0 vdd slice14 vdd 0 rx_slicer
+XSLICE15 pad vref clkb 0 0 0 0 0 0 0 vdd slice15 vdd 0 rx_slicer
 
 * the two slicers whose deserializers take bench data keep a D-pin load
 XSLICELOAD0 spare0 0 slice0 vdd vdd 0 sg13g2_dfrbpq_1

@@ -21,6 +21,7 @@ slicer_resolve
 Vsupply  vdd       0         {vdd}
 Vmeter   vdd       vdd_slicer 0
 Vcal     cal       0         0
+Vpark    park      0         0
 Vtrim0   trim0     0         {bit0}
 Vtrim1   trim1     0         {bit1}
 Vtrim2   trim2     0         {bit2}
@@ -56,7 +57,7 @@ Vinput   data_node in        0
 * Slicer and its flip-flop
 * ---------------------------------------------------------------------------
 
-XDUT     in ref clk cal trim0 trim1 trim2 trim3 trim4 trim5 out vdd_slicer 0 rx_slicer
+XDUT     in ref clk cal park trim0 trim1 trim2 trim3 trim4 trim5 out vdd_slicer 0 rx_slicer
 XFF      capture capture_b clkb out vdd vdd 0 sg13g2_dfrbp_1
 
 .control

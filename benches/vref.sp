@@ -16,7 +16,7 @@ vref bench
 * the settle bench.
 VCLKL   clkl    0       0
 VCALL   call    0       0
-XLOADS  vref clkl clkl clkl call vdd vss rx_pin_load m=8
+XLOADS  vref clkl clkl clkl call vss vdd vss rx_pin_load m=8
 
 .control
 set num_threads=1

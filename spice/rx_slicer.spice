@@ -2,7 +2,7 @@
 * rx_slicer.spice    complementary StrongARM slicer with trim and latch
 * ---------------------------------------------------------------------------
 
-.subckt rx_slicer in ref clk cal trim0 trim1 trim2 trim3 trim4 trim5 out vdd vss
+.subckt rx_slicer in ref clk cal park trim0 trim1 trim2 trim3 trim4 trim5 out vdd vss
 
 * calibration switch
 XI1    calb cal vdd vss sg13g2_inv_1                                                                 $ static select
@@ -31,7 +31,7 @@ XMN5   ntail clk vss vss sg13_lv_nmos w=8u l=0.13u ng=8 ad=1.36p as=1.7p pd=10.7
 * Vref, where the nmos pair is nearly off, or neither drain would fall.
 XMP3   drain_in sense ptail vdd sg13_lv_pmos w=4u l=0.13u ng=4 ad=0.68p as=1.02p pd=5.36u ps=8.04u   $ gain at low and mid Vref
 XMP4   drain_ref ref_gate ptail vdd sg13_lv_pmos w=4u l=0.13u ng=4 ad=0.68p as=1.02p pd=5.36u ps=8.04u    $ matched to XMP3
-XMP5   ptail vss vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 ad=0.34p as=0.68p pd=2.68u ps=5.36u          $ limits pmos pair current, idle in reset
+XMP5   ptail park vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 ad=0.34p as=0.68p pd=2.68u ps=5.36u         $ limits pmos pair current, off in park
 XMN6   drain_in clk vss vss sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.68p as=1.02p pd=5.36u ps=8.04u       $ common-mode bleed
 XMN7   drain_ref clk vss vss sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.68p as=1.02p pd=5.36u ps=8.04u      $ common-mode bleed
 

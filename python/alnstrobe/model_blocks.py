@@ -300,8 +300,8 @@ def receive_pin_lines(vdd):
         "cvref vref 0 10p",
         "vcal cal 0 0",
     ] + code_sources("trim", TRIM_MID, vdd) + [
-        "xsr slicer_in vref sclk cal trim0 trim1 trim2 trim3 trim4 trim5 dr vdd 0 rx_slicer",
-        "xsf slicer_in vref sclkb cal trim0 trim1 trim2 trim3 trim4 trim5 df vdd 0 rx_slicer",
+        "xsr slicer_in vref sclk cal 0 trim0 trim1 trim2 trim3 trim4 trim5 dr vdd 0 rx_slicer",
+        "xsf slicer_in vref sclkb cal 0 trim0 trim1 trim2 trim3 trim4 trim5 df vdd 0 rx_slicer",
     ]
 
 
@@ -599,7 +599,7 @@ def vref_deck(run, data):
         f".include {LEVELS / 'rx_pin_load.spice'}",
         "vclk clk 0 0",
         "vcal cal 0 0",
-        "xloads vref clk clk clk cal vdd 0 rx_pin_load m=8",
+        "xloads vref clk clk clk cal 0 vdd 0 rx_pin_load m=8",
     ]
     lines += control(["v(codeval)", "v(vref)"], "dc vcodeval 0 63 1", data)
     return "\n".join(lines) + "\n"
@@ -657,7 +657,7 @@ def slicer_deck(run, vref, codes, bracket, steps, polarity):
         "cref ref 0 625f",
         f"vdata data_src 0 {vref}",
         "rdata data_src in 50",
-        "xdut in ref clk cal trim0 trim1 trim2 trim3 trim4 trim5 out vdd 0 rx_slicer",
+        "xdut in ref clk cal 0 trim0 trim1 trim2 trim3 trim4 trim5 out vdd 0 rx_slicer",
         "xload load out vdd 0 sg13g2_inv_1",
         "",
         ".control",

@@ -124,7 +124,7 @@ def pin_cells(pin):
     lines = []
     for side, (first, second) in (("r", ("clk", "clkb")), ("f", ("clkb", "clk"))):
         name = f"{side}{pin}"
-        lines.append(f"xslice{name} pad vref {first} 0 0 0 0 0 0 0 d{name} vdd 0 rx_slicer")
+        lines.append(f"xslice{name} pad vref {first} 0 0 0 0 0 0 0 0 d{name} vdd 0 rx_slicer")
         lines.append(f"xdeser{name} d{name} {first} {second} clk4 "
                      f"q{name}0 q{name}1 q{name}2 q{name}3 vdd 0 rx_deserializer")
     return lines
@@ -135,7 +135,7 @@ def pin_loads():
         raise StrobePathError(f"{PIN_LOAD} does not exist, so loads='pins' cannot run")
     return ["* lane loads, the victim pin's cells and seven load pins",
             f".include {PIN_LOAD}"] + pin_cells("0") + [
-            "xpins vref clk clkb clk4 0 vdd 0 rx_pin_load m=7"]
+            "xpins vref clk clkb clk4 0 0 vdd 0 rx_pin_load m=7"]
 
 
 def _loads(loads):

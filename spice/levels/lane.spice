@@ -115,11 +115,11 @@ xrxclk sdel gate reset clk clkb clk4 vdd_shared vss rx_clock_buffer
 xvref vcode0 vcode1 vcode2 vcode3 vcode4 vcode5 vref vdd_shared vss rx_vref
 
 * victim receiver
-xsr slicer_in vref_pin clk_pin cal_pin trimr0 trimr1 trimr2 trimr3 trimr4 trimr5 dr vdd_pin vss rx_slicer
-xsf slicer_in vref_pin clkb_pin cal_pin trimf0 trimf1 trimf2 trimf3 trimf4 trimf5 df vdd_pin vss rx_slicer
+xsr slicer_in vref_pin clk_pin cal_pin park trimr0 trimr1 trimr2 trimr3 trimr4 trimr5 dr vdd_pin vss rx_slicer
+xsf slicer_in vref_pin clkb_pin cal_pin park trimf0 trimf1 trimf2 trimf3 trimf4 trimf5 df vdd_pin vss rx_slicer
 xdr dr_in clk_pin clkb_pin clk4_pin qr0 qr1 qr2 qr3 vdd_pin vss rx_deserializer
 xdf df_in clkb_pin clk_pin clk4_pin qf0 qf1 qf2 qf3 vdd_pin vss rx_deserializer
 
 * seven other receivers
-xloads vref clk clkb clk4 cal vdd_other vss rx_pin_load m=7
+xloads vref clk clkb clk4 cal park vdd_other vss rx_pin_load m=7
 .ends lane

@@ -12,7 +12,7 @@
 * Rparasitic, because ngspice 45 does not pass an instance's m into the
 * Rparasitic subcircuit. Metal2 is 0.103 ohm/sq in the kit's technology LEF.
 
-.subckt rx_pin_load vref clk clkb clk4 cal vdd vss
+.subckt rx_pin_load vref clk clkb clk4 cal park vdd vss
 
 * ---------------------------------------------------------------------------
 * Routes of the pin
@@ -65,7 +65,7 @@ XMRN3   din_r   sense_r   ntail_r  vss  sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.68p 
 XMRN4   dref_r  gate_r    ntail_r  vss  sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.68p as=1.02p pd=5.36u ps=8.04u   $ ref side, kicks back on Vref
 XMRP3   din_r   sense_r   ptail_r  vdd  sg13_lv_pmos w=4u l=0.13u ng=4 ad=0.68p as=1.02p pd=5.36u ps=8.04u   $ in side, on with data low
 XMRP4   dref_r  gate_r    ptail_r  vdd  sg13_lv_pmos w=4u l=0.13u ng=4 ad=0.68p as=1.02p pd=5.36u ps=8.04u   $ ref side, kicks back on Vref
-XMRP5   ptail_r vss       vdd      vdd  sg13_lv_pmos w=2u l=0.13u ng=2 ad=0.34p as=0.68p pd=2.68u ps=5.36u   $ limits the pmos pair as in the cell
+XMRP5   ptail_r park      vdd      vdd  sg13_lv_pmos w=2u l=0.13u ng=2 ad=0.34p as=0.68p pd=2.68u ps=5.36u   $ limits the pmos pair, off in park
 
 * clock devices
 XMRN5   ntail_r clk_pin   vss      vss  sg13_lv_nmos w=8u l=0.13u ng=8 ad=1.36p as=1.7p pd=10.72u ps=13.4u   $ clocked tail
@@ -103,7 +103,7 @@ XMFN3   din_f   sense_f   ntail_f  vss  sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.68p 
 XMFN4   dref_f  gate_f    ntail_f  vss  sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.68p as=1.02p pd=5.36u ps=8.04u   $ ref side, kicks back on Vref
 XMFP3   din_f   sense_f   ptail_f  vdd  sg13_lv_pmos w=4u l=0.13u ng=4 ad=0.68p as=1.02p pd=5.36u ps=8.04u   $ in side, on with data low
 XMFP4   dref_f  gate_f    ptail_f  vdd  sg13_lv_pmos w=4u l=0.13u ng=4 ad=0.68p as=1.02p pd=5.36u ps=8.04u   $ ref side, kicks back on Vref
-XMFP5   ptail_f vss       vdd      vdd  sg13_lv_pmos w=2u l=0.13u ng=2 ad=0.34p as=0.68p pd=2.68u ps=5.36u   $ limits the pmos pair as in the cell
+XMFP5   ptail_f park      vdd      vdd  sg13_lv_pmos w=2u l=0.13u ng=2 ad=0.34p as=0.68p pd=2.68u ps=5.36u   $ limits the pmos pair, off in park
 
 * clock devices
 XMFN5   ntail_f clkb_pin  vss      vss  sg13_lv_nmos w=8u l=0.13u ng=8 ad=1.36p as=1.7p pd=10.72u ps=13.4u   $ clocked tail
