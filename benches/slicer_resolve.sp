@@ -30,12 +30,16 @@ Vtrim4   trim4     0         {bit4}
 Vtrim5   trim5     0         {bit5}
 
 * ---------------------------------------------------------------------------
-* Clock, 1 GHz, rising at 0.5 ns + k ns
+* Clocks, 1 GHz, clk rising at 0.5 ns + k ns and clkb half a period later
 * ---------------------------------------------------------------------------
+* clkb has its own source and driver, so that the flip-flop takes the
+* decision half a period after clk as the deserializer does. Its driver
+* sees less load than clk's, so the capture is, if anything, early.
 
 Vclock   clock_drive 0       PULSE({vdd} 0 0.5n 40p 40p 460p 1n)
+Vclockb  clockb_drive 0      PULSE({vdd} 0 1.0n 40p 40p 460p 1n)
 XCLK     clk clock_drive vdd 0 sg13g2_inv_4
-XCLKB    clkb clk vdd 0 sg13g2_inv_2
+XCLKB    clkb clockb_drive vdd 0 sg13g2_inv_4
 
 * ---------------------------------------------------------------------------
 * Reference and data
@@ -72,6 +76,8 @@ set num_threads=1
 let vmid = supply/2
 let resolve_worst = 0
 let errors = 0
+let capture_errors = 0
+let clkb_delay = 1
 let energy_worst = 0
 let kick_worst = 0
 let ripple_worst = 0
@@ -88,7 +94,8 @@ let offset_36 = 0
 * Resolve at three Vref levels, +/-20 mV in alternating cycles
 * ---------------------------------------------------------------------------
 * Cycle 0 only sets the SR latch from its power-up state, so the count
-* starts at cycle 1.
+* starts at cycle 1. The flip-flop on clkb must hold the decision of each
+* cycle just before the next clk edge.
 
 foreach frac 0.25 0.5 0.75
   alterparam vref_frac = $frac
@@ -96,7 +103,7 @@ foreach frac 0.25 0.5 0.75
   alterparam in_offset = 0
   alterparam code = 32
   reset
-  tran 1p 9.2n 0 5p
+  tran 1p 9.6n 0 5p
   let want = 0
   let k = 1
   while k < 9
@@ -108,6 +115,15 @@ foreach frac 0.25 0.5 0.75
     meas tran level_before find v(out) at=$&before
     meas tran level_after find v(out) at=$&after
     meas tran kick integ i(Vkick) from=$&clock_edge to=$&kick_end
+    meas tran capture_edge when v(clkb)=$&vmid rise=1 td=$&clock_edge
+    let held_at = clock_edge + 980e-12
+    meas tran captured find v(capture) at=$&held_at
+    if (captured gt vmid) ne want
+      let const.capture_errors = capture_errors + 1
+    end
+    if capture_edge - clock_edge lt clkb_delay
+      let const.clkb_delay = capture_edge - clock_edge
+    end
     let got = level_after gt vmid
     let had = level_before gt vmid
     if got ne want
@@ -186,6 +202,7 @@ end
 
 let resolve_ps = resolve_worst*1e12
 let decision_errors = errors
+let clkb_delay_ps = clkb_delay*1e12
 let trim_low_mv = offset_0*1e3
 let trim_high_mv = offset_63*1e3
 let trim_step_mv = (offset_36 - offset_28)*1e3/8
@@ -195,6 +212,8 @@ let ref_ripple_mv = ripple_worst*1e3
 let input_cap_ff = input_cap*1e15
 echo "resolve_ps = $&resolve_ps"
 echo "decision_errors = $&decision_errors"
+echo "capture_errors = $&capture_errors"
+echo "clkb_delay_ps = $&clkb_delay_ps"
 echo "trim_low_mv = $&trim_low_mv"
 echo "trim_high_mv = $&trim_high_mv"
 echo "trim_step_mv = $&trim_step_mv"

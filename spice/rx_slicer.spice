@@ -29,6 +29,8 @@ XMN5   ntail clk vss vss sg13_lv_nmos w=8u l=0.13u ng=8 ad=1.36p as=1.7p pd=10.7
 * The pmos pair feeds the drain on its own side, so it slows the discharge
 * of that drain as its gate falls. The bleeds below must outrun it at 22%
 * Vref, where the nmos pair is nearly off, or neither drain would fall.
+* XMP5 is off in park. The clkb slicers sit in evaluation while the strobe
+* is stopped, and the bleeds would otherwise carry the pair's current.
 XMP3   drain_in sense ptail vdd sg13_lv_pmos w=4u l=0.13u ng=4 ad=0.68p as=1.02p pd=5.36u ps=8.04u   $ gain at low and mid Vref
 XMP4   drain_ref ref_gate ptail vdd sg13_lv_pmos w=4u l=0.13u ng=4 ad=0.68p as=1.02p pd=5.36u ps=8.04u    $ matched to XMP3
 XMP5   ptail park vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 ad=0.34p as=0.68p pd=2.68u ps=5.36u         $ limits pmos pair current, off in park
@@ -79,13 +81,20 @@ XMC10  fixed_off3 drain_ref fixed_off3 vss sg13_lv_nmos w=1.2u l=0.13u ng=8 ad=0
 XMC11  fixed_off4 drain_ref fixed_off4 vss sg13_lv_nmos w=2.4u l=0.13u ng=16 ad=0.408p as=0.459p pd=7.84u ps=8.82u $ 16 units, always off
 
 * sr latch and output
-* Inverters buffer the latch nodes because a NAND input loads them by an
-* amount that depends on the held state, which gave the slicer hysteresis.
+* Inverters buffer the latch nodes because a gate whose load depends on the
+* held state gave the slicer hysteresis. out is set from set_b and cleared
+* from reset directly, each by one device, and a weak keeper holds it while
+* the latch is reset. A NOR latch ahead of out put a rising decision two
+* gates behind set, 70 to 100 ps later than this stage at slow.
 XI14   set latch_in vdd vss sg13g2_inv_1                $ state-free load on latch_in
 XI15   reset latch_ref vdd vss sg13g2_inv_1             $ state-free load on latch_ref
-XI16   held reset held_b vdd vss sg13g2_nor2_1          $ cleared when ref wins
-XI17   held_b set held vdd vss sg13g2_nor2_1            $ set when in wins
-XI18   out held_b reset vdd vss sg13g2_nor2_2           $ reset clears out one gate early
+XMN16  set_b set vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u         $ low threshold, falls early on the slow set edge
+XMP16  set_b set vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u       $ low threshold, rises only at reset
+XMP14  out set_b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=4 ad=0.68p as=1.02p pd=5.36u ps=8.04u         $ sets out
+XMN14  out reset vss vss sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.34p as=0.68p pd=2.68u ps=5.36u         $ clears out
+XI17   out_b out vdd vss sg13g2_inv_1                   $ keeper sense
+XMP15  out out_b vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u     $ weak keeper, loses to XMN14 at once
+XMN15  out out_b vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u     $ weak keeper, loses to XMP14 at once
 
 .ends rx_slicer
 
