@@ -62,7 +62,8 @@ Vinput   data_node in        0
 * ---------------------------------------------------------------------------
 
 XDUT     in ref clk cal park trim0 trim1 trim2 trim3 trim4 trim5 out vdd_slicer 0 rx_slicer
-XFF      capture capture_b clkb out vdd vdd 0 sg13g2_dfrbp_1
+* the deserializer's first flip-flop
+XFF      capture clkb out vdd vdd 0 sg13g2_dfrbpq_1
 
 .control
 set num_threads=1
