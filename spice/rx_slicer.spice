@@ -85,7 +85,7 @@ XMC11  fixed_off4 drain_ref fixed_off4 vss sg13_lv_nmos w=2.4u l=0.13u ng=16 ad=
 * held state gave the slicer hysteresis. out is set from set_b and cleared
 * from reset directly, each by one device, and a weak keeper holds it while
 * the latch is reset. A NOR latch ahead of out put a rising decision two
-* gates behind set, 70 to 100 ps later than this stage at slow.
+* gates behind set, about 60 ps later than this stage at slow.
 XI14   set latch_in vdd vss sg13g2_inv_1                $ state-free load on latch_in
 XI15   reset latch_ref vdd vss sg13g2_inv_1             $ state-free load on latch_ref
 XMN16  set_b set vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u         $ low threshold, falls early on the slow set edge
