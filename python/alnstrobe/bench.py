@@ -31,10 +31,16 @@ def environment(bench):
                float(os.environ["SIGNOFF_IREF"]), bool(os.environ.get("SIGNOFF_SEED")))
 
 
+def progress(bench, step):
+    """One line on stderr as a step starts, which signoff keeps in command.log."""
+    print(f"{bench}: {step} ({cpu_minutes():.1f} CPU min so far)", file=sys.stderr, flush=True)
+
+
 def ngspice(deck, bench):
     """Run a deck in its folder, and stop the bench if ngspice reports an error."""
     deck = Path(deck)
     log = deck.with_suffix(".log")
+    progress(bench, f"ngspice {deck.name}")
     result = subprocess.run(["ngspice", "-b", "-o", log.name, deck.name], cwd=deck.parent)
     text = log.read_text(errors="replace") if log.is_file() else ""
     if result.returncode != 0 or not text or "error" in text.lower():
