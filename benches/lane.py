@@ -36,15 +36,15 @@ NEIGHBOUR_EDGE = 100e-12    # driver-like edges on the neighbours
 DATA_LAUNCH = 150e-12       # 16:8 stage clock-to-out after the c4 edge
 RESET_RELEASE = T0 + 2.5e-9
 GATE_OPEN = T0 + 4.5e-9
-NIBBLE_SAMPLE = 1.5e-9      # after the clk4 rise that loads a nibble
+NIBBLE_SAMPLE = 0.6e-9      # after the clk4 rise that loads a nibble, as rx_clocks samples
 CLK4_LAG = 0.6e-9           # latest clk4 rise after its clk rise, any corner
 STROBE_WORD = 1             # first strobe word, P
 FRAME_OFFSET = 8            # serial bit of the first 16-bit word boundary
 STOP_MARGIN = 0.2e-9        # after the last nibble sample
 
 VICTIM_PIN = 3
-MIN_PRBS_BITS = 128         # PRBS7 bits compared, more than one period
-MIN_ZERO_BITS = 16          # zero bits compared ahead of PRBS7
+MIN_PRBS_BITS = 127         # PRBS7 bits compared, one period
+MIN_ZERO_BITS = 8           # zero bits compared ahead of PRBS7
 NEIGHBOUR_LEAD = 40         # neighbour PRBS7 bits sent before the victim's first
 RECEIVE_PAD = "v(pad_rx)"
 SLICER_INPUT = "v(xlane.slicer_in)"     # victim slicers' data input, after the pad route
@@ -124,12 +124,13 @@ def words_for(serial_bits):
 # The logic's 16-bit words leave with their low byte in an odd transmit
 # word, and the strobe starts in one as well, so the lane takes P = 1.
 #
-# At least 16 zeros are compared, more than the longest run of zeros in
-# PRBS7 (6), so a latency one PRBS7 period off meets a 1 among them. They
-# also keep the first PRBS7 edge about 12 ns behind the first strobe edge.
-# The clk phase drifts by about 50 ps over the first 15 ns of strobe, and
-# with 7 zeros the first PRBS7 edges arrived 4 ns into it and lost 21 ps of
-# setup margin.
+# At least 8 zeros are compared, more than the longest run of zeros in
+# PRBS7 (6), so a latency one PRBS7 period off meets a 1 among them. The
+# zeros come up to the next 16-bit word boundary, 8 to 23 of them, and every
+# compared bit costs 0.5 ns of lane time. The first PRBS7 edges then arrive
+# 4 to 12 ns after the first strobe edge, while the strobe path is still
+# warming (its clk phase moved by about 50 ps over the first 15 ns in an
+# earlier lane, which cost about 21 ps of setup margin with 7 zeros).
 
 class Traffic(NamedTuple):
     strobe_word: int

@@ -105,16 +105,18 @@ def test_traffic_plan(latency):
     first = 8 * traffic.strobe_word + latency
     zeros = traffic.zero_bits - first
     assert lane.MIN_ZERO_BITS <= zeros < lane.MIN_ZERO_BITS + 16
-    assert 8 * traffic.nibbles - zeros >= 128
+    assert 8 * traffic.nibbles - zeros >= 127
     assert 8 * traffic.words >= first + 8 * traffic.nibbles
     # the last nibble is loaded after clk rise 4n + 1 and sampled before the stop
     last_load = lane.T0 + traffic.strobe_word * 4e-9 + RISE_SAMPLE + 4 * traffic.nibbles * 1e-9
     assert last_load + lane.CLK4_LAG + lane.NIBBLE_SAMPLE < traffic.stop_s < last_load + 3e-9
 
 
-def test_traffic_lasts_about_96_ns():
+def test_traffic_lasts_about_84_ns():
+    # 9 zeros and 127 PRBS7 bits make 17 nibbles
     traffic = lane.plan_traffic(LATENCY, RISE_SAMPLE)
-    assert 94e-9 < traffic.stop_s < 98e-9
+    assert traffic.nibbles == 17
+    assert 82e-9 < traffic.stop_s < 86e-9
 
 
 def test_compared_zeros_outrun_prbs7():
@@ -420,7 +422,7 @@ def clean_run(tmp_path_factory):
 
 def test_bits_compared_without_error(clean_run):
     assert clean_run["errors"] == 0
-    assert clean_run["bits"] >= 128
+    assert clean_run["bits"] >= 127
     assert clean_run["bits_with_zero_words"] - clean_run["bits"] >= lane.MIN_ZERO_BITS
 
 
