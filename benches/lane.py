@@ -126,11 +126,11 @@ def words_for(serial_bits):
 #
 # At least 8 zeros are compared, more than the longest run of zeros in
 # PRBS7 (6), so a latency one PRBS7 period off meets a 1 among them. The
-# zeros come up to the next 16-bit word boundary, 8 to 23 of them, and every
+# zeros run up to the next 16-bit word boundary, 8 to 23 of them, and each
 # compared bit costs 0.5 ns of lane time. The first PRBS7 edges then arrive
-# 4 to 12 ns after the first strobe edge, while the strobe path is still
-# warming (its clk phase moved by about 50 ps over the first 15 ns in an
-# earlier lane, which cost about 21 ps of setup margin with 7 zeros).
+# 4 to 12 ns after the first strobe edge, while the strobe path still warms.
+# With 9 and 10 zeros (typical and fast) the setup margin came out 1.1 and
+# 2.1 ps below that with 25 and 26 zeros.
 
 class Traffic(NamedTuple):
     strobe_word: int
