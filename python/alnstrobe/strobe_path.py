@@ -23,7 +23,7 @@ from typing import NamedTuple
 
 import numpy as np
 
-from . import bench
+from . import bench, delay_measure
 from .waveform import crossings, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent.parent
@@ -378,14 +378,24 @@ CHECK         = (19, 32)
 # on its rise and 100 ps early on its fall at the slow corner, because every
 # cell still remembers the long low before it, and by the third pulse the
 # line runs within 2 ps of its steady timing.
-STATIC_START  = 0.5e-9
+STATIC_START  = 0.05e-9
 STATIC_EDGE   = 3
 ANCHOR_WARM   = 24e-9
-STOP_MARGIN   = 0.3e-9
+STOP_MARGIN   = 0.1e-9
 CELL_LIMIT    = 0.5e-9
 STATIC_BOUND          = 5.2e-9
 STATIC_BOUND_PER_CODE = 30e-12
 SPAN_BOUND    = 0.006
+SPAN_FLOOR    = 0.001
+
+# A mismatch sample composes every code from four codes and checks the fit at
+# REFERENCE, where no cell of the line takes a load count that they measure.
+SAMPLE_BASIS  = (0, 15, 47, 63)
+FIT_DEGREE    = 3
+
+SENSITIVITY_CODES = (0, 32, 63)
+RAISE             = 0.01
+RAISE_ALLOWANCE   = 0.03
 
 BUFFER_START  = 0.6e-9
 BUFFER_EDGE   = 1
@@ -417,14 +427,31 @@ def static_stop(code, edge=STATIC_EDGE):
     return STATIC_START + edge * PERIOD + STATIC_BOUND + STATIC_BOUND_PER_CODE * code
 
 
-def static_deck(header, netlist, vdd, iref, codes, stops, loads, prefix):
+class Condition(NamedTuple):
+    name: str
+    supply: float
+    iref: float
+
+
+def static_name(prefix, code, condition=None):
+    return f"{prefix}_{code:02d}" + (f"_{condition.name}" if condition else "")
+
+
+def static_deck(header, netlist, vdd, iref, codes, stops, loads, prefix, conditions=None):
     """One ngspice deck that holds each code static in its own transient,
     each from its own operating point, with the strobe running at 1 GHz
-    from STATIC_START."""
+    from STATIC_START. With `conditions`, one Condition per code sets the
+    supply of the receive blocks and the reference current of its run, and
+    the strobe, code and slicer input sources stay at vdd."""
     load_lines = _loads(loads)
     codes = [int(code) for code in codes]
     if not codes or any(not 0 <= code <= 63 for code in codes):
         raise StrobePathError(f"codes must lie in 0 to 63, got {codes}")
+    if conditions is None:
+        conditions = [None] * len(codes)
+    if len(conditions) != len(codes) or len(stops) != len(codes):
+        raise StrobePathError(f"{len(codes)} codes with {len(stops)} stops and "
+                              f"{len(conditions)} conditions")
     lines = [
         "* strobe path at static codes, written by alnstrobe.strobe_path",
         f".include {header}",
@@ -437,10 +464,14 @@ def static_deck(header, netlist, vdd, iref, codes, stops, loads, prefix):
     ] + _path(vdd, load_lines) + [
         f"save {' '.join(STATIC_SAVED)}",
     ]
-    for code, stop in zip(codes, stops):
+    for code, stop, condition in zip(codes, stops, conditions):
         lines += [f"alter vcode{bit} dc = {vdd * ((code >> bit) & 1)}" for bit in range(6)]
+        if condition:
+            lines += [f"alter vdd dc = {condition.supply:.6g}",
+                      f"alter vstrobe dc = {condition.supply:.6g}",
+                      f"alter iref dc = {condition.iref:.6g}"]
         lines += [f"tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}",
-                  f"wrdata {prefix}_{code:02d}.dat {' '.join(STATIC_SAVED)}",
+                  f"wrdata {static_name(prefix, code, condition)}.dat {' '.join(STATIC_SAVED)}",
                   "destroy all"]
     lines += ["rusage totiter traniter trantime time", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -541,14 +572,16 @@ def static_runs(header, netlist, vdd, iref, workdir, codes, stops, loads, prefix
     return {code: read_static(workdir, prefix, code, vdd, edge, drift_limit) for code in codes}
 
 
-def read_static(workdir, prefix, code, vdd, edge=STATIC_EDGE, drift_limit=None):
-    wave = read_wrdata(Path(workdir) / f"{prefix}_{code:02d}.dat", STATIC_SAVED)
+def read_static(workdir, prefix, code, vdd, edge=STATIC_EDGE, drift_limit=None,
+                condition=None):
+    wave = read_wrdata(Path(workdir) / f"{static_name(prefix, code, condition)}.dat",
+                       STATIC_SAVED)
     try:
         return static_edges(
             wave["time"], wave["v(inp)"] - wave["v(inn)"], [wave[name] for name in NODES],
             wave["v(out)"], wave["v(clk)"], wave["v(clkb)"], vdd, edge, drift_limit)
     except StrobePathError as error:
-        raise StrobePathError(f"{prefix} code {code}: {error}") from error
+        raise StrobePathError(f"{static_name(prefix, code, condition)}: {error}") from error
 
 
 # ---------------------------------------------------------------------------
@@ -651,14 +684,35 @@ def cell_table(codes, cell_delays):
         return np.where(seen > 0, total / np.maximum(seen, 1), np.nan)
 
 
-def compose(codes, cell_delays, totals, targets):
+def fit_table(table, degree=FIT_DEGREE):
+    """Each cell's delay at every load count from a least-squares polynomial
+    in the load count through the counts that were measured."""
+    table = np.asarray(table, dtype=float)
+    if table.shape != (CELLS, COUNTS):
+        raise StrobePathError(f"need a {CELLS} by {COUNTS} cell table, got {table.shape}")
+    counts = np.arange(COUNTS)
+    fitted = np.empty_like(table)
+    for cell, delays in enumerate(table):
+        known = np.isfinite(delays)
+        if np.count_nonzero(known) <= degree:
+            raise StrobePathError(f"cell {cell + 1} is measured at load counts "
+                                  f"{counts[known].tolist()}, {degree + 1} are needed for "
+                                  f"a fit of degree {degree}")
+        fitted[cell] = np.polyval(np.polyfit(counts[known], delays[known], degree), counts)
+    return fitted
+
+
+def compose(codes, cell_delays, totals, targets, fit=False):
     """Path delay at `targets` as the sum of the cells' delays at their load
-    counts, plus the fixed part, the mean over the measured codes."""
+    counts, plus the fixed part, the mean over the measured codes. With
+    `fit`, the cells' delays come from fit_table."""
     codes = [int(code) for code in codes]
     totals = np.asarray(totals, dtype=float)
     if totals.shape != (len(codes),) or not np.all(np.isfinite(totals)):
         raise StrobePathError(f"need one finite path delay per code, got {totals.shape}")
     table = cell_table(codes, cell_delays)
+    if fit:
+        table = fit_table(table)
     cells = np.arange(CELLS)
 
     def line(code):
@@ -674,7 +728,7 @@ def compose(codes, cell_delays, totals, targets):
     return np.array([fixed + line(int(code)) for code in targets])
 
 
-def composition_error(codes, cell_delays, totals, check=CHECK):
+def composition_error(codes, cell_delays, totals, check=CHECK, fit=False):
     """Largest difference between each code in `check`, composed from the
     other codes alone, and its own run."""
     codes = [int(code) for code in codes]
@@ -686,7 +740,7 @@ def composition_error(codes, cell_delays, totals, check=CHECK):
             raise StrobePathError(f"check code {code} has no run of its own")
         keep = [index for index, other in enumerate(codes) if other != code]
         composed = compose([codes[index] for index in keep], cell_delays[keep], totals[keep],
-                           [code])[0]
+                           [code], fit)[0]
         worst = max(worst, abs(composed - totals[codes.index(code)]))
     return worst
 
@@ -706,7 +760,7 @@ class PathSweep(NamedTuple):
     buffers: dict
 
 
-def compose_static(static, check=CHECK):
+def compose_static(static, check=CHECK, fit=False):
     """clk, clkb and clk fall delays of all 64 codes from StaticEdge by code,
     clk from the rising strobe edge's cells and the others from the falling
     one's, with the larger composition error of clk and clkb."""
@@ -716,9 +770,10 @@ def compose_static(static, check=CHECK):
     series = {}
     for field, cells in (("clk", rise), ("clkb", fall), ("clk_fall", fall)):
         totals = [getattr(static[code], field) for code in codes]
-        series[field] = compose(codes, cells, totals, range(64))
-    error = max(composition_error(codes, rise, [static[code].clk for code in codes], check),
-                composition_error(codes, fall, [static[code].clkb for code in codes], check))
+        series[field] = compose(codes, cells, totals, range(64), fit)
+    error = max(composition_error(codes, rise, [static[code].clk for code in codes], check, fit),
+                composition_error(codes, fall, [static[code].clkb for code in codes], check,
+                                  fit))
     return series, error
 
 
@@ -736,19 +791,19 @@ def shift_to(series, reference, code=REFERENCE):
 
 def path_sweep(header, netlist, vdd, iref, workdir, loads="pins", name="strobe_path",
                anchor=True, warm=ANCHOR_WARM, drift_limit=DRIFT_LIMIT, check=CHECK,
-               direct=False):
-    """Delays of all 64 codes composed from the light static runs, and
-    shifted to the anchor at REFERENCE when `anchor` is set. The anchor is a
-    light run with the strobe warmed for `warm`, whose pulse STATIC_EDGE is
-    also the static run of REFERENCE, plus the delay that `loads` add to the
-    clock buffer. With `direct`, all 64 codes run and the series are theirs, and
+               direct=False, basis=BASIS, fit=False):
+    """Delays of all 64 codes composed from the light static runs at `basis`
+    and `check`, and shifted to the anchor at REFERENCE when `anchor` is set.
+    The anchor is a light run with the strobe warmed for `warm`, whose pulse
+    STATIC_EDGE is also the static run of REFERENCE, plus the delay that
+    `loads` add to the clock buffer. With `fit`, the cells' delays come from
+    fit_table. With `direct`, all 64 codes run and the series are theirs, and
     the composition error is the largest over every code."""
-    codes = sorted((set(range(64)) if direct else set(BASIS) | set(check)) | {REFERENCE})
+    codes = sorted((set(range(64)) if direct else set(basis) | set(check)) | {REFERENCE})
     args = (header, netlist, vdd, iref, workdir)
 
-    # REFERENCE runs first, warmed or not, to the slow corner's bound. Every
-    # other code stops STOP_MARGIN after the clkb rise of REFERENCE, raised
-    # by SPAN_BOUND a code above it.
+    # REFERENCE runs first, warmed or not, to the slow corner's bound, and
+    # every other code stops at bounded_stop from its clkb rise.
     warmed = None
     if anchor:
         edge = 1 + int(round(warm / PERIOD))
@@ -760,14 +815,11 @@ def path_sweep(header, netlist, vdd, iref, workdir, loads="pins", name="strobe_p
                              f"{name}_reference")
     others = [code for code in codes if code != REFERENCE]
     bound = static[REFERENCE].clkb
-    static.update(static_runs(
-        *args, others,
-        [STATIC_START + (STATIC_EDGE - 1) * PERIOD
-         + bound * (1 + SPAN_BOUND * max(code - REFERENCE, 0)) + STOP_MARGIN
-         for code in others], "light", f"{name}_cells"))
+    static.update(static_runs(*args, others, [bounded_stop(code, bound) for code in others],
+                              "light", f"{name}_cells"))
 
     series, error = compose_static({code: static[code] for code in codes
-                                    if code in BASIS or code in check}, check)
+                                    if code in basis or code in check}, check, fit)
     if direct:
         error = direct_error(static, series)
         series = {field: np.array([getattr(static[code], field) for code in range(64)])
@@ -785,12 +837,90 @@ def path_sweep(header, netlist, vdd, iref, workdir, loads="pins", name="strobe_p
                      reference, warmed, buffers)
 
 
+def bounded_stop(code, clkb, reference=REFERENCE):
+    """End of a light run at `code`, STOP_MARGIN after the clkb rise of
+    STATIC_EDGE, from the clkb delay of `reference`. The delay is taken to
+    change by at most SPAN_BOUND and at least SPAN_FLOOR of it a code."""
+    if code >= reference:
+        scale = 1 + SPAN_BOUND * (code - reference)
+    else:
+        scale = 1 - SPAN_FLOOR * (reference - code)
+    return STATIC_START + (STATIC_EDGE - 1) * PERIOD + clkb * scale + STOP_MARGIN
+
+
 def anchor_edge(warmed, light, loaded):
     """The warmed light run plus the delay that the loads add to the clock
     buffer, from its light and loaded BufferEdge."""
     return warmed._replace(**{field: getattr(warmed, field) + getattr(loaded, field)
                               - getattr(light, field)
                               for field in ("clk", "clkb", "clk_fall")})
+
+
+# ---------------------------------------------------------------------------
+# Supply and reference sensitivity
+# ---------------------------------------------------------------------------
+
+class Sensitivity(NamedTuple):
+    supply: dict
+    reference: dict
+
+
+def conditions(vdd, iref, rise=RAISE):
+    """Nominal run, receive supply raised by `rise`, reference current
+    raised by `rise`."""
+    return (Condition("nominal", vdd, iref), Condition("supply", vdd * (1 + rise), iref),
+            Condition("reference", vdd, iref * (1 + rise)))
+
+
+def sensitivities(static, buffers, raised, loads="pins", rise=RAISE):
+    """Change of the loaded clk and clkb delays by code, in ps per % of
+    supply and of reference current, as (clk, clkb) pairs. `static` holds
+    StaticEdge by (condition name, code), `buffers` and `raised` BufferEdge
+    by load set at the nominal and the raised supply. The loaded delay is
+    the light run's plus the delay that the loads add to the clock buffer at
+    the run's supply, which the reference current does not change."""
+    for edges, name in ((buffers, "nominal"), (raised, "raised")):
+        if "light" not in edges or loads not in edges:
+            raise StrobePathError(f"{name} buffer runs lack light or {loads}")
+    codes = sorted({code for name, code in static if name == "nominal"})
+    if not codes:
+        raise StrobePathError("no nominal run")
+
+    def loaded(condition, code, field):
+        if (condition, code) not in static:
+            raise StrobePathError(f"code {code} has no {condition} run")
+        edges = raised if condition == "supply" else buffers
+        return (getattr(static[condition, code], field) + getattr(edges[loads], field)
+                - getattr(edges["light"], field))
+
+    return Sensitivity(*({code: tuple(delay_measure.per_percent(
+        loaded("nominal", code, field), loaded(condition, code, field), rise * 100)
+        for field in ("clk", "clkb")) for code in codes}
+        for condition in ("supply", "reference")))
+
+
+def sensitivity_runs(header, netlist, vdd, iref, workdir, clkb, buffers, loads="pins",
+                     name="sensitivity", rise=RAISE):
+    """Sensitivities from light static runs of every code in `clkb` (the
+    clkb delay of a nominal light run at that code, for the stops) under
+    each of conditions(), in one deck, and from the buffer under `loads` at
+    the raised supply against `buffers` at the nominal one."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    codes = sorted(int(code) for code in clkb)
+    runs = [(condition, code) for condition in conditions(vdd, iref, rise) for code in codes]
+    stops = [STATIC_START + (STATIC_EDGE - 1) * PERIOD + clkb[code] * (1 + RAISE_ALLOWANCE)
+             + STOP_MARGIN for _, code in runs]
+    path = workdir / f"{name}.sp"
+    path.write_text(static_deck(header, netlist, vdd, iref, [code for _, code in runs], stops,
+                                "light", name, [condition for condition, _ in runs]))
+    bench.ngspice(path, name)
+    static = {(condition.name, code): read_static(workdir, name, code, condition.supply,
+                                                  condition=condition)
+              for condition, code in runs}
+    raised = buffer_runs(header, netlist, vdd * (1 + rise), workdir, ("light", loads),
+                         f"{name}_buffer")
+    return sensitivities(static, buffers, raised, loads, rise)
 
 
 def sweep(header, netlist, vdd, iref, workdir, codes=range(64), loads="pins",
