@@ -893,10 +893,16 @@ def sensitivities(static, buffers, raised, loads="pins", rise=RAISE):
         return (getattr(static[condition, code], field) + getattr(edges[loads], field)
                 - getattr(edges["light"], field))
 
-    return Sensitivity(*({code: tuple(delay_measure.per_percent(
-        loaded("nominal", code, field), loaded(condition, code, field), rise * 100)
-        for field in ("clk", "clkb")) for code in codes}
-        for condition in ("supply", "reference")))
+    tables = []
+    for condition in ("supply", "reference"):
+        table = {}
+        for code in codes:
+            table[code] = tuple(delay_measure.per_percent(loaded("nominal", code, field),
+                                                          loaded(condition, code, field),
+                                                          rise * 100)
+                                for field in ("clk", "clkb"))
+        tables.append(table)
+    return Sensitivity(*tables)
 
 
 def sensitivity_runs(header, netlist, vdd, iref, workdir, clkb, buffers, loads="pins",
