@@ -16,6 +16,11 @@ cells' delays plus the fixed part of the path. Two more codes, composed from
 the others, give the composition error. A light run with the strobe warmed
 at REFERENCE, plus the delay that the lane's loads add to the clock buffer,
 sets the absolute level.
+
+Fewer codes serve where a least-squares cubic in the load count stands in
+for each cell's delays (fit_table). The supply and reference sensitivities
+are differences of static runs in one deck, with the receive supply or the
+reference current raised by 1%.
 """
 
 from pathlib import Path
@@ -388,8 +393,10 @@ STATIC_BOUND_PER_CODE = 30e-12
 SPAN_BOUND    = 0.006
 SPAN_FLOOR    = 0.001
 
-# A mismatch sample composes every code from four codes and checks the fit at
-# REFERENCE, where no cell of the line takes a load count that they measure.
+# A mismatch sample at the typical corner composes every code from four codes
+# and checks the fit at REFERENCE, where no cell of the line takes a load count
+# that they measure. At the fast corner the same fit misses the full table by
+# up to 2.4 ps at a code, so the corner runs keep BASIS.
 SAMPLE_BASIS  = (0, 15, 47, 63)
 FIT_DEGREE    = 3
 
