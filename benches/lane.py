@@ -24,7 +24,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 
-from alnstrobe import bench, lane_measure, model_blocks, prbs, waveform  # noqa: E402
+from alnstrobe import bench, lane_measure, model_blocks, pad_edges, prbs, waveform  # noqa: E402
 from alnstrobe.lane_measure import LaneMeasureError  # noqa: E402
 
 UI = 500e-12
@@ -32,7 +32,6 @@ WORD = 8 * UI               # one c4 period carries one 8-bit transmit word
 T0 = 1e-9                   # frame time 0 in the deck
 EDGE = 30e-12               # bench clock edges
 DATA_EDGE = 40e-12          # PWL edges into the 16:8 stand-in buffers
-NEIGHBOUR_EDGE = 100e-12    # driver-like edges on the neighbours
 DATA_LAUNCH = 150e-12       # 16:8 stage clock-to-out after the c4 edge
 RESET_RELEASE = T0 + 2.5e-9
 GATE_OPEN = T0 + 4.5e-9
@@ -42,11 +41,15 @@ STROBE_WORD = 1             # first strobe word, P
 FRAME_OFFSET = 8            # serial bit of the first 16-bit word boundary
 STOP_MARGIN = 0.2e-9        # after the last nibble sample
 
-VICTIM_PIN = 3
+# The victim is d1, an interior pin between d0 and d2 and the furthest of
+# those along the Vref spine from rx_vref.
+VICTIM_PIN = 1
 MIN_PRBS_BITS = 128         # PRBS7 bits compared, more than one period
 MIN_ZERO_BITS = 16          # zero bits compared ahead of PRBS7
 NEIGHBOUR_LEAD = 40         # neighbour PRBS7 bits sent before the victim's first
 RECEIVE_PAD = "v(pad_rx)"
+NEAR_PADS = {"victim": "v(pad_tx)", "a": "v(near_a)", "b": "v(near_b)"}
+MIN_PAD_EDGES = 16          # of each direction on each near pad
 SLICER_INPUT = "v(xlane.slicer_in)"     # victim slicers' data input, after the pad route
 SLICER_VREF = "v(xlane.vref_pin)"       # and their Vref, at the end of its spine
 
@@ -208,9 +211,12 @@ def word_source(name, node, bits_by_word, vdd):
     return behavioural_pwl(name, f"{node}_src", steps, DATA_EDGE)
 
 
-def serial_source(name, node, bits, start, vdd):
-    steps = [(start + n * UI, vdd * bit) for n, bit in enumerate(bits)]
-    return behavioural_pwl(name, node, steps, NEIGHBOUR_EDGE)
+def neighbour_source(name, node, bits, drive, vdd):
+    """Neighbour source on the victim's edges, from model_blocks' drive."""
+    points = model_blocks.neighbour_points(bits, drive, vdd)
+    points.append((points[-1][0] + HOLD_AFTER, points[-1][1]))
+    text = ", ".join(f"{t:.6e}, {v:.4g}" for t, v in points)
+    return f"b{name} {node} 0 v=pwl(time, {text})"
 
 
 def stand_in_stage(prefix, words, vdd):
@@ -236,30 +242,42 @@ def stand_in_stage(prefix, words, vdd):
 
 
 # The strobe's trees hold fixed words, so the lane keeps only their last
-# ranks and drives each one's even and odd inputs from the bench. The last
-# rank sends slot 0 of transmit word n on the c1 rise at T0 + n WORD + 5 ns,
-# and a change of its inputs anywhere between the c1 rise before and about
-# 100 ps ahead of that rise leaves the pad unchanged. The inputs step 0.75 ns
-# after that earlier rise, where the second rank's outputs step at slow and
-# fast within 0.45 ns, and at the start they hold ones, as the trees'
-# operating point does at every corner, so the pads start high as before.
+# ranks and drives each one's even and odd inputs from the bench, through
+# kit buffers that stand in for the second rank. The last rank sends slot 0
+# of transmit word n on the c1 rise at T0 + n WORD + 5 ns, and a change of
+# its inputs anywhere between the c1 rise before and about 100 ps ahead of
+# that rise leaves the pad unchanged. The inputs step 0.75 ns after that
+# earlier rise, where the second rank's outputs step at slow and fast within
+# 0.45 ns, and at the start they hold ones, as the trees' operating point
+# does at every corner, so the pads start high as before.
 LAST_RANK_STEP = 4.75e-9    # after the word's frame time
 STROBE_START_LEVEL = 1
 
 
 def strobe_sources(strobe_words, vdd):
-    """Even and odd inputs of the two strobe last ranks, and their nodes."""
-    lines, nodes = [], {}
+    """Buffered even and odd inputs of the two strobe last ranks, and the
+    node that drives each. Inputs with equal waveforms share one buffer,
+    and an input that never changes has its buffer's input on a rail."""
+    lines, nodes, shared = [], {}, {}
     for parity, first in (("even", 0), ("odd", 1)):
         bits = [word[first] for word in strobe_words]
         if any(word[slot] != word[first] for word in strobe_words for slot in range(first, 8, 2)):
             raise BenchError(f"the strobe words differ between {parity} slots")
         for pin, level_of in (("sp", lambda bit: bit), ("sn", lambda bit: 1 - bit)):
-            steps = [(0.0, vdd * STROBE_START_LEVEL)] + \
-                [(T0 + n * WORD + LAST_RANK_STEP, vdd * level_of(bit)) for n, bit in enumerate(bits)]
-            node = f"{pin}_{parity}"
-            lines.append(behavioural_pwl(node, node, steps, DATA_EDGE))
-            nodes[node] = node
+            levels = (STROBE_START_LEVEL,) + tuple(level_of(bit) for bit in bits)
+            port = f"{pin}_{parity}"
+            if levels in shared:
+                nodes[port] = shared[levels]
+                continue
+            shared[levels] = nodes[port] = port
+            if len(set(levels)) == 1:
+                source = "vdd_other" if levels[0] else "0"
+            else:
+                source = f"{port}_src"
+                steps = [(0.0, vdd * levels[0])] + \
+                    [(T0 + n * WORD + LAST_RANK_STEP, vdd * level) for n, level in enumerate(levels[1:])]
+                lines.append(behavioural_pwl(port, source, steps, DATA_EDGE))
+            lines.append(f"xb{port} {port} {source} vdd_other 0 sg13g2_buf_2")
     return lines, nodes
 
 
@@ -313,7 +331,7 @@ OUTPUTS = {"pad_tx", "pad_rx", "vref", "clk", "clkb", "clk4",
            "qr0", "qr1", "qr2", "qr3", "qf0", "qf1", "qf2", "qf3"}
 
 
-def write_deck(path, header, netlist, levels, codes, vdd, iref, traffic, seeds, neighbour_latency_s):
+def write_deck(path, header, netlist, levels, codes, vdd, iref, traffic, seeds, drive):
     """Lane deck on the trained codes.
 
     Returns the victim's serial bits and whether both slicers got the trim
@@ -345,18 +363,18 @@ def write_deck(path, header, netlist, levels, codes, vdd, iref, traffic, seeds, 
     lines += ["", "* 16:8 stage of the logic, PWL into kit buffers"]
     stage_lines, stage_nodes = stand_in_stage("vd", victim_words, vdd)
     lines, inputs = lines + stage_lines, dict(stage_nodes)
-    lines += ["", "* last ranks of the strobe trees"]
+    lines += ["", "* last ranks of the strobe trees, through kit buffers"]
     strobe_lines, strobe_nodes = strobe_sources(strobe_words, vdd)
     lines += strobe_lines
     inputs.update(strobe_nodes)
 
-    # neighbour sources start where the model's neighbour pulses were taken
-    lines += ["", "* neighbours, PRBS7 of pins 2 and 4 through 30 ohm"]
-    pad_start = T0 + neighbour_latency_s
+    # neighbour edges leave their near pads with the victim's, as in the model's pulse runs
+    lines += ["", f"* neighbours, PRBS7 of pins {VICTIM_PIN - 1} and {VICTIM_PIN + 1} "
+                  f"through {model_blocks.NEIGHBOUR_SERIES} ohm"]
     for side, pin in zip("ab", (VICTIM_PIN - 1, VICTIM_PIN + 1)):
         bits = neighbour_serial(seeds[pin], traffic.zero_bits, count)
-        lines.append(serial_source(f"n{side}", f"near_{side}_src", bits, pad_start, vdd))
-        lines.append(f"rn{side} near_{side}_src near_{side} 30")
+        lines.append(neighbour_source(f"n{side}", f"near_{side}_src", bits, drive, vdd))
+        lines.append(f"rn{side} near_{side}_src near_{side} {model_blocks.NEIGHBOUR_SERIES}")
 
     lines += ["", "* trained codes and modes"]
     for prefix, code in (("dcode", codes["delay"]), ("vcode", codes["vref"])):
@@ -380,6 +398,7 @@ def write_deck(path, header, netlist, levels, codes, vdd, iref, traffic, seeds, 
     lines += ["", "xlane " + " ".join(nodes) + " lane", ""]
 
     saved = [RECEIVE_PAD, SLICER_INPUT, SLICER_VREF, "v(clk)", "v(clkb)", "v(clk4)"]
+    saved += list(NEAR_PADS.values())
     saved += [f"v(qr{b})" for b in range(4)] + [f"v(qf{b})" for b in range(4)]
     saved += ["i(vpin)", "i(vshared)"]
     lines += [
@@ -495,7 +514,22 @@ def clock_numbering(t, clk, clkb, clk4, vdd):
     return rises, falls, loads
 
 
-def measure(data_path, traffic, sent, first_serial, prbs_start, vdd, model_rise_s, model_fall_s):
+def neighbour_offset(t, wave, vdd, grid_s, start, stop):
+    """Largest offset of a neighbour's mean edge phase at its near pad from
+    the victim's at its own, over both neighbours and directions."""
+    missing = [node for node in NEAR_PADS.values() if node not in wave]
+    if missing:
+        raise LaneMeasureError(f"the lane's waveforms lack {', '.join(missing)}")
+    phases = {name: {direction: pad_edges.mean_phase(t, wave[node], vdd, grid_s, UI, start, stop,
+                                                     direction, MIN_PAD_EDGES)
+                     for direction in pad_edges.DIRECTIONS}
+              for name, node in NEAR_PADS.items()}
+    victim = phases.pop("victim")
+    return pad_edges.worst_offset(victim, phases)
+
+
+def measure(data_path, traffic, sent, first_serial, prbs_start, vdd, model_rise_s, model_fall_s,
+            tx_latency_s):
     wave = waveform.read_wrdata(data_path)
     t = wave["time"]
     rises, falls, loads = clock_numbering(t, wave["v(clk)"], wave["v(clkb)"], wave["v(clk4)"], vdd)
@@ -535,6 +569,10 @@ def measure(data_path, traffic, sent, first_serial, prbs_start, vdd, model_rise_
 
     window = (t >= start) & (t <= stop)
     edges = lane_measure.rise_time_10_90(t[window], wave[RECEIVE_PAD][window], vdd)
+
+    # near pads from the victim's first PRBS7 bit
+    grid = T0 + tx_latency_s
+    offset = neighbour_offset(t, wave, vdd, grid, grid + (prbs_start - 0.5) * UI, traffic.stop_s)
     energy = lane_measure.energy_pj_per_bit(
         t, {"pin": wave["i(vpin)"], "shared": wave["i(vshared)"]},
         vdd, round((stop - start) / UI), {"pin": 1.0, "shared": 1.0 / 8},
@@ -555,6 +593,7 @@ def measure(data_path, traffic, sent, first_serial, prbs_start, vdd, model_rise_
         "far_fall_ps": edges.fall_ps,
         "pad_peak_high_v": float(np.max(wave[RECEIVE_PAD])),
         "pad_peak_low_v": float(np.min(wave[RECEIVE_PAD])),
+        "neighbour_offset_ps": offset.offset_s * 1e12,
     }, disagreement
 
 
@@ -630,13 +669,14 @@ def train(params, params_path, workdir, for_lane):
     return result
 
 
-def model_stage(run, workdir, for_lane, figures):
+def model_stage(run, workdir, for_lane, figures, sources):
     """Block runs, parameters, training and idle exit on the model. The
-    block runs' own figures go into `figures`."""
+    block runs' own figures go into `figures`, and the neighbours' source
+    edges into `sources`."""
     from alnstrobe import model_params
 
     params = model_params.ModelParams.from_dict(
-        model_blocks.extract(run, workdir / "blocks", figures=figures))
+        model_blocks.extract(run, workdir / "blocks", figures=figures, sources=sources))
     params_path = workdir / "model_params.json"
     model_params.save(params, params_path)
     result = train(params, params_path, workdir / "training", for_lane)
@@ -691,10 +731,13 @@ def estimate_figures(params, result, workdir):
 
     rows = stat_eye.budgets(params, result["delay_code"], result["vref_code"],
                             NOISE_V_RMS, RJ_S_RMS, DJ_S_PP)
+    sweep = stat_eye.phase_sweep(params, params.vref_v[result["vref_code"]],
+                                 NOISE_V_RMS, RJ_S_RMS, DJ_S_PP)
     title = (f"Model estimate, corner {params.corner}, delay code {result['delay_code']}, "
              f"Vref code {result['vref_code']}. Noise {NOISE_V_RMS * 1e3:g} mV rms, jitter "
              f"{RJ_S_RMS * 1e12:g} ps rms random and {DJ_S_PP * 1e12:g} ps peak-to-peak.")
-    (workdir / "budgets.txt").write_text(stat_eye.format_budgets(rows, title) + "\n")
+    (workdir / "budgets.txt").write_text(stat_eye.format_budgets(rows, title) + "\n\n"
+                                         + stat_eye.format_phase_sweep(sweep) + "\n")
 
     # error rates have no unit and stay in the table
     figures = {"noise_mv_rms": NOISE_V_RMS * 1e3, "rj_ps_rms": RJ_S_RMS * 1e12,
@@ -708,10 +751,13 @@ def estimate_figures(params, result, workdir):
         figures[name] = row.value
     if "eye_width_ui" not in figures:
         raise BenchError("the budgets hold no eye width at 1e-12")
+    worst = stat_eye.worst_phase(sweep)
+    figures["eye_width_worst_phase_ui"] = worst.width_ui
+    figures["neighbour_worst_phase_ps"] = worst.delay_s * 1e12
     return figures
 
 
-def lane_stage(run, workdir, params, result):
+def lane_stage(run, workdir, params, result, drive):
     """Transistor lane on the trained codes, and its comparison with the model."""
     delay, vref = result["delay_code"], result["vref_code"]
     latency, slip = result["latency_bits"], result["slip"]
@@ -719,19 +765,18 @@ def lane_stage(run, workdir, params, result):
     check_word_lock(latency, slip, params.divider.first_clk4_after_rise)
     traffic = plan_traffic(latency, params.strobe.rise_sample_s[delay])
     seeds = pin_seeds()
-    from alnstrobe.model_blocks import NEIGHBOUR_LATENCY
 
     deck = workdir / "lane.sp"
     sent, trims_as_trained = write_deck(deck, run.header, run.netlist, LEVELS,
                       {"delay": delay, "vref": vref, "trims": trims},
-                      run.vdd, run.iref, traffic, seeds, NEIGHBOUR_LATENCY)
+                      run.vdd, run.iref, traffic, seeds, drive)
     bench.ngspice(deck, "lane")
     effort = ngspice_effort(deck.with_suffix(".log"))
 
     first = 8 * traffic.strobe_word + latency
     figures, disagreement = measure(workdir / "lane.dat", traffic, sent, first, traffic.zero_bits,
                          run.vdd, params.strobe.rise_sample_s[delay],
-                         params.strobe.fall_sample_s[delay])
+                         params.strobe.fall_sample_s[delay], params.tx_latency_s)
 
     count = 8 * traffic.words
     neighbours = [neighbour_serial(seeds[pin], traffic.zero_bits, count)
@@ -751,6 +796,9 @@ def lane_stage(run, workdir, params, result):
 
 
 WAKE_FIGURES = ("bias_wake_ns", "bias_wake_measured")
+NEIGHBOUR_FIGURES = ("neighbour_offset_ps", "neighbour_edge_error_ps", "neighbour_edge_reached",
+                     "victim_pad_rise_ps", "victim_pad_fall_ps",
+                     "neighbour_ramp_rise_ps", "neighbour_ramp_fall_ps")
 
 
 def print_figures(figures):
@@ -768,9 +816,9 @@ def main():
     args = parser.parse_args()
     run = bench.environment(args.bench)
 
-    block_figures = {}
+    block_figures, sources = {}, {}
     try:
-        params, result = model_stage(run, run.workdir, args.bench == "lane", block_figures)
+        params, result = model_stage(run, run.workdir, args.bench == "lane", block_figures, sources)
     except model_blocks.BiasWakeError as error:
         # The wake budget fails on the bias wake alone, so the block runs,
         # training and the lane stop there. The bench still exits 0, and the
@@ -781,6 +829,9 @@ def main():
               f"{' and the lane' if args.bench == 'lane' else ''} were not run", file=sys.stderr)
         return
     print_figures({name: block_figures[name] for name in WAKE_FIGURES})
+    if args.bench == "model":
+        # the lane prints its own neighbour offset, from the lane
+        print_figures({name: block_figures[name] for name in NEIGHBOUR_FIGURES})
     print_figures(training_figures(result))
     if result["status"] != 0:
         print_figures({"cpu_min": bench.cpu_minutes()})
@@ -793,8 +844,10 @@ def main():
 
     if args.bench == "lane":
         try:
-            figures, disagreement = lane_stage(run, run.workdir, params, result)
-        except (BenchError, LaneMeasureError, waveform.WaveformError) as error:
+            figures, disagreement = lane_stage(run, run.workdir, params, result,
+                                               sources["neighbours"])
+        except (BenchError, LaneMeasureError, waveform.WaveformError,
+                pad_edges.PadEdgeError) as error:
             print_figures({"cpu_min": bench.cpu_minutes()})
             sys.exit(f"lane: {error}")
         print_figures(figures)

@@ -15,19 +15,21 @@ sys.path.insert(0, str(ROOT / "python"))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import lane  # noqa: E402
-from alnstrobe import prbs  # noqa: E402
+from alnstrobe import pad_edges, prbs  # noqa: E402
 from alnstrobe.lane_measure import LaneMeasureError  # noqa: E402
 
 VDD = 1.2
 UI = 500e-12
 STEP = 5e-12
 EDGE = 50e-12
-SEED = 0x6A
+SEED = 0x0C                 # pin 1, the victim
 LATENCY = 7
 RISE_SAMPLE = 9.4e-9        # frame time of clk rise 1 for a strobe word 0
 FALL_AFTER = 520e-12        # clkb rise after its clk rise
 CLK4_AFTER = 390e-12        # clk4 rise after clk rises 1, 5, 9
 SETUP = 240e-12             # sampling instant after the start of each bit
+TX_LATENCY = 5.6e-9
+DRIVE = pad_edges.Drive(5.58e-9, 5.585e-9, 20e-12, 10e-12)
 
 
 # ---------------------------------------------------------------------------
@@ -209,7 +211,7 @@ def trial_deck(tmp_path, trims=(31, 31)):
     codes = {"delay": 37, "vref": 30, "trims": trims}
     deck = tmp_path / "lane.sp"
     sent, as_trained = lane.write_deck(deck, "header.spice", netlist, lane.LEVELS, codes, VDD,
-                                       50e-6, traffic, lane.pin_seeds(), 5.7e-9)
+                                       50e-6, traffic, lane.pin_seeds(), DRIVE)
     return deck.read_text(), sent, traffic, as_trained
 
 
@@ -228,17 +230,21 @@ def test_deck_carries_codes_and_every_port(tmp_path):
     nodes = dict(zip(lane.subckt_ports(lane.LEVELS[-1], "lane"), instance.split()[1:-1]))
     assert nodes["vss"] == "0" and nodes["pad_rx"] == "pad_rx"
     assert all(nodes[f"vd{slot}"] == f"vd{slot}" for slot in range(8))
-    # the strobe's last ranks take their even and odd inputs from the bench
+    # the strobe's last ranks take their even and odd inputs from bench buffers
     assert all(nodes[f"{pin}_{parity}"] == f"{pin}_{parity}"
                for pin in ("sp", "sn") for parity in ("even", "odd"))
-    assert len(re.findall(r"^xb\w+ .* sg13g2_buf_2$", text, re.M)) == 8
+    assert len(re.findall(r"^xb\w+ .* sg13g2_buf_2$", text, re.M)) == 8 + 4
+    # the neighbours' near pads carry pad_esd in the lane level
+    level = lane.LEVELS[-1].read_text()
+    assert "xpad_na near_a vdd_other vss pad_esd" in level
+    assert "xpad_nb near_b vdd_other vss pad_esd" in level
     assert sent.size == 8 * traffic.words
     assert sent[:traffic.zero_bits].sum() == 0
 
 
 def test_traffic_sources_set_no_breakpoints(tmp_path):
     text = trial_deck(tmp_path)[0]
-    for name in ("vd0_src", "sp_even", "sn_odd", "near_a_src", "near_b_src"):
+    for name in ("vd0_src", "sp_even_src", "sn_even_src", "near_a_src", "near_b_src"):
         source = [line for line in text.splitlines() if line.split()[1:3] == [name, "0"]]
         assert len(source) == 1 and re.match(r"b\w+ \S+ 0 v=pwl\(time, ", source[0]), source
     assert not re.search(r"^v(vd|sp|sn|n[ab])", text, re.M)
@@ -265,21 +271,52 @@ def pwl_steps_of(line):
 def test_strobe_last_ranks_step_where_the_trees_would():
     words = lane.words_for(lane.strobe_serial(1, 24))
     lines, nodes = lane.strobe_sources(words, VDD)
-    assert sorted(nodes) == ["sn_even", "sn_odd", "sp_even", "sp_odd"]
-    source = {line.split()[1]: pwl_steps_of(line) for line in lines}
+    assert nodes == {name: name for name in ("sp_even", "sn_even", "sp_odd", "sn_odd")}
+    source = {line.split()[1]: pwl_steps_of(line) for line in lines if line.startswith("b")}
+    buffers = {line.split()[1]: line.split()[2] for line in lines if line.startswith("xb")}
+    # every input passes its own kit buffer; the complement's odd input never moves
+    assert buffers == {"sp_even": "sp_even_src", "sn_even": "sn_even_src",
+                       "sp_odd": "sp_odd_src", "sn_odd": "vdd_other"}
+    assert all(line.endswith(" vdd_other 0 sg13g2_buf_2") for line in lines if line.startswith("xb"))
     # times in ps, to the 6 digits that the source prints
     step0 = round((lane.T0 + lane.LAST_RANK_STEP) * 1e12, 3)
     step1 = round(step0 + lane.WORD * 1e12, 3)
     edge = round(lane.DATA_EDGE * 1e12, 3)
     # both trees start from ones; word 0 is all low on the true line
-    assert source["sp_even"][:5] == [(0.0, VDD), (step0, VDD), (step0 + edge, 0.0),
-                                     (step1, 0.0), (step1 + edge, VDD)]
-    assert source["sp_odd"][:3] == [(0.0, VDD), (step0, VDD), (step0 + edge, 0.0)]
-    assert all(level == 0.0 for _, level in source["sp_odd"][2:])
-    # the complement: even falls at word 1, odd never leaves the supply
-    assert source["sn_even"][:3] == [(0.0, VDD), (step1, VDD), (step1 + edge, 0.0)]
-    assert all(level == VDD for _, level in source["sn_odd"])
+    assert source["sp_even_src"][:5] == [(0.0, VDD), (step0, VDD), (step0 + edge, 0.0),
+                                         (step1, 0.0), (step1 + edge, VDD)]
+    assert source["sp_odd_src"][:3] == [(0.0, VDD), (step0, VDD), (step0 + edge, 0.0)]
+    assert all(level == 0.0 for _, level in source["sp_odd_src"][2:])
+    # the complement: even falls at word 1
+    assert source["sn_even_src"][:3] == [(0.0, VDD), (step1, VDD), (step1 + edge, 0.0)]
     assert 4e-9 < lane.LAST_RANK_STEP < 5e-9
+
+
+def test_strobe_inputs_with_equal_waveforms_share_a_buffer():
+    # a true line of ones holds its inputs high, and the complement's both fall at word 0
+    words = [[1, 1] * 4, [1, 1] * 4]
+    lines, nodes = lane.strobe_sources(words, VDD)
+    # sp_even and sp_odd hold ones, sn_even and sn_odd fall to zero at word 0
+    assert nodes == {"sp_even": "sp_even", "sn_even": "sn_even", "sp_odd": "sp_even",
+                     "sn_odd": "sn_even"}
+    assert len([line for line in lines if line.startswith("xb")]) == 2
+
+
+def test_neighbour_sources_take_the_drive_edges(tmp_path):
+    text = trial_deck(tmp_path)[0]
+    for side in "ab":
+        line = [line for line in text.splitlines() if line.startswith(f"bn{side} ")][0]
+        corners = pwl_steps_of(line)
+        edges = [(start, end, after > before) for (start, before), (end, after)
+                 in zip(corners[1:-1:2], corners[2::2])]
+        assert len(edges) > 50
+        for start, end, rising in edges:
+            first, ramp = (DRIVE.rise_start_s, DRIVE.rise_ramp_s) if rising \
+                else (DRIVE.fall_start_s, DRIVE.fall_ramp_s)
+            slots = (start * 1e-12 - lane.T0 - first) / lane.UI
+            assert slots == pytest.approx(round(slots), abs=1e-4)
+            assert (end - start) * 1e-12 == pytest.approx(ramp, abs=0.02e-12)
+        assert f"rn{side} near_{side}_src near_{side} 30" in text
 
 
 def test_strobe_words_with_unequal_even_slots_fail():
@@ -357,7 +394,16 @@ def square(t, rises, high=0.5e-9, edge=40e-12):
     return ramp(t, times, levels, edge)
 
 
-def write_lane_data(path, traffic, sent, flip=None, clk_shift=0.0, clk4_after=CLK4_AFTER):
+def near_pad(t, bits, rise_offset=0.0, fall_offset=0.0, edge=EDGE):
+    """Near-pad waveform whose edges cross mid-supply on the lane's grid, moved by offsets."""
+    grid = lane.T0 + TX_LATENCY + np.arange(len(bits)) * UI
+    changes = [j for j in range(1, len(bits)) if bits[j] != bits[j - 1]]
+    times = [grid[j] + (rise_offset if bits[j] else fall_offset) - edge / 2 for j in changes]
+    return ramp(t, [0.0] + times, [VDD * bits[0]] + [VDD * bits[j] for j in changes], edge)
+
+
+def write_lane_data(path, traffic, sent, flip=None, clk_shift=0.0, clk4_after=CLK4_AFTER,
+                    offsets=((0.0, 0.0), (0.0, 0.0))):
     t = np.arange(0, traffic.stop_s, STEP)
     first = 8 * traffic.strobe_word + LATENCY
     clk_first = lane.T0 + 4e-9 * traffic.strobe_word + RISE_SAMPLE + clk_shift
@@ -392,6 +438,10 @@ def write_lane_data(path, traffic, sent, flip=None, clk_shift=0.0, clk4_after=CL
         columns[f"v(qr{k})"] = q_rise[k]
     for k in range(4):
         columns[f"v(qf{k})"] = q_fall[k]
+    columns["v(pad_tx)"] = near_pad(t, sent)
+    for side, pin, (rise, fall) in zip("ab", (lane.VICTIM_PIN - 1, lane.VICTIM_PIN + 1), offsets):
+        bits = lane.neighbour_serial(lane.pin_seeds()[pin], traffic.zero_bits, sent.size)
+        columns[f"v(near_{side})"] = near_pad(t, bits, rise, fall)
     columns["i(vpin)"] = np.full_like(t, -1e-3)
     columns["i(vshared)"] = np.full_like(t, -8e-3)
     names = list(columns)
@@ -401,14 +451,15 @@ def write_lane_data(path, traffic, sent, flip=None, clk_shift=0.0, clk4_after=CL
 
 
 def made_up_run(tmp_path, flip=None, latency=LATENCY, clk_shift=0.0, model_rise=RISE_SAMPLE,
-                clk4_after=CLK4_AFTER):
+                clk4_after=CLK4_AFTER, offsets=((0.0, 0.0), (0.0, 0.0))):
     traffic = lane.plan_traffic(LATENCY, RISE_SAMPLE)
     sent = lane.victim_serial(SEED, traffic.zero_bits, 8 * traffic.words)
     path = tmp_path / "lane.dat"
-    write_lane_data(path, traffic, sent, flip=flip, clk_shift=clk_shift, clk4_after=clk4_after)
+    write_lane_data(path, traffic, sent, flip=flip, clk_shift=clk_shift, clk4_after=clk4_after,
+                    offsets=offsets)
     first = 8 * traffic.strobe_word + latency
     return lane.measure(path, traffic, sent, first, traffic.zero_bits, VDD,
-                        model_rise, RISE_SAMPLE + FALL_AFTER)
+                        model_rise, RISE_SAMPLE + FALL_AFTER, TX_LATENCY)
 
 
 @pytest.fixture(scope="module")
@@ -452,6 +503,32 @@ def test_far_pad_edges_and_peaks(clean_run):
     assert clean_run["pad_peak_low_v"] == pytest.approx(-0.29)
 
 
+def test_aligned_neighbours_read_no_offset(clean_run):
+    assert clean_run["neighbour_offset_ps"] == pytest.approx(0, abs=0.05)
+
+
+@pytest.mark.parametrize("offsets, expected", [
+    (((3e-12, 0.0), (0.0, -4e-12)), 4.0),     # b's fall leads by 4 ps
+    (((0.0, -4e-12), (3e-12, 0.0)), 4.0),     # the same, a and b swapped
+    (((0.0, 0.0), (9e-12, 0.0)), 9.0),        # b's rise lags by 9 ps
+])
+def test_neighbour_offset_is_the_worst_edge(tmp_path, offsets, expected):
+    figures, _ = made_up_run(tmp_path, offsets=offsets)
+    assert figures["neighbour_offset_ps"] == pytest.approx(expected, abs=0.05)
+
+
+def test_neighbour_offset_needs_every_near_pad(tmp_path):
+    traffic = lane.plan_traffic(LATENCY, RISE_SAMPLE)
+    sent = lane.victim_serial(SEED, traffic.zero_bits, 8 * traffic.words)
+    path = tmp_path / "lane.dat"
+    write_lane_data(path, traffic, sent)
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join([lines[0].replace("v(near_b)", "v(near_c)")] + lines[1:]) + "\n")
+    with pytest.raises(LaneMeasureError, match="near_b"):
+        lane.measure(path, traffic, sent, 15, traffic.zero_bits, VDD, RISE_SAMPLE,
+                     RISE_SAMPLE + FALL_AFTER, TX_LATENCY)
+
+
 def test_run_ends_after_the_latest_nibble(tmp_path):
     # the data end at the stop time, as the deck's do, and clk4 lags by 560 ps
     figures, disagreement = made_up_run(tmp_path, clk4_after=560e-12)
@@ -485,7 +562,7 @@ def test_short_run_raises(tmp_path):
     write_lane_data(path, short, sent)
     with pytest.raises(LaneMeasureError, match="nibbles"):
         lane.measure(path, traffic, sent, 15, traffic.zero_bits, VDD, RISE_SAMPLE,
-                     RISE_SAMPLE + FALL_AFTER)
+                     RISE_SAMPLE + FALL_AFTER, TX_LATENCY)
 
 
 def test_transistor_count_adds_the_stand_in_buffers(tmp_path):
@@ -495,8 +572,8 @@ def test_transistor_count_adds_the_stand_in_buffers(tmp_path):
     files = sorted((ROOT / "spice").glob("*.spice")) + lane.LEVELS + [lane.KIT_CELLS]
     text = netlist_count.read_deck(*files)
     alone = netlist_count.count_transistors(text, "lane").evaluated
-    # eight stand-in buffers for the victim
-    assert lane.transistor_count(tmp_path / "lane.sp") == alone + 8 * 4
+    # eight stand-in buffers for the victim and four for the strobe's last ranks
+    assert lane.transistor_count(tmp_path / "lane.sp") == alone + 12 * 4
 
 
 # ---------------------------------------------------------------------------
@@ -509,13 +586,19 @@ def stub_stages(monkeypatch, status=0, disagreement=None):
     monkeypatch.setattr(sys, "argv", ["lane.py", "--bench", "lane"])
     monkeypatch.setattr(lane.bench, "environment", lambda name: lane.bench.Run(
         "h", "n", Path("."), VDD, 50e-6, False))
-    def model_stage(run, workdir, for_lane, figures):
+    def model_stage(run, workdir, for_lane, figures, sources):
         figures.update({"bias_wake_ns": 25.7, "bias_wake_measured": 1})
+        figures.update({name: 1 for name in lane.NEIGHBOUR_FIGURES})
+        figures["neighbour_offset_ps"] = 0.25
+        sources["neighbours"] = DRIVE
         return None, result
     monkeypatch.setattr(lane, "model_stage", model_stage)
     monkeypatch.setattr(lane, "estimate_figures", lambda params, result, workdir: {"eye_width_ui": 0.8})
-    monkeypatch.setattr(lane, "lane_stage", lambda run, workdir, params, result: (
-        {"errors": 0, "bits": 128}, disagreement))
+
+    def lane_stage(run, workdir, params, result, drive):
+        assert drive == DRIVE
+        return {"errors": 0, "bits": 128, "neighbour_offset_ps": 1.5}, disagreement
+    monkeypatch.setattr(lane, "lane_stage", lane_stage)
 
 
 def test_bench_passes_with_agreement(monkeypatch, capsys):
@@ -534,6 +617,15 @@ def test_disagreement_fails_the_bench_after_its_figures(monkeypatch, capsys):
     assert "errors = 0" in capsys.readouterr().out
 
 
+@pytest.mark.parametrize("bench_name, printed", [("model", "0.25"), ("lane", "1.5")])
+def test_each_bench_prints_its_own_neighbour_offset(monkeypatch, capsys, bench_name, printed):
+    stub_stages(monkeypatch)
+    monkeypatch.setattr(sys, "argv", ["lane.py", "--bench", bench_name])
+    lane.main()
+    out = capsys.readouterr().out
+    assert re.findall(r"^neighbour_offset_ps = (\S+)$", out, re.M) == [printed]
+
+
 def test_bench_prints_the_bias_wake(monkeypatch, capsys):
     stub_stages(monkeypatch)
     lane.main()
@@ -546,7 +638,7 @@ def test_slow_bias_wake_stops_after_the_wake_figures(monkeypatch, capsys, bench_
     stub_stages(monkeypatch)
     monkeypatch.setattr(sys, "argv", ["lane.py", "--bench", bench_name])
 
-    def slow_wake(run, workdir, for_lane, figures):
+    def slow_wake(run, workdir, for_lane, figures, sources):
         figures.update({"bias_wake_ns": 78.0, "bias_wake_measured": 0})
         raise lane.model_blocks.BiasWakeError(78e-9, False)
     monkeypatch.setattr(lane, "model_stage", slow_wake)

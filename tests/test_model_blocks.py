@@ -72,10 +72,15 @@ def victim_files(tmp_path, latency=LATENCY, stop=None):
 
     t = np.arange(0, mb.T0 + mb.NEIGHBOUR_STOP, STEP)
     pad = ripple(t)
+    near = {}
     for side, height in (("a", 0.05), ("b", -0.03)):
         start = mb.T0 + mb.NEIGHBOUR_WORDS[side] * mb.WORD + latency + 100e-12
         pad = pad + triangle(t, start, 300e-12, height)
-    write_wrdata(tmp_path / "neighbours.dat", {"time": t, "v(slicer_in)": pad})
+        # a rises 4 ps after the victim's rise, b falls 7 ps before its fall
+        launch = mb.T0 + mb.NEIGHBOUR_WORDS[side] * mb.WORD + latency
+        rise, fall = launch + (4e-12 if side == "a" else 0.0), launch + mb.UI - (7e-12 if side == "b" else 0.0)
+        near[f"v(near_{side})"] = ramp(t, [0, rise - 20e-12, fall - 20e-12], [0, VDD, 0])
+    write_wrdata(tmp_path / "neighbours.dat", {"time": t, "v(slicer_in)": pad, **near})
     return tmp_path / "pulse.dat", tmp_path / "neighbours.dat"
 
 
@@ -93,7 +98,6 @@ def test_timing_follows_the_lane_bench():
     assert mb.EDGE == lane.EDGE
     assert mb.DATA_EDGE == lane.DATA_EDGE
     assert mb.DATA_LAUNCH == lane.DATA_LAUNCH
-    assert mb.NEIGHBOUR_EDGE == lane.NEIGHBOUR_EDGE
 
 
 # ---------------------------------------------------------------------------
@@ -108,8 +112,11 @@ def test_pulse_deck_strobe_pins_keep_their_data_and_clock_loads(tmp_path):
     reduced = mb.transmit_deck(run, "pulse", mb.T0 + mb.PULSE_STOP, strobe_trees=False)
     assert "xtxsp " in full and "xtxsn " in full
     assert "xtxsp " not in reduced and "xtxsn " not in reduced and "vsp0 " not in reduced
-    assert "xsplast vdd 0 c1t c1c spad_p vdd 0 tx_last_rank" in reduced
-    assert "xsnlast 0 vdd c1t c1c spad_n vdd 0 tx_last_rank" in reduced
+    # the held levels reach the last ranks through two shared kit buffers
+    assert "xbstrobe_high strobe_high vdd vdd 0 sg13g2_buf_2" in reduced
+    assert "xbstrobe_low strobe_low 0 vdd 0 sg13g2_buf_2" in reduced
+    assert "xsplast strobe_high strobe_low c1t c1c spad_p vdd 0 tx_last_rank" in reduced
+    assert "xsnlast strobe_low strobe_high c1t c1c spad_n vdd 0 tx_last_rank" in reduced
     assert "xstrobe_held c2t c2c c4t c4c vdd 0 tx_tree_held m=2" in reduced
     assert "xtrees_held c2t c2c c4t c4c vdd 0 tx_tree_held m=7" in reduced
     assert "xtrees_last c1t c1c vdd 0 tx_tree_last m=7" in reduced
@@ -196,6 +203,10 @@ def test_measure_pulses_known_answer(tmp_path):
     assert len(pulse["neighbour_a_v"]) == len(pulse["victim_v"])
     assert abs(pulse["baseline_v"]) < 1e-4
     assert result["strobe_pad_rise_s"] == pytest.approx(LATENCY + PAIR_DELAY, abs=0.5e-12)
+    # b's fall is the worse offset; every edge is a 40 ps ramp, so 32 ps from 10 to 90%
+    assert result["figures"]["neighbour_offset_ps"] == pytest.approx(7, abs=0.05)
+    assert result["figures"]["neighbour_edge_error_ps"] == pytest.approx(0, abs=0.05)
+    assert result["figures"]["victim_pad_rise_ps"] == pytest.approx(32, abs=0.05)
 
 
 def test_measure_pulses_missing_or_garbled_files_fail(tmp_path):

@@ -22,7 +22,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import bench, model_params, strobe_path
+from . import bench, model_params, pad_edges, strobe_path
 from .waveform import WaveformError, crossings, read_wrdata, sample
 
 ROOT = Path(__file__).resolve().parent.parent.parent
@@ -41,9 +41,8 @@ WORD = 8 * UI
 T0 = 1e-9
 EDGE = 30e-12
 DATA_EDGE = 40e-12
-NEIGHBOUR_EDGE = 100e-12
 DATA_LAUNCH = 150e-12
-NEIGHBOUR_LATENCY = 5.7e-9      # lane.TX_LATENCY, where the neighbour sources start
+NEIGHBOUR_SERIES = 30           # ohm, the driver's at slow
 
 # pulse run
 VICTIM_WORD = 1
@@ -58,6 +57,8 @@ QUIET_LIMIT = 0.002             # of the supply, two all-zeros words against eac
 QUIET_LENGTH = 2.5e-9           # compared at the end of the word before the victim's
 PULSE_STOP = 14.6e-9            # frame time, room for 6.1 ns of transmit latency
 NEIGHBOUR_STOP = 18.6e-9
+NEIGHBOUR_RAMPS = (10e-12, 20e-12, 35e-12, 50e-12, 75e-12, 100e-12, 150e-12)
+RAMP_SPACING = 2e-9             # between the ramp sweep's pulses, a rise and a fall each
 LATCH_MUXES = ("xm04", "xm15", "xm26", "xm37", "xeven", "xodd", "xlast")
 
 # slicer search
@@ -183,10 +184,14 @@ def pwl_steps(steps, edge):
 # so the victim tree's nodes are held at stored zeros (.ic) while it is
 # found, and its pad is quiet from the start.
 #
-# The neighbours are bench sources, so their pulses come from a second deck
-# with the victim's driver held low by its predriver, in words 1 and 2 of
-# the same frame. The tree that drives that predriver in the lane holds a
-# static low while the victim sends zeros, so it is left out.
+# The neighbours are bench sources through 30 ohm into their own pads, so
+# their pulses come from a second deck with the victim's driver held low by
+# its predriver, in words 1 and 2 of the same frame. The tree that drives
+# that predriver in the lane holds a static low while the victim sends
+# zeros, so it is left out. Every driver of the byte switches on the same
+# c1 edge, so the neighbours' edges are placed on the victim's: a short
+# sweep of source ramps finds the ramp whose edge at the near pad takes the
+# victim's 10-90% time, and where its mid-supply crossing falls.
 #
 # The transmit clock buffer carries the lane's load of the seven other
 # trees (tx_tree_held and tx_tree_last, m = 7), and the receive pins have the lane's routes.
@@ -221,10 +226,9 @@ def transmit_lines(vdd, words, receive=(), strobe_trees=True):
             lines.append(f"v{name}{k} {name}{k}_src 0 pwl({pwl_steps(steps, DATA_EDGE)})")
             lines.append(f"xb{name}{k} {name}{k} {name}{k}_src vdd 0 sg13g2_buf_2")
 
-    lines += ["", "* neighbours sending zeros through 30 ohm"]
+    lines += ["", "* neighbours sending zeros"]
     for side in NEIGHBOUR_WORDS:
-        lines.append(f"vn{side} near_{side}_src 0 0")
-        lines.append(f"rn{side} near_{side}_src near_{side} 30")
+        lines += neighbour_source(side, "0")
 
     lines += ["", "* victim tree starts from stored zeros"]
     for mux in LATCH_MUXES:
@@ -265,17 +269,23 @@ def transmit_lines(vdd, words, receive=(), strobe_trees=True):
 def strobe_last_rank():
     """The strobe pins with only the last rank of their trees. With the
     strobe's fixed data every latch of the first two ranks holds, so the
-    last rank's inputs are tied to the rails they hold, and those ranks
-    load c2 and c4 as two held-rank loads (tx_tree_held). The strobe so
-    runs from the start of the run rather than from the first word."""
+    last rank's inputs hold the rails, and those ranks load c2 and c4 as
+    two held-rank loads (tx_tree_held). The strobe so runs from the start
+    of the run rather than from the first word."""
     lines = ["", "* strobe pins, last rank of the trees only",
-             "xstrobe_held c2t c2c c4t c4c vdd 0 tx_tree_held m=2"]
-    for pin, (even, odd), pad in (("sp", ("vdd", "0"), "spad_p"), ("sn", ("0", "vdd"), "spad_n")):
+             "xstrobe_held c2t c2c c4t c4c vdd 0 tx_tree_held m=2",
+             "",
+             "* second-rank stand-ins, one buffer for each held level",
+             "xbstrobe_high strobe_high vdd vdd 0 sg13g2_buf_2",
+             "xbstrobe_low strobe_low 0 vdd 0 sg13g2_buf_2"]
+    for pin, (even, odd), pad in (("sp", ("strobe_high", "strobe_low"), "spad_p"),
+                                  ("sn", ("strobe_low", "strobe_high"), "spad_n")):
         lines.append(f"x{pin}last {even} {odd} c1t c1c {pad} vdd 0 tx_last_rank")
     return lines
 
 
-def receive_pin_lines(vdd):
+def channel_lines():
+    """Interposer, far pads and pad-to-slicer routes of the three data lines."""
     lines = [
         "xdata near_a pad_tx near_b far_a pad_rx far_b 0 data_lines",
         "xpad_rx pad_rx vdd 0 pad_esd",
@@ -288,7 +298,11 @@ def receive_pin_lines(vdd):
         lines += [f"xr{node} {pad} {node} Rparasitic R=10.3",
                   f"c{node}_near {pad} 0 10f",
                   f"c{node}_far {node} 0 10f"]
-    return lines + [
+    return lines
+
+
+def receive_pin_lines(vdd):
+    return channel_lines() + [
         "",
         "* victim slicers on bench clocks, Vref from 1 kohm and 10 pF",
         f"vclk clk_src 0 pulse(0 {vdd} {T0 + 0.25e-9:.4e} 40p 40p 460p 1n)",
@@ -305,32 +319,78 @@ def receive_pin_lines(vdd):
     ]
 
 
-def neighbour_deck(run, stop, data="neighbours.dat"):
-    vdd = run.vdd
-    words = int(np.ceil((stop - T0) / WORD)) + 1
-    lines = [
-        "* neighbour pulses, written by alnstrobe.model_blocks",
+def neighbour_source(side, value):
+    """A neighbour's source through the driver's resistance into its near pad."""
+    return [f"vn{side} near_{side}_src 0 {value}",
+            f"rn{side} near_{side}_src near_{side} {NEIGHBOUR_SERIES}",
+            f"xnpad_{side} near_{side} vdd 0 pad_esd"]
+
+
+def neighbour_points(bits, drive, vdd):
+    """PWL corners (deck time, level) of a neighbour sending serial bits
+    from bit 0 of the frame, with the drive's edges."""
+    points = [(0.0, vdd * bits[0])]
+    for j in range(1, len(bits)):
+        if bits[j] == bits[j - 1]:
+            continue
+        start, ramp = (drive.rise_start_s, drive.rise_ramp_s) if bits[j] \
+            else (drive.fall_start_s, drive.fall_ramp_s)
+        when = T0 + start + j * UI
+        if when <= points[-1][0]:
+            raise BlockError(f"neighbour edge of bit {j} starts before the one ahead of it ends")
+        points += [(when, vdd * bits[j - 1]), (when + ramp, vdd * bits[j])]
+    return points
+
+
+def points_text(points):
+    return " ".join(f"{t:.6e} {v:.6g}" for t, v in points)
+
+
+def victim_header(run, title):
+    return [
+        f"* {title}, written by alnstrobe.model_blocks",
         f".include {run.header}",
         f".include {run.netlist}",
         f".include {CHANNEL / 'data_lines.spice'}",
         "",
-        f"vdd vdd 0 {vdd}",
+        f"vdd vdd 0 {run.vdd}",
         "",
         "* victim sending zeros",
         "vserial serial 0 0",
         "xpre serial gatep gaten vdd 0 tx_predriver",
         "xdrv gatep gaten pad_tx vdd 0 tx_driver",
         "xesd pad_tx vdd 0 pad_esd",
-        "",
-        "* neighbours through 30 ohm with driver-like edges",
     ]
+
+
+def ramp_deck(run, data="ramps.dat", ramps=NEIGHBOUR_RAMPS):
+    """Neighbour a's near pad for a pulse of each source ramp, b quiet."""
+    vdd = run.vdd
+    points = [(0.0, 0.0)]
+    for k, ramp in enumerate(ramps):
+        rise = T0 + k * RAMP_SPACING
+        fall = rise + RAMP_SPACING / 2
+        points += [(rise, 0.0), (rise + ramp, vdd), (fall, vdd), (fall + ramp, 0.0)]
+    stop = T0 + len(ramps) * RAMP_SPACING
+    lines = victim_header(run, "neighbour source ramps") + [
+        "",
+        "* neighbour a sweeping its source ramp, b quiet",
+    ] + neighbour_source("a", f"pwl({points_text(points)})") + neighbour_source("b", "0")
+    lines += [""] + channel_lines()
+    lines += [""] + control(["v(near_a)"], f"tran 5p {stop:.4e} 0 20p", data)
+    return "\n".join(lines) + "\n"
+
+
+def neighbour_deck(run, stop, drive, data="neighbours.dat"):
+    vdd = run.vdd
+    words = int(np.ceil((stop - T0) / WORD)) + 1
+    lines = victim_header(run, "neighbour pulses") + ["", "* neighbours on the victim's edges"]
     for side, word in NEIGHBOUR_WORDS.items():
-        bits = serial_bits(words, [word])
-        steps = [(T0 + NEIGHBOUR_LATENCY + n * UI, vdd * bit) for n, bit in enumerate(bits)]
-        lines.append(f"vn{side} near_{side}_src 0 pwl({pwl_steps(steps, NEIGHBOUR_EDGE)})")
-        lines.append(f"rn{side} near_{side}_src near_{side} 30")
+        points = neighbour_points(serial_bits(words, [word]), drive, vdd)
+        lines += neighbour_source(side, f"pwl({points_text(points)})")
     lines += [""] + receive_pin_lines(vdd)
-    lines += [""] + control(["v(slicer_in)"], f"tran 5p {stop:.4e} 0 20p", data)
+    lines += [""] + control(["v(slicer_in)", "v(near_a)", "v(near_b)"],
+                            f"tran 5p {stop:.4e} 0 20p", data)
     return "\n".join(lines) + "\n"
 
 
@@ -428,28 +488,99 @@ def pulse_set(t, pad, frame_start, pulses, vdd):
     return responses, tail_worst, quiet, float(np.mean(pad[before]))
 
 
-def measure_pulses(victim_path, neighbour_path, vdd):
-    wave = read_wrdata(victim_path, ["v(pad_tx)", "v(slicer_in)", "v(rpad_p)", "v(rpad_n)"])
-    t = wave["time"]
-
-    # transmit latency from the victim's pulse at its own pad
+def victim_edges(t, pad, vdd):
+    """Transmit latency of the victim's pulse at its own pad, and the phase
+    and 10-90% time of its rise and fall there."""
     launch = T0 + VICTIM_WORD * WORD
-    victim_rise = first_edge_after(t, wave["v(pad_tx)"], vdd / 2, "rise", launch)
-    victim_fall = first_edge_after(t, wave["v(pad_tx)"], vdd / 2, "fall", victim_rise)
-    width = victim_fall - victim_rise
+    rise = first_edge_after(t, pad, vdd / 2, "rise", launch)
+    fall = first_edge_after(t, pad, vdd / 2, "fall", rise)
+    width = fall - rise
     if not 0.6 * UI < width < 1.4 * UI:
         raise BlockError(f"victim pulse at the transmit pad is {width * 1e12:.0f} ps wide, "
                          f"one UI expected")
-    tx_latency = victim_rise - launch
+    edges = {direction: edge_after(t, pad, vdd, direction, launch)
+             for direction in pad_edges.DIRECTIONS}
+    return {"tx_latency_s": rise - launch,
+            "phase_s": {"rise": 0.0, "fall": width - UI},
+            "edge_s": edges}
+
+
+def edge_after(t, v, vdd, direction, after):
+    """10 to 90% time of the first edge in the direction after a time."""
+    late = t > after
+    return edge_time(t[late], v[late], vdd, direction)
+
+
+def measure_ramps(path, vdd, ramps=NEIGHBOUR_RAMPS):
+    """Pad edge and lead of the mid crossing after the ramp's start, for
+    each ramp of the sweep and each direction."""
+    wave = read_wrdata(path, ["v(near_a)"])
+    t, pad = wave["time"], wave["v(near_a)"]
+    found = {direction: ([], []) for direction in pad_edges.DIRECTIONS}
+    for k in range(len(ramps)):
+        for direction, start in (("rise", T0 + k * RAMP_SPACING),
+                                 ("fall", T0 + (k + 0.5) * RAMP_SPACING)):
+            middle = first_edge_after(t, pad, vdd / 2, direction, start)
+            if middle - start > RAMP_SPACING / 4:
+                raise BlockError(f"ramp {ramps[k] * 1e12:.0f} ps: no {direction} at the "
+                                 f"near pad within {RAMP_SPACING / 4 * 1e12:.0f} ps")
+            found[direction][0].append(edge_after(t, pad, vdd, direction, start))
+            found[direction][1].append(middle - start)
+    return {direction: (np.array(edges), np.array(leads))
+            for direction, (edges, leads) in found.items()}
+
+
+def neighbour_drive(victim, swept, ramps=NEIGHBOUR_RAMPS):
+    """Neighbour source edges on the victim's, and whether the source
+    reached the victim's edge time in both directions."""
+    chosen, reached = {}, True
+    for direction in pad_edges.DIRECTIONS:
+        edges, leads = swept[direction]
+        try:
+            ramp, lead, ok = pad_edges.source_edge(ramps, edges, leads, victim["edge_s"][direction])
+        except pad_edges.PadEdgeError as error:
+            raise BlockError(f"neighbour {direction}: {error}") from error
+        chosen[direction] = (victim["tx_latency_s"] + victim["phase_s"][direction] - lead, ramp)
+        reached = reached and ok
+    return pad_edges.Drive(chosen["rise"][0], chosen["fall"][0],
+                           chosen["rise"][1], chosen["fall"][1]), reached
+
+
+def neighbour_edges(t, near, vdd, grid, word):
+    """Phases and 10-90% times of a neighbour's pulse in slot 0 of the
+    given word, on the grid of slot boundaries from `grid`."""
+    start = grid + word * WORD - UI / 2
+    return ({direction: pad_edges.mean_phase(t, near, vdd, grid, UI, start, start + 2 * UI, direction)
+             for direction in pad_edges.DIRECTIONS},
+            {direction: edge_after(t, near, vdd, direction, start)
+             for direction in pad_edges.DIRECTIONS})
+
+
+def measure_pulses(victim_path, neighbour_path, vdd):
+    wave = read_wrdata(victim_path, ["v(pad_tx)", "v(slicer_in)", "v(rpad_p)", "v(rpad_n)"])
+    t = wave["time"]
+    victim = victim_edges(t, wave["v(pad_tx)"], vdd)
+    tx_latency = victim["tx_latency_s"]
     frame_start = tx_latency - PULSE_BEFORE
 
-    victim, victim_tail, victim_quiet, baseline = pulse_set(
+    victim_pulse, victim_tail, victim_quiet, baseline = pulse_set(
         t, wave["v(slicer_in)"], frame_start, {"victim": VICTIM_WORD}, vdd)
 
-    neighbours = read_wrdata(neighbour_path, ["v(slicer_in)"])
+    neighbours = read_wrdata(neighbour_path, ["v(slicer_in)", "v(near_a)", "v(near_b)"])
     aggressors, aggressor_tail, aggressor_quiet, _ = pulse_set(
         neighbours["time"], neighbours["v(slicer_in)"], frame_start,
         {f"neighbour_{side}": word for side, word in NEIGHBOUR_WORDS.items()}, vdd)
+
+    # neighbour edges at their near pads against the victim's at its own
+    phases, edges = {}, {}
+    try:
+        for side, word in NEIGHBOUR_WORDS.items():
+            phases[side], edges[side] = neighbour_edges(
+                neighbours["time"], neighbours[f"v(near_{side})"], vdd, T0 + tx_latency, word)
+        offset = pad_edges.worst_offset(victim["phase_s"], phases)
+        edge_error = pad_edges.worst_offset(victim["edge_s"], edges)
+    except pad_edges.PadEdgeError as error:
+        raise BlockError(f"neighbour pulses at the near pads: {error}") from error
 
     # the strobe's rising crossing at the pads that starts slot 0
     strobe = wave["v(rpad_p)"] - wave["v(rpad_n)"]
@@ -461,7 +592,7 @@ def measure_pulses(victim_path, neighbour_path, vdd):
         "pulse": {
             "dt_s": PULSE_DT,
             "t0_s": frame_start,
-            "victim_v": [float(x) for x in victim["victim"]],
+            "victim_v": [float(x) for x in victim_pulse["victim"]],
             "neighbour_a_v": [float(x) for x in aggressors["neighbour_a"]],
             "neighbour_b_v": [float(x) for x in aggressors["neighbour_b"]],
             "baseline_v": baseline,
@@ -469,12 +600,16 @@ def measure_pulses(victim_path, neighbour_path, vdd):
         "strobe_pad_rise_s": strobe_rise,
         "figures": {
             "tx_latency_ps": tx_latency * 1e12,
-            "pulse_peak_mv": float(np.max(victim["victim"])) * 1e3,
+            "pulse_peak_mv": float(np.max(victim_pulse["victim"])) * 1e3,
             "neighbour_a_peak_mv": float(np.max(np.abs(aggressors["neighbour_a"]))) * 1e3,
             "neighbour_b_peak_mv": float(np.max(np.abs(aggressors["neighbour_b"]))) * 1e3,
             "pulse_tail_mv": max(victim_tail, aggressor_tail) * 1e3,
             "pulse_quiet_mv": max(victim_quiet, aggressor_quiet) * 1e3,
             "strobe_pad_rise_ps": strobe_rise * 1e12,
+            "neighbour_offset_ps": offset.offset_s * 1e12,
+            "neighbour_edge_error_ps": edge_error.offset_s * 1e12,
+            "victim_pad_rise_ps": victim["edge_s"]["rise"] * 1e12,
+            "victim_pad_fall_ps": victim["edge_s"]["fall"] * 1e12,
         },
     }
 
@@ -1174,17 +1309,20 @@ def run_divider(run, workdir):
     return count, delay, shift, run_copy(run, workdir, replay, data_edge)
 
 
-def extract(run, workdir, cpu=None, figures=None, strobe_codes=None, strobe_check=()):
+def extract(run, workdir, cpu=None, figures=None, strobe_codes=None, strobe_check=(),
+            sources=None):
     """Run every block deck at the run's corner and return the parameters.
 
     With strobe_codes, the strobe path is swept at those codes only and
     interpolated in between, and the codes in strobe_check are swept too
-    and give the interpolation error.
+    and give the interpolation error. The neighbours' source edges go
+    into `sources` (key "neighbours"), for a lane to drive its own.
     """
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     cpu = {} if cpu is None else cpu
     figures = {} if figures is None else figures
+    sources = {} if sources is None else sources
 
     # The bias wake runs first: a slice that cannot wake within its
     # allowance fails its wake budget, and the costly runs are skipped.
@@ -1200,12 +1338,26 @@ def extract(run, workdir, cpu=None, figures=None, strobe_codes=None, strobe_chec
         deck.write_text(transmit_deck(run, "victim pulse and strobe", T0 + PULSE_STOP,
                                       strobe_trees=False))
         bench.ngspice(deck, "model_blocks")
-        deck = workdir / "neighbours.sp"
-        deck.write_text(neighbour_deck(run, T0 + NEIGHBOUR_STOP))
+        wave = read_wrdata(workdir / "pulse.dat", ["v(pad_tx)"])
+        victim = victim_edges(wave["time"], wave["v(pad_tx)"], run.vdd)
+
+        # neighbour source edges on the victim's
+        deck = workdir / "ramps.sp"
+        deck.write_text(ramp_deck(run))
         bench.ngspice(deck, "model_blocks")
-        return measure_pulses(workdir / "pulse.dat", workdir / "neighbours.dat", run.vdd)
-    transmit = timed("pulse", cpu, pulses)
+        drive, reached = neighbour_drive(victim, measure_ramps(workdir / "ramps.dat", run.vdd))
+
+        deck = workdir / "neighbours.sp"
+        deck.write_text(neighbour_deck(run, T0 + NEIGHBOUR_STOP, drive))
+        bench.ngspice(deck, "model_blocks")
+        result = measure_pulses(workdir / "pulse.dat", workdir / "neighbours.dat", run.vdd)
+        result["figures"].update({"neighbour_ramp_rise_ps": drive.rise_ramp_s * 1e12,
+                                  "neighbour_ramp_fall_ps": drive.fall_ramp_s * 1e12,
+                                  "neighbour_edge_reached": int(reached)})
+        return result, drive
+    transmit, drive = timed("pulse", cpu, pulses)
     figures.update(transmit["figures"])
+    sources["neighbours"] = drive
 
     # strobe path per code
     if strobe_codes is None:

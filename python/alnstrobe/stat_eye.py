@@ -26,7 +26,9 @@ Dirac) plus a Gaussian of rms RJ:
     tau ~ N(0, RJ^2).
 
 The eye width at an error rate is the length of the interval around the
-best instant where BER(t) stays at or below it.
+best instant where BER(t) stays at or below it. The neighbours' phase
+sweep delays A and B together by a fraction of T and takes the narrowest
+eye over one UI.
 """
 
 import argparse
@@ -37,9 +39,11 @@ from typing import NamedTuple
 import numpy as np
 
 from .model import PulseTable
+from .model_params import Pulse
 
 TARGET = 1e-12
 FLOOR = 1e-200
+PHASE_STEPS = 20
 
 
 class StatEyeError(ValueError):
@@ -240,6 +244,72 @@ def error_rate_at(tub, offset_s):
     log_rate = np.log10(np.maximum(tub.error_rate, FLOOR / 10))
     rate = float(10 ** np.interp(offset_s, tub.offset_s, log_rate))
     return 0.0 if rate < FLOOR else rate
+
+
+# ---------------------------------------------------------------------------
+# Neighbour phase
+# ---------------------------------------------------------------------------
+
+class PhasePoint(NamedTuple):
+    delay_s: float      # of the neighbours' edges after the victim's
+    width_ui: float
+
+
+def delayed_neighbours(pulse, delay_s):
+    """Pulse responses with both neighbours delayed by delay_s.
+
+    The grid grows by the delay at both ends, so that no part of a
+    response is cut.
+    """
+    if not math.isfinite(delay_s):
+        raise StatEyeError(f"neighbour delay must be finite, got {delay_s}")
+    pad = int(math.ceil(abs(delay_s) / pulse.dt_s)) + 1
+    count = pulse.victim_v.size
+    source = pulse.dt_s * np.arange(count)
+    grid = pulse.dt_s * np.arange(-pad, count + pad)
+
+    def moved(values, delay):
+        return np.interp(grid - delay, source, values, left=0.0, right=0.0)
+
+    return Pulse(dt_s=pulse.dt_s, t0_s=pulse.t0_s - pad * pulse.dt_s,
+                 victim_v=moved(pulse.victim_v, 0.0),
+                 neighbour_a_v=moved(pulse.neighbour_a_v, delay_s),
+                 neighbour_b_v=moved(pulse.neighbour_b_v, delay_s),
+                 baseline_v=pulse.baseline_v)
+
+
+def phase_sweep(params, threshold, noise_v_rms, rj_s_rms, dj_s_pp, steps=PHASE_STEPS, target=TARGET):
+    """Eye width at the target rate for neighbour phases k UI / steps.
+
+    Phases of half a UI or more are taken as the same phase one UI earlier,
+    since every bit is independent, so the delays run from -UI/2 to UI/2.
+    """
+    if isinstance(steps, bool) or not isinstance(steps, int) or steps < 1:
+        raise StatEyeError(f"phase steps must be a whole number of at least 1, got {steps!r}")
+    ui = params.ui_s
+    points = []
+    for k in range(steps):
+        delay = k * ui / steps
+        if 2 * k >= steps:
+            delay -= ui
+        pulses = PulseTable(delayed_neighbours(params.pulse, delay), ui)
+        tub = bathtub(pulses, threshold, noise_v_rms, rj_s_rms, dj_s_pp, pulses.bit_centre_s(),
+                      target=target)
+        points.append(PhasePoint(delay, tub.width_ui))
+    return points
+
+
+def worst_phase(points):
+    """The point of the narrowest eye, the first of equals."""
+    if not points:
+        raise StatEyeError("no neighbour phases to pick the worst of")
+    return min(points, key=lambda point: point.width_ui)
+
+
+def format_phase_sweep(points, target=TARGET):
+    lines = [f"Eye width at {target:.0e} against the neighbours' delay", ""]
+    lines += [f"  {point.delay_s * 1e12:8.1f} ps  {point.width_ui:8.4f} UI" for point in points]
+    return "\n".join(lines)
 
 
 # ---------------------------------------------------------------------------

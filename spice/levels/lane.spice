@@ -12,8 +12,10 @@
 * column the slicers sit 100 um from the pad centre and the deserializers
 * 20 um beyond them. rx_vref and the receive clocks sit behind the strobe
 * columns, and their spines run along the slicer row, 135 um to d0 or d7.
-* The victim is d0, at the end of the Vref spine. Metal2 to Metal5 are
-* 0.103 ohm/sq in the kit's technology LEF.
+* The victim is d1, between data pins d0 and d2, which are its driven
+* neighbours. It taps the Vref spine 105 um from rx_vref, 30 um short of
+* its west end. Metal2 to Metal5 are 0.103 ohm/sq in the kit's technology
+* LEF.
 
 .include rx_pin_load.spice
 .include tx_tree_load.spice
@@ -50,8 +52,10 @@ xtxsn sn_even sn_odd c1t c1c spad_n vdd_shared vss tx_last_rank
 xtrees_held c2t c2c c4t c4c vdd_other vss tx_tree_held m=9
 xtrees_last c1t c1c vdd_other vss tx_tree_last m=7
 
-* interposer, victim between two driven neighbours
+* interposer, victim d1 between neighbours d0 (a) and d2 (b), driven from the bench
 xdata near_a pad_tx near_b far_a pad_rx far_b vss data_lines
+xpad_na near_a vdd_other vss pad_esd
+xpad_nb near_b vdd_other vss pad_esd
 xstrobe spad_p spad_n rpad_p rpad_n vss strobe_pair
 
 * receive pads
@@ -77,14 +81,17 @@ CPADB1  far_b   vss 10f                        $ half of 100 um at 0.2 fF/um
 CPADB2  slicer_in_b vss 10f                    $ half of 100 um at 0.2 fF/um
 
 * Vref spine, rx_vref to d0 and to d7, and the drop to the victim's slicers
-XRVW    vref      vref_west Rparasitic R=6.95  $ 135 um of Metal3, 2 um wide
-CVW1    vref      vss 13.5f                    $ half of 135 um at 0.2 fF/um
-CVW2    vref_west vss 13.5f                    $ half of 135 um at 0.2 fF/um
+XRVW1   vref      vref_d1   Rparasitic R=5.41  $ 105 um of Metal3, 2 um wide
+CVW11   vref      vss 10.5f                    $ half of 105 um at 0.2 fF/um
+CVW12   vref_d1   vss 10.5f                    $ half of 105 um at 0.2 fF/um
+XRVW2   vref_d1   vref_west Rparasitic R=1.55  $ 30 um of Metal3, 2 um wide, on to d0
+CVW21   vref_d1   vss 3f                       $ half of 30 um at 0.2 fF/um
+CVW22   vref_west vss 3f                       $ half of 30 um at 0.2 fF/um
 XRVE    vref      vref_east Rparasitic R=6.95  $ 135 um of Metal3, 2 um wide
 CVE1    vref      vss 13.5f                    $ half of 135 um at 0.2 fF/um
 CVE2    vref_east vss 13.5f                    $ half of 135 um at 0.2 fF/um
-XRVD    vref_west vref_pin  Rparasitic R=1.03  $ 10 um of Metal2, 1 um wide
-CVD1    vref_west vss 1f                       $ half of 10 um at 0.2 fF/um
+XRVD    vref_d1   vref_pin  Rparasitic R=1.03  $ 10 um of Metal2, 1 um wide
+CVD1    vref_d1   vss 1f                       $ half of 10 um at 0.2 fF/um
 CVD2    vref_pin  vss 1f                       $ half of 10 um at 0.2 fF/um
 
 * victim clock and cal runs, as in rx_pin_load

@@ -1,0 +1,136 @@
+# ---------------------------------------------------------------------------
+# test_pad_edges.py    near-pad edge phases, offsets and source ramps
+# ---------------------------------------------------------------------------
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "python"))
+
+from alnstrobe import pad_edges  # noqa: E402
+from alnstrobe.pad_edges import PadEdgeError  # noqa: E402
+from alnstrobe.waveform import WaveformError  # noqa: E402
+
+PS = 1e-12
+UI = 500 * PS
+VDD = 1.2
+GRID = 3e-9
+
+
+def bits_waveform(bits, rise_offset=0.0, fall_offset=0.0, edge=40 * PS):
+    """Edges cross mid-supply on the grid GRID + j UI, moved by the offsets."""
+    t = np.arange(0, GRID + (len(bits) + 2) * UI, 1 * PS)
+    v = np.full_like(t, VDD * bits[0])
+    for j in range(1, len(bits)):
+        if bits[j] != bits[j - 1]:
+            middle = GRID + j * UI + (rise_offset if bits[j] else fall_offset)
+            step = VDD * (bits[j] - bits[j - 1])
+            v += step * np.clip((t - middle) / edge + 0.5, 0.0, 1.0)
+    return t, v
+
+
+BITS = [0, 1, 1, 0, 1, 0, 0, 1, 0, 1, 1, 1, 0, 0, 1, 0]
+
+
+# ---------------------------------------------------------------------------
+# Phases
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("rise, fall", [(6 * PS, -3 * PS), (-20 * PS, 11 * PS)])
+def test_mean_phase_known_answer(rise, fall):
+    t, v = bits_waveform(BITS, rise, fall)
+    stop = t[-1]
+    assert pad_edges.mean_phase(t, v, VDD, GRID, UI, 0.0, stop, "rise") == pytest.approx(rise, abs=0.05 * PS)
+    assert pad_edges.mean_phase(t, v, VDD, GRID, UI, 0.0, stop, "fall") == pytest.approx(fall, abs=0.05 * PS)
+
+
+def test_mean_phase_is_taken_on_the_grid_not_the_window():
+    # a window that starts mid-way keeps the phase of the edges inside it
+    t, v = bits_waveform(BITS, 8 * PS, 8 * PS)
+    phase = pad_edges.mean_phase(t, v, VDD, GRID + 4 * UI, UI, GRID + 7.5 * UI, t[-1], "rise")
+    assert phase == pytest.approx(8 * PS, abs=0.05 * PS)
+
+
+def test_mean_phase_counts_edges_and_rejects_stray_ones():
+    t, v = bits_waveform(BITS)
+    with pytest.raises(PadEdgeError, match="at least 20"):
+        pad_edges.mean_phase(t, v, VDD, GRID, UI, 0.0, t[-1], "rise", min_edges=20)
+    # an edge 200 ps from its slot boundary is no edge of this grid
+    t, v = bits_waveform(BITS, 200 * PS, 0.0)
+    with pytest.raises(PadEdgeError, match="from its slot boundary"):
+        pad_edges.mean_phase(t, v, VDD, GRID, UI, 0.0, t[-1], "rise")
+    with pytest.raises(PadEdgeError, match="direction"):
+        pad_edges.mean_phase(t, v, VDD, GRID, UI, 0.0, t[-1], "up")
+
+
+def test_mean_phase_garbled_waveform_fails():
+    t, v = bits_waveform(BITS)
+    v[100] = np.nan
+    with pytest.raises(WaveformError):
+        pad_edges.mean_phase(t, v, VDD, GRID, UI, 0.0, t[-1], "rise")
+
+
+# ---------------------------------------------------------------------------
+# Worst offset
+# ---------------------------------------------------------------------------
+
+def test_worst_offset_in_both_orders():
+    victim = {"rise": 1 * PS, "fall": -2 * PS}
+    late = {"rise": 4 * PS, "fall": -2 * PS}        # 3 ps on the rise
+    early = {"rise": 1 * PS, "fall": -9 * PS}       # 7 ps on the fall
+    for order in ({"a": late, "b": early}, {"b": early, "a": late}):
+        worst = pad_edges.worst_offset(victim, order)
+        assert worst == (pytest.approx(7 * PS), "b", "fall")
+    # a sign change counts as its magnitude
+    worst = pad_edges.worst_offset({"rise": 0.0, "fall": 0.0}, {"a": {"rise": -5 * PS, "fall": 4 * PS}})
+    assert worst == (pytest.approx(5 * PS), "a", "rise")
+
+
+def test_worst_offset_missing_or_garbled_input_fails():
+    with pytest.raises(PadEdgeError, match="no neighbour"):
+        pad_edges.worst_offset({"rise": 0.0, "fall": 0.0}, {})
+    with pytest.raises(PadEdgeError, match="fall"):
+        pad_edges.worst_offset({"rise": 0.0}, {"a": {"rise": 0.0, "fall": 0.0}})
+    with pytest.raises(PadEdgeError, match="not finite"):
+        pad_edges.worst_offset({"rise": 0.0, "fall": 0.0}, {"a": {"rise": np.nan, "fall": 0.0}})
+
+
+# ---------------------------------------------------------------------------
+# Source ramps
+# ---------------------------------------------------------------------------
+
+RAMPS = np.array([10, 20, 40, 80]) * PS
+EDGES = np.array([90, 95, 105, 125]) * PS
+LEADS = np.array([11, 18, 30, 58]) * PS
+
+
+def test_source_edge_interpolates_between_ramps():
+    ramp, lead, reached = pad_edges.source_edge(RAMPS, EDGES, LEADS, 100 * PS)
+    assert ramp == pytest.approx(30 * PS)
+    assert lead == pytest.approx(24 * PS)
+    assert reached
+    ramp, lead, reached = pad_edges.source_edge(RAMPS, EDGES, LEADS, 125 * PS)
+    assert (ramp, lead, reached) == (pytest.approx(80 * PS), pytest.approx(58 * PS), True)
+
+
+def test_source_edge_out_of_reach():
+    # faster than the source can make keeps the shortest ramp, and says so
+    ramp, lead, reached = pad_edges.source_edge(RAMPS, EDGES, LEADS, 70 * PS)
+    assert (ramp, lead, reached) == (pytest.approx(10 * PS), pytest.approx(11 * PS), False)
+    with pytest.raises(PadEdgeError, match="beyond 80 ps"):
+        pad_edges.source_edge(RAMPS, EDGES, LEADS, 130 * PS)
+
+
+def test_source_edge_garbled_sweep_fails():
+    with pytest.raises(PadEdgeError, match="grow"):
+        pad_edges.source_edge(RAMPS, EDGES[::-1], LEADS, 100 * PS)
+    with pytest.raises(PadEdgeError, match="two or more"):
+        pad_edges.source_edge(RAMPS[:1], EDGES[:1], LEADS[:1], 100 * PS)
+    with pytest.raises(PadEdgeError, match="two or more"):
+        pad_edges.source_edge(RAMPS, EDGES[:3], LEADS, 100 * PS)
+    with pytest.raises(PadEdgeError, match="not finite"):
+        pad_edges.source_edge(RAMPS, EDGES, LEADS, np.nan)
