@@ -49,7 +49,7 @@ MIN_ZERO_BITS = 16          # zero bits compared ahead of PRBS7
 NEIGHBOUR_LEAD = 40         # neighbour PRBS7 bits sent before the victim's first
 RECEIVE_PAD = "v(pad_rx)"
 NEAR_PADS = {"victim": "v(pad_tx)", "a": "v(near_a)", "b": "v(near_b)"}
-MIN_PAD_EDGES = 16          # of each direction on each near pad
+MIN_PAD_EDGES = 8           # of each direction and slot parity on each near pad
 SLICER_INPUT = "v(xlane.slicer_in)"     # victim slicers' data input, after the pad route
 SLICER_VREF = "v(xlane.vref_pin)"       # and their Vref, at the end of its spine
 
@@ -248,23 +248,34 @@ def stand_in_stage(prefix, words, vdd):
 # its inputs anywhere between the c1 rise before and about 100 ps ahead of
 # that rise leaves the pad unchanged. The inputs step 0.75 ns after that
 # earlier rise, where the second rank's outputs step at slow and fast within
-# 0.45 ns, and at the start they hold ones, as the trees' operating point
-# does at every corner, so the pads start high as before.
+# 0.45 ns.
+#
+# While c1 is low the last rank sends its odd latch, whose state the
+# operating point picks at random, and two strobe pads at one level leave
+# the strobe amplifier's output undecided. A wrong pick sends a clk rise
+# when the gate opens, so both last ranks start from the idle state of the
+# first word (.ic on their latches), true line low and complement high, and
+# the inputs hold that state until the strobe starts.
 LAST_RANK_STEP = 4.75e-9    # after the word's frame time
-STROBE_START_LEVEL = 1
+LATCH_STATE = (("x0", 0), ("y0", 1), ("x1", 0), ("y1", 1), ("x2", 0), ("y2", 1), ("m", 0))
 
 
 def strobe_sources(strobe_words, vdd):
-    """Buffered even and odd inputs of the two strobe last ranks, and the
-    node that drives each. Inputs with equal waveforms share one buffer,
-    and an input that never changes has its buffer's input on a rail."""
+    """Buffered even and odd inputs of the two strobe last ranks, the node
+    that drives each, and the .ic lines of their starting state. Inputs
+    with equal waveforms share one buffer, and an input that never changes
+    has its buffer's input on a rail."""
+    first = set(strobe_words[0])
+    if len(first) != 1:
+        raise BenchError("the strobe's first word must hold one level, where the lane starts")
+    start = first.pop()
     lines, nodes, shared = [], {}, {}
-    for parity, first in (("even", 0), ("odd", 1)):
-        bits = [word[first] for word in strobe_words]
-        if any(word[slot] != word[first] for word in strobe_words for slot in range(first, 8, 2)):
+    for parity, slot in (("even", 0), ("odd", 1)):
+        bits = [word[slot] for word in strobe_words]
+        if any(word[other] != word[slot] for word in strobe_words for other in range(slot, 8, 2)):
             raise BenchError(f"the strobe words differ between {parity} slots")
         for pin, level_of in (("sp", lambda bit: bit), ("sn", lambda bit: 1 - bit)):
-            levels = (STROBE_START_LEVEL,) + tuple(level_of(bit) for bit in bits)
+            levels = tuple(level_of(bit) for bit in bits)
             port = f"{pin}_{parity}"
             if levels in shared:
                 nodes[port] = shared[levels]
@@ -275,9 +286,12 @@ def strobe_sources(strobe_words, vdd):
             else:
                 source = f"{port}_src"
                 steps = [(0.0, vdd * levels[0])] + \
-                    [(T0 + n * WORD + LAST_RANK_STEP, vdd * level) for n, level in enumerate(levels[1:])]
+                    [(T0 + n * WORD + LAST_RANK_STEP, vdd * level) for n, level in enumerate(levels)]
                 lines.append(behavioural_pwl(port, source, steps, DATA_EDGE))
             lines.append(f"xb{port} {port} {source} vdd_other 0 sg13g2_buf_2")
+    for pin, level in (("sp", start), ("sn", 1 - start)):
+        lines += [f".ic v(xlane.xtx{pin}.xlast.{node})={vdd * (stored if level else 1 - stored)}"
+                  for node, stored in LATCH_STATE]
     return lines, nodes
 
 
@@ -516,13 +530,14 @@ def clock_numbering(t, clk, clkb, clk4, vdd):
 
 def neighbour_offset(t, wave, vdd, grid_s, start, stop):
     """Largest offset of a neighbour's mean edge phase at its near pad from
-    the victim's at its own, over both neighbours and directions."""
+    the victim's at its own, over both neighbours, both directions and
+    both slot parities."""
     missing = [node for node in NEAR_PADS.values() if node not in wave]
     if missing:
         raise LaneMeasureError(f"the lane's waveforms lack {', '.join(missing)}")
-    phases = {name: {direction: pad_edges.mean_phase(t, wave[node], vdd, grid_s, UI, start, stop,
-                                                     direction, MIN_PAD_EDGES)
-                     for direction in pad_edges.DIRECTIONS}
+    phases = {name: {kind: pad_edges.mean_phase(t, wave[node], vdd, grid_s, UI, start, stop,
+                                                kind, MIN_PAD_EDGES)
+                     for kind in pad_edges.KINDS}
               for name, node in NEAR_PADS.items()}
     victim = phases.pop("victim")
     return pad_edges.worst_offset(victim, phases)

@@ -29,7 +29,7 @@ FALL_AFTER = 520e-12        # clkb rise after its clk rise
 CLK4_AFTER = 390e-12        # clk4 rise after clk rises 1, 5, 9
 SETUP = 240e-12             # sampling instant after the start of each bit
 TX_LATENCY = 5.6e-9
-DRIVE = pad_edges.Drive(5.58e-9, 5.585e-9, 20e-12, 10e-12)
+DRIVE = pad_edges.Drive((5.58e-9, 5.6e-9), (5.585e-9, 5.57e-9), 20e-12, 10e-12)
 
 
 # ---------------------------------------------------------------------------
@@ -274,26 +274,34 @@ def test_strobe_last_ranks_step_where_the_trees_would():
     assert nodes == {name: name for name in ("sp_even", "sn_even", "sp_odd", "sn_odd")}
     source = {line.split()[1]: pwl_steps_of(line) for line in lines if line.startswith("b")}
     buffers = {line.split()[1]: line.split()[2] for line in lines if line.startswith("xb")}
-    # every input passes its own kit buffer; the complement's odd input never moves
+    # every input passes its own kit buffer; the odd inputs never move
     assert buffers == {"sp_even": "sp_even_src", "sn_even": "sn_even_src",
-                       "sp_odd": "sp_odd_src", "sn_odd": "vdd_other"}
+                       "sp_odd": "0", "sn_odd": "vdd_other"}
     assert all(line.endswith(" vdd_other 0 sg13g2_buf_2") for line in lines if line.startswith("xb"))
     # times in ps, to the 6 digits that the source prints
-    step0 = round((lane.T0 + lane.LAST_RANK_STEP) * 1e12, 3)
-    step1 = round(step0 + lane.WORD * 1e12, 3)
+    step1 = round((lane.T0 + lane.WORD + lane.LAST_RANK_STEP) * 1e12, 3)
     edge = round(lane.DATA_EDGE * 1e12, 3)
-    # both trees start from ones; word 0 is all low on the true line
-    assert source["sp_even_src"][:5] == [(0.0, VDD), (step0, VDD), (step0 + edge, 0.0),
-                                         (step1, 0.0), (step1 + edge, VDD)]
-    assert source["sp_odd_src"][:3] == [(0.0, VDD), (step0, VDD), (step0 + edge, 0.0)]
-    assert all(level == 0.0 for _, level in source["sp_odd_src"][2:])
-    # the complement: even falls at word 1
+    # word 0 is all low on the true line, and the strobe starts at word 1
+    assert source["sp_even_src"] == [(0.0, 0.0), (step1, 0.0), (step1 + edge, VDD),
+                                     (step1 + edge + lane.HOLD_AFTER * 1e12, VDD)]
     assert source["sn_even_src"][:3] == [(0.0, VDD), (step1, VDD), (step1 + edge, 0.0)]
     assert 4e-9 < lane.LAST_RANK_STEP < 5e-9
 
 
+def test_strobe_last_ranks_start_idle():
+    words = lane.words_for(lane.strobe_serial(1, 24))
+    lines = lane.strobe_sources(words, VDD)[0]
+    states = dict(line[4:].split("=") for line in lines if line.startswith(".ic "))
+    # the true line's latches hold zeros and the complement's ones
+    assert states["v(xlane.xtxsp.xlast.y2)"] == "0.0" and states["v(xlane.xtxsp.xlast.m)"] == str(VDD)
+    assert states["v(xlane.xtxsn.xlast.y2)"] == str(VDD) and states["v(xlane.xtxsn.xlast.x0)"] == "0.0"
+    assert len(states) == 14
+    with pytest.raises(lane.BenchError, match="first word"):
+        lane.strobe_sources(lane.words_for(lane.strobe_serial(0, 24)), VDD)
+
+
 def test_strobe_inputs_with_equal_waveforms_share_a_buffer():
-    # a true line of ones holds its inputs high, and the complement's both fall at word 0
+    # a true line of ones holds its inputs high, and the complement's low
     words = [[1, 1] * 4, [1, 1] * 4]
     lines, nodes = lane.strobe_sources(words, VDD)
     # sp_even and sp_odd hold ones, sn_even and sn_odd fall to zero at word 0
@@ -311,10 +319,12 @@ def test_neighbour_sources_take_the_drive_edges(tmp_path):
                  in zip(corners[1:-1:2], corners[2::2])]
         assert len(edges) > 50
         for start, end, rising in edges:
-            first, ramp = (DRIVE.rise_start_s, DRIVE.rise_ramp_s) if rising \
+            starts, ramp = (DRIVE.rise_start_s, DRIVE.rise_ramp_s) if rising \
                 else (DRIVE.fall_start_s, DRIVE.fall_ramp_s)
-            slots = (start * 1e-12 - lane.T0 - first) / lane.UI
-            assert slots == pytest.approx(round(slots), abs=1e-4)
+            # the slot's parity picks its start
+            slot = round((start * 1e-12 - lane.T0 - starts[0]) / lane.UI)
+            assert start * 1e-12 == pytest.approx(lane.T0 + starts[slot % 2] + slot * lane.UI,
+                                                  abs=0.02e-12)
             assert (end - start) * 1e-12 == pytest.approx(ramp, abs=0.02e-12)
         assert f"rn{side} near_{side}_src near_{side} 30" in text
 
@@ -394,16 +404,23 @@ def square(t, rises, high=0.5e-9, edge=40e-12):
     return ramp(t, times, levels, edge)
 
 
-def near_pad(t, bits, rise_offset=0.0, fall_offset=0.0, edge=EDGE):
-    """Near-pad waveform whose edges cross mid-supply on the lane's grid, moved by offsets."""
+def near_pad(t, bits, offsets=None, edge=EDGE):
+    """Near-pad waveform whose edges cross mid-supply on the lane's grid,
+    moved by the offset of their kind, (direction, slot parity)."""
+    offsets = offsets or {}
     grid = lane.T0 + TX_LATENCY + np.arange(len(bits)) * UI
     changes = [j for j in range(1, len(bits)) if bits[j] != bits[j - 1]]
-    times = [grid[j] + (rise_offset if bits[j] else fall_offset) - edge / 2 for j in changes]
+    times = [grid[j] + offsets.get(("rise" if bits[j] else "fall", j % 2), 0.0) - edge / 2
+             for j in changes]
     return ramp(t, [0.0] + times, [VDD * bits[0]] + [VDD * bits[j] for j in changes], edge)
 
 
+# the victim's odd slots launch late, as the last rank's do at slow
+VICTIM_OFFSETS = {("rise", 1): 20e-12, ("fall", 0): 30e-12}
+
+
 def write_lane_data(path, traffic, sent, flip=None, clk_shift=0.0, clk4_after=CLK4_AFTER,
-                    offsets=((0.0, 0.0), (0.0, 0.0))):
+                    offsets=(VICTIM_OFFSETS, VICTIM_OFFSETS)):
     t = np.arange(0, traffic.stop_s, STEP)
     first = 8 * traffic.strobe_word + LATENCY
     clk_first = lane.T0 + 4e-9 * traffic.strobe_word + RISE_SAMPLE + clk_shift
@@ -438,10 +455,10 @@ def write_lane_data(path, traffic, sent, flip=None, clk_shift=0.0, clk4_after=CL
         columns[f"v(qr{k})"] = q_rise[k]
     for k in range(4):
         columns[f"v(qf{k})"] = q_fall[k]
-    columns["v(pad_tx)"] = near_pad(t, sent)
-    for side, pin, (rise, fall) in zip("ab", (lane.VICTIM_PIN - 1, lane.VICTIM_PIN + 1), offsets):
+    columns["v(pad_tx)"] = near_pad(t, sent, VICTIM_OFFSETS)
+    for side, pin, moved in zip("ab", (lane.VICTIM_PIN - 1, lane.VICTIM_PIN + 1), offsets):
         bits = lane.neighbour_serial(lane.pin_seeds()[pin], traffic.zero_bits, sent.size)
-        columns[f"v(near_{side})"] = near_pad(t, bits, rise, fall)
+        columns[f"v(near_{side})"] = near_pad(t, bits, moved)
     columns["i(vpin)"] = np.full_like(t, -1e-3)
     columns["i(vshared)"] = np.full_like(t, -8e-3)
     names = list(columns)
@@ -451,7 +468,7 @@ def write_lane_data(path, traffic, sent, flip=None, clk_shift=0.0, clk4_after=CL
 
 
 def made_up_run(tmp_path, flip=None, latency=LATENCY, clk_shift=0.0, model_rise=RISE_SAMPLE,
-                clk4_after=CLK4_AFTER, offsets=((0.0, 0.0), (0.0, 0.0))):
+                clk4_after=CLK4_AFTER, offsets=(VICTIM_OFFSETS, VICTIM_OFFSETS)):
     traffic = lane.plan_traffic(LATENCY, RISE_SAMPLE)
     sent = lane.victim_serial(SEED, traffic.zero_bits, 8 * traffic.words)
     path = tmp_path / "lane.dat"
@@ -507,10 +524,17 @@ def test_aligned_neighbours_read_no_offset(clean_run):
     assert clean_run["neighbour_offset_ps"] == pytest.approx(0, abs=0.05)
 
 
+def moved(kind, delta):
+    """The victim's offsets, with one kind of edge moved by delta."""
+    return {**VICTIM_OFFSETS, kind: VICTIM_OFFSETS.get(kind, 0.0) + delta}
+
+
 @pytest.mark.parametrize("offsets, expected", [
-    (((3e-12, 0.0), (0.0, -4e-12)), 4.0),     # b's fall leads by 4 ps
-    (((0.0, -4e-12), (3e-12, 0.0)), 4.0),     # the same, a and b swapped
-    (((0.0, 0.0), (9e-12, 0.0)), 9.0),        # b's rise lags by 9 ps
+    ((moved(("rise", 0), 3e-12), moved(("fall", 1), -4e-12)), 4.0),   # b's odd fall leads by 4 ps
+    ((moved(("fall", 1), -4e-12), moved(("rise", 0), 3e-12)), 4.0),   # the same, a and b swapped
+    ((VICTIM_OFFSETS, moved(("fall", 0), -9e-12)), 9.0),              # b's even fall leads by 9 ps
+    # neighbours launching every slot alike miss the victim's even falls by 30 ps
+    (({}, {}), 30.0),
 ])
 def test_neighbour_offset_is_the_worst_edge(tmp_path, offsets, expected):
     figures, _ = made_up_run(tmp_path, offsets=offsets)

@@ -21,57 +21,62 @@ VDD = 1.2
 GRID = 3e-9
 
 
-def bits_waveform(bits, rise_offset=0.0, fall_offset=0.0, edge=40 * PS):
-    """Edges cross mid-supply on the grid GRID + j UI, moved by the offsets."""
+def bits_waveform(bits, offsets=None, edge=40 * PS):
+    """Edges cross mid-supply on the grid GRID + j UI, moved by the offset
+    of their kind, (direction, parity of j)."""
+    offsets = offsets or {}
     t = np.arange(0, GRID + (len(bits) + 2) * UI, 1 * PS)
     v = np.full_like(t, VDD * bits[0])
     for j in range(1, len(bits)):
         if bits[j] != bits[j - 1]:
-            middle = GRID + j * UI + (rise_offset if bits[j] else fall_offset)
-            step = VDD * (bits[j] - bits[j - 1])
-            v += step * np.clip((t - middle) / edge + 0.5, 0.0, 1.0)
+            kind = ("rise" if bits[j] else "fall", j % 2)
+            middle = GRID + j * UI + offsets.get(kind, 0.0)
+            v += VDD * (bits[j] - bits[j - 1]) * np.clip((t - middle) / edge + 0.5, 0.0, 1.0)
     return t, v
 
 
-BITS = [0, 1, 1, 0, 1, 0, 0, 1, 0, 1, 1, 1, 0, 0, 1, 0]
+BITS = [0, 1, 1, 0, 1, 0, 0, 1, 0, 1, 1, 1, 0, 0, 1, 0, 1, 1, 0, 0, 1]
 
 
 # ---------------------------------------------------------------------------
 # Phases
 # ---------------------------------------------------------------------------
 
-@pytest.mark.parametrize("rise, fall", [(6 * PS, -3 * PS), (-20 * PS, 11 * PS)])
-def test_mean_phase_known_answer(rise, fall):
-    t, v = bits_waveform(BITS, rise, fall)
-    stop = t[-1]
-    assert pad_edges.mean_phase(t, v, VDD, GRID, UI, 0.0, stop, "rise") == pytest.approx(rise, abs=0.05 * PS)
-    assert pad_edges.mean_phase(t, v, VDD, GRID, UI, 0.0, stop, "fall") == pytest.approx(fall, abs=0.05 * PS)
+OFFSETS = {("rise", 0): 6 * PS, ("rise", 1): -20 * PS, ("fall", 0): 11 * PS, ("fall", 1): -3 * PS}
 
 
-def test_mean_phase_is_taken_on_the_grid_not_the_window():
-    # a window that starts mid-way keeps the phase of the edges inside it
-    t, v = bits_waveform(BITS, 8 * PS, 8 * PS)
-    phase = pad_edges.mean_phase(t, v, VDD, GRID + 4 * UI, UI, GRID + 7.5 * UI, t[-1], "rise")
-    assert phase == pytest.approx(8 * PS, abs=0.05 * PS)
+@pytest.mark.parametrize("kind", pad_edges.KINDS)
+def test_mean_phase_known_answer(kind):
+    t, v = bits_waveform(BITS, OFFSETS)
+    phase = pad_edges.mean_phase(t, v, VDD, GRID, UI, 0.0, t[-1], kind)
+    assert phase == pytest.approx(OFFSETS[kind], abs=0.05 * PS)
+
+
+def test_mean_phase_counts_slots_from_the_grid():
+    # a grid moved by one slot swaps the parities
+    t, v = bits_waveform(BITS, OFFSETS)
+    phase = pad_edges.mean_phase(t, v, VDD, GRID - UI, UI, GRID + 4.5 * UI, t[-1], ("rise", 1))
+    assert phase == pytest.approx(OFFSETS["rise", 0], abs=0.05 * PS)
 
 
 def test_mean_phase_counts_edges_and_rejects_stray_ones():
     t, v = bits_waveform(BITS)
     with pytest.raises(PadEdgeError, match="at least 20"):
-        pad_edges.mean_phase(t, v, VDD, GRID, UI, 0.0, t[-1], "rise", min_edges=20)
-    # an edge 200 ps from its slot boundary is no edge of this grid
-    t, v = bits_waveform(BITS, 200 * PS, 0.0)
+        pad_edges.mean_phase(t, v, VDD, GRID, UI, 0.0, t[-1], ("rise", 0), min_edges=20)
+    # an edge 200 ps from its slot boundary is no edge of this grid, whatever its parity
+    t, v = bits_waveform(BITS, {("rise", 1): 200 * PS})
     with pytest.raises(PadEdgeError, match="from its slot boundary"):
-        pad_edges.mean_phase(t, v, VDD, GRID, UI, 0.0, t[-1], "rise")
-    with pytest.raises(PadEdgeError, match="direction"):
-        pad_edges.mean_phase(t, v, VDD, GRID, UI, 0.0, t[-1], "up")
+        pad_edges.mean_phase(t, v, VDD, GRID, UI, 0.0, t[-1], ("rise", 0))
+    for kind in ("rise", ("up", 0), ("rise", 2)):
+        with pytest.raises(PadEdgeError, match="kind"):
+            pad_edges.mean_phase(t, v, VDD, GRID, UI, 0.0, t[-1], kind)
 
 
 def test_mean_phase_garbled_waveform_fails():
     t, v = bits_waveform(BITS)
     v[100] = np.nan
     with pytest.raises(WaveformError):
-        pad_edges.mean_phase(t, v, VDD, GRID, UI, 0.0, t[-1], "rise")
+        pad_edges.mean_phase(t, v, VDD, GRID, UI, 0.0, t[-1], ("rise", 0))
 
 
 # ---------------------------------------------------------------------------
@@ -79,22 +84,22 @@ def test_mean_phase_garbled_waveform_fails():
 # ---------------------------------------------------------------------------
 
 def test_worst_offset_in_both_orders():
-    victim = {"rise": 1 * PS, "fall": -2 * PS}
-    late = {"rise": 4 * PS, "fall": -2 * PS}        # 3 ps on the rise
-    early = {"rise": 1 * PS, "fall": -9 * PS}       # 7 ps on the fall
+    victim = {("rise", 0): 1 * PS, ("fall", 1): -2 * PS}
+    late = {("rise", 0): 4 * PS, ("fall", 1): -2 * PS}        # 3 ps on the rise
+    early = {("rise", 0): 1 * PS, ("fall", 1): -9 * PS}       # 7 ps on the fall
     for order in ({"a": late, "b": early}, {"b": early, "a": late}):
         worst = pad_edges.worst_offset(victim, order)
-        assert worst == (pytest.approx(7 * PS), "b", "fall")
+        assert worst == (pytest.approx(7 * PS), "b", ("fall", 1))
     # a sign change counts as its magnitude
     worst = pad_edges.worst_offset({"rise": 0.0, "fall": 0.0}, {"a": {"rise": -5 * PS, "fall": 4 * PS}})
     assert worst == (pytest.approx(5 * PS), "a", "rise")
 
 
 def test_worst_offset_missing_or_garbled_input_fails():
-    with pytest.raises(PadEdgeError, match="no neighbour"):
+    with pytest.raises(PadEdgeError, match="no victim or neighbour"):
         pad_edges.worst_offset({"rise": 0.0, "fall": 0.0}, {})
     with pytest.raises(PadEdgeError, match="fall"):
-        pad_edges.worst_offset({"rise": 0.0}, {"a": {"rise": 0.0, "fall": 0.0}})
+        pad_edges.worst_offset({"rise": 0.0, "fall": 0.0}, {"a": {"rise": 0.0}})
     with pytest.raises(PadEdgeError, match="not finite"):
         pad_edges.worst_offset({"rise": 0.0, "fall": 0.0}, {"a": {"rise": np.nan, "fall": 0.0}})
 

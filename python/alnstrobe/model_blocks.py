@@ -46,7 +46,9 @@ NEIGHBOUR_SERIES = 30           # ohm, the driver's at slow
 
 # pulse run
 VICTIM_WORD = 1
+VICTIM_ODD_WORD = 2             # a second pulse, in slot 1, times the odd slots' launch
 NEIGHBOUR_WORDS = {"a": 1, "b": 2}
+NEIGHBOUR_ODD_WORD = 3          # both neighbours, slot 1
 STROBE_WORD = 1                 # strobe rise timed in slot 0 of this word
 PULSE_BEFORE = 0.5e-9           # response starts this long before slot 0
 PULSE_LENGTH = 4.0e-9
@@ -55,8 +57,8 @@ TAIL_LENGTH = 0.5e-9            # end of the response that must be quiet
 TAIL_LIMIT = 0.01               # of the supply
 QUIET_LIMIT = 0.002             # of the supply, two all-zeros words against each other
 QUIET_LENGTH = 2.5e-9           # compared at the end of the word before the victim's
-PULSE_STOP = 14.6e-9            # frame time, room for 6.1 ns of transmit latency
-NEIGHBOUR_STOP = 18.6e-9
+PULSE_STOP = 15.6e-9            # frame time, room for 6.1 ns of transmit latency
+NEIGHBOUR_STOP = 19.6e-9
 NEIGHBOUR_RAMPS = (10e-12, 20e-12, 35e-12, 50e-12, 75e-12, 100e-12, 150e-12)
 RAMP_SPACING = 2e-9             # between the ramp sweep's pulses, a rise and a fall each
 LATCH_MUXES = ("xm04", "xm15", "xm26", "xm37", "xeven", "xodd", "xlast")
@@ -191,7 +193,11 @@ def pwl_steps(steps, edge):
 # zeros, so it is left out. Every driver of the byte switches on the same
 # c1 edge, so the neighbours' edges are placed on the victim's: a short
 # sweep of source ramps finds the ramp whose edge at the near pad takes the
-# victim's 10-90% time, and where its mid-supply crossing falls.
+# victim's 10-90% time, and where its mid-supply crossing falls. The last
+# rank launches even and odd slots from different latches, whose delays
+# differ by tens of picoseconds at slow, so the victim and both neighbours
+# also send one pulse in an odd slot, after the responses' windows, and
+# the neighbours take the victim's launch of each slot parity.
 #
 # The transmit clock buffer carries the lane's load of the seven other
 # trees (tx_tree_held and tx_tree_last, m = 7), and the receive pins have the lane's routes.
@@ -199,14 +205,15 @@ def pwl_steps(steps, edge):
 # because their fixed 1010 data leaves every other latch holding.
 
 def serial_bits(words, ones):
+    """Serial bits of a number of words, with ones at the given bits."""
     bits = [0] * (words * 8)
-    for word in ones:
-        bits[8 * word] = 1
+    for bit in ones:
+        bits[bit] = 1
     return bits
 
 
 def transmit_lines(vdd, words, receive=(), strobe_trees=True):
-    victim = serial_bits(words, [VICTIM_WORD])
+    victim = serial_bits(words, [8 * VICTIM_WORD, 8 * VICTIM_ODD_WORD + 1])
     strobe = [1, 0] * (words * 4)
     sources = (("vd", victim), ("sp", strobe), ("sn", [1 - b for b in strobe])) if strobe_trees \
         else (("vd", victim),)
@@ -333,8 +340,8 @@ def neighbour_points(bits, drive, vdd):
     for j in range(1, len(bits)):
         if bits[j] == bits[j - 1]:
             continue
-        start, ramp = (drive.rise_start_s, drive.rise_ramp_s) if bits[j] \
-            else (drive.fall_start_s, drive.fall_ramp_s)
+        start, ramp = (drive.rise_start_s[j % 2], drive.rise_ramp_s) if bits[j] \
+            else (drive.fall_start_s[j % 2], drive.fall_ramp_s)
         when = T0 + start + j * UI
         if when <= points[-1][0]:
             raise BlockError(f"neighbour edge of bit {j} starts before the one ahead of it ends")
@@ -386,7 +393,8 @@ def neighbour_deck(run, stop, drive, data="neighbours.dat"):
     words = int(np.ceil((stop - T0) / WORD)) + 1
     lines = victim_header(run, "neighbour pulses") + ["", "* neighbours on the victim's edges"]
     for side, word in NEIGHBOUR_WORDS.items():
-        points = neighbour_points(serial_bits(words, [word]), drive, vdd)
+        points = neighbour_points(serial_bits(words, [8 * word, 8 * NEIGHBOUR_ODD_WORD + 1]),
+                                  drive, vdd)
         lines += neighbour_source(side, f"pwl({points_text(points)})")
     lines += [""] + receive_pin_lines(vdd)
     lines += [""] + control(["v(slicer_in)", "v(near_a)", "v(near_b)"],
@@ -488,21 +496,31 @@ def pulse_set(t, pad, frame_start, pulses, vdd):
     return responses, tail_worst, quiet, float(np.mean(pad[before]))
 
 
-def victim_edges(t, pad, vdd):
-    """Transmit latency of the victim's pulse at its own pad, and the phase
-    and 10-90% time of its rise and fall there."""
-    launch = T0 + VICTIM_WORD * WORD
-    rise = first_edge_after(t, pad, vdd / 2, "rise", launch)
+def pulse_edges(t, pad, vdd, grid, word, slot):
+    """Phases, on the grid of slot boundaries from `grid`, of the rise and
+    fall of a one-bit pulse sent in a slot of a word."""
+    launch = grid + word * WORD + slot * UI
+    rise = first_edge_after(t, pad, vdd / 2, "rise", launch - UI / 2)
     fall = first_edge_after(t, pad, vdd / 2, "fall", rise)
-    width = fall - rise
-    if not 0.6 * UI < width < 1.4 * UI:
-        raise BlockError(f"victim pulse at the transmit pad is {width * 1e12:.0f} ps wide, "
-                         f"one UI expected")
+    if not 0.6 * UI < fall - rise < 1.4 * UI:
+        raise BlockError(f"pulse in slot {slot} of word {word} is {(fall - rise) * 1e12:.0f} ps "
+                         f"wide at its near pad, one UI expected")
+    parity = slot % 2
+    return {("rise", parity): rise - launch, ("fall", 1 - parity): fall - launch - UI}
+
+
+def victim_edges(t, pad, vdd):
+    """Transmit latency of the victim's pulse at its own pad, the phase of
+    its rise and fall into even and odd slots, and the 10-90% time of the
+    first pulse's edges."""
+    launch = T0 + VICTIM_WORD * WORD
+    latency = first_edge_after(t, pad, vdd / 2, "rise", launch) - launch
+    phases = {}
+    for word, slot in ((VICTIM_WORD, 0), (VICTIM_ODD_WORD, 1)):
+        phases.update(pulse_edges(t, pad, vdd, T0 + latency, word, slot))
     edges = {direction: edge_after(t, pad, vdd, direction, launch)
              for direction in pad_edges.DIRECTIONS}
-    return {"tx_latency_s": rise - launch,
-            "phase_s": {"rise": 0.0, "fall": width - UI},
-            "edge_s": edges}
+    return {"tx_latency_s": latency, "phase_s": phases, "edge_s": edges}
 
 
 def edge_after(t, v, vdd, direction, after):
@@ -540,20 +558,21 @@ def neighbour_drive(victim, swept, ramps=NEIGHBOUR_RAMPS):
             ramp, lead, ok = pad_edges.source_edge(ramps, edges, leads, victim["edge_s"][direction])
         except pad_edges.PadEdgeError as error:
             raise BlockError(f"neighbour {direction}: {error}") from error
-        chosen[direction] = (victim["tx_latency_s"] + victim["phase_s"][direction] - lead, ramp)
+        chosen[direction] = (tuple(victim["tx_latency_s"] + victim["phase_s"][direction, parity]
+                                   - lead for parity in (0, 1)), ramp)
         reached = reached and ok
     return pad_edges.Drive(chosen["rise"][0], chosen["fall"][0],
                            chosen["rise"][1], chosen["fall"][1]), reached
 
 
 def neighbour_edges(t, near, vdd, grid, word):
-    """Phases and 10-90% times of a neighbour's pulse in slot 0 of the
-    given word, on the grid of slot boundaries from `grid`."""
+    """Phases of a neighbour's pulses in slot 0 of its word and slot 1 of
+    the odd-slot word, and the 10-90% times of the first."""
+    phases = pulse_edges(t, near, vdd, grid, word, 0)
+    phases.update(pulse_edges(t, near, vdd, grid, NEIGHBOUR_ODD_WORD, 1))
     start = grid + word * WORD - UI / 2
-    return ({direction: pad_edges.mean_phase(t, near, vdd, grid, UI, start, start + 2 * UI, direction)
-             for direction in pad_edges.DIRECTIONS},
-            {direction: edge_after(t, near, vdd, direction, start)
-             for direction in pad_edges.DIRECTIONS})
+    return phases, {direction: edge_after(t, near, vdd, direction, start)
+                    for direction in pad_edges.DIRECTIONS}
 
 
 def measure_pulses(victim_path, neighbour_path, vdd):
@@ -573,10 +592,10 @@ def measure_pulses(victim_path, neighbour_path, vdd):
 
     # neighbour edges at their near pads against the victim's at its own
     phases, edges = {}, {}
+    for side, word in NEIGHBOUR_WORDS.items():
+        phases[side], edges[side] = neighbour_edges(
+            neighbours["time"], neighbours[f"v(near_{side})"], vdd, T0 + tx_latency, word)
     try:
-        for side, word in NEIGHBOUR_WORDS.items():
-            phases[side], edges[side] = neighbour_edges(
-                neighbours["time"], neighbours[f"v(near_{side})"], vdd, T0 + tx_latency, word)
         offset = pad_edges.worst_offset(victim["phase_s"], phases)
         edge_error = pad_edges.worst_offset(victim["edge_s"], edges)
     except pad_edges.PadEdgeError as error:

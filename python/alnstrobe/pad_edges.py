@@ -12,6 +12,7 @@ import numpy as np
 from .waveform import crossings
 
 DIRECTIONS = ("rise", "fall")
+KINDS = tuple((direction, parity) for direction in DIRECTIONS for parity in (0, 1))
 
 
 class PadEdgeError(ValueError):
@@ -21,15 +22,15 @@ class PadEdgeError(ValueError):
 class Offset(NamedTuple):
     offset_s: float     # magnitude
     neighbour: str
-    direction: str
+    kind: tuple         # (direction, slot parity)
 
 
 class Drive(NamedTuple):
     """Neighbour source edges in frame time: serial bit j of a neighbour
-    starts its rising ramp at rise_start_s + j ui, its falling ramp at
-    fall_start_s + j ui."""
-    rise_start_s: float
-    fall_start_s: float
+    starts its rising ramp at rise_start_s[j % 2] + j ui and its falling
+    ramp at fall_start_s[j % 2] + j ui, so even and odd slots may differ."""
+    rise_start_s: tuple
+    fall_start_s: tuple
     rise_ramp_s: float
     fall_ramp_s: float
 
@@ -38,47 +39,53 @@ class Drive(NamedTuple):
 # Phases and offsets
 # ---------------------------------------------------------------------------
 
-def mean_phase(t, v, vdd, grid_s, ui, start, stop, direction, min_edges=1):
-    """Mean phase of the mid-supply crossings of one direction in [start, stop].
+def mean_phase(t, v, vdd, grid_s, ui, start, stop, kind, min_edges=1):
+    """Mean phase of the mid-supply crossings of one kind, a direction and
+    the parity of the slot that an edge starts, in [start, stop].
 
-    An edge further than a quarter UI from every slot boundary is not on
-    the grid, and fails.
+    The slots are counted from the grid's time, slot 0 being even. An edge
+    further than a quarter UI from every slot boundary is not on the grid,
+    and fails.
     """
-    if direction not in DIRECTIONS:
-        raise PadEdgeError(f"direction must be rise or fall, got {direction!r}")
+    if kind not in KINDS:
+        raise PadEdgeError(f"an edge kind is a direction and a parity, got {kind!r}")
+    direction, parity = kind
     if not (vdd > 0 and ui > 0 and stop > start):
         raise PadEdgeError(f"bad supply {vdd}, UI {ui} or window {start} to {stop}")
     found = crossings(t, v, vdd / 2, direction)
     found = found[(found >= start) & (found <= stop)]
-    if found.size < min_edges:
-        raise PadEdgeError(f"{found.size} {direction} crossings between {start * 1e9:.3f} and "
-                           f"{stop * 1e9:.3f} ns, at least {min_edges} needed")
-    phases = found - grid_s - np.round((found - grid_s) / ui) * ui
+    slots = np.round((found - grid_s) / ui)
+    phases = found - grid_s - slots * ui
     stray = np.abs(phases) > ui / 4
     if np.any(stray):
         raise PadEdgeError(f"a {direction} crossing at {found[stray][0] * 1e9:.4f} ns lies "
                            f"{phases[stray][0] * 1e12:.0f} ps from its slot boundary")
+    phases = phases[slots.astype(np.int64) % 2 == parity]
+    if phases.size < min_edges:
+        raise PadEdgeError(f"{phases.size} {direction} crossings into {('even', 'odd')[parity]} "
+                           f"slots between {start * 1e9:.3f} and {stop * 1e9:.3f} ns, at least "
+                           f"{min_edges} needed")
     return float(np.mean(phases))
 
 
 def worst_offset(victim, neighbours):
     """Largest offset between a neighbour's mean phase and the victim's.
 
-    victim is {direction: phase}, neighbours {name: {direction: phase}};
-    both directions are needed for the victim and every neighbour.
+    victim is {kind: phase} and neighbours {name: {kind: phase}}, and every
+    neighbour needs each kind that the victim has.
     """
-    if not neighbours:
-        raise PadEdgeError("no neighbour phases")
+    if not neighbours or not victim:
+        raise PadEdgeError("no victim or neighbour phases")
     worst = None
     for name, phases in neighbours.items():
-        for direction in DIRECTIONS:
-            if direction not in victim or direction not in phases:
-                raise PadEdgeError(f"no {direction} phase for the victim or {name}")
-            offset = abs(phases[direction] - victim[direction])
+        for kind in victim:
+            if kind not in phases:
+                raise PadEdgeError(f"no {kind} phase for {name}")
+            offset = abs(phases[kind] - victim[kind])
             if not math.isfinite(offset):
-                raise PadEdgeError(f"{name} {direction} offset is not finite")
+                raise PadEdgeError(f"{name} {kind} offset is not finite")
             if worst is None or offset > worst.offset_s:
-                worst = Offset(offset, name, direction)
+                worst = Offset(offset, name, kind)
     return worst
 
 
