@@ -49,7 +49,7 @@ MIN_ZERO_BITS = 16          # zero bits compared ahead of PRBS7
 NEIGHBOUR_LEAD = 40         # neighbour PRBS7 bits sent before the victim's first
 RECEIVE_PAD = "v(pad_rx)"
 NEAR_PADS = {"victim": "v(pad_tx)", "a": "v(near_a)", "b": "v(near_b)"}
-MIN_PAD_EDGES = 8           # of each direction and slot parity on each near pad
+MIN_PAD_EDGES = 4           # of each kind of edge on each near pad
 SLICER_INPUT = "v(xlane.slicer_in)"     # victim slicers' data input, after the pad route
 SLICER_VREF = "v(xlane.vref_pin)"       # and their Vref, at the end of its spine
 
@@ -530,8 +530,7 @@ def clock_numbering(t, clk, clkb, clk4, vdd):
 
 def neighbour_offset(t, wave, vdd, grid_s, start, stop):
     """Largest offset of a neighbour's mean edge phase at its near pad from
-    the victim's at its own, over both neighbours, both directions and
-    both slot parities."""
+    the victim's at its own, over both neighbours and every kind of edge."""
     missing = [node for node in NEAR_PADS.values() if node not in wave]
     if missing:
         raise LaneMeasureError(f"the lane's waveforms lack {', '.join(missing)}")

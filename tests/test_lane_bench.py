@@ -29,7 +29,7 @@ FALL_AFTER = 520e-12        # clkb rise after its clk rise
 CLK4_AFTER = 390e-12        # clk4 rise after clk rises 1, 5, 9
 SETUP = 240e-12             # sampling instant after the start of each bit
 TX_LATENCY = 5.6e-9
-DRIVE = pad_edges.Drive((5.58e-9, 5.6e-9), (5.585e-9, 5.57e-9), 20e-12, 10e-12)
+DRIVE = pad_edges.Drive(dict(zip(pad_edges.KINDS, 5.58e-9 + np.arange(8) * 3e-12)), 20e-12, 10e-12)
 
 
 # ---------------------------------------------------------------------------
@@ -319,12 +319,11 @@ def test_neighbour_sources_take_the_drive_edges(tmp_path):
                  in zip(corners[1:-1:2], corners[2::2])]
         assert len(edges) > 50
         for start, end, rising in edges:
-            starts, ramp = (DRIVE.rise_start_s, DRIVE.rise_ramp_s) if rising \
-                else (DRIVE.fall_start_s, DRIVE.fall_ramp_s)
-            # the slot's parity picks its start
-            slot = round((start * 1e-12 - lane.T0 - starts[0]) / lane.UI)
-            assert start * 1e-12 == pytest.approx(lane.T0 + starts[slot % 2] + slot * lane.UI,
-                                                  abs=0.02e-12)
+            ramp = DRIVE.rise_ramp_s if rising else DRIVE.fall_ramp_s
+            # every start lies one of the drive's eight starts after its slot
+            slot = round((start * 1e-12 - lane.T0 - 5.58e-9) / lane.UI)
+            lead = start * 1e-12 - lane.T0 - slot * lane.UI
+            assert min(abs(lead - first) for first in DRIVE.starts.values()) < 0.02e-12
             assert (end - start) * 1e-12 == pytest.approx(ramp, abs=0.02e-12)
         assert f"rn{side} near_{side}_src near_{side} 30" in text
 
@@ -406,17 +405,18 @@ def square(t, rises, high=0.5e-9, edge=40e-12):
 
 def near_pad(t, bits, offsets=None, edge=EDGE):
     """Near-pad waveform whose edges cross mid-supply on the lane's grid,
-    moved by the offset of their kind, (direction, slot parity)."""
+    moved by the offset of their kind."""
     offsets = offsets or {}
     grid = lane.T0 + TX_LATENCY + np.arange(len(bits)) * UI
     changes = [j for j in range(1, len(bits)) if bits[j] != bits[j - 1]]
-    times = [grid[j] + offsets.get(("rise" if bits[j] else "fall", j % 2), 0.0) - edge / 2
+    times = [grid[j] + offsets.get(pad_edges.edge_kind(bits, j), 0.0) - edge / 2
              for j in changes]
     return ramp(t, [0.0] + times, [VDD * bits[0]] + [VDD * bits[j] for j in changes], edge)
 
 
-# the victim's odd slots launch late, as the last rank's do at slow
-VICTIM_OFFSETS = {("rise", 1): 20e-12, ("fall", 0): 30e-12}
+# the victim's odd rises and even falls launch late, as the last rank's do at slow
+VICTIM_OFFSETS = {("rise", 1, False): 23e-12, ("rise", 1, True): 8e-12,
+                  ("fall", 0, False): 35e-12, ("fall", 0, True): 22e-12}
 
 
 def write_lane_data(path, traffic, sent, flip=None, clk_shift=0.0, clk4_after=CLK4_AFTER,
@@ -530,11 +530,11 @@ def moved(kind, delta):
 
 
 @pytest.mark.parametrize("offsets, expected", [
-    ((moved(("rise", 0), 3e-12), moved(("fall", 1), -4e-12)), 4.0),   # b's odd fall leads by 4 ps
-    ((moved(("fall", 1), -4e-12), moved(("rise", 0), 3e-12)), 4.0),   # the same, a and b swapped
-    ((VICTIM_OFFSETS, moved(("fall", 0), -9e-12)), 9.0),              # b's even fall leads by 9 ps
-    # neighbours launching every slot alike miss the victim's even falls by 30 ps
-    (({}, {}), 30.0),
+    ((moved(("rise", 0, True), 3e-12), moved(("fall", 1, False), -4e-12)), 4.0),  # b leads by 4 ps
+    ((moved(("fall", 1, False), -4e-12), moved(("rise", 0, True), 3e-12)), 4.0),  # a and b swapped
+    ((VICTIM_OFFSETS, moved(("fall", 0, True), -9e-12)), 9.0),
+    # neighbours launching every slot alike miss the victim's even falls by 35 ps
+    (({}, {}), 35.0),
 ])
 def test_neighbour_offset_is_the_worst_edge(tmp_path, offsets, expected):
     figures, _ = made_up_run(tmp_path, offsets=offsets)

@@ -52,14 +52,25 @@ LATENCY = 5.5e-9
 PAIR_DELAY = 40e-12
 
 
+def near_pad(t, bits, latency, moved=None, edge=40e-12):
+    """Edges of the bits at a near pad, mid-supply on the slot grid, moved by
+    the offset of their kind."""
+    moved = moved or {}
+    times, levels = [0.0], [VDD * bits[0]]
+    for j in range(1, len(bits)):
+        if bits[j] != bits[j - 1]:
+            middle = mb.T0 + latency + j * mb.UI + moved.get(mb.pad_edges.edge_kind(bits, j), 0.0)
+            times.append(middle - edge / 2)
+            levels.append(VDD * bits[j])
+    return ramp(t, times, levels, edge)
+
+
 def victim_files(tmp_path, latency=LATENCY, stop=None):
     stop = stop or mb.T0 + mb.PULSE_STOP
     t = np.arange(0, stop, STEP)
     launch = mb.T0 + mb.VICTIM_WORD * mb.WORD
-    # and an odd-slot pulse, 30 ps late on its rise
-    odd = mb.T0 + mb.VICTIM_ODD_WORD * mb.WORD + latency + mb.UI
-    pad_tx = ramp(t, [0, launch + latency - 20e-12, launch + latency + mb.UI - 20e-12,
-                      odd + 10e-12, odd + mb.UI - 20e-12], [0, VDD, 0, VDD, 0])
+    words = int(stop / mb.WORD) + 1
+    pad_tx = near_pad(t, mb.serial_bits(words, mb.VICTIM_WORD, mb.VICTIM_PATTERN_WORD), latency)
     pad_rx = ripple(t) + triangle(t, launch + latency + 30e-12, 600e-12, 1.3)
 
     # strobe 1010 from its first word, slot 0 high, rising at the slot start
@@ -78,13 +89,12 @@ def victim_files(tmp_path, latency=LATENCY, stop=None):
     for side, height in (("a", 0.05), ("b", -0.03)):
         start = mb.T0 + mb.NEIGHBOUR_WORDS[side] * mb.WORD + latency + 100e-12
         pad = pad + triangle(t, start, 300e-12, height)
-        # a rises 4 ps after the victim's rise, b falls 7 ps before its
-        # fall, and both follow the victim's odd-slot pulse
-        launch = mb.T0 + mb.NEIGHBOUR_WORDS[side] * mb.WORD + latency
-        rise, fall = launch + (4e-12 if side == "a" else 0.0), launch + mb.UI - (7e-12 if side == "b" else 0.0)
-        odd = mb.T0 + mb.NEIGHBOUR_ODD_WORD * mb.WORD + latency + mb.UI
-        near[f"v(near_{side})"] = ramp(t, [0, rise - 20e-12, fall - 20e-12, odd + 10e-12,
-                                           odd + mb.UI - 20e-12], [0, VDD, 0, VDD, 0])
+        # a's pulse rises 4 ps after the victim's, and b's pattern edges of
+        # one kind fall 7 ps ahead of the victim's
+        bits = mb.serial_bits(int(mb.NEIGHBOUR_STOP / mb.WORD) + 1, mb.NEIGHBOUR_WORDS[side],
+                              mb.NEIGHBOUR_PATTERN_WORD)
+        moved = {("rise", 0, False): 4e-12} if side == "a" else {("fall", 0, False): -7e-12}
+        near[f"v(near_{side})"] = near_pad(t, bits, latency, moved)
     write_wrdata(tmp_path / "neighbours.dat", {"time": t, "v(slicer_in)": pad, **near})
     return tmp_path / "pulse.dat", tmp_path / "neighbours.dat"
 

@@ -23,60 +23,81 @@ GRID = 3e-9
 
 def bits_waveform(bits, offsets=None, edge=40 * PS):
     """Edges cross mid-supply on the grid GRID + j UI, moved by the offset
-    of their kind, (direction, parity of j)."""
+    of their kind."""
     offsets = offsets or {}
     t = np.arange(0, GRID + (len(bits) + 2) * UI, 1 * PS)
     v = np.full_like(t, VDD * bits[0])
     for j in range(1, len(bits)):
         if bits[j] != bits[j - 1]:
-            kind = ("rise" if bits[j] else "fall", j % 2)
-            middle = GRID + j * UI + offsets.get(kind, 0.0)
+            middle = GRID + j * UI + offsets.get(pad_edges.edge_kind(bits, j), 0.0)
             v += VDD * (bits[j] - bits[j - 1]) * np.clip((t - middle) / edge + 0.5, 0.0, 1.0)
     return t, v
 
 
-BITS = [0, 1, 1, 0, 1, 0, 0, 1, 0, 1, 1, 1, 0, 0, 1, 0, 1, 1, 0, 0, 1]
+BITS = [0, 0, 0, 1, 0, 0, 1, 0, 1, 1, 0, 1, 1, 0, 0, 1, 1, 1, 0, 1, 0, 0, 0]
+OFFSETS = dict(zip(pad_edges.KINDS, np.array([6, -20, 11, -3, 14, 0, -8, 25]) * PS))
 
 
 # ---------------------------------------------------------------------------
-# Phases
+# Kinds and phases
 # ---------------------------------------------------------------------------
 
-OFFSETS = {("rise", 0): 6 * PS, ("rise", 1): -20 * PS, ("fall", 0): 11 * PS, ("fall", 1): -3 * PS}
+def test_edge_kind_reads_the_latch_two_bits_back():
+    bits = [0, 1, 0, 1, 1, 0]
+    assert pad_edges.edge_kind(bits, 1) == ("rise", 1, False)     # bit -1 taken as bit 0
+    assert pad_edges.edge_kind(bits, 2) == ("fall", 0, True)      # bit 0 was low already
+    assert pad_edges.edge_kind(bits, 3) == ("rise", 1, True)      # bit 1 was high
+    assert pad_edges.edge_kind(bits, 5) == ("fall", 1, False)     # bit 3 was high
+    for j in (0, 4, 6):
+        with pytest.raises(PadEdgeError, match="no edge"):
+            pad_edges.edge_kind(bits, j)
+
+
+def test_bits_hold_every_kind():
+    kinds = {pad_edges.edge_kind(BITS, j) for j in range(1, len(BITS)) if BITS[j] != BITS[j - 1]}
+    assert kinds == set(pad_edges.KINDS)
 
 
 @pytest.mark.parametrize("kind", pad_edges.KINDS)
 def test_mean_phase_known_answer(kind):
     t, v = bits_waveform(BITS, OFFSETS)
-    phase = pad_edges.mean_phase(t, v, VDD, GRID, UI, 0.0, t[-1], kind)
+    phase = pad_edges.mean_phase(t, v, VDD, GRID, UI, GRID, t[-1] - UI, kind)
     assert phase == pytest.approx(OFFSETS[kind], abs=0.05 * PS)
 
 
 def test_mean_phase_counts_slots_from_the_grid():
     # a grid moved by one slot swaps the parities
     t, v = bits_waveform(BITS, OFFSETS)
-    phase = pad_edges.mean_phase(t, v, VDD, GRID - UI, UI, GRID + 4.5 * UI, t[-1], ("rise", 1))
-    assert phase == pytest.approx(OFFSETS["rise", 0], abs=0.05 * PS)
+    phase = pad_edges.mean_phase(t, v, VDD, GRID - UI, UI, GRID, t[-1] - UI, ("rise", 1, False))
+    assert phase == pytest.approx(OFFSETS["rise", 0, False], abs=0.05 * PS)
 
 
 def test_mean_phase_counts_edges_and_rejects_stray_ones():
     t, v = bits_waveform(BITS)
-    with pytest.raises(PadEdgeError, match="at least 20"):
-        pad_edges.mean_phase(t, v, VDD, GRID, UI, 0.0, t[-1], ("rise", 0), min_edges=20)
-    # an edge 200 ps from its slot boundary is no edge of this grid, whatever its parity
-    t, v = bits_waveform(BITS, {("rise", 1): 200 * PS})
+    with pytest.raises(PadEdgeError, match="at least 3"):
+        pad_edges.mean_phase(t, v, VDD, GRID, UI, GRID, t[-1] - UI, ("rise", 0, False), min_edges=3)
+    # an edge 200 ps from its slot boundary is no edge of this grid, whatever its kind
+    t, v = bits_waveform(BITS, {("rise", 1, False): 200 * PS})
     with pytest.raises(PadEdgeError, match="from its slot boundary"):
-        pad_edges.mean_phase(t, v, VDD, GRID, UI, 0.0, t[-1], ("rise", 0))
-    for kind in ("rise", ("up", 0), ("rise", 2)):
+        pad_edges.mean_phase(t, v, VDD, GRID, UI, GRID, t[-1] - UI, ("rise", 0, True))
+    for kind in ("rise", ("rise", 0), ("up", 0, True), ("rise", 2, True)):
         with pytest.raises(PadEdgeError, match="kind"):
-            pad_edges.mean_phase(t, v, VDD, GRID, UI, 0.0, t[-1], kind)
+            pad_edges.mean_phase(t, v, VDD, GRID, UI, GRID, t[-1] - UI, kind)
+
+
+def test_mean_phase_of_a_glitch_fails():
+    # a 100 ps runt crosses mid-supply and leaves the bit levels unchanged
+    t, v = bits_waveform([0] * 10)
+    v = v + VDD * np.clip(1 - np.abs(t - GRID - 4 * UI - 50 * PS) / (50 * PS), 0, None)
+    with pytest.raises(PadEdgeError, match="levels"):
+        pad_edges.mean_phase(t, v, VDD, GRID, UI, GRID, t[-1] - UI, ("rise", 0, True))
 
 
 def test_mean_phase_garbled_waveform_fails():
     t, v = bits_waveform(BITS)
     v[100] = np.nan
     with pytest.raises(WaveformError):
-        pad_edges.mean_phase(t, v, VDD, GRID, UI, 0.0, t[-1], ("rise", 0))
+        pad_edges.mean_phase(t, v, VDD, GRID, UI, GRID, t[-1] - UI, ("rise", 0, False))
 
 
 # ---------------------------------------------------------------------------

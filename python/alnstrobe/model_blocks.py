@@ -46,9 +46,11 @@ NEIGHBOUR_SERIES = 30           # ohm, the driver's at slow
 
 # pulse run
 VICTIM_WORD = 1
-VICTIM_ODD_WORD = 2             # a second pulse, in slot 1, times the odd slots' launch
 NEIGHBOUR_WORDS = {"a": 1, "b": 2}
-NEIGHBOUR_ODD_WORD = 3          # both neighbours, slot 1
+# bits with an edge of every kind, from slot 1 of a word after the pulses' windows
+KIND_PATTERN = (1, 0, 0, 1, 0, 1, 1, 0, 1, 1)
+VICTIM_PATTERN_WORD = 2
+NEIGHBOUR_PATTERN_WORD = 3
 STROBE_WORD = 1                 # strobe rise timed in slot 0 of this word
 PULSE_BEFORE = 0.5e-9           # response starts this long before slot 0
 PULSE_LENGTH = 4.0e-9
@@ -57,8 +59,8 @@ TAIL_LENGTH = 0.5e-9            # end of the response that must be quiet
 TAIL_LIMIT = 0.01               # of the supply
 QUIET_LIMIT = 0.002             # of the supply, two all-zeros words against each other
 QUIET_LENGTH = 2.5e-9           # compared at the end of the word before the victim's
-PULSE_STOP = 15.6e-9            # frame time, room for 6.1 ns of transmit latency
-NEIGHBOUR_STOP = 19.6e-9
+PULSE_STOP = 20.0e-9            # frame time, room for 6.1 ns of transmit latency
+NEIGHBOUR_STOP = 24.0e-9
 NEIGHBOUR_RAMPS = (10e-12, 20e-12, 35e-12, 50e-12, 75e-12, 100e-12, 150e-12)
 RAMP_SPACING = 2e-9             # between the ramp sweep's pulses, a rise and a fall each
 LATCH_MUXES = ("xm04", "xm15", "xm26", "xm37", "xeven", "xodd", "xlast")
@@ -194,26 +196,29 @@ def pwl_steps(steps, edge):
 # c1 edge, so the neighbours' edges are placed on the victim's: a short
 # sweep of source ramps finds the ramp whose edge at the near pad takes the
 # victim's 10-90% time, and where its mid-supply crossing falls. The last
-# rank launches even and odd slots from different latches, whose delays
-# differ by tens of picoseconds at slow, so the victim and both neighbours
-# also send one pulse in an odd slot, after the responses' windows, and
-# the neighbours take the victim's launch of each slot parity.
+# rank launches even and odd slots from two latches, later when a latch's
+# input has just changed, and these launches differ by up to 40 ps at slow.
+# The victim and both neighbours therefore also send a short pattern with
+# an edge of every kind (pad_edges.edge_kind) after the responses' windows,
+# and the neighbours take the victim's launch of each kind.
 #
 # The transmit clock buffer carries the lane's load of the seven other
 # trees (tx_tree_held and tx_tree_last, m = 7), and the receive pins have the lane's routes.
 # The strobe pins of the pulse run keep only the last rank of their trees,
 # because their fixed 1010 data leaves every other latch holding.
 
-def serial_bits(words, ones):
-    """Serial bits of a number of words, with ones at the given bits."""
+def serial_bits(words, pulse_word, pattern_word):
+    """Serial bits of a number of words: a one in slot 0 of the pulse's
+    word, and the kind pattern from slot 1 of its word."""
     bits = [0] * (words * 8)
-    for bit in ones:
-        bits[bit] = 1
-    return bits
+    bits[8 * pulse_word] = 1
+    first = 8 * pattern_word + 1
+    bits[first:first + len(KIND_PATTERN)] = KIND_PATTERN
+    return bits[:words * 8]
 
 
 def transmit_lines(vdd, words, receive=(), strobe_trees=True):
-    victim = serial_bits(words, [8 * VICTIM_WORD, 8 * VICTIM_ODD_WORD + 1])
+    victim = serial_bits(words, VICTIM_WORD, VICTIM_PATTERN_WORD)
     strobe = [1, 0] * (words * 4)
     sources = (("vd", victim), ("sp", strobe), ("sn", [1 - b for b in strobe])) if strobe_trees \
         else (("vd", victim),)
@@ -340,9 +345,8 @@ def neighbour_points(bits, drive, vdd):
     for j in range(1, len(bits)):
         if bits[j] == bits[j - 1]:
             continue
-        start, ramp = (drive.rise_start_s[j % 2], drive.rise_ramp_s) if bits[j] \
-            else (drive.fall_start_s[j % 2], drive.fall_ramp_s)
-        when = T0 + start + j * UI
+        ramp = drive.rise_ramp_s if bits[j] else drive.fall_ramp_s
+        when = T0 + drive.starts[pad_edges.edge_kind(bits, j)] + j * UI
         if when <= points[-1][0]:
             raise BlockError(f"neighbour edge of bit {j} starts before the one ahead of it ends")
         points += [(when, vdd * bits[j - 1]), (when + ramp, vdd * bits[j])]
@@ -393,8 +397,7 @@ def neighbour_deck(run, stop, drive, data="neighbours.dat"):
     words = int(np.ceil((stop - T0) / WORD)) + 1
     lines = victim_header(run, "neighbour pulses") + ["", "* neighbours on the victim's edges"]
     for side, word in NEIGHBOUR_WORDS.items():
-        points = neighbour_points(serial_bits(words, [8 * word, 8 * NEIGHBOUR_ODD_WORD + 1]),
-                                  drive, vdd)
+        points = neighbour_points(serial_bits(words, word, NEIGHBOUR_PATTERN_WORD), drive, vdd)
         lines += neighbour_source(side, f"pwl({points_text(points)})")
     lines += [""] + receive_pin_lines(vdd)
     lines += [""] + control(["v(slicer_in)", "v(near_a)", "v(near_b)"],
@@ -496,28 +499,27 @@ def pulse_set(t, pad, frame_start, pulses, vdd):
     return responses, tail_worst, quiet, float(np.mean(pad[before]))
 
 
-def pulse_edges(t, pad, vdd, grid, word, slot):
-    """Phases, on the grid of slot boundaries from `grid`, of the rise and
-    fall of a one-bit pulse sent in a slot of a word."""
-    launch = grid + word * WORD + slot * UI
-    rise = first_edge_after(t, pad, vdd / 2, "rise", launch - UI / 2)
-    fall = first_edge_after(t, pad, vdd / 2, "fall", rise)
-    if not 0.6 * UI < fall - rise < 1.4 * UI:
-        raise BlockError(f"pulse in slot {slot} of word {word} is {(fall - rise) * 1e12:.0f} ps "
-                         f"wide at its near pad, one UI expected")
-    parity = slot % 2
-    return {("rise", parity): rise - launch, ("fall", 1 - parity): fall - launch - UI}
+def kind_phases(t, pad, vdd, grid, start, stop):
+    """Mean phase of each kind of edge in [start, stop], on the grid of slot
+    boundaries from `grid`."""
+    try:
+        return {kind: pad_edges.mean_phase(t, pad, vdd, grid, UI, start, stop, kind)
+                for kind in pad_edges.KINDS}
+    except (pad_edges.PadEdgeError, WaveformError) as error:
+        raise BlockError(f"edges at a near pad: {error}") from error
 
 
 def victim_edges(t, pad, vdd):
     """Transmit latency of the victim's pulse at its own pad, the phase of
-    its rise and fall into even and odd slots, and the 10-90% time of the
-    first pulse's edges."""
+    each kind of edge there, and the 10-90% time of the pulse's edges."""
     launch = T0 + VICTIM_WORD * WORD
-    latency = first_edge_after(t, pad, vdd / 2, "rise", launch) - launch
-    phases = {}
-    for word, slot in ((VICTIM_WORD, 0), (VICTIM_ODD_WORD, 1)):
-        phases.update(pulse_edges(t, pad, vdd, T0 + latency, word, slot))
+    rise = first_edge_after(t, pad, vdd / 2, "rise", launch)
+    fall = first_edge_after(t, pad, vdd / 2, "fall", rise)
+    if not 0.6 * UI < fall - rise < 1.4 * UI:
+        raise BlockError(f"victim pulse at the transmit pad is {(fall - rise) * 1e12:.0f} ps wide, "
+                         f"one UI expected")
+    latency = rise - launch
+    phases = kind_phases(t, pad, vdd, T0 + latency, rise - UI / 2, t[-1] - UI)
     edges = {direction: edge_after(t, pad, vdd, direction, launch)
              for direction in pad_edges.DIRECTIONS}
     return {"tx_latency_s": latency, "phase_s": phases, "edge_s": edges}
@@ -558,21 +560,19 @@ def neighbour_drive(victim, swept, ramps=NEIGHBOUR_RAMPS):
             ramp, lead, ok = pad_edges.source_edge(ramps, edges, leads, victim["edge_s"][direction])
         except pad_edges.PadEdgeError as error:
             raise BlockError(f"neighbour {direction}: {error}") from error
-        chosen[direction] = (tuple(victim["tx_latency_s"] + victim["phase_s"][direction, parity]
-                                   - lead for parity in (0, 1)), ramp)
+        chosen[direction] = (lead, ramp)
         reached = reached and ok
-    return pad_edges.Drive(chosen["rise"][0], chosen["fall"][0],
-                           chosen["rise"][1], chosen["fall"][1]), reached
+    starts = {kind: victim["tx_latency_s"] + phase - chosen[kind[0]][0]
+              for kind, phase in victim["phase_s"].items()}
+    return pad_edges.Drive(starts, chosen["rise"][1], chosen["fall"][1]), reached
 
 
 def neighbour_edges(t, near, vdd, grid, word):
-    """Phases of a neighbour's pulses in slot 0 of its word and slot 1 of
-    the odd-slot word, and the 10-90% times of the first."""
-    phases = pulse_edges(t, near, vdd, grid, word, 0)
-    phases.update(pulse_edges(t, near, vdd, grid, NEIGHBOUR_ODD_WORD, 1))
+    """Phases of each kind of a neighbour's edges from its pulse's word on,
+    and the 10-90% times of the pulse's edges."""
     start = grid + word * WORD - UI / 2
-    return phases, {direction: edge_after(t, near, vdd, direction, start)
-                    for direction in pad_edges.DIRECTIONS}
+    return kind_phases(t, near, vdd, grid, start, t[-1] - UI), \
+        {direction: edge_after(t, near, vdd, direction, start) for direction in pad_edges.DIRECTIONS}
 
 
 def measure_pulses(victim_path, neighbour_path, vdd):

@@ -9,10 +9,11 @@ from typing import NamedTuple
 
 import numpy as np
 
-from .waveform import crossings
+from .waveform import crossings, sample
 
 DIRECTIONS = ("rise", "fall")
-KINDS = tuple((direction, parity) for direction in DIRECTIONS for parity in (0, 1))
+KINDS = tuple((direction, parity, held) for direction in DIRECTIONS for parity in (0, 1)
+              for held in (False, True))
 
 
 class PadEdgeError(ValueError):
@@ -22,17 +23,32 @@ class PadEdgeError(ValueError):
 class Offset(NamedTuple):
     offset_s: float     # magnitude
     neighbour: str
-    kind: tuple         # (direction, slot parity)
+    kind: tuple
 
 
 class Drive(NamedTuple):
-    """Neighbour source edges in frame time: serial bit j of a neighbour
-    starts its rising ramp at rise_start_s[j % 2] + j ui and its falling
-    ramp at fall_start_s[j % 2] + j ui, so even and odd slots may differ."""
-    rise_start_s: tuple
-    fall_start_s: tuple
+    """Neighbour source edges in frame time: the edge into serial bit j of
+    a neighbour starts its ramp at starts[kind] + j ui, with the kind that
+    edge_kind gives it."""
+    starts: dict
     rise_ramp_s: float
     fall_ramp_s: float
+
+
+# ---------------------------------------------------------------------------
+# Edge kinds
+# ---------------------------------------------------------------------------
+# The last rank of a serializer tree sends even and odd slots from two
+# latches, and its edge comes later when the latch's input changed at the
+# rank before (bit j - 2 differs from bit j) than when it held. A kind is
+# (direction, parity of j, held).
+
+def edge_kind(bits, j):
+    """Kind of the edge into serial bit j. Bits before the first take its level."""
+    if not 1 <= j < len(bits) or bits[j] == bits[j - 1]:
+        raise PadEdgeError(f"no edge into bit {j}")
+    before = bits[j - 2] if j >= 2 else bits[0]
+    return ("rise" if bits[j] else "fall", j % 2, bool(before == bits[j]))
 
 
 # ---------------------------------------------------------------------------
@@ -40,32 +56,37 @@ class Drive(NamedTuple):
 # ---------------------------------------------------------------------------
 
 def mean_phase(t, v, vdd, grid_s, ui, start, stop, kind, min_edges=1):
-    """Mean phase of the mid-supply crossings of one kind, a direction and
-    the parity of the slot that an edge starts, in [start, stop].
+    """Mean phase of the mid-supply crossings of one kind in [start, stop].
 
-    The slots are counted from the grid's time, slot 0 being even. An edge
-    further than a quarter UI from every slot boundary is not on the grid,
-    and fails.
+    Slot j starts at grid_s + j ui, and its bit is read from the waveform
+    in the middle of the slot. An edge further than a quarter UI from every
+    slot boundary is not on the grid, and fails.
     """
     if kind not in KINDS:
-        raise PadEdgeError(f"an edge kind is a direction and a parity, got {kind!r}")
-    direction, parity = kind
+        raise PadEdgeError(f"an edge kind is (direction, parity, held), got {kind!r}")
     if not (vdd > 0 and ui > 0 and stop > start):
         raise PadEdgeError(f"bad supply {vdd}, UI {ui} or window {start} to {stop}")
+    direction = kind[0]
     found = crossings(t, v, vdd / 2, direction)
     found = found[(found >= start) & (found <= stop)]
-    slots = np.round((found - grid_s) / ui)
+    slots = np.round((found - grid_s) / ui).astype(np.int64)
     phases = found - grid_s - slots * ui
     stray = np.abs(phases) > ui / 4
     if np.any(stray):
         raise PadEdgeError(f"a {direction} crossing at {found[stray][0] * 1e9:.4f} ns lies "
                            f"{phases[stray][0] * 1e12:.0f} ps from its slot boundary")
-    phases = phases[slots.astype(np.int64) % 2 == parity]
-    if phases.size < min_edges:
-        raise PadEdgeError(f"{phases.size} {direction} crossings into {('even', 'odd')[parity]} "
-                           f"slots between {start * 1e9:.3f} and {stop * 1e9:.3f} ns, at least "
-                           f"{min_edges} needed")
-    return float(np.mean(phases))
+    chosen = []
+    for slot, phase in zip(slots, phases):
+        before, last, new = sample(t, v, grid_s + (np.arange(slot - 2, slot + 1) + 0.5) * ui) > vdd / 2
+        if last == new or new != (direction == "rise"):
+            raise PadEdgeError(f"the {direction} crossing into slot {slot} leaves the slot's "
+                               f"levels {int(last)} and {int(new)}")
+        if (direction, int(slot % 2), bool(before == new)) == kind:
+            chosen.append(phase)
+    if len(chosen) < min_edges:
+        raise PadEdgeError(f"{len(chosen)} edges of kind {kind} between {start * 1e9:.3f} and "
+                           f"{stop * 1e9:.3f} ns, at least {min_edges} needed")
+    return float(np.mean(chosen))
 
 
 def worst_offset(victim, neighbours):
