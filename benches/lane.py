@@ -530,10 +530,15 @@ def clock_numbering(t, clk, clkb, clk4, vdd):
 
 def neighbour_offset(t, wave, vdd, grid_s, start, stop):
     """Largest offset of a neighbour's mean edge phase at its near pad from
-    the victim's at its own, over both neighbours and every kind of edge."""
+    the victim's at its own, over both neighbours and every kind of edge.
+
+    An edge's kind is read from the levels of its slot and the two before,
+    so the window ends a UI before the waveform does.
+    """
     missing = [node for node in NEAR_PADS.values() if node not in wave]
     if missing:
         raise LaneMeasureError(f"the lane's waveforms lack {', '.join(missing)}")
+    stop = min(stop, t[-1] - UI)
     phases = {name: {kind: pad_edges.mean_phase(t, wave[node], vdd, grid_s, UI, start, stop,
                                                 kind, MIN_PAD_EDGES)
                      for kind in pad_edges.KINDS}

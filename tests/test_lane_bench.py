@@ -541,6 +541,17 @@ def test_neighbour_offset_is_the_worst_edge(tmp_path, offsets, expected):
     assert figures["neighbour_offset_ps"] == pytest.approx(expected, abs=0.05)
 
 
+def test_neighbour_offset_reads_edges_up_to_the_end(tmp_path):
+    # every kind of edge, four times over, and the last edge in the run's last UI
+    pattern = [0, 0, 0, 1, 0, 0, 1, 0, 1, 1, 0, 1, 1, 0, 0, 1, 1, 1, 0, 1, 0, 0, 0]
+    bits = pattern * 4 + [1]
+    t = np.arange(0, lane.T0 + TX_LATENCY + (len(bits) - 0.6) * UI, STEP)
+    wave = {node: near_pad(t, bits) for node in lane.NEAR_PADS.values()}
+    grid = lane.T0 + TX_LATENCY
+    offset = lane.neighbour_offset(t, wave, VDD, grid, grid + 2.5 * UI, t[-1])
+    assert offset.offset_s == pytest.approx(0, abs=0.05e-12)
+
+
 def test_neighbour_offset_needs_every_near_pad(tmp_path):
     traffic = lane.plan_traffic(LATENCY, RISE_SAMPLE)
     sent = lane.victim_serial(SEED, traffic.zero_bits, 8 * traffic.words)
