@@ -45,6 +45,8 @@ setup:
 
 # typical lane on transistors, one corner
 lane: setup
+	@echo "lane: about 30 CPU minutes; each step is logged as it starts in"
+	@echo "      build/signoff/alnstrobe.sim.lane/spec/lane/typical/command.log (tail -f)"
 	signoff sim signoff/alnstrobe.toml lane --corner typical
 
 # block benches that hold no specification row, at every corner

@@ -701,6 +701,7 @@ def model_stage(run, workdir, for_lane, figures, sources):
         model_blocks.extract(run, workdir / "blocks", figures=figures, sources=sources))
     params_path = workdir / "model_params.json"
     model_params.save(params, params_path)
+    bench.progress("lane" if for_lane else "model", "training and idle exit on the model")
     result = train(params, params_path, workdir / "training", for_lane)
     (workdir / "training.json").write_text(json.dumps(result, indent=1) + "\n")
     return params, result
@@ -792,6 +793,7 @@ def lane_stage(run, workdir, params, result, drive):
     sent, trims_as_trained = write_deck(deck, run.header, run.netlist, LEVELS,
                       {"delay": delay, "vref": vref, "trims": trims},
                       run.vdd, run.iref, traffic, seeds, drive)
+    bench.progress("lane", f"transistor lane, {traffic.stop_s * 1e9:.0f} ns of traffic")
     bench.ngspice(deck, "lane")
     effort = ngspice_effort(deck.with_suffix(".log"))
 
