@@ -15,7 +15,8 @@ reading and arithmetic. R1 to R11 come from that review. R12 to R14 come
 from a second reading of the plan, in which nothing was simulated. R15 to
 R21 and R27 come from a reading of the first lane as built, with its
 netlists, waveforms and figures, and R22 to R26 from a reading of the plan
-as changed after it. The
+as changed after it. R28 to R35 come from a reading of the trained lane as
+built, and R36 to R40 from a reading of the plan as changed for them. The
 table gives each failing case, its severity, the fix, and the test or run
 that covers it. A test marked "not built" does not exist yet, and its part
 stands in signoff/pending.
@@ -195,8 +196,8 @@ stands in signoff/pending.
      - Measure the delay change for a 1% supply step at the trained code
        and budget it. Cut the fixed delay when rx_strobe is settled for
        layout.
-     - Not built. It stands in signoff/pending with the drawn strobe
-       receiver.
+     - Rows strobe_supply_sensitivity and strobe_reference_sensitivity of
+       the delay_line bench (R31, R38). Both stand in signoff/pending.
    * - R19
      - Every corner ran on the typical codes, and at slow 13 of 128 bits
        failed.
@@ -210,7 +211,8 @@ stands in signoff/pending.
        captured as the previous decision.
      - Medium
      - A faster slicer or a later capture.
-     - Not built. slicer_resolve stands in signoff/pending.
+     - Row slicer_capture from the slicer_resolve bench (R35). The plan's
+       250 ps and the crossed corner stand in signoff/pending.
    * - R21
      - The tree skew, clk to clkb skew and divider figures of the plan are
        read by no row, so CI never runs their benches.
@@ -270,6 +272,122 @@ stands in signoff/pending.
        level that routes it.
      - delay_line, vref and lane figures rerun with them. Route lengths
        are tabled in the datasheet.
+   * - R28
+     - The lane's transient was limited to 20 ps steps, which put the
+       strobe at code 32 about 16 ps later than a 2.5 ps run, the whole
+       allowance for model error.
+     - High
+     - One time-step setting, a 5 ps limit, for the lane, the strobe
+       sweep's warmed anchor and the wake runs, chosen as the cheapest
+       that holds the strobe within 2 ps of a 2.5 ps run at codes 0, 32
+       and 63 at every corner.
+     - Row lane_timestep_error (at most 2 ps), from a short run of the
+       strobe path at the trained code on the lane's setting and on a
+       2.5 ps limit. Known-answer tests in tests/test_timestep.py.
+   * - R29
+     - The neighbours started at a fixed 5.7 ns with 100 ps ramps, so at
+       typical and fast they switched 190 and 340 ps from the victim and
+       the crossing saw no crosstalk.
+     - High
+     - The neighbours start at each corner's own victim launch for every
+       kind of edge, from that corner's pulse run, with the driver's edge
+       where a 30 ohm source can make it. The victim is d2, an interior
+       pin named once in the floorplan, the level and the bench.
+     - Rows lane_neighbour_offset and model_neighbour_offset (at most
+       5 ps). The model sweeps the neighbours' phase over one UI and
+       prints the worst eye. Tests in tests/test_pad_edges.py and
+       tests/test_neighbour_phase.py.
+   * - R30
+     - clkb - clk under mismatch was computed for every sample but printed
+       only for the nominal run.
+     - Medium
+     - Every run prints the clkb - clk error and the duty cycle.
+     - Rows clkb_error_mismatch (at most 20 ps in every sample) and
+       clkb_error_sigma (at most 7 ps). Tests in
+       tests/test_clock_figures.py.
+   * - R31
+     - The strobe path's delay follows the supply and the reference
+       current over about 7 UI that the data path does not see.
+     - High
+     - The delay_line bench measures both sensitivities at codes 0, 32 and
+       63. The circuit fix is open (R38).
+     - Rows strobe_supply_sensitivity and strobe_reference_sensitivity
+       (at most 8.3 ps per %). Tests in tests/test_strobe_sensitivity.py.
+   * - R32
+     - With the strobe stopped, clkb rests high and the eight clkb slicers
+       drew about 0.25 mA each through the PMOS pair into the bleeds.
+     - Medium
+     - The PMOS pair's source follows park in every slicer (R39).
+     - Row idle_current (at most 1.5 mA at typical) from the idle_current
+       bench. tests/test_slicer_park.py checks the park pin of every
+       slicer instance.
+   * - R33
+     - The bias wake ran at half rate and was judged against its own
+       drifting end, which read 25.7 ns at fast where a longer run read
+       49.7 ns.
+     - High
+     - The wake is timed edge by edge at 1 GHz against a run that is
+       never parked (R36).
+     - Rows bias_wake and wake. Tests in tests/test_wake.py.
+   * - R34
+     - The strobe transmitter's last ranks took their inputs from sources
+       of zero impedance inside the serializer.
+     - Low
+     - The inputs pass kit buffers, as the victim's do.
+     - The lane deck and the model's pulse deck, read.
+   * - R35
+     - At ss, 1.14 V and -40 C, 20 mV decisions of 1 landed 527 to 538 ps
+       after clk, past the clkb capture, because a rising output passed two
+       gates of the SR latch.
+     - High
+     - out is set by one device from the latch buffer and cleared by one
+       from the other side, with a weak keeper.
+     - Row slicer_capture from the slicer_resolve bench at every corner.
+       The crossed corner is rerun outside CI with ``make crossed``.
+   * - R36
+     - A wake judged against the static sweep's settled delay crosses a
+       level that is itself 2 to 6 ps from settled at fast, so no edge
+       would qualify.
+     - High
+     - A second run, never parked and started with the same strobe, is
+       the reference. The model applies that run's warm-up drift as a
+       time-varying strobe delay after idle exit.
+     - Rows bias_wake and wake. Tests in tests/test_wake.py and
+       tests/test_strobe_drift.py.
+   * - R37
+     - A 5 to 6 ps step limit on every strobe transient would take CI from
+       about 211 to 260 to 295 CPU minutes.
+     - High
+     - The finer limit only on the lane, the warmed anchor and the wake
+       runs. The composed static runs keep 10 ps.
+     - Row lane_timestep_error. The CPU figures of every bench in the
+       README.
+   * - R38
+     - Neither cutting the fixed delay nor tracking the supply alone meets
+       the supply line of the timing budget.
+     - High
+     - Both sized together. Measured, the delay falls with the supply
+       (about -57 ps per % at typical), so supply tracking of the starving
+       current pushes the wrong way. The fix is open.
+     - Rows strobe_supply_sensitivity and strobe_reference_sensitivity,
+       pending with their best figures.
+   * - R39
+     - Forcing both receive clocks low in idle sets the keepers of
+       rx_clock_buffer against their drivers, 5 to 6 mA in all.
+     - Medium
+     - The clock buffer stays as built, and the slicers' PMOS pair source
+       follows park.
+     - Row idle_current.
+   * - R40
+     - One delay code serves both slicers, so the 10 ps duty line holds
+       only while the clkb - clk error stays within 20 ps, against an
+       estimated sigma of 11 to 19 ps.
+     - Medium
+     - Enlarge the devices that set the mismatch. Measured, the series
+       switches of the starved inverters set most of it, ahead of the
+       sources and squaring inverters. The fix is open.
+     - Rows clkb_error_mismatch and clkb_error_sigma, pending with their
+       best figures.
 
 2. Cases that were first checked by arithmetic
 ==============================================
