@@ -24,7 +24,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 
-from alnstrobe import bench, lane_measure, model_blocks, prbs, waveform  # noqa: E402
+from alnstrobe import bench, lane_measure, model_blocks, prbs, strobe_path, timestep, waveform  # noqa: E402
 from alnstrobe.lane_measure import LaneMeasureError  # noqa: E402
 
 UI = 500e-12
@@ -390,7 +390,7 @@ def write_deck(path, header, netlist, levels, codes, vdd, iref, traffic, seeds, 
         "set wr_vecnames",
         "option numdgt=7",
         f"save {' '.join(saved)}",
-        f"tran 5p {traffic.stop_s:.4e} 0 20p",
+        *timestep.TIMING.lines(traffic.stop_s),
         "rusage traniter tranpoints",
         "linearize",
         f"wrdata lane.dat {' '.join(saved)}",
@@ -412,6 +412,34 @@ def ngspice_effort(log_path):
             raise BenchError(f"{log_path}: no '{pattern.split(chr(92))[0]}' line")
         found[key] = int(match.group(1))
     return found
+
+
+# ---------------------------------------------------------------------------
+# Time-step error
+# ---------------------------------------------------------------------------
+# The strobe path at the trained code under the lane's loads, from a static
+# start, once on the lane's time-step settings and once on the reference's.
+# The solver's error is made inside each edge's way through the path, and
+# the timed pulse is the static runs' third, which lies within 2 ps of the
+# running line, so two pulses before it are enough. The reference stops
+# just after the timed clkb rise of the first run.
+
+def timestep_runs(run, workdir, code):
+    """StaticEdge of the timed pulse on TIMING and on REFERENCE."""
+    args = (run.header, run.netlist, run.vdd, run.iref, workdir)
+    timed = strobe_path.static_runs(*args, [code], [strobe_path.static_stop(code)], "pins",
+                                    "timestep_lane", step=timestep.TIMING)[code]
+    stop = strobe_path.STATIC_START + (strobe_path.STATIC_EDGE - 1) * strobe_path.PERIOD \
+        + timed.clkb + strobe_path.STOP_MARGIN
+    reference = strobe_path.static_runs(*args, [code], [stop], "pins", "timestep_reference",
+                                        step=timestep.REFERENCE)[code]
+    return timed, reference
+
+
+def timestep_figures(timed, reference):
+    error, (clk, clkb) = timestep.timestep_error(timed, reference)
+    return {"timestep_error_ps": error * 1e12, "timestep_clk_error_ps": clk * 1e12,
+            "timestep_clkb_error_ps": clkb * 1e12}
 
 
 # ---------------------------------------------------------------------------
@@ -747,6 +775,11 @@ def lane_stage(run, workdir, params, result):
     figures["time_points"] = effort["time_points"]
     figures["iterations"] = effort["iterations"]
     figures["simulated_ns"] = traffic.stop_s * 1e9
+
+    try:
+        figures.update(timestep_figures(*timestep_runs(run, workdir / "timestep", delay)))
+    except (strobe_path.StrobePathError, timestep.TimeStepError) as error:
+        raise BenchError(f"time-step reference: {error}") from error
     return figures, disagreement
 
 

@@ -218,7 +218,7 @@ def test_deck_carries_codes_and_every_port(tmp_path):
     assert as_trained
     assert "set num_threads=1" in text
     assert "rusage traniter tranpoints" in text
-    assert f"tran 5p {traffic.stop_s:.4e}" in text
+    assert "\n".join(lane.timestep.TIMING.lines(traffic.stop_s)) in text
     # delay 37 = 100101, vref 30 = 011110, low bit first
     for bit, level in enumerate((1, 0, 1, 0, 0, 1)):
         assert f"vdcode{bit} dcode{bit} 0 {VDD * level}" in text

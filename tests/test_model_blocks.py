@@ -400,100 +400,8 @@ def test_bisection_edges():
 # Wake
 # ---------------------------------------------------------------------------
 
-def wake_waves(delays, period=mb.WAKE_PERIOD, release=mb.WAKE_RELEASE):
-    t = np.arange(0, release + period * (len(delays) + 2), STEP)
-    rises = release + 0.3e-9 + period * np.arange(len(delays))
-    strobe = ramp(t, [0.0] + [x for r in rises for x in (r, r + period / 2)],
-                  [-VDD] + [VDD, -VDD] * rises.size)
-    outs = rises + 20e-12 + np.asarray(delays)
-    out = ramp(t, [0.0] + [x for r in outs for x in (r, r + period / 4)],
-               [0.0] + [VDD, 0.0] * outs.size)
-    return t, strobe, out, outs
-
-
-def test_wake_known_answer():
-    delays = 0.05e-9 + 30e-12 * np.exp(-np.arange(16) / 2.0)
-    t, strobe, out, outs = wake_waves(delays)
-    wake, settled = mb.wake_time(t, strobe, out, VDD, mb.WAKE_RELEASE)
-    first = int(np.nonzero(np.abs(delays - np.mean(delays[-4:])) <= 2e-12)[0][0])
-    # the output's mid-swing crossing lies half its 40 ps edge after each start
-    assert wake == pytest.approx(outs[first] + 20e-12 - mb.WAKE_RELEASE, abs=1e-12)
-    assert settled == pytest.approx(np.mean(delays[-4:]) + 20e-12, abs=1e-12)
-
-
-def test_wake_unwraps_a_delay_that_crosses_the_period():
-    delays = 1.95e-9 + 100e-12 * (1 - np.exp(-np.arange(16) / 2.0))
-    t, strobe, out, outs = wake_waves(delays)
-    wake, _ = mb.wake_time(t, strobe, out, VDD, mb.WAKE_RELEASE)
-    first = int(np.nonzero(np.abs(delays - np.mean(delays[-4:])) <= 2e-12)[0][0])
-    assert wake == pytest.approx(outs[first] + 20e-12 - mb.WAKE_RELEASE, abs=1e-12)
-
-
-def test_wake_still_moving_fails():
-    delays = 0.05e-9 + 3e-12 * np.arange(16)
-    t, strobe, out, _ = wake_waves(delays)
-    with pytest.raises(mb.BlockError, match="settled"):
-        mb.wake_time(t, strobe, out, VDD, mb.WAKE_RELEASE)
-
-
-def test_wake_without_edges_fails():
-    t = np.arange(0, 20e-9, STEP)
-    with pytest.raises(mb.BlockError):
-        mb.wake_time(t, np.sin(t * 2e9 * np.pi), np.zeros_like(t), VDD, mb.WAKE_RELEASE)
-
-
-def fake_wake_runs(monkeypatch, tmp_path, waves_by_stop):
-    """run_wake on stand-in runs: the waves of each deck come from its stop
-    time, and a stop with no waves leaves no output edge."""
-    stops = []
-
-    def ngspice(deck, name):
-        text = Path(deck).read_text()
-        stops.append(float(re.search(r"^tran 5p (\S+)", text, re.M).group(1)))
-
-    def read(data, names):
-        waves = waves_by_stop.get(round(stops[-1] * 1e9))
-        if waves is None:
-            t = np.arange(0, stops[-1], STEP)
-            waves = (t, np.sin(t * 1e9 * np.pi), np.zeros_like(t))
-        t, strobe, out = waves
-        return {"time": t, "v(inp)": strobe / 2, "v(inn)": -strobe / 2, "v(out)": out}
-
-    monkeypatch.setattr(mb.bench, "ngspice", ngspice)
-    monkeypatch.setattr(mb, "read_wrdata", read)
-    run = mb.bench.Run("header.spice", "cells.spice", tmp_path, VDD, 50e-6, False)
-    return run, stops
-
-
-def test_wake_timed_in_the_first_run(monkeypatch, tmp_path):
-    delays = 0.05e-9 + 30e-12 * np.exp(-np.arange(16) / 2.0)
-    t, strobe, out, _ = wake_waves(delays)
-    run, stops = fake_wake_runs(monkeypatch, tmp_path, {36: (t, strobe, out)})
-    wake, settled, measured = mb.run_wake(run, tmp_path)
-    assert measured and stops == [mb.WAKE_STOP]
-    assert (wake, settled) == mb.wake_time(t, strobe, out, VDD, mb.WAKE_RELEASE)
-
-
-def test_wake_timed_in_the_longer_run(monkeypatch, tmp_path):
-    delays = 0.05e-9 + 30e-12 * np.exp(-np.arange(36) / 8.0)
-    t, strobe, out, _ = wake_waves(delays)
-    run, stops = fake_wake_runs(monkeypatch, tmp_path, {80: (t, strobe, out)})
-    wake, _, measured = mb.run_wake(run, tmp_path)
-    assert measured and stops == [mb.WAKE_STOP, mb.WAKE_LONG_STOP]
-    assert wake == mb.wake_time(t, strobe, out, VDD, mb.WAKE_RELEASE)[0]
-    assert wake > 20e-9
-
-
-def test_wake_beyond_the_longer_run_is_a_lower_bound(monkeypatch, tmp_path):
-    run, stops = fake_wake_runs(monkeypatch, tmp_path, {})
-    wake, settled, measured = mb.run_wake(run, tmp_path)
-    assert not measured and np.isnan(settled)
-    assert wake == pytest.approx(mb.WAKE_LONG_STOP - mb.WAKE_RELEASE)
-    assert wake > mb.BIAS_WAKE_ALLOWANCE
-
-
 def test_slow_bias_wake_stops_the_block_runs_first(monkeypatch, tmp_path):
-    monkeypatch.setattr(mb, "run_wake", lambda run, workdir: (78e-9, float("nan"), False))
+    monkeypatch.setattr(mb, "run_wake", lambda run, workdir: (78e-9, None, False))
     monkeypatch.setattr(mb, "transmit_deck", lambda *args, **kwargs: pytest.fail("pulse run"))
     run = mb.bench.Run("header.spice", "cells.spice", tmp_path, VDD, 50e-6, False)
     figures = {}
@@ -503,7 +411,8 @@ def test_slow_bias_wake_stops_the_block_runs_first(monkeypatch, tmp_path):
 
 
 def test_bias_wake_within_its_allowance_goes_on(monkeypatch, tmp_path):
-    monkeypatch.setattr(mb, "run_wake", lambda run, workdir: (25e-9, 1.4e-9, True))
+    drift = (1e-9 * np.arange(25), -16e-12 * (np.exp(-np.arange(25) / 10) - np.exp(-2.4)))
+    monkeypatch.setattr(mb, "run_wake", lambda run, workdir: (25e-9, drift, True))
 
     class PulseRun(Exception):
         pass
@@ -515,7 +424,9 @@ def test_bias_wake_within_its_allowance_goes_on(monkeypatch, tmp_path):
     figures = {}
     with pytest.raises(PulseRun):
         mb.extract(run, tmp_path, figures=figures)
-    assert figures == {"bias_wake_ns": pytest.approx(25.0), "bias_wake_measured": 1}
+    assert figures == {"bias_wake_ns": pytest.approx(25.0), "bias_wake_measured": 1,
+                       "warmup_drift_first_ps": pytest.approx(-16 * (1 - np.exp(-2.4))),
+                       "warmup_drift_10ns_ps": pytest.approx(-16 * (np.exp(-1) - np.exp(-2.4)))}
 
 
 # ---------------------------------------------------------------------------

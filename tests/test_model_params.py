@@ -81,8 +81,9 @@ def handmade_case():
                  "far-pad edges of 40 ps with ringing to 1.45 V, trim of -127 and +96 mV "
                  "at codes 0 and 63, Vref from 22.12 to 77.88% of the supply, strobe "
                  "path delays of the delay_line sweep at codes 30 to 37 with a 1117 ps "
-                 "span, 0.5 ps clk to clkb skew and a clk4 delay of 390 ps. wake_s is a "
-                 "placeholder. Written by handmade_case() in the model parameter tests."),
+                 "span, 0.5 ps clk to clkb skew and a clk4 delay of 390 ps. wake_s and "
+                 "the strobe drift (none) are placeholders. Written by handmade_case() in the "
+                 "model parameter tests."),
         "corner": "typical",
         "vdd": vdd,
         "ui_s": ui,
@@ -103,6 +104,7 @@ def handmade_case():
         "slicer": {"offset_v": 0.0, "trim_v": rounded([trim(c) for c in range(64)], 1e-6),
                    "polarity": 1},
         "wake_s": 40e-9,
+        "strobe_drift": {"time_s": [0.0, 24e-9], "delay_s": [0.0, 0.0]},
         "divider": {"first_clk4_after_rise": 1, "clk4_delay_s": 390 * PS, "shift_delay_s": 100 * PS,
                     "copy_setup_s": 40 * PS, "copy_hold_s": 40 * PS},
         "source": {"run": "hand-made test case", "netlist": "none"},

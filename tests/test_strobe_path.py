@@ -637,7 +637,7 @@ def fake_runs(monkeypatch, warm_shift=-4e-12):
     truth = static_set(range(64))
 
     def static_runs(header, netlist, vdd, iref, workdir, codes, stops, loads, prefix,
-                    edge=1, drift_limit=None):
+                    edge=1, drift_limit=None, step=None):
         asked.append((prefix, list(codes), list(stops)))
         if edge > 1:
             return {code: truth[code]._replace(clk=truth[code].clk + warm_shift,

@@ -20,7 +20,9 @@ N the input-referred noise. In calibration v_p is V_ref.
 
 A strobe edge that leaves its pad at t_pad reaches the slicer clocks at
 t_pad - tx_latency + rise_sample[code] (clk rise) or t_pad - tx_latency -
-T + fall_sample[code] (clkb rise), at the code in force when it leaves.
+T + fall_sample[code] (clkb rise), at the code in force when it leaves, plus
+the line's warm-up drift at t_pad less the first edge after the strobe was
+still for STROBE_REST_S.
 An edge passes only while the bias is awake and the gate is open at that
 instant. The divide-by-four counts the clk rises that pass, and clk4 rises
 clk4_delay after its clk rise. Each rise deserializer shifts on clkb and
@@ -46,6 +48,10 @@ BITS_PER_WORD = 8
 # exists. At 15 mV rms the first lane's trim range (-127 to +96 mV) still
 # reaches beyond 6 sigma.
 OFFSET_SIGMA_V = 15e-3
+
+# The strobe line warms up again after the strobe has been still this long.
+# In use it stops only for idle, which lasts much longer.
+STROBE_REST_S = 8e-9
 
 # Kit flip-flop minimum clock pulse at slow, used to flag divider hazards
 MIN_HIGH_S = 176e-12
@@ -228,6 +234,8 @@ class FrontEnd:
         self.word = 0
         self.strobe_bit = 0
         self.departures = []
+        self.last_departure_s = -math.inf
+        self.strobe_start_s = -math.inf
         self.arrivals = []
         self.deferred = []
         self.strobe_in = 0
@@ -325,7 +333,12 @@ class FrontEnd:
         for k in range(BITS_PER_WORD):
             bit = (word >> k) & 1
             if bit != self.strobe_bit:
-                self.departures.append((leave + k * self.ui, bit, self.word, k))
+                time = leave + k * self.ui
+                if time - self.last_departure_s >= STROBE_REST_S:
+                    self.strobe_start_s = time
+                self.last_departure_s = time
+                drift = self.params.strobe_drift.at(time - self.strobe_start_s)
+                self.departures.append((time, bit, self.word, k, drift))
                 self.strobe_bit = bit
 
     # strobe path at the code in force when each edge leaves its pad
@@ -334,8 +347,8 @@ class FrontEnd:
         rise_path = strobe.rise_sample_s[delay_code] - self.params.tx_latency_s
         fall_path = strobe.fall_sample_s[delay_code] - self.params.tx_latency_s - self.ui
         while self.departures and self.departures[0][0] < stop:
-            leave, bit, word, slot = self.departures.pop(0)
-            arrival = (leave + (rise_path if bit else fall_path), bit, word, slot)
+            leave, bit, word, slot, drift = self.departures.pop(0)
+            arrival = (leave + drift + (rise_path if bit else fall_path), bit, word, slot)
             if self.arrivals and arrival < self.arrivals[-1]:
                 self.hazards["reordered"] += 1
                 bisect.insort(self.arrivals, arrival)

@@ -22,7 +22,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import bench, model_params, strobe_path
+from . import bench, model_params, strobe_path, timestep
 from .waveform import WaveformError, crossings, read_wrdata, sample
 
 ROOT = Path(__file__).resolve().parent.parent.parent
@@ -67,14 +67,16 @@ SLICER_WIDE = 0.256             # bracket of codes 0, 32 and 63, 11 halvings
 SLICER_NARROW = 0.048           # bracket about the guess at other codes, 9 halvings
 SLICER_RESOLUTION = 0.25e-3
 
-# wake run
+# wake runs
 WAKE_CODE = 63
-WAKE_RELEASE = 2e-9
-WAKE_PERIOD = 2e-9
-WAKE_STOP = 36e-9
+WAKE_RELEASE = 2e-9             # park release and first strobe rise
+WAKE_PERIOD = 1e-9
+WAKE_STOP = WAKE_RELEASE + strobe_path.ANCHOR_WARM + strobe_path.STATIC_BOUND \
+    + strobe_path.STATIC_BOUND_PER_CODE * WAKE_CODE
 WAKE_LONG_STOP = 80e-9          # second run when the first cannot time the wake
 BIAS_WAKE_ALLOWANCE = 64e-9     # plan section 5, eight word clocks
-WAKE_SETTLED = 4                # last edges that give the settled delay
+WAKE_TAIL = 8                   # edges at the end of a run that must agree
+WAKE_JUMP = 100e-12             # largest delay change from one edge to the next
 DIVIDER_RELEASE = 0.3e-9
 DIVIDER_STOP = 10e-9
 SHIFT_PROBE = "xdeserf0"        # victim fall deserializer, shifts on clk
@@ -766,12 +768,15 @@ def bisection_edges(measured, bracket, resolution):
 # ---------------------------------------------------------------------------
 # Bias wake and divider
 # ---------------------------------------------------------------------------
-# The wake is one transient at WAKE_CODE, with the strobe at half rate to
-# hold its cost, and rx_clock_buffer as the line's load. The divider is a
-# short transient at code 0 with the lane's clock loads. In both the
-# divider's reset is released while the bias is parked, so the first clk
-# rise after park release is the first that the divider counts, as after
-# idle exit.
+# The wake is timed at WAKE_CODE on two copies of the strobe path in one
+# transient, rx_clock_buffer loading each, with the strobe at 1 GHz from the
+# park release. One copy is parked until then and the other never, so the
+# line's own warm-up after the strobe starts is common to both and only the
+# amplifier's wake is left in their difference. Sharing the time points
+# also keeps the solver's edge scatter out of it. The divider is a short
+# transient at code 0 with the lane's clock loads, its reset released while
+# the bias is parked, so the first clk rise after park release is the first
+# that the divider counts, as after idle exit.
 
 def wake_deck(run, data, code=WAKE_CODE, release=WAKE_RELEASE, period=WAKE_PERIOD,
               stop=WAKE_STOP, loads=False):
@@ -810,35 +815,120 @@ def wake_deck(run, data, code=WAKE_CODE, release=WAKE_RELEASE, period=WAKE_PERIO
     return "\n".join(lines) + "\n"
 
 
-def wake_time(t, strobe, out, vdd, release, period=WAKE_PERIOD, tolerance=WAKE_TOLERANCE,
-              settled_edges=WAKE_SETTLED):
-    """Time from park release to the first output rise after which every
-    edge's delay lies within `tolerance` of the settled delay, the mean of
-    the last `settled_edges`.
+WAKE_COPIES = ("parked", "awake")
+WAKE_SAVED = ("v(inp_awake)", "v(inn_awake)") + tuple(
+    f"v({clock}_{copy})" for copy in WAKE_COPIES for clock in ("clk", "clkb"))
 
-    Edges that arrive while parked are lost, so the delay is taken modulo
-    the strobe period from the last input rise and then unwrapped. The
-    settled delay is therefore known only to a whole period.
+
+def wake_pair_deck(run, data, stop, code=WAKE_CODE, release=WAKE_RELEASE):
+    vdd = run.vdd
+    half = WAKE_PERIOD / 2 - 60e-12
+    lines = [
+        "* strobe bias wake against a path never parked, written by alnstrobe.model_blocks",
+        f".include {run.header}",
+        f".include {run.netlist}",
+        "",
+        f"vdd vdd 0 {vdd}",
+        f"vtrue true_src 0 pulse(0 {vdd} {release:.4e} 60p 60p {half:.4e} {WAKE_PERIOD:.4e})",
+        f"vcomp comp_src 0 pulse({vdd} 0 {release:.4e} 60p 60p {half:.4e} {WAKE_PERIOD:.4e})",
+        f"vreset reset 0 pwl(0 {vdd} 0.1n {vdd} 0.15n 0)",
+        f"vgate gate 0 {vdd}",
+        f"vpark_parked park_parked 0 pwl(0 {vdd} {release:.4e} {vdd} {release + 50e-12:.4e} 0)",
+        "vpark_awake park_awake 0 0",
+    ] + code_sources("code", code, vdd)
+    for copy in WAKE_COPIES:
+        lines += [
+            "",
+            f"* {copy} copy",
+            f"rtrue_{copy} true_src inp_{copy} 30",
+            f"rcomp_{copy} comp_src inn_{copy} 30",
+            f"xpadp_{copy} inp_{copy} vdd 0 pad_esd",
+            f"xpadn_{copy} inn_{copy} vdd 0 pad_esd",
+            f"iref_{copy} vdd iref_{copy} {run.iref}",
+            f"xstrobe_{copy} inp_{copy} inn_{copy} park_{copy} code0 code1 code2 code3 code4 "
+            f"code5 iref_{copy} out_{copy} vdd 0 rx_strobe",
+            f"xbuffer_{copy} out_{copy} gate reset clk_{copy} clkb_{copy} clk4_{copy} vdd 0 "
+            "rx_clock_buffer",
+        ]
+    lines += [""] + control(list(WAKE_SAVED), "\n".join(timestep.TIMING.lines(stop)), data)
+    return "\n".join(lines) + "\n"
+
+
+def paired_edges(t, strobe, awake, parked, vdd, start):
+    """Delays of the never-parked copy's rises from the strobe rises that
+    cause them, and the parked copy's rise times less the awake copy's.
+
+    The strobe starts at `start` from rest, so the n-th rises of strobe and
+    awake copy pair. A parked rise pairs with the awake rise nearest to it,
+    and an awake rise with no parked rise within half a period gets NaN.
     """
     rises_in = crossings(t, strobe, 0.0, "rise")
-    rises_out = crossings(t, out, vdd / 2, "rise")
-    rises_out = rises_out[rises_out > release]
-    if rises_out.size < settled_edges + 3:
-        raise BlockError(f"only {rises_out.size} output rises after park release, "
-                         f"{settled_edges + 3} needed")
-    delays = []
-    for rise in rises_out:
-        before = rises_in[rises_in < rise]
-        if before.size == 0:
-            raise BlockError("output rise with no strobe rise before it")
-        delays.append(rise - before[-1])
-    delays = np.unwrap(np.array(delays) * 2 * np.pi / period) * period / (2 * np.pi)
-    settled = float(np.mean(delays[-settled_edges:]))
-    outside = np.nonzero(np.abs(delays - settled) > tolerance)[0]
-    if outside.size and outside[-1] >= delays.size - settled_edges:
-        raise BlockError("strobe delay had not settled by the end of the wake run")
-    first_good = outside[-1] + 1 if outside.size else 0
-    return float(rises_out[first_good] - release), settled
+    rises_in = rises_in[rises_in > start - WAKE_PERIOD / 4]
+    rises_awake = crossings(t, awake, vdd / 2, "rise")
+    rises_parked = crossings(t, parked, vdd / 2, "rise")
+    count = rises_awake.size
+    if count == 0 or count > rises_in.size:
+        raise BlockError(f"the never-parked copy rises {count} times on "
+                         f"{rises_in.size} strobe rises")
+    if np.any(rises_awake[:1] < start):
+        raise BlockError("the never-parked copy rose before the strobe started")
+    delays = rises_awake - rises_in[:count]
+    low, high = strobe_path.DELAY_LOW, strobe_path.DELAY_HIGH
+    if np.any(delays <= low) or np.any(delays >= high):
+        raise BlockError(f"never-parked delay {delays.min() * 1e12:.0f} to "
+                         f"{delays.max() * 1e12:.0f} ps lies outside {low * 1e12:.0f} to "
+                         f"{high * 1e12:.0f} ps")
+    jumps = np.abs(np.diff(delays))
+    if jumps.size and jumps.max() > WAKE_JUMP:
+        raise BlockError(f"never-parked delay jumps {jumps.max() * 1e12:.0f} ps from one edge "
+                         "to the next, so an edge was lost or added")
+    differences = np.full(count, np.nan)
+    if rises_parked.size:
+        nearest = np.abs(rises_parked[None, :] - rises_awake[:, None]).argmin(axis=1)
+        offsets = rises_parked[nearest] - rises_awake
+        near = np.abs(offsets) < WAKE_PERIOD / 2
+        differences[near] = offsets[near]
+    return rises_in[:count], delays, differences
+
+
+def wake_time(t, strobe, clocks, vdd, release, tolerance=WAKE_TOLERANCE, tail=WAKE_TAIL):
+    """Time from park release to the first awake clk rise from which on
+    every clk and clkb rise of the parked copy lies within `tolerance` of
+    the never-parked copy's, with the strobe rises and the never-parked clk
+    delays. clocks maps clk_parked, clk_awake, clkb_parked and clkb_awake
+    to their waveforms. The last `tail` edges must agree.
+    """
+    sources, delays, clk = paired_edges(t, strobe, clocks["clk_awake"], clocks["clk_parked"],
+                                        vdd, release)
+    _, _, clkb = paired_edges(t, strobe, clocks["clkb_awake"], clocks["clkb_parked"], vdd,
+                              release)
+    count = min(clk.size, clkb.size)
+    if count < tail:
+        raise BlockError(f"{count} edges after the release, at least {tail} are needed")
+    worst = np.fmax(np.abs(clk[:count]), np.abs(clkb[:count]))
+    off = np.nonzero(~(worst <= tolerance))[0]
+    if off.size and off[-1] >= count - tail:
+        raise BlockError(f"the parked copy is still {np.nan_to_num(worst[off[-1]], nan=np.inf) * 1e12:.1f} "
+                         f"ps from the never-parked one {count - off[-1]} edges before the end")
+    first = off[-1] + 1 if off.size else 0
+    wake = sources[first] + delays[first] - release
+    return float(wake), sources, delays
+
+
+def warmup_drift(sources, delays, start, warm=strobe_path.ANCHOR_WARM):
+    """Delay of every edge of a strobe started at `start`, less the delay of
+    the edge `warm` after the start, against the strobe rise's time after
+    the start, up to that edge. The strobe sweep's anchor is warmed for
+    `warm`, so the model's delays are those of that edge."""
+    since = np.asarray(sources, dtype=float) - start
+    delays = np.asarray(delays, dtype=float)
+    if since.size != delays.size or since.size == 0:
+        raise BlockError(f"{since.size} strobe rises for {delays.size} delays")
+    index = int(np.argmin(np.abs(since - warm)))
+    if abs(since[index] - warm) > WAKE_PERIOD / 4:
+        raise BlockError(f"the run holds no edge {warm * 1e9:.0f} ns after the strobe started, "
+                         f"its last is at {since[-1] * 1e9:.1f} ns")
+    return since[:index + 1], delays[:index + 1] - delays[index]
 
 
 # ---------------------------------------------------------------------------
@@ -913,28 +1003,30 @@ def divider_start(t, clk, clk4, vdd, release):
 
 
 def run_wake(run, workdir, stops=(WAKE_STOP, WAKE_LONG_STOP)):
-    """Bias wake after a park release: (wake, settled delay, measured).
+    """Bias wake after a park release: (wake, warm-up drift, measured).
 
-    A run too short to time the wake (too few edges after the release, or
-    a delay still moving at its end) is followed by a longer one. Where the
+    A run too short to time the wake is followed by a longer one. Where the
     longest run cannot time it either, the wake is given as the time from
     the release to that run's end, a lower bound, with measured False and
-    no settled delay.
+    no drift.
     """
     for index, stop in enumerate(stops):
         name = "wake" if index == 0 else f"wake_{index}"
         data = workdir / f"{name}.dat"
         deck = workdir / f"{name}.sp"
-        deck.write_text(wake_deck(run, data.name, stop=stop))
+        deck.write_text(wake_pair_deck(run, data.name, stop))
         bench.ngspice(deck, "model_blocks")
-        wave = read_wrdata(data, ["v(inp)", "v(inn)", "v(out)"])
+        wave = read_wrdata(data, WAKE_SAVED)
+        clocks = {f"{clock}_{copy}": wave[f"v({clock}_{copy})"]
+                  for copy in WAKE_COPIES for clock in ("clk", "clkb")}
         try:
-            wake, settled = wake_time(wave["time"], wave["v(inp)"] - wave["v(inn)"],
-                                      wave["v(out)"], run.vdd, WAKE_RELEASE)
+            wake, sources, delays = wake_time(wave["time"], wave["v(inp_awake)"] -
+                                              wave["v(inn_awake)"], clocks, run.vdd,
+                                              WAKE_RELEASE)
         except BlockError:
             continue
-        return wake, settled, True
-    return stops[-1] - WAKE_RELEASE, float("nan"), False
+        return wake, warmup_drift(sources, delays, WAKE_RELEASE), True
+    return stops[-1] - WAKE_RELEASE, None, False
 
 
 def shift_delay(t, clk, shifts, vdd, release):
@@ -1188,11 +1280,14 @@ def extract(run, workdir, cpu=None, figures=None, strobe_codes=None, strobe_chec
 
     # The bias wake runs first: a slice that cannot wake within its
     # allowance fails its wake budget, and the costly runs are skipped.
-    wake, settled, measured = timed("wake", cpu, lambda: run_wake(run, workdir))
+    wake, drift, measured = timed("wake", cpu, lambda: run_wake(run, workdir))
     figures["bias_wake_ns"] = wake * 1e9
     figures["bias_wake_measured"] = int(measured)
     if not measured or wake > BIAS_WAKE_ALLOWANCE:
         raise BiasWakeError(wake, measured)
+    drift_times, drift_delays = drift
+    figures["warmup_drift_first_ps"] = drift_delays[0] * 1e12
+    figures["warmup_drift_10ns_ps"] = float(np.interp(10e-9, drift_times, drift_delays)) * 1e12
 
     # transmit, channel and pads
     def pulses():
@@ -1234,7 +1329,6 @@ def extract(run, workdir, cpu=None, figures=None, strobe_codes=None, strobe_chec
 
     first_clk4, clk4_delay, shift, (copy_setup, copy_hold) = timed(
         "divider", cpu, lambda: run_divider(run, workdir))
-    figures["wake_delay_mod_period_ps"] = settled * 1e12
     figures["clk4_delay_ps"] = clk4_delay * 1e12
     figures["shift_delay_ps"] = shift[0] * 1e12
     figures["shift_delay_rise_ps"] = shift[1] * 1e12
@@ -1252,6 +1346,8 @@ def extract(run, workdir, cpu=None, figures=None, strobe_codes=None, strobe_chec
         "vref_v": vref_v,
         "slicer": slicer,
         "wake_s": wake,
+        "strobe_drift": {"time_s": [float(x) for x in drift_times],
+                         "delay_s": [float(x) for x in drift_delays]},
         "divider": {"first_clk4_after_rise": first_clk4, "clk4_delay_s": clk4_delay,
                     "shift_delay_s": shift[0], "copy_setup_s": copy_setup, "copy_hold_s": copy_hold},
         "source": {"run": f"alnstrobe.model_blocks.extract at the "

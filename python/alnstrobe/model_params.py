@@ -14,6 +14,11 @@ t0_s + i * dt_s. Strobe times are the buffered clk rise (rise slicers) and
 the next clkb rise (fall slicers) caused by the strobe rising edge sent in
 slot 0 of word 0, one figure per delay code.
 
+After the strobe starts from rest, every edge that leaves its pad
+strobe_drift.time_s[i] after the first one reaches the slicer clocks
+strobe_drift.delay_s[i] later than the strobe times say, interpolated in
+between and 0 beyond the last point, where the curve ends at 0.
+
 A slicer's threshold is Vref plus offset_v plus trim_v[code], with trim_v
 taken relative to code 32 and rising with the code. Polarity +1 means the
 slicer reads 1 when the pad lies above its threshold. A file may carry a
@@ -136,6 +141,32 @@ class Strobe:
 
 
 @dataclass(frozen=True)
+class StrobeDrift:
+    time_s: np.ndarray
+    delay_s: np.ndarray
+
+    LIMIT_S = 100e-12
+
+    @classmethod
+    def from_dict(cls, data, where="strobe_drift"):
+        data = _table(data, where, ["time_s", "delay_s"])
+        times = _array(data["time_s"], f"{where}.time_s", minimum_length=2)
+        drift = cls(time_s=times, delay_s=_array(data["delay_s"], f"{where}.delay_s", times.size))
+        _require(times[0] >= 0, f"{where}.time_s must not be negative, got {times[0]}")
+        _require(np.all(np.diff(times) > 0), f"{where}.time_s must rise at every point")
+        _require(np.all(np.abs(drift.delay_s) < cls.LIMIT_S),
+                 f"{where}.delay_s must lie within {cls.LIMIT_S * 1e12:.0f} ps")
+        _require(drift.delay_s[-1] == 0, f"{where}.delay_s must end at 0, got {drift.delay_s[-1]}")
+        return drift
+
+    def at(self, since_s):
+        """Delay change of an edge `since_s` after the strobe started."""
+        if not 0 <= since_s <= self.time_s[-1]:
+            return 0.0
+        return float(np.interp(since_s, self.time_s, self.delay_s))
+
+
+@dataclass(frozen=True)
 class Slicer:
     offset_v: float
     trim_v: np.ndarray
@@ -226,6 +257,7 @@ class ModelParams:
     vref_v: np.ndarray
     slicer: Slicer
     wake_s: float
+    strobe_drift: StrobeDrift
     divider: Divider
     source: Source
     note: str = ""
@@ -246,6 +278,7 @@ class ModelParams:
             vref_v=_array(data["vref_v"], "vref_v", CODES),
             slicer=Slicer.from_dict(data["slicer"]),
             wake_s=_number(data["wake_s"], "wake_s"),
+            strobe_drift=StrobeDrift.from_dict(data["strobe_drift"]),
             divider=Divider.from_dict(data["divider"]),
             source=Source.from_dict(data["source"]),
             note=_text(data["note"], "note") if "note" in data else "")

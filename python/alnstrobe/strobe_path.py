@@ -23,7 +23,7 @@ from typing import NamedTuple
 
 import numpy as np
 
-from . import bench
+from . import bench, timestep
 from .waveform import crossings, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent.parent
@@ -417,10 +417,10 @@ def static_stop(code, edge=STATIC_EDGE):
     return STATIC_START + edge * PERIOD + STATIC_BOUND + STATIC_BOUND_PER_CODE * code
 
 
-def static_deck(header, netlist, vdd, iref, codes, stops, loads, prefix):
+def static_deck(header, netlist, vdd, iref, codes, stops, loads, prefix, step=None):
     """One ngspice deck that holds each code static in its own transient,
     each from its own operating point, with the strobe running at 1 GHz
-    from STATIC_START."""
+    from STATIC_START. `step` is a timestep.TimeStep, STEP by default."""
     load_lines = _loads(loads)
     codes = [int(code) for code in codes]
     if not codes or any(not 0 <= code <= 63 for code in codes):
@@ -437,11 +437,12 @@ def static_deck(header, netlist, vdd, iref, codes, stops, loads, prefix):
     ] + _path(vdd, load_lines) + [
         f"save {' '.join(STATIC_SAVED)}",
     ]
+    step = step or timestep.TimeStep(STEP, STEP)
     for code, stop in zip(codes, stops):
         lines += [f"alter vcode{bit} dc = {vdd * ((code >> bit) & 1)}" for bit in range(6)]
-        lines += [f"tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}",
-                  f"wrdata {prefix}_{code:02d}.dat {' '.join(STATIC_SAVED)}",
-                  "destroy all"]
+        lines += step.lines(stop) + [
+            f"wrdata {prefix}_{code:02d}.dat {' '.join(STATIC_SAVED)}",
+            "destroy all"]
     lines += ["rusage totiter traniter trantime time", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -530,13 +531,13 @@ def static_edges(t, strobe, nodes, out, clk, clkb, vdd, edge=STATIC_EDGE, drift_
 
 
 def static_runs(header, netlist, vdd, iref, workdir, codes, stops, loads, prefix,
-                edge=STATIC_EDGE, drift_limit=None):
+                edge=STATIC_EDGE, drift_limit=None, step=None):
     """Simulate the codes in one deck and return their StaticEdge by code."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     codes = [int(code) for code in codes]
     path = workdir / f"{prefix}.sp"
-    path.write_text(static_deck(header, netlist, vdd, iref, codes, stops, loads, prefix))
+    path.write_text(static_deck(header, netlist, vdd, iref, codes, stops, loads, prefix, step))
     bench.ngspice(path, prefix)
     return {code: read_static(workdir, prefix, code, vdd, edge, drift_limit) for code in codes}
 
@@ -753,7 +754,7 @@ def path_sweep(header, netlist, vdd, iref, workdir, loads="pins", name="strobe_p
     if anchor:
         edge = 1 + int(round(warm / PERIOD))
         warmed = static_runs(*args, [REFERENCE], [static_stop(REFERENCE, edge)], "light",
-                             f"{name}_warm", edge, drift_limit)[REFERENCE]
+                             f"{name}_warm", edge, drift_limit, step=timestep.TIMING)[REFERENCE]
         static = {REFERENCE: read_static(workdir, f"{name}_warm", REFERENCE, vdd)}
     else:
         static = static_runs(*args, [REFERENCE], [static_stop(REFERENCE)], "light",
