@@ -401,7 +401,7 @@ def test_bisection_edges():
 # ---------------------------------------------------------------------------
 
 def test_slow_bias_wake_stops_the_block_runs_first(monkeypatch, tmp_path):
-    monkeypatch.setattr(mb, "run_wake", lambda run, workdir: (78e-9, None, False))
+    monkeypatch.setattr(mb, "run_wake", lambda run, workdir: (78e-9, False))
     monkeypatch.setattr(mb, "transmit_deck", lambda *args, **kwargs: pytest.fail("pulse run"))
     run = mb.bench.Run("header.spice", "cells.spice", tmp_path, VDD, 50e-6, False)
     figures = {}
@@ -411,8 +411,7 @@ def test_slow_bias_wake_stops_the_block_runs_first(monkeypatch, tmp_path):
 
 
 def test_bias_wake_within_its_allowance_goes_on(monkeypatch, tmp_path):
-    drift = (1e-9 * np.arange(25), -16e-12 * (np.exp(-np.arange(25) / 10) - np.exp(-2.4)))
-    monkeypatch.setattr(mb, "run_wake", lambda run, workdir: (25e-9, drift, True))
+    monkeypatch.setattr(mb, "run_wake", lambda run, workdir: (25e-9, True))
 
     class PulseRun(Exception):
         pass
@@ -424,9 +423,7 @@ def test_bias_wake_within_its_allowance_goes_on(monkeypatch, tmp_path):
     figures = {}
     with pytest.raises(PulseRun):
         mb.extract(run, tmp_path, figures=figures)
-    assert figures == {"bias_wake_ns": pytest.approx(25.0), "bias_wake_measured": 1,
-                       "warmup_drift_first_ps": pytest.approx(-16 * (1 - np.exp(-2.4))),
-                       "warmup_drift_10ns_ps": pytest.approx(-16 * (np.exp(-1) - np.exp(-2.4)))}
+    assert figures == {"bias_wake_ns": pytest.approx(25.0), "bias_wake_measured": 1}
 
 
 # ---------------------------------------------------------------------------

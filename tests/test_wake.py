@@ -177,13 +177,13 @@ def test_drift_of_a_run_short_of_the_anchor_warm_fails():
 
 def test_pair_deck_parks_one_copy_only(tmp_path):
     run = mb.bench.Run("header.spice", "cells.spice", tmp_path, VDD, 50e-6, False)
-    text = mb.wake_pair_deck(run, "wake.dat", 33e-9)
+    text = mb.wake_pair_deck(run, "wake.dat", 22e-9)
     assert text.count("rx_strobe") == 2 and text.count("rx_clock_buffer") == 2
     assert re.search(r"^vpark_awake park_awake 0 0$", text, re.M)
-    assert re.search(r"^vpark_parked park_parked 0 pwl\(0 1.2 2.0000e-09 1.2 2.0500e-09 0\)$",
+    assert re.search(r"^vpark_parked park_parked 0 pwl\(0 1.2 1.0000e-09 1.2 1.0500e-09 0\)$",
                      text, re.M)
-    assert "pulse(0 1.2 2.0000e-09 60p 60p 4.4000e-10 1.0000e-09)" in text
-    assert "\n".join(timestep.TIMING.lines(33e-9)) in text
+    assert "pulse(0 1.2 1.0000e-09 60p 60p 4.4000e-10 1.0000e-09)" in text
+    assert "\n".join(timestep.TIMING.lines(22e-9)) in text
     for name in mb.WAKE_SAVED:
         assert name in text
 
@@ -208,36 +208,80 @@ def fake_runs(monkeypatch, tmp_path, waves_by_stop):
     return mb.bench.Run("header.spice", "cells.spice", tmp_path, VDD, 50e-6, False), stops
 
 
-def test_first_run_times_the_wake_and_the_drift(monkeypatch, tmp_path):
-    offsets = 40 * PS * np.exp(-np.arange(30) / 3.0)
-    drift = -16 * PS * np.exp(-np.arange(30) / 10.0)
-    waves = pair(clk_offset=offsets, drift=drift)
+def test_first_run_times_the_wake(monkeypatch, tmp_path):
+    offsets = 40 * PS * np.exp(-np.arange(20) / 3.0)
+    waves = pair(count=20, clk_offset=offsets, drift=-16 * PS * np.exp(-np.arange(20) / 10.0))
     run, stops = fake_runs(monkeypatch, tmp_path, {round(mb.WAKE_STOP * 1e9): waves})
-    wake, (times, delays), measured = mb.run_wake(run, tmp_path)
-    assert measured and stops == [mb.WAKE_STOP]
+    wake, measured = mb.run_wake(run, tmp_path)
+    assert measured and stops == [pytest.approx(mb.WAKE_STOP)]
     assert wake == pytest.approx(waves[3][9] - RELEASE, abs=0.5 * PS)
-    assert times[-1] == pytest.approx(strobe_path.ANCHOR_WARM, abs=0.5 * PS)
-    assert delays == pytest.approx(drift[:25] - drift[24], abs=0.5 * PS)
 
 
 def test_longer_run_times_a_late_wake(monkeypatch, tmp_path):
     offsets = 40 * PS * np.exp(-np.arange(70) / 12.0)
     waves = pair(count=70, clk_offset=offsets)
     run, stops = fake_runs(monkeypatch, tmp_path, {80: waves})
-    wake, _, measured = mb.run_wake(run, tmp_path)
-    assert measured and stops == [mb.WAKE_STOP, mb.WAKE_LONG_STOP]
+    wake, measured = mb.run_wake(run, tmp_path)
+    assert measured and stops == [pytest.approx(mb.WAKE_STOP), pytest.approx(mb.WAKE_LONG_STOP)]
     assert wake == pytest.approx(expected_wake(waves[3], offsets), abs=0.5 * PS)
     assert wake > 30e-9
 
 
 def test_wake_beyond_the_longer_run_is_a_lower_bound(monkeypatch, tmp_path):
     run, _ = fake_runs(monkeypatch, tmp_path, {})
-    wake, drift, measured = mb.run_wake(run, tmp_path)
-    assert not measured and drift is None
+    wake, measured = mb.run_wake(run, tmp_path)
+    assert not measured
     assert wake == pytest.approx(mb.WAKE_LONG_STOP - RELEASE)
     assert wake > mb.BIAS_WAKE_ALLOWANCE
 
 
-def test_first_run_reaches_the_anchor_warm_at_the_slow_bound():
+def test_first_run_times_its_window_at_the_slow_bound():
     bound = strobe_path.STATIC_BOUND + strobe_path.STATIC_BOUND_PER_CODE * mb.WAKE_CODE
-    assert mb.WAKE_STOP >= RELEASE + strobe_path.ANCHOR_WARM + bound
+    assert mb.WAKE_STOP == pytest.approx(RELEASE + mb.WAKE_WINDOW + bound)
+    assert mb.WAKE_WINDOW > mb.WAKE_TAIL * mb.WAKE_PERIOD
+
+
+def test_longer_run_can_show_a_wake_at_the_allowance():
+    bound = strobe_path.STATIC_BOUND + strobe_path.STATIC_BOUND_PER_CODE * mb.WAKE_CODE
+    assert mb.WAKE_LONG_STOP >= RELEASE + mb.BIAS_WAKE_ALLOWANCE + mb.WAKE_TAIL * 1e-9 + bound - 2e-9
+
+
+# ---------------------------------------------------------------------------
+# Anchor drift
+# ---------------------------------------------------------------------------
+
+def write_anchor(path, drift, delay=3.2e-9, lost=None):
+    """wrdata file of an anchor run: strobe from STATIC_START at 1 GHz for
+    26 pulses, clk rises delay + drift[k] after each."""
+    t = np.arange(0, 32e-9, 2 * STEP)
+    sources = strobe_path.STATIC_START + 1e-9 * np.arange(26)
+    rises = sources + delay + np.asarray(drift)
+    if lost is not None:
+        rises = np.delete(rises, lost)
+    strobe = 2 * pulses(t, sources) - VDD
+    clk = pulses(t, rises)
+    rows = np.column_stack([t, strobe / 2, -strobe / 2, clk])
+    text = "time v(inp) v(inn) v(clk)\n" + "\n".join(" ".join(f"{x:.9e}" for x in row)
+                                                     for row in rows)
+    path.write_text(text + "\n")
+    return sources
+
+
+def test_anchor_drift_known_answer(tmp_path):
+    drift = -12 * PS * np.exp(-np.arange(26) / 8.0)
+    write_anchor(tmp_path / "strobe_path_warm_32.dat", drift)
+    times, delays = mb.anchor_drift(tmp_path, VDD)
+    assert times == pytest.approx(1e-9 * np.arange(25), abs=0.5 * PS)
+    assert delays == pytest.approx(drift[:25] - drift[24], abs=0.5 * PS)
+    assert delays[0] < -9 * PS and delays[-1] == 0
+
+
+def test_anchor_drift_missing_or_garbled_fails(tmp_path):
+    with pytest.raises(mb.WaveformError, match="cannot read"):
+        mb.anchor_drift(tmp_path, VDD)
+    write_anchor(tmp_path / "strobe_path_warm_32.dat", np.zeros(26), lost=10)
+    with pytest.raises(mb.BlockError, match="lost or added"):
+        mb.anchor_drift(tmp_path, VDD)
+    (tmp_path / "strobe_path_warm_32.dat").write_text("time v(inp) v(inn)\n0 0 0\n1 0 0\n")
+    with pytest.raises(mb.WaveformError, match="v\\(clk\\)"):
+        mb.anchor_drift(tmp_path, VDD)

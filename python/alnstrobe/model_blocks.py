@@ -69,9 +69,10 @@ SLICER_RESOLUTION = 0.25e-3
 
 # wake runs
 WAKE_CODE = 63
-WAKE_RELEASE = 2e-9             # park release and first strobe rise
+WAKE_RELEASE = 1e-9             # park release and first strobe rise
 WAKE_PERIOD = 1e-9
-WAKE_STOP = WAKE_RELEASE + strobe_path.ANCHOR_WARM + strobe_path.STATIC_BOUND \
+WAKE_WINDOW = 14e-9             # strobe rises timed in the first run
+WAKE_STOP = WAKE_RELEASE + WAKE_WINDOW + strobe_path.STATIC_BOUND \
     + strobe_path.STATIC_BOUND_PER_CODE * WAKE_CODE
 WAKE_LONG_STOP = 80e-9          # second run when the first cannot time the wake
 BIAS_WAKE_ALLOWANCE = 64e-9     # plan section 5, eight word clocks
@@ -773,10 +774,13 @@ def bisection_edges(measured, bracket, resolution):
 # park release. One copy is parked until then and the other never, so the
 # line's own warm-up after the strobe starts is common to both and only the
 # amplifier's wake is left in their difference. Sharing the time points
-# also keeps the solver's edge scatter out of it. The divider is a short
-# transient at code 0 with the lane's clock loads, its reset released while
-# the bias is parked, so the first clk rise after park release is the first
-# that the divider counts, as after idle exit.
+# also keeps the solver's edge scatter out of it. The warm-up itself comes
+# from the strobe sweep's warmed anchor, a run never parked on the same
+# time-step settings that also sets the model's delays.
+#
+# The divider is a short transient at code 0 with the lane's clock loads,
+# its reset released while the bias is parked, so the first clk rise after
+# park release is the first that the divider counts, as after idle exit.
 
 def wake_deck(run, data, code=WAKE_CODE, release=WAKE_RELEASE, period=WAKE_PERIOD,
               stop=WAKE_STOP, loads=False):
@@ -854,25 +858,20 @@ def wake_pair_deck(run, data, stop, code=WAKE_CODE, release=WAKE_RELEASE):
     return "\n".join(lines) + "\n"
 
 
-def paired_edges(t, strobe, awake, parked, vdd, start):
-    """Delays of the never-parked copy's rises from the strobe rises that
-    cause them, and the parked copy's rise times less the awake copy's.
-
-    The strobe starts at `start` from rest, so the n-th rises of strobe and
-    awake copy pair. A parked rise pairs with the awake rise nearest to it,
-    and an awake rise with no parked rise within half a period gets NaN.
-    """
+def rise_delays(t, strobe, clock, vdd, start):
+    """Strobe rises from `start` on and the delays of the clock rises that
+    they cause. The strobe starts at `start` from rest and the path is
+    never parked, so the n-th rises of strobe and clock pair."""
     rises_in = crossings(t, strobe, 0.0, "rise")
     rises_in = rises_in[rises_in > start - WAKE_PERIOD / 4]
-    rises_awake = crossings(t, awake, vdd / 2, "rise")
-    rises_parked = crossings(t, parked, vdd / 2, "rise")
-    count = rises_awake.size
+    rises = crossings(t, clock, vdd / 2, "rise")
+    count = rises.size
     if count == 0 or count > rises_in.size:
-        raise BlockError(f"the never-parked copy rises {count} times on "
+        raise BlockError(f"the never-parked path rises {count} times on "
                          f"{rises_in.size} strobe rises")
-    if np.any(rises_awake[:1] < start):
-        raise BlockError("the never-parked copy rose before the strobe started")
-    delays = rises_awake - rises_in[:count]
+    if rises[0] < start:
+        raise BlockError("the never-parked path rose before the strobe started")
+    delays = rises - rises_in[:count]
     low, high = strobe_path.DELAY_LOW, strobe_path.DELAY_HIGH
     if np.any(delays <= low) or np.any(delays >= high):
         raise BlockError(f"never-parked delay {delays.min() * 1e12:.0f} to "
@@ -882,13 +881,25 @@ def paired_edges(t, strobe, awake, parked, vdd, start):
     if jumps.size and jumps.max() > WAKE_JUMP:
         raise BlockError(f"never-parked delay jumps {jumps.max() * 1e12:.0f} ps from one edge "
                          "to the next, so an edge was lost or added")
+    return rises_in[:count], delays
+
+
+def paired_edges(t, strobe, awake, parked, vdd, start):
+    """rise_delays of the never-parked copy, and the parked copy's rise
+    times less the awake copy's. A parked rise pairs with the awake rise
+    nearest to it, and an awake rise with no parked rise within half a
+    period gets NaN."""
+    sources, delays = rise_delays(t, strobe, awake, vdd, start)
+    rises_awake = sources + delays
+    rises_parked = crossings(t, parked, vdd / 2, "rise")
+    count = rises_awake.size
     differences = np.full(count, np.nan)
     if rises_parked.size:
         nearest = np.abs(rises_parked[None, :] - rises_awake[:, None]).argmin(axis=1)
         offsets = rises_parked[nearest] - rises_awake
         near = np.abs(offsets) < WAKE_PERIOD / 2
         differences[near] = offsets[near]
-    return rises_in[:count], delays, differences
+    return sources, delays, differences
 
 
 def wake_time(t, strobe, clocks, vdd, release, tolerance=WAKE_TOLERANCE, tail=WAKE_TAIL):
@@ -896,8 +907,7 @@ def wake_time(t, strobe, clocks, vdd, release, tolerance=WAKE_TOLERANCE, tail=WA
     every clk and clkb rise of the parked copy lies within `tolerance` of
     the never-parked copy's, with the strobe rises and the never-parked clk
     delays. clocks maps clk_parked, clk_awake, clkb_parked and clkb_awake
-    to their waveforms. The last `tail` edges must agree.
-    """
+    to their waveforms. The last `tail` edges must agree."""
     sources, delays, clk = paired_edges(t, strobe, clocks["clk_awake"], clocks["clk_parked"],
                                         vdd, release)
     _, _, clkb = paired_edges(t, strobe, clocks["clkb_awake"], clocks["clkb_parked"], vdd,
@@ -918,8 +928,7 @@ def wake_time(t, strobe, clocks, vdd, release, tolerance=WAKE_TOLERANCE, tail=WA
 def warmup_drift(sources, delays, start, warm=strobe_path.ANCHOR_WARM):
     """Delay of every edge of a strobe started at `start`, less the delay of
     the edge `warm` after the start, against the strobe rise's time after
-    the start, up to that edge. The strobe sweep's anchor is warmed for
-    `warm`, so the model's delays are those of that edge."""
+    the start, up to that edge."""
     since = np.asarray(sources, dtype=float) - start
     delays = np.asarray(delays, dtype=float)
     if since.size != delays.size or since.size == 0:
@@ -929,6 +938,17 @@ def warmup_drift(sources, delays, start, warm=strobe_path.ANCHOR_WARM):
         raise BlockError(f"the run holds no edge {warm * 1e9:.0f} ns after the strobe started, "
                          f"its last is at {since[-1] * 1e9:.1f} ns")
     return since[:index + 1], delays[:index + 1] - delays[index]
+
+
+def anchor_drift(workdir, vdd, name="strobe_path"):
+    """Warm-up drift of the strobe sweep's warmed anchor run. The model's
+    strobe delays are set by that run's last timed edge, so the drift is
+    taken against it."""
+    data = Path(workdir) / f"{name}_warm_{strobe_path.REFERENCE:02d}.dat"
+    wave = read_wrdata(data, ["v(inp)", "v(inn)", "v(clk)"])
+    sources, delays = rise_delays(wave["time"], wave["v(inp)"] - wave["v(inn)"], wave["v(clk)"],
+                                  vdd, strobe_path.STATIC_START)
+    return warmup_drift(sources, delays, sources[0])
 
 
 # ---------------------------------------------------------------------------
@@ -1003,12 +1023,11 @@ def divider_start(t, clk, clk4, vdd, release):
 
 
 def run_wake(run, workdir, stops=(WAKE_STOP, WAKE_LONG_STOP)):
-    """Bias wake after a park release: (wake, warm-up drift, measured).
+    """Bias wake after a park release: (wake, measured).
 
     A run too short to time the wake is followed by a longer one. Where the
     longest run cannot time it either, the wake is given as the time from
-    the release to that run's end, a lower bound, with measured False and
-    no drift.
+    the release to that run's end, a lower bound, with measured False.
     """
     for index, stop in enumerate(stops):
         name = "wake" if index == 0 else f"wake_{index}"
@@ -1020,13 +1039,12 @@ def run_wake(run, workdir, stops=(WAKE_STOP, WAKE_LONG_STOP)):
         clocks = {f"{clock}_{copy}": wave[f"v({clock}_{copy})"]
                   for copy in WAKE_COPIES for clock in ("clk", "clkb")}
         try:
-            wake, sources, delays = wake_time(wave["time"], wave["v(inp_awake)"] -
-                                              wave["v(inn_awake)"], clocks, run.vdd,
-                                              WAKE_RELEASE)
+            wake = wake_time(wave["time"], wave["v(inp_awake)"] - wave["v(inn_awake)"], clocks,
+                             run.vdd, WAKE_RELEASE)[0]
         except BlockError:
             continue
-        return wake, warmup_drift(sources, delays, WAKE_RELEASE), True
-    return stops[-1] - WAKE_RELEASE, None, False
+        return wake, True
+    return stops[-1] - WAKE_RELEASE, False
 
 
 def shift_delay(t, clk, shifts, vdd, release):
@@ -1280,14 +1298,11 @@ def extract(run, workdir, cpu=None, figures=None, strobe_codes=None, strobe_chec
 
     # The bias wake runs first: a slice that cannot wake within its
     # allowance fails its wake budget, and the costly runs are skipped.
-    wake, drift, measured = timed("wake", cpu, lambda: run_wake(run, workdir))
+    wake, measured = timed("wake", cpu, lambda: run_wake(run, workdir))
     figures["bias_wake_ns"] = wake * 1e9
     figures["bias_wake_measured"] = int(measured)
     if not measured or wake > BIAS_WAKE_ALLOWANCE:
         raise BiasWakeError(wake, measured)
-    drift_times, drift_delays = drift
-    figures["warmup_drift_first_ps"] = drift_delays[0] * 1e12
-    figures["warmup_drift_10ns_ps"] = float(np.interp(10e-9, drift_times, drift_delays)) * 1e12
 
     # transmit, channel and pads
     def pulses():
@@ -1316,6 +1331,9 @@ def extract(run, workdir, cpu=None, figures=None, strobe_codes=None, strobe_chec
         delays, error = interpolate_strobe(swept, partial, strobe_check)
         figures["strobe_interpolation_error_ps"] = error * 1e12
     strobe = compose_strobe(transmit["strobe_pad_rise_s"], delays)
+    drift_times, drift_delays = anchor_drift(workdir, run.vdd)
+    figures["warmup_drift_first_ps"] = drift_delays[0] * 1e12
+    figures["warmup_drift_10ns_ps"] = float(np.interp(10e-9, drift_times, drift_delays)) * 1e12
 
     # Vref and slicer
     def vref():
