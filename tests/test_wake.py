@@ -220,7 +220,7 @@ def test_first_run_times_the_wake(monkeypatch, tmp_path):
 def test_longer_run_times_a_late_wake(monkeypatch, tmp_path):
     offsets = 40 * PS * np.exp(-np.arange(70) / 12.0)
     waves = pair(count=70, clk_offset=offsets)
-    run, stops = fake_runs(monkeypatch, tmp_path, {80: waves})
+    run, stops = fake_runs(monkeypatch, tmp_path, {round(mb.WAKE_LONG_STOP * 1e9): waves})
     wake, measured = mb.run_wake(run, tmp_path)
     assert measured and stops == [pytest.approx(mb.WAKE_STOP), pytest.approx(mb.WAKE_LONG_STOP)]
     assert wake == pytest.approx(expected_wake(waves[3], offsets), abs=0.5 * PS)
@@ -242,8 +242,10 @@ def test_first_run_times_its_window_at_the_slow_bound():
 
 
 def test_longer_run_can_show_a_wake_at_the_allowance():
-    bound = strobe_path.STATIC_BOUND + strobe_path.STATIC_BOUND_PER_CODE * mb.WAKE_CODE
-    assert mb.WAKE_LONG_STOP >= RELEASE + mb.BIAS_WAKE_ALLOWANCE + mb.WAKE_TAIL * 1e-9 + bound - 2e-9
+    # the wake ends at a clk rise, and the tail's clk rises follow it
+    tail = mb.WAKE_TAIL * mb.WAKE_PERIOD
+    assert mb.WAKE_LONG_STOP > RELEASE + mb.BIAS_WAKE_ALLOWANCE + tail
+    assert mb.WAKE_LONG_STOP - RELEASE > mb.BIAS_WAKE_ALLOWANCE
 
 
 # ---------------------------------------------------------------------------

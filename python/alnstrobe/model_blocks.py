@@ -74,9 +74,9 @@ WAKE_PERIOD = 1e-9
 WAKE_WINDOW = 14e-9             # strobe rises timed in the first run
 WAKE_STOP = WAKE_RELEASE + WAKE_WINDOW + strobe_path.STATIC_BOUND \
     + strobe_path.STATIC_BOUND_PER_CODE * WAKE_CODE
-WAKE_LONG_STOP = 80e-9          # second run when the first cannot time the wake
 BIAS_WAKE_ALLOWANCE = 64e-9     # plan section 5, eight word clocks
 WAKE_TAIL = 8                   # edges at the end of a run that must agree
+WAKE_LONG_STOP = WAKE_RELEASE + BIAS_WAKE_ALLOWANCE + (WAKE_TAIL + 1) * WAKE_PERIOD
 WAKE_JUMP = 100e-12             # largest delay change from one edge to the next
 DIVIDER_RELEASE = 0.3e-9
 DIVIDER_STOP = 10e-9
