@@ -24,7 +24,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 
-from alnstrobe import bench, lane_measure, model_blocks, prbs, strobe_path, timestep, waveform  # noqa: E402
+from alnstrobe import (bench, lane_measure, model_blocks, prbs, strobe_path,  # noqa: E402
+                       timestep, waveform)
 from alnstrobe.lane_measure import LaneMeasureError  # noqa: E402
 
 UI = 500e-12

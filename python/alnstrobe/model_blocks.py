@@ -918,8 +918,9 @@ def wake_time(t, strobe, clocks, vdd, release, tolerance=WAKE_TOLERANCE, tail=WA
     worst = np.fmax(np.abs(clk[:count]), np.abs(clkb[:count]))
     off = np.nonzero(~(worst <= tolerance))[0]
     if off.size and off[-1] >= count - tail:
-        raise BlockError(f"the parked copy is still {np.nan_to_num(worst[off[-1]], nan=np.inf) * 1e12:.1f} "
-                         f"ps from the never-parked one {count - off[-1]} edges before the end")
+        last = np.nan_to_num(worst[off[-1]], nan=np.inf)
+        raise BlockError(f"the parked copy is still {last * 1e12:.1f} ps from the never-parked "
+                         f"one {count - off[-1]} edges before the end")
     first = off[-1] + 1 if off.size else 0
     wake = sources[first] + delays[first] - release
     return float(wake), sources, delays
