@@ -28,7 +28,7 @@ from typing import NamedTuple
 
 import numpy as np
 
-from . import bench, delay_measure
+from . import bench, delay_measure, timestep
 from .waveform import crossings, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent.parent
@@ -444,12 +444,14 @@ def static_name(prefix, code, condition=None):
     return f"{prefix}_{code:02d}" + (f"_{condition.name}" if condition else "")
 
 
-def static_deck(header, netlist, vdd, iref, codes, stops, loads, prefix, conditions=None):
+def static_deck(header, netlist, vdd, iref, codes, stops, loads, prefix, conditions=None,
+                step=None):
     """One ngspice deck that holds each code static in its own transient,
     each from its own operating point, with the strobe running at 1 GHz
     from STATIC_START. With `conditions`, one Condition per code sets the
     supply of the receive blocks and the reference current of its run, and
-    the strobe, code and slicer input sources stay at vdd."""
+    the strobe, code and slicer input sources stay at vdd. `step` is a
+    timestep.TimeStep, STEP by default."""
     load_lines = _loads(loads)
     codes = [int(code) for code in codes]
     if not codes or any(not 0 <= code <= 63 for code in codes):
@@ -471,15 +473,16 @@ def static_deck(header, netlist, vdd, iref, codes, stops, loads, prefix, conditi
     ] + _path(vdd, load_lines) + [
         f"save {' '.join(STATIC_SAVED)}",
     ]
+    step = step or timestep.TimeStep(STEP, STEP)
     for code, stop, condition in zip(codes, stops, conditions):
         lines += [f"alter vcode{bit} dc = {vdd * ((code >> bit) & 1)}" for bit in range(6)]
         if condition:
             lines += [f"alter vdd dc = {condition.supply:.6g}",
                       f"alter vstrobe dc = {condition.supply:.6g}",
                       f"alter iref dc = {condition.iref:.6g}"]
-        lines += [f"tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}",
-                  f"wrdata {static_name(prefix, code, condition)}.dat {' '.join(STATIC_SAVED)}",
-                  "destroy all"]
+        lines += step.lines(stop) + [
+            f"wrdata {static_name(prefix, code, condition)}.dat {' '.join(STATIC_SAVED)}",
+            "destroy all"]
     lines += ["rusage totiter traniter trantime time", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -568,13 +571,14 @@ def static_edges(t, strobe, nodes, out, clk, clkb, vdd, edge=STATIC_EDGE, drift_
 
 
 def static_runs(header, netlist, vdd, iref, workdir, codes, stops, loads, prefix,
-                edge=STATIC_EDGE, drift_limit=None):
+                edge=STATIC_EDGE, drift_limit=None, step=None):
     """Simulate the codes in one deck and return their StaticEdge by code."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     codes = [int(code) for code in codes]
     path = workdir / f"{prefix}.sp"
-    path.write_text(static_deck(header, netlist, vdd, iref, codes, stops, loads, prefix))
+    path.write_text(static_deck(header, netlist, vdd, iref, codes, stops, loads, prefix,
+                                step=step))
     bench.ngspice(path, prefix)
     return {code: read_static(workdir, prefix, code, vdd, edge, drift_limit) for code in codes}
 
@@ -815,7 +819,7 @@ def path_sweep(header, netlist, vdd, iref, workdir, loads="pins", name="strobe_p
     if anchor:
         edge = 1 + int(round(warm / PERIOD))
         warmed = static_runs(*args, [REFERENCE], [static_stop(REFERENCE, edge)], "light",
-                             f"{name}_warm", edge, drift_limit)[REFERENCE]
+                             f"{name}_warm", edge, drift_limit, step=timestep.TIMING)[REFERENCE]
         static = {REFERENCE: read_static(workdir, f"{name}_warm", REFERENCE, vdd)}
     else:
         static = static_runs(*args, [REFERENCE], [static_stop(REFERENCE)], "light",
