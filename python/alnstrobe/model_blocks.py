@@ -1491,8 +1491,13 @@ def extract(run, workdir, cpu=None, figures=None, strobe_codes=None, strobe_chec
 
     # strobe path per code
     if strobe_codes is None:
+        # The model takes the cell fit of the mismatch samples, four static
+        # runs about the warmed anchor, since its delays need only be within
+        # a small part of a step and the lane and model benches run it six
+        # times a sign-off.
         delays = timed("strobe", cpu, lambda: strobe_path.sweep(
-            run.header, run.netlist, run.vdd, run.iref, workdir))
+            run.header, run.netlist, run.vdd, run.iref, workdir,
+            basis=strobe_path.SAMPLE_BASIS, check=(strobe_path.REFERENCE,), fit=True))
     else:
         swept = list(strobe_codes) + [code for code in strobe_check if code not in strobe_codes]
         # steps of 16 codes leave the bias about 1 ps from settled after the

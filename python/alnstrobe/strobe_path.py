@@ -942,13 +942,13 @@ def sensitivity_runs(header, netlist, vdd, iref, workdir, clkb, buffers, loads="
 
 def sweep(header, netlist, vdd, iref, workdir, codes=range(64), loads="pins",
           name="strobe_path", warm=ANCHOR_WARM, drift_limit=DRIFT_LIMIT, anchor=True,
-          direct=False):
+          direct=False, basis=BASIS, check=CHECK, fit=False):
     """Strobe-path delays at `codes` as (clk, clkb) pairs, from path_sweep."""
     codes = [int(code) for code in codes]
     if not codes or any(not 0 <= code <= 63 for code in codes):
         raise StrobePathError(f"codes must lie in 0 to 63, got {codes}")
     result = path_sweep(header, netlist, vdd, iref, workdir, loads, name, anchor, warm,
-                        drift_limit, direct=direct)
+                        drift_limit, check=check, direct=direct, basis=basis, fit=fit)
     return [(float(result.clk[code]), float(result.clkb[code])) for code in codes]
 
 
