@@ -110,8 +110,16 @@ def centre_cases(corner, result, cases):
     if centre is None:
         cases.add(f"centre_{corner}", False, "the model shows no bounded window")
         return
+
+    # Where the span holds two windows of about one width, one UI apart,
+    # either is a right choice, and the centre is judged against the nearer.
+    centres = window_reference.near_widest(reference)
+    centre = min(centres, key=lambda candidate: abs(candidate - result["delay_code"]))
+    others = [other for other in centres if other != centre]
+    also = f", also {', '.join(map(str, others))} within a code of its width" if others else ""
     cases.add(f"centre_{corner}", abs(result["delay_code"] - centre) <= 1,
-              f"chosen {result['delay_code']}, model window centre {centre} ({width} codes)")
+              f"chosen {result['delay_code']}, model window centre {centre} "
+              f"({width} codes wide at the widest{also})")
     seen = set()
     for phase, vref, up, errors in sweeps(result["trace"]):
         if vref != result["vref_code"] or len(errors) != 64:

@@ -334,7 +334,9 @@ running line, and the slow skew reads 13.4 ps with a 52.1% duty cycle.
 The code-32 delay reads 3131.0, 3131.9, 3135.6 and 3146.7 ps with a maximum
 step of 2.5, 5, 10 and 20 ps. The strobe runs use 10 ps, so their delays are
 about 5 ps (0.15%) long and the steps are not affected. A lane deck with a
-20 ps limit puts its strobe about 11 ps later than the model does.
+20 ps limit puts its strobe about 11 ps later than the model does. Note 7.1
+gives the setting that replaced it for the runs whose absolute timing
+matters.
 
 4.14 Model hand-off order at clk4
 ---------------------------------
@@ -555,8 +557,12 @@ At ss, 1.14 V and -40 C the slicer_resolve bench reads 8 wrong decisions of
 clk, past the clkb capture at 500 ps, while decisions of 0 take 369 to
 417 ps. Regeneration is slow because both input pairs have little overdrive
 near mid-supply when cold, and a rising output passes two NOR stages where
-a falling one passes one. A direct pull-up on the output from the set side
-is the likely mend, and it is not made yet.
+a falling one passes one. The output stage of note 7.9 brought the rising
+decisions to about 465 to 470 ps there, but all 12 decisions of 1 still miss
+the flip-flop, and 8 of 24 decisions are wrong. The untrimmed offset at
+trim code 32 is about +9 mV at this corner against about -19 mV at typical
+and slow, so the 20 mV decisions of 1 carry only a few millivolts of
+overdrive.
 
 6.2 Vref tree at slow process and cold
 --------------------------------------
@@ -569,3 +575,177 @@ needs fewer gates in series. The vref bench settles only to code 63 and
 cannot see this case. Its DC sweeps at the default reltol read steps of
 0.82 to 0.95% there; they now solve to a reltol of 1e-6 (note 4.23) and
 read 0.885%.
+
+7. Review repairs of the trained lane
+=====================================
+
+7.1 Time step of the absolute strobe runs
+-----------------------------------------
+
+With a 20 ps step limit the code-32 delay sat 13 to 18 ps late against a
+2.5 ps run, and 4 to 5 ps late with 10 ps. The error builds up over the 16
+starved cells (about 0.2 ps a cell at 10 ps), where the ramps are slow and
+the step limit, not the truncation-error control, sets the step. Tighter
+trtol, chgtol or reltol, or gear, cost more time points for less accuracy
+than a plain limit. A 5.5 ps limit keeps the delay within 1.63 ps of the
+2.5 ps run at codes 0, 32 and 63 at every corner (1.3 ps at 5 ps, 2.03 ps
+at 6 ps, worst at fast code 0), and the lane, the warmed anchor and the wake
+runs share it. On a lane deck cut to 25 ns a 5 ps limit took 1.44 times the
+iterations of 20 ps, and the lane is then bound by the limit at nearly
+every point, so 5.5 ps saves about 8%.
+
+7.2 Bias wake against a copy that is never parked
+-------------------------------------------------
+
+The wake run judged settling against the mean of its own last edges while
+the delay line was still warming up, so it measured the line's warm-up and
+not the amplifier's wake. Two copies of the strobe path now run in one
+transient on one 1 GHz strobe, one parked until the release and one never
+parked, so the warm-up cancels edge by edge. The wake reads 5.6 ns at
+typical, 10.9 ns at slow and 5.7 ns at fast in the model_blocks runs. After
+a rest the first strobe edge is 4 to 21 ps late and the line then runs 2 to
+5 ps early until it settles. The model applies that curve, taken from the
+strobe sweep's warmed anchor, as a time-varying strobe delay after idle
+exit. The pair costs about three times the old half-rate run.
+
+7.3 Neighbours on the victim's launch
+-------------------------------------
+
+The neighbours started at a fixed 5.7 ns with 100 ps ramps, so at typical
+and fast they switched 190 and 340 ps from the victim and the crossing saw
+no crosstalk. The victim's launch also depends on the edge. The last rank
+sends even and odd slots from two latches, and an edge comes later when
+that latch's input has just changed, by -8 to +34.5 ps at slow. The
+neighbours now take the victim's launch for each kind of edge (direction,
+slot parity, changed or held input) from the same corner's pulse run. A
+30 ohm source into the line and its pad steps to only about 0.7 of the
+supply and waits about 50 ps for the reflection, so it cannot make the
+driver's near-pad edge at typical and fast (5.4 and 23.1 ps slower), and
+the neighbours there keep the shortest ramp. With aligned neighbours the
+largest crosstalk swing reads 151, 117 and 157 mV at typical, slow and
+fast against the plan's 150 mV.
+
+7.4 Strobe start state with buffered inputs
+-------------------------------------------
+
+With kit buffers on the strobe last ranks' inputs, the operating point left
+their odd latches low at slow. Both strobe pads then rose together near
+1.5 ns, the amplifier output stayed high, and the gate opened on it, which
+gave an extra clk rise and put word lock two bits off. Both last ranks now
+start idle (true line low, complement high) from .ic on their latches, and
+their inputs hold that state until the strobe word.
+
+7.5 Victim pin and the correlation's contrast
+---------------------------------------------
+
+The victim was moved to d1, an interior pin, but with eight zero bits ahead
+of PRBS7 its seed leaves a start shifted along the stream that matches 134
+of 136 compared bits, under the 2% contrast that the correlation cross-check
+requires, so the lane bench would have failed at typical. The victim is d2,
+also interior between data pins, whose seed keeps a contrast of at least
+3.5% at every latency from 0 to 31 bits. d6 mirrors d1 but leaves some
+latencies three edges of one kind on a near pad, one fewer than the offset
+measurement needs.
+
+7.6 Strobe delay falls with the supply
+--------------------------------------
+
+Static runs with the receive supply 1% higher give -57 ps at typical, -85
+to -90 ps at slow and -35 ps at fast, at every code. At typical the delay
+line gives -48 ps of it, the output stage and clock buffer -4.8 ps and the
+amplifier -2.1 ps. Each cell's delay comes mostly from its squaring inverter
+switching on a slow ramp, and the ramp is only partly set by the source
+current, because the reference-current sensitivity is only -6 to -14 ps
+per %. A starving current that tracks the supply would make the delay fall
+faster. A fix needs a positive supply term, either a starving current that
+falls with the supply or a line supply that does not follow vdd, and
+neither is a resize. Resized squaring inverters and bypass (-53 to
+-60 ps/%), wider series switches with larger squaring and driving inverters
+(-44 ps/%) and doubled current and load units (-35 to -40 ps/%) were tried,
+and each of the last two broke the line at a corner (note 7.7).
+
+7.7 Matching set by the series switches
+---------------------------------------
+
+With mismatch on one device class at a time, the series switches of the
+starved inverters give 9.0 to 14.3 ps of sigma on clkb - clk, the driving
+inverters and bypass 8.2 to 9.3 ps, the squaring inverters 4.9 to 9.6 ps
+and the sources 3.8 to 5.8 ps, so enlarging the sources and the squaring
+inverters alone cannot reach 7 ps. Wider switches load the ps and ns nodes,
+which share charge with s at each edge. After a rest the first pulse then
+shrinks by about 430 ps over the 16 cells at slow code 63 and is lost, and
+the larger kicks into the bias lines stretch the anchor's warm-up past its
+0.5 ps per pulse limit. A matching fix through the switches must keep those
+nodes small.
+
+7.8 Idle current of parked slicers
+----------------------------------
+
+With the strobe stopped, clkb rests high and the eight clkb slicers stay in
+evaluation. The PMOS pair's source transistor had its gate on vss, so the
+pair drove its drains against the clocked bleeds, and the receive side drew
+3.30 mA in idle at typical, 2.0 mA of it in the slicers. The source
+transistor's gate now follows park, one net to all sixteen slicers and the
+load pins, and the receive side draws 1.29 mA at typical (1.15 mA at slow,
+1.45 mA at fast), most of it the Vref ladder's 1.15 mA.
+
+7.9 Two-gate set path in the slicer output
+------------------------------------------
+
+A rising decision went from the latch-node inverter through two NOR gates,
+the second rising through series PMOS, about 60 ps behind the falling path
+at slow. out is now set by one PMOS from an inverter with a low threshold
+and cleared by one NMOS from the reset buffer, with a weak keeper, and the
+latch nodes still see only their two inverters. The 20 mV resolve time fell
+from 293 to 237 ps at typical and from 416 to 337 ps at slow, with no missed
+deserializer capture at typical, slow or fast. Doubling the cross-coupled
+devices was tried first. It left the drains incompletely precharged at
+slow, so after a 1 the next decision leaned towards 0 and decisions
+alternated over about 10 mV of input, which the alternating pattern of the
+resolve bench reads as a faster resolve. The latch keeps its size.
+
+7.10 Fewer zero bits ahead of PRBS7
+-----------------------------------
+
+The lane compared 16 to 31 zero bits ahead of PRBS7, each costing 0.5 ns of
+lane time. It now compares at least 8, more than the longest zero run of
+PRBS7 (6), so a latency one period off still fails. It compares exactly
+one PRBS7 period and samples each nibble 0.6 ns after its clk4 rise. The
+first PRBS7 edges then arrive 4 to 5 ns into the strobe warm-up at typical
+and fast, which cost 1.1 and 2.1 ps of setup margin. Simulated time fell
+13% at typical, 8% at fast and 1% at slow.
+
+7.11 Leaner deserializer flip-flop and the clk4 hand-off
+--------------------------------------------------------
+
+A 16-transistor transmission-gate flip-flop on clk and clkb would remove
+about 252 lane transistors and about 12% of the lane's CPU time. Its
+clock-to-output is 106 to 130 ps at slow against the kit cell's 206 to
+217 ps, and its capture window ends about 60 ps later, which puts the window
+about 45 ps past the clkb-side shift change at slow. clk4 would have to move
+about 190 ps earlier at slow, which brings fast to about 100 ps from the
+clk-side change, so a leaner flip-flop needs clk4 re-timed with it. It was
+not adopted.
+
+7.12 Model's strobe sweep from four static runs
+-----------------------------------------------
+
+The lane and model benches each compose the strobe delay of every code from
+static runs, six times in a sign-off. They now use the cell fit of the
+delay_line bench's mismatch samples, four static runs at codes 0, 15, 47
+and 63 about the warmed anchor at code 32, in place of ten. Against the full
+table the fit moves a code by at most 0.57 ps at typical and 2.4 ps at fast,
+a small part of a step.
+
+7.13 Two windows of one width at typical
+----------------------------------------
+
+The strobe delay spans more than 2 UI at typical, so the model shows two
+bounded passing windows one UI apart. In the regenerated parameters both
+are 25 codes wide (centres 19 and 46), and the logic's own sweeps, counting
+with noise, found the upper one a code wider and chose 46. The bench's
+centre check took the lower window by the tie rule and failed three cases
+on a choice that is equally right. The check now takes the centre of the
+reference window nearest the chosen code among those within one code of
+the widest, so it still catches a centre that is off within its window
+(the in-flight words of review R5) or a narrower window chosen.

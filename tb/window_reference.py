@@ -93,3 +93,37 @@ def window_centre(passing, up=True):
             start = None
             previous_fail = True
     return best
+
+
+def windows(passing):
+    """Every passing run with a failing code on each side, as (centre, width)
+    in code order, the centre of an even run at its lower middle code."""
+    if len(passing) != 64:
+        raise ValueError(f"need one pass or fail for each of 64 codes, got {len(passing)}")
+    found = []
+    start = None
+    previous_fail = False
+    for code in range(64):
+        if passing[code]:
+            if start is None:
+                start, bounded = code, previous_fail
+            previous_fail = False
+        else:
+            if start is not None and bounded:
+                length = code - start
+                found.append((start + (length - 1) // 2, length))
+            start = None
+            previous_fail = True
+    return found
+
+
+def near_widest(passing, spread=1):
+    """Centres of the bounded runs within `spread` codes of the widest one.
+
+    Counting noise moves a window's edge by a code, so runs that close in
+    width are equally right for a search to choose."""
+    found = windows(passing)
+    if not found:
+        return []
+    widest = max(width for _, width in found)
+    return [centre for centre, width in found if width >= widest - spread]
