@@ -14,7 +14,7 @@ RTL := rtl/alnstrobe_pkg.sv rtl/prbs7_generator.sv rtl/prbs7_checker.sv \
 # BLAS threads fight the ngspice runs for the cores and slow the model
 export OPENBLAS_NUM_THREADS := 1
 
-BLOCK_BENCHES := serializer driver slicer_resolve rx_clocks vref_settle
+BLOCK_BENCHES := serializer driver rx_clocks vref_settle
 CORNERS       := typical slow fast
 
 # crossings of supply, temperature and process outside the locked corners

@@ -63,6 +63,40 @@ tolerance.
      - -40
      - 55
 
+2.1 Operating modes
+-------------------
+
+The slice has five modes, set by the logic. The table gives what runs in
+each and what the receive side draws, from the idle_current bench and the
+lane bench at typical (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - Strobe and bias
+     - Receive side
+   * - calibration
+     - strobe running, bias on
+     - every slicer's inputs on Vref, trim search
+   * - training
+     - strobe running, bias on
+     - PRBS7, delay and Vref search, word lock
+   * - traffic
+     - strobe running, bias on
+     - IDLE_ENERGY_TRAFFIC
+   * - idle
+     - strobe stopped with its true line low, gate closed, bias parked
+     - IDLE_CURRENT_TEXT
+   * - off (reset)
+     - strobe stopped
+     - codes at their reset values
+
+In idle the receive clocks are held by the keepers of rx_clock_buffer, clk
+low and clkb high, so the eight clkb slicers stay in evaluation. Park turns
+off the source of every slicer's PMOS pair as well as the strobe amplifier's
+tails, so those slicers draw no static current (design notes, section 7.8).
+
 3. Blocks
 =========
 
@@ -98,8 +132,9 @@ in netlist order.
      - in gate reset clk clkb clk4 vdd vss
      - strobe gate, clk and clkb, divide-by-four with reset
    * - rx_slicer
-     - in ref clk cal trim0..trim5 out vdd vss
-     - StrongARM with NMOS and PMOS pairs, trim, SR latch
+     - in ref clk cal park trim0..trim5 out vdd vss
+     - StrongARM with NMOS and PMOS pairs, PMOS pair off in park, trim,
+       output set and cleared directly from the latch
    * - rx_vref
      - code0..code5 vref vdd vss
      - 113-unit rppd ladder, transmission-gate tree, 10 pF
@@ -130,9 +165,11 @@ Until a block is drawn, its routes carry wire loads estimated from a byte
 floorplan. Ten columns at a 30 um pitch hold d0 to d3, the strobe true and
 complement, and d4 to d7, so the byte is 300 um wide. Slicers sit 100 um
 from the pad centre and deserializers 20 um beyond them. rx_vref and the
-receive clocks sit at the centre, with spines along the slicer row. Routes
-carry 0.2 fF/um and 0.103 ohm/sq on Metal2 to Metal5, from the kit's
-technology LEF. The table gives the routes of the receive levels.
+receive clocks sit at the centre, with spines along the slicer row. The
+lane's victim is d2, an interior pin between data pins d1 and d3, which are
+its driven neighbours. Routes carry 0.2 fF/um and 0.103 ohm/sq on Metal2 to
+Metal5, from the kit's technology LEF. The table gives the routes of the
+receive levels.
 
 .. list-table::
    :header-rows: 1
@@ -148,6 +185,12 @@ technology LEF. The table gives the routes of the receive levels.
      - 135 each
      - 6.95
      - 27
+     - lane
+   * - Vref spine, rx_vref to the victim's tap at d2
+     - Metal3, 2 um
+     - 75 of the 135 to d0
+     - 3.86
+     - 15
      - lane
    * - Vref drop to a pin's two slicers
      - Metal2, 1 um
@@ -204,7 +247,8 @@ ignores it.
 The lane carries one data pin and the strobe in full. The seven other pins
 are two instances with m = 7 made only of the transistors that a shared net
 reaches. rx_pin_load (76 transistors) holds a pin's slicer clock devices,
-its Vref-side input pairs and calibration switches, and the clock inputs of
+the PMOS pair sources that park turns off, its Vref-side input pairs and
+calibration switches, and the clock inputs of
 its sixteen flip-flops, in their own bias and with lumped capacitors for the
 devices left out. tx_tree_load.spice holds the 16 clock devices of each of
 the seven latch-muxes of a serializer tree, as tx_tree_held (the first two
@@ -216,8 +260,9 @@ move by at most 3 ps. The strobe's two trees keep only their last rank
 with its predriver, driver and pad, because their fixed words leave every
 latch of the first two ranks holding: the held-rank load instance counts
 them (m = 9 against m = 7 for the last ranks), and the bench drives each
-last rank's even and odd inputs (design notes, section 4.24). The lane deck
-holds 2,068 transistors, against 8,964 with whole cells. The delay_line bench holds the load pins to the whole
+last rank's even and odd inputs through kit buffers (design notes, sections
+4.24 and 7.4). The lane deck holds 2,084 transistors, against 8,964 with
+whole cells. The delay_line bench holds the load pins to the whole
 cells by the clk and clkb delay of the receive clock buffer alone, fed from
 100 ohm with 40 ps edges, because the loads hang after the buffer and the
 code does not reach them.

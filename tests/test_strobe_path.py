@@ -669,12 +669,25 @@ def test_path_sweep_known_answer_with_anchor(monkeypatch):
     assert result.warmed.clk - result.static[32].clk == pytest.approx(-4e-12)
     assert result.anchor.drift == pytest.approx(0.1e-12)
 
-    # the warm run comes first, and no other run repeats REFERENCE
+    # the warm run comes first, and the static runs repeat REFERENCE on
+    # their own time step for the composition
     prefixes = [prefix for prefix, _, _ in asked]
     assert prefixes == ["strobe_path_warm", "strobe_path_cells", "strobe_path_buffer"]
     cells = asked[1]
-    assert sorted(cells[1] + [32]) == sorted(set(strobe_path.BASIS) | set(strobe_path.CHECK))
+    assert sorted(cells[1]) == sorted(set(strobe_path.BASIS) | set(strobe_path.CHECK))
     assert asked[2][1] == ["light", "pins"]
+
+
+def test_composition_takes_reference_from_the_static_step(monkeypatch):
+    # the warm run's third pulse reads 4 ps late, as a finer step would put it
+    asked, truth = fake_runs(monkeypatch)
+    monkeypatch.setattr(strobe_path, "read_static",
+                        lambda workdir, prefix, code, vdd, edge=1, drift_limit=None:
+                        truth[code]._replace(clk=truth[code].clk + 4e-12,
+                                             clkb=truth[code].clkb + 4e-12))
+    result = strobe_path.path_sweep("h.spice", "n.spice", VDD, 50e-6, ".")
+    assert result.composition_error == pytest.approx(0, abs=1e-18)
+    assert result.static[32].clk == pytest.approx(truth[32].clk + 4e-12)
 
 
 def test_path_sweep_stops_after_every_clkb_rise(monkeypatch):

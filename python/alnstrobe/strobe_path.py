@@ -824,12 +824,16 @@ def path_sweep(header, netlist, vdd, iref, workdir, loads="pins", name="strobe_p
     else:
         static = static_runs(*args, [REFERENCE], [static_stop(REFERENCE)], "light",
                              f"{name}_reference")
-    others = [code for code in codes if code != REFERENCE]
+    # The warmed anchor runs on the finer time step, so REFERENCE runs again
+    # on the static runs' own step for the composition, whose cells must
+    # share one step.
+    others = [code for code in codes if code != REFERENCE or anchor]
     bound = static[REFERENCE].clkb
-    static.update(static_runs(*args, others, [bounded_stop(code, bound) for code in others],
-                              "light", f"{name}_cells"))
+    cells = static_runs(*args, others, [bounded_stop(code, bound) for code in others],
+                        "light", f"{name}_cells")
+    static.update({code: edge for code, edge in cells.items() if code != REFERENCE})
 
-    series, error = compose_static({code: static[code] for code in codes
+    series, error = compose_static({code: cells.get(code, static[code]) for code in codes
                                     if code in basis or code in check}, check, fit)
     if direct:
         error = direct_error(static, series)
