@@ -36,29 +36,37 @@ The levels above the leaf blocks (serializer tree, transmit pin, load pins, lane
 
 ## 2. Results
 
-The table gives the specification's rows, and the project's own rows, as measured by `signoff run` in `bash .ci/run` on a clean clone of commit e6865a6 with ../shared beside it, on 2026-12-21 (43 minutes on 8 cores). That run ended SIGNOFF OPEN: every row that failed is listed in signoff/pending, and both planted faults (one in the logic, one in rx_strobe aimed at the model bench) were caught. The commits after it move the strobe pins' last rank into one level that the lane and the model's pulse run share (the same circuit, identical pulse and strobe figures in a model bench run at typical), put the eight load pins of the vref bench into the model's Vref run (Vref levels within 0.65 uV at typical) and change documents; the table is not rerun for them. Transistor figures come from the schematic with estimated wire loads. Model figures come from the Python model, built at each corner from that corner's transistor block runs.
+The table gives the specification's rows, and the project's own rows, as measured by `signoff run` in `bash .ci/run` on a clean clone of commit CI_COMMIT with ../shared beside it, on 2026-12-21 (CI_WALL minutes on 8 cores). That run ended SIGNOFF OPEN: every row that failed is listed in signoff/pending, and both planted faults (one in the logic, one in rx_strobe aimed at the model bench) were caught. Transistor figures come from the schematic with estimated wire loads. Model figures come from the Python model, built at each corner from that corner's transistor block runs.
 
 | Row | Limit | typical | slow | fast | From | Status |
 |---|---|---|---|---|---|---|
 | PRBS7 errors, transistor lane, trained codes | 0 | 0 | 0 | 0 | schematic | met at every corner |
-| PRBS7 bits compared | at least 127 | 135 | 130 | 134 | schematic | met at every corner |
-| setup margin at the slicer input (ps) | at least 100 | 230.1 | 202.6 | 218.4 | schematic | met at every corner |
-| hold margin at the slicer input (ps) | at least 100 | 223.3 | 229.8 | 248.8 | schematic | met at every corner |
-| eye width at the slicer input (UI) | | 0.924 | 0.885 | 0.944 | schematic | reported |
-| model against transistors on eye width (%) | at most 20 | 6.3 | 9.8 | 5.4 | model, schematic | met at every corner |
-| model against transistors on strobe time at the trained code (ps), project row | at most 15 | 7.7 | 6.7 | 1.3 | model, schematic | met at every corner |
-| energy (pJ/bit) | at most 12, stretch 8 | 2.30 | 2.01 | 2.67 | schematic | met (typical row) |
-| far-pad 10-90% rise / fall (ps) | | 42.1 / 42.4 | 63.6 / 69.3 | 32.5 / 32.0 | schematic | reported |
-| receive pad peaks (V) | | 1.446 / -0.284 | 1.275 / -0.180 | 1.637 / -0.379 | schematic | reported |
-| lane transistors, goal | at most 3,000 | 2,068 | 2,068 | 2,068 | netlist | met |
-| trained delay code, Vref code, latency (bits) | | 19, 32, 7 | 29, 32, 10 | 38, 32, 6 | model | reported |
-| wake after idle (word clocks) | at most 32 | 16 | 15 | 18 | model | met |
-| bias wake after a park release (ns), project row | at most 64 | 14.5 | 11.8 | 25.7 | schematic block run of the model | met; its planted fault reads at least 78 |
-| eye width at 1e-12, estimate (UI) | stretch, at least 0.3 | 0.889 | 0.876 | 0.903 | model | met (stretch) |
+| PRBS7 bits compared | at least 127 | 128 | 130 | 134 | schematic | met at every corner |
+| setup margin at the slicer input (ps) | at least 100 | 211.5 | 192.0 | 226.5 | schematic | met at every corner |
+| hold margin at the slicer input (ps) | at least 100 | 235.2 | 240.4 | 235.9 | schematic | met at every corner |
+| eye width at the slicer input (UI) | | 0.912 | 0.887 | 0.936 | schematic | reported |
+| model against transistors on eye width (%) | at most 20 | 6.5 | 10.8 | 5.9 | model, schematic | met at every corner |
+| model against transistors on strobe time at the trained code (ps), project row | at most 15 | 6.2 | 7.0 | 0.5 | model, schematic | met at every corner |
+| lane time step against a 2.5 ps run, strobe at the trained code (ps), project row | at most 2 | 1.14 | 0.95 | 1.48 | schematic | met at every corner |
+| neighbour against victim edges at the near pads, lane (ps), project row | at most 5 | 3.1 | 3.6 | 2.1 | schematic | met at every corner |
+| energy (pJ/bit) | at most 12, stretch 8 | 2.38 | 2.01 | 2.76 | schematic | met (typical row) |
+| lane transistors, goal | at most 3,000 | 2,076 | 2,076 | 2,076 | netlist | met |
+| trained delay code, Vref code, latency (bits) | | 46, 32, 8 | 29, 32, 10 | 39, 32, 6 | model | reported |
+| wake after idle (word clocks) | at most 32 | 15 | 15 | 15 | model | met |
+| bias wake after a park release (ns), project row | at most 64 | 5.6 | 10.9 | 5.7 | schematic block run of the model | met; its planted fault reads over 64 |
+| neighbour against victim edges at the near pads, model (ps), project row | at most 5 | 0.12 | 0.16 | 0.08 | schematic block run of the model | met |
+| eye width at 1e-12, estimate (UI) | stretch, at least 0.3 | 0.879 | 0.890 | 0.900 | model | met (stretch) |
+| eye width at the worst neighbour phase, deterministic (UI) | | 0.872 | 0.867 | 0.892 | model | reported |
 | strobe delay monotonic | yes | yes | yes | yes | schematic | met; 10 of 10 mismatch samples monotonic |
-| strobe delay span (ps) | at least 550 | 1145.7 | 1292.6 | 1056.1 | schematic | met |
-| largest strobe delay step, composed plus its error (ps) | at most 25 | 19.6 | 22.6 | 18.9 | schematic | met; 20.1 to 22.5 over the mismatch samples |
-| load pins against whole cells, clk and clkb delay (ps), project row | at most 3 | 1.30 | 1.65 | 0.84 | schematic | met |
+| strobe delay span (ps) | at least 550 | DL_SPAN | schematic | met |
+| largest strobe delay step, composed plus its error (ps) | at most 25 | DL_STEP | schematic | met |
+| strobe delay change for +1% supply, worst of codes 0, 32, 63 (ps per %), project row | at most 8.3 | DL_SUPPLY | schematic | missed, pending |
+| strobe delay change for +1% reference current (ps per %), project row | at most 8.3 | DL_REF | schematic | missed, pending |
+| clkb - clk error from a half period, nominal (ps) | | DL_SKEW | schematic | reported |
+| clkb - clk error over ten mismatch samples, worst / sigma (ps), project rows | at most 20 / 7 | 26.6 / 15.4 | | | schematic | missed, pending |
+| load pins against whole cells, clk and clkb delay (ps), project row | at most 3 | 1.30 | 1.66 | 0.84 | schematic | met |
+| missed deserializer captures of 20 mV slicer decisions, project row | 0 | 0 | 0 | 0 | schematic | met |
+| receive side in idle (mA), project row | at most 1.5 | 1.29 | | | schematic | met (typical row) |
 | Vref monotonic | yes | yes | yes | yes | schematic | met; 10 of 10 mismatch samples |
 | lowest / highest Vref (% of supply) | at most 25 / at least 75 | 22.12 / 77.88 | 22.14 / 77.89 | 22.12 / 77.88 | schematic | met |
 | largest Vref step (% of supply) | at most 1 | 0.885 | 0.886 | 0.885 | schematic | met |
@@ -68,9 +76,11 @@ The table gives the specification's rows, and the project's own rows, as measure
 | calibration failure flagged, reset unknowns | at least 1, 0 | 1, 0 | | | RTL on the model, Icarus | met |
 | slicer offset after trim, logic flow | | | | | | not built, pending |
 
-The lane carries PRBS7 after zero words on the logic's 16-bit frame, and compares the bits after the deserializers at the latency that word lock recorded on the model, with a correlation search as a cross-check. Each lane run compares 130 to 135 PRBS7 bits, so it shows that those bits were carried and proves no error rate. The model's eye width at 1e-12 is an estimate with 1 mV rms of noise at the slicer, 2 ps rms of random jitter and 20 ps peak to peak of deterministic jitter, with slicer offsets drawn at 15 mV rms by assumption.
+The lane carries PRBS7 after zero words on the logic's 16-bit frame, and compares the bits after the deserializers at the latency that word lock recorded on the model, with a correlation search as a cross-check. Each lane run compares at least 8 zero bits and one PRBS7 period, 128 to 134 bits in all, so it shows that those bits were carried and proves no error rate. The model's eye width at 1e-12 is an estimate with 1 mV rms of noise at the slicer, 2 ps rms of random jitter and 20 ps peak to peak of deterministic jitter, with slicer offsets drawn at 15 mV rms by assumption.
 
-The strobe delay is composed from nine static runs of the line, timed on the third strobe pulse, and its largest step is printed with the composition error added (0.43, 0.69 and 0.69 ps). The line's bias lines carry 10 pF each, which took the step scatter at fast from 10.6 to 27.8 ps down to 15.2 to 18.2 ps (design notes, section 4.6).
+The victim is d2, an interior pin, and its neighbours d1 and d3 start at the victim's own launch for each kind of edge, taken from the corner's pulse run. Against the previous lane (clean-clone CI of commit 37d99d8, victim pin 3 with neighbours at a fixed 5.7 ns, a 20 ps time step) setup fell from 230.1, 202.6 and 218.4 ps to 211.5, 192.0 and 226.5 ps at typical, slow and fast, hold moved from 223.3, 229.8 and 248.8 ps to 235.2, 240.4 and 235.9 ps, and the model's eye error at slow rose from 9.8 to 10.8%. The finer time step puts the lane's clock about 15 ps earlier than before, the aligned neighbours add crosstalk at typical and fast, and the shorter lead-in before PRBS7 cost about 1 to 2 ps of setup (design notes, sections 7.1, 7.3 and 7.10). Training chose delay code 46 at typical, one UI above the 19 of the previous run, because the span holds two windows of one width there (section 7.13).
+
+The strobe delay is composed from static runs of the line, timed on the third strobe pulse, and its largest step is printed with the composition error added. The strobe path's delay falls as the receive supply rises, by about 60 ps per % at typical, and the clkb - clk error spreads by 15 ps rms under mismatch. Both are listed in signoff/pending with their analysis (design notes, sections 7.6 and 7.7).
 
 ## 3. Set-up and use
 
@@ -83,29 +93,31 @@ make lane            # model, training and the whole transistor lane at the typi
 make test            # what CI runs
 ```
 
+`make lane` takes about 30 CPU minutes. It says where its progress can be followed: each block run, the training and the lane transient is logged as it starts in build/signoff/alnstrobe.sim.lane/spec/lane/typical/command.log.
+
 `make test` is the test command that CI runs (.ci/run calls it with an empty HOME). It rebuilds the generated netlists and compares them with the committed ones, lints the logic with Verilator and reads it with Yosys, runs the project's tests (`python3 -m pytest tests`), runs `signoff run` on every configuration in signoff/, and prints signoff/pending.
 
-Other targets: `make blocks` runs the block benches that hold no specification row (serializer, driver, slicer_resolve, rx_clocks and vref_settle, the Vref step with its kick-back ripple) at the three corners, which `signoff run` leaves out. `make crossed` runs the block benches at the crossed corners of benches/crossed.toml (slow process cold, fast process hot at 1.14 V, passives against transistors, sf and fs), outside CI. `make lint` lints the logic. `make plots` redraws the PNG files in doc/plots/ from the last bench runs in build/signoff/.
+Other targets: `make blocks` runs the block benches that hold no row (serializer, driver, rx_clocks and vref_settle, the Vref step with its kick-back ripple) at the three corners, which `signoff run` leaves out. `make crossed` runs the block benches at the crossed corners of benches/crossed.toml (slow process cold, fast process hot at 1.14 V, passives against transistors, sf and fs), outside CI. `make lint` lints the logic. `make plots` redraws the PNG files in doc/plots/ from the last bench runs in build/signoff/.
 
 ## 4. Verification and run time
 
-CI runs `signoff run` on signoff/alnstrobe.toml, which runs the benches below at the typical, slow and fast corners, the mismatch samples at typical, and the two planted faults. The CPU minutes are those that each command bench printed in the run of section 2, on a machine running eight benches at a time. The ngspice deck benches print none, so the vref and channel figures are the wall time of each run in that CI, which on a single-threaded run bounds its CPU time from above. That run took 43 minutes on 8 cores and about 211 CPU minutes, over the plan's 200.
+CI runs `signoff run` on signoff/alnstrobe.toml, which runs the benches below at the typical, slow and fast corners, the mismatch samples at typical, and the two planted faults. The CPU minutes are those that each command bench printed in the run of section 2, on a machine running eight benches at a time. The ngspice deck benches print none, so their figures are the wall time of each run in that CI, which on a single-threaded run bounds its CPU time from above. The whole of `bash .ci/run` took CI_CPU CPU minutes (user plus system time of `time bash .ci/run`) and CI_WALL minutes on 8 cores.
 
 | Bench | Runs | CPU minutes |
 |---|---|---|
-| lane | model bench steps, then the transistor lane (2,068 transistors, about 96 ns) | 36.0, 29.7 and 39.0 a corner (typical, slow, fast), 104.6 in all |
-| model | bias wake, block runs, training of the RTL on the model, idle exit, statistical eye | 11.4, 11.1 and 11.4 a corner, 33.9 in all |
-| delay_line | strobe sweep from nine static runs and two checks, warmed run, load pins against whole cells on the clock buffer | 6.4, 5.9 and 6.0 a corner, 3.0 to 4.0 a sample, 52.8 in all |
-| vref | Vref and its output resistance at every code, the 16 slicers as eight load pins | 21 to 30 s a run by wall time, 5.4 for 13 runs |
+| lane | model bench steps, then the transistor lane (2,076 transistors, 84 to 93 ns on a 5.5 ps step) and its time-step reference runs | CPU_LANE |
+| model | paired bias wake, block runs, training of the RTL on the model, idle exit, statistical eye and neighbour phase sweep | CPU_MODEL |
+| delay_line | strobe sweep from static runs and a warmed anchor, sensitivity runs, load pins against whole cells; a mismatch sample runs five static runs | CPU_DELAY |
+| vref | Vref and its output resistance at every code, the 16 slicers as eight load pins | CPU_VREF |
+| slicer_resolve | 20 mV decisions at 25, 50 and 75% Vref with the deserializer's flip-flop | CPU_SLICER |
+| idle_current | receive side with the gate closed and the bias parked | CPU_IDLE |
 | channel | loss and pad capacitance | about 1 s a corner by wall time |
-| logic | cocotb bench on the model and Icarus reset test | 3.1, once |
-| fault logic_delay_jump | logic bench on a patched copy | about 3.4 (205 s by wall time) |
-| fault strobe_bias_parked | bias wake runs of the model bench at three corners on a patched copy | 2.4, 2.6 and 2.4, 7.4 in all |
-| total | | about 211 |
+| logic | cocotb bench on the model and Icarus reset test | CPU_LOGIC |
+| faults | logic_delay_jump on the logic bench, strobe_bias_parked on the model bench's wake at three corners | CPU_FAULTS |
 
-The same benches print different CPU times from one run to the next on this machine. Two clean-clone CI runs of the commits before the bias wake row and its fault, with the same lane, printed about 184 CPU minutes (579e2c7, 37 minutes) and about 186 (b08d175, 42 minutes, with other runs of mine beside it); the lane alone printed 91.6, 95.5 and, in the run above, 104.6 for identical decks, time points and iterations. The whole-CI budget is therefore met in some runs and missed in others, and it stays in signoff/pending.
+The previous CI (commit 37d99d8) took 194.5 CPU minutes. This one adds the finer lane step (1.44 times the lane transient's iterations at 5 ps), the time-step reference runs (about 1.5 CPU minutes a lane), the paired wake runs (about 1.7 a model stage against 0.5), the sensitivity runs (about 1.6 a delay_line corner) and the slicer and idle benches. It pays for them with mismatch samples of five static runs (about 1 CPU minute against 3 to 4), a model strobe sweep of four static runs about the anchor (about 1.1 CPU minutes less a model stage), one PRBS7 period after at least 8 zero bits in the lane (8 to 13% less lane time at typical and fast) and the 5.5 ps limit in place of 5 ps.
 
-The lane is the costliest run, and its cost is device evaluation: about 23 ms an iteration on an idle machine over 43,000 to 64,000 iterations, and 91% of a 30 ns run's time went to loading the matrix (design notes, sections 4.20 and 4.24). In the run of section 2 its transient took about 19 to 27 minutes a corner by wall time and the model's block runs and training about 11 to 12 more, against the plan's 20 for the whole lane bench, and the model bench takes about 11 against 6; those budgets of plan section 5 stay in signoff/pending. The deserializer's kit flip-flops (512 of the lane's 2,068 transistors) are the next place to save.
+The lane is the costliest run, and its cost is device evaluation: on a 5.5 ps limit it is bound by the limit at nearly every time point, 18,400 to 19,100 points and 60,000 to 65,000 iterations a corner. A leaner deserializer flip-flop would save about 12% more, but it needs clk4 re-timed with it (design notes, section 7.11).
 
 ## 5. Layout of the repository
 
