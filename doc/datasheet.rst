@@ -84,10 +84,10 @@ lane bench at typical (schematic).
      - PRBS7, delay and Vref search, word lock
    * - traffic
      - strobe running, bias on
-     - IDLE_ENERGY_TRAFFIC
+     - 2.38 pJ per bit for the transmitter and receiver of a pin, with an eighth of the strobe path and shared blocks
    * - idle
      - strobe stopped with its true line low, gate closed, bias parked
-     - IDLE_CURRENT_TEXT
+     - 1.29 mA, 1.15 mA of it the Vref ladder
    * - off (reset)
      - strobe stopped
      - codes at their reset values
@@ -642,19 +642,24 @@ schematic with estimated wire loads.
      - 0
    * - slicer, 20 mV resolved (ps)
      - slicer_resolve
-     - 293
-     - 416
-     - 211
+     - 237
+     - 337
+     - 168
    * - slicer trim at code 0 / 63 (mV)
      - slicer_resolve
-     - -127 / +96
-     - -82 / +51
-     - -123 / +122
+     - -139 / +100
+     - -86 / +47
+     - -136 / +129
    * - slicer trim step near code 32 (mV)
      - slicer_resolve
-     - 3.3
-     - 3.4
-     - 2.7
+     - 3.47
+     - 2.66
+     - 2.84
+   * - receive side in idle (mA)
+     - idle_current
+     - 1.29
+     - 1.15
+     - 1.45
    * - Vref at code 0 / 63 (% of supply)
      - vref
      - 22.12 / 77.88
@@ -678,27 +683,32 @@ its model has no corner dependence.
 7. Sign-off figures
 ===================
 
-The specification's rows, as measured by ``signoff run`` in the CI run of
-commit e6865a6, are tabled in section 2 of the README. On the codes that
-training found at each corner, the transistor lane compared 135, 130 and 134
-PRBS7 bits after the deserializers at typical, slow and fast with no error.
-Setup and hold margins at the slicer input were 230.1 and 223.3 ps at
-typical, 202.6 and 229.8 ps at slow and 218.4 and 248.8 ps at fast, and the
-eye at Vref was 0.92, 0.88 and 0.94 UI (schematic). The model's
-deterministic eye agreed with the transistors within 6.3, 9.8 and 5.4%, and
-its strobe time at the trained code within 7.7, 6.7 and 1.3 ps. Energy was
-2.30 pJ per bit at typical.
+The specification's rows, as measured by ``signoff run`` in the CI run named
+in section 2 of the README, are tabled there. On the codes that training
+found at each corner, the transistor lane compared 128, 130 and 134 bits
+(at least 8 zero bits and one PRBS7 period) after the deserializers at
+typical, slow and fast with no error. The lane runs on a 5.5 ps time step,
+which holds its strobe within 1.14, 0.95 and 1.48 ps of a 2.5 ps run at the
+trained code. Its victim is d2, and its neighbours d1 and d3 leave their
+near pads within 3.1, 3.6 and 2.1 ps of the victim's edges. Setup and hold
+margins at the slicer input were 211.5 and 235.2 ps at typical, 192.0 and
+240.4 ps at slow and 226.5 and 235.9 ps at fast, and the eye at Vref was
+0.91, 0.89 and 0.94 UI (schematic). The model's deterministic eye agreed
+with the transistors within 6.5, 10.8 and 5.9%, and its strobe time at the
+trained code within 6.4, 7.0 and 0.6 ps. Energy was 2.38 pJ per bit at
+typical. The receive pad peaked at 1.52 and -0.44 V at typical and at 1.71
+and -0.54 V at fast.
 
 The strobe delay spans 1146, 1293 and 1056 ps, a slow to fast ratio of
-1.22. Its largest step plus the composition error is 19.6, 22.6 and 18.9 ps,
-and its smallest step (17.0, 17.7 and 15.2 ps) lies far above that error, so
-the line is monotonic at every corner. The ten mismatch samples at typical
-are monotonic with largest steps of 20.1 to 22.5 ps and composition errors
-of 0.63 to 3.59 ps. The same bench at the four crossed device corners of
-benches/crossed.toml (ss at 1.14 V and -40 C, ff at 1.14 V and 125 C, sf and
-fs) read largest steps of 19.2 to 21.5 ps, spans of 1068 to 1261 ps and load
-pin errors of 1.0 to 1.7 ps, with every crossing monotonic (run outside CI
-with ``signoff sim``, schematic).
+1.22. Its largest step plus the composition error is 19.6, 22.6 and 18.9 ps
+(composition errors of 0.44, 0.69 and 0.68 ps), and the line is monotonic
+at every corner and in the ten mismatch samples at typical. A 1% rise of
+the receive supply shortens the path by 59.8, 91.6 and 36.8 ps at the worst
+of codes 0, 32 and 63, and a 1% rise of the reference current by 12.4, 9.2
+and 13.5 ps, against 8.3 ps per % each (design notes, section 7.6). The
+clkb - clk error from a half period is 2.6, 13.6 and -6.1 ps nominally and
+reaches 26.6 ps over the ten mismatch samples (sigma 15.4 ps),
+against 20 and 7 ps (design notes, section 7.7).
 
 8. Training
 ===========
@@ -718,23 +728,26 @@ other slicers follow the model's drawn offsets.
      - Victim trims (rise, fall)
      - Wake (word clocks)
    * - typical
-     - 19
+     - 46
      - 32
-     - 7
-     - 27, 27
-     - 16
+     - 8
+     - 28, 28
+     - 15
    * - slow
      - 29
      - 32
      - 10
-     - 27, 27
+     - 28, 27
      - 15
    * - fast
-     - 38
+     - 39
      - 32
      - 6
-     - 25, 25
-     - 18
+     - 26, 26
+     - 15
+
+At typical the span holds two passing windows of one width, one UI apart,
+and training chose the upper one (design notes, section 7.13).
 
 A training takes about 22,900 word clocks. doc/plots/training_typical.png
 shows the delay and Vref codes and the errors counted against the word
@@ -745,9 +758,9 @@ clock at the typical corner, from the model bench of that run.
 
 The benches below run in CI from ``signoff run``, because a specification
 or project row reads their figures. The block benches of section 6
-(serializer, driver, slicer_resolve and rx_clocks), the Vref step with its
-kick-back ripple (vref_settle) and the idle run hold no row, so
-``signoff run`` does not run them. ``make blocks`` runs the block
+(serializer, driver and rx_clocks), the Vref step with its kick-back
+ripple (vref_settle) and the idle run hold no row, so ``signoff run`` does
+not run them. ``make blocks`` runs the block
 benches at the three corners, ``make idle`` the idle run at slow, and
 ``make crossed`` the block benches at the crossed corners.
 
@@ -757,23 +770,34 @@ benches at the three corners, ``make idle`` the idle run at slow, and
    * - Bench
      - What it runs
    * - model
-     - the model's block runs at the corner (bias wake first, then pulse
-       responses, strobe time per code, Vref per code, slicer offset and
-       trim, and divider), training of the RTL on the model under cocotb,
-       idle exit, the statistical eye and the budgets; the bias wake is a
-       project row (bias_wake, at most 64 ns, the plan's eight word clocks),
-       and the bench stops after it when it is exceeded
+     - the model's block runs at the corner (the bias wake first, timed
+       edge by edge against a copy never parked, then pulse responses with
+       the neighbours on the victim's launch, strobe time per code, Vref per
+       code, slicer offset and trim, and divider), training of the RTL on
+       the model under cocotb, idle exit with the line's warm-up drift, the
+       statistical eye, the neighbours' phase sweep and the budgets; the
+       bench stops after the bias wake when it exceeds 64 ns
    * - lane
      - the model bench's steps, then the whole transistor lane on the
        trained codes, trims and slip, PRBS7 through pads and channel with
        the seven other pins as load pins, bits compared after the
-       deserializers at the latency that word lock recorded
+       deserializers at the latency that word lock recorded, and the
+       strobe path at the trained code on the lane's time step and on
+       2.5 ps
    * - delay_line
-     - the strobe path's delay at every code, composed from nine static
-       runs timed on the third strobe pulse and shifted to a warmed run,
-       with the lane's loads added from runs of the receive clock buffer
-       alone, which also hold whole cells against load pins; ten mismatch
-       samples at typical
+     - the strobe path's delay at every code, composed from static runs
+       timed on the third strobe pulse and shifted to a warmed run, with
+       the lane's loads added from runs of the receive clock buffer alone,
+       which also hold whole cells against load pins; static runs at codes
+       0, 32 and 63 with the supply and the reference current 1% higher;
+       ten mismatch samples at typical, each from five static runs and a
+       cell fit
+   * - slicer_resolve
+     - 20 mV decisions at 25, 50 and 75% Vref, captured by the
+       deserializer's flip-flop on a clkb half a period after clk
+   * - idle_current
+     - the receive side with the strobe stopped, the gate closed and the
+       bias parked, at typical
    * - vref
      - Vref and its output resistance at each of the 64 codes, loaded by the
        16 slicers as eight load pins; ten mismatch samples at typical

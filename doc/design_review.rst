@@ -349,9 +349,11 @@ stands in signoff/pending.
        level that is itself 2 to 6 ps from settled at fast, so no edge
        would qualify.
      - High
-     - A second run, never parked and started with the same strobe, is
-       the reference. The model applies that run's warm-up drift as a
-       time-varying strobe delay after idle exit.
+     - A second copy, never parked and started with the same strobe, is
+       the reference. The model applies the line's warm-up drift, taken
+       from the strobe sweep's warmed anchor (also a never-parked run from
+       the strobe's start, code 32, 24 ns), as a time-varying strobe delay
+       after idle exit.
      - Rows bias_wake and wake. Tests in tests/test_wake.py and
        tests/test_strobe_drift.py.
    * - R37

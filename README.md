@@ -36,7 +36,7 @@ The levels above the leaf blocks (serializer tree, transmit pin, load pins, lane
 
 ## 2. Results
 
-The table gives the specification's rows, and the project's own rows, as measured by `signoff run` in `bash .ci/run` on a clean clone of commit CI_COMMIT with ../shared beside it, on 2026-12-21 (CI_WALL minutes on 8 cores). That run ended SIGNOFF OPEN: every row that failed is listed in signoff/pending, and both planted faults (one in the logic, one in rx_strobe aimed at the model bench) were caught. Transistor figures come from the schematic with estimated wire loads. Model figures come from the Python model, built at each corner from that corner's transistor block runs.
+The table gives the specification's rows, and the project's own rows, as measured by `signoff run` in `bash .ci/run` on a clean clone of commit 09f1c81 with ../shared beside it, on 2026-12-21 (36 minutes on 8 cores). That run ended SIGNOFF OPEN: every row that failed is listed in signoff/pending, and both planted faults (one in the logic, one in rx_strobe aimed at the model bench) were caught. Transistor figures come from the schematic with estimated wire loads. Model figures come from the Python model, built at each corner from that corner's transistor block runs.
 
 | Row | Limit | typical | slow | fast | From | Status |
 |---|---|---|---|---|---|---|
@@ -46,7 +46,7 @@ The table gives the specification's rows, and the project's own rows, as measure
 | hold margin at the slicer input (ps) | at least 100 | 235.2 | 240.4 | 235.9 | schematic | met at every corner |
 | eye width at the slicer input (UI) | | 0.912 | 0.887 | 0.936 | schematic | reported |
 | model against transistors on eye width (%) | at most 20 | 6.5 | 10.8 | 5.9 | model, schematic | met at every corner |
-| model against transistors on strobe time at the trained code (ps), project row | at most 15 | 6.2 | 7.0 | 0.5 | model, schematic | met at every corner |
+| model against transistors on strobe time at the trained code (ps), project row | at most 15 | 6.4 | 7.0 | 0.6 | model, schematic | met at every corner |
 | lane time step against a 2.5 ps run, strobe at the trained code (ps), project row | at most 2 | 1.14 | 0.95 | 1.48 | schematic | met at every corner |
 | neighbour against victim edges at the near pads, lane (ps), project row | at most 5 | 3.1 | 3.6 | 2.1 | schematic | met at every corner |
 | energy (pJ/bit) | at most 12, stretch 8 | 2.38 | 2.01 | 2.76 | schematic | met (typical row) |
@@ -58,11 +58,11 @@ The table gives the specification's rows, and the project's own rows, as measure
 | eye width at 1e-12, estimate (UI) | stretch, at least 0.3 | 0.879 | 0.890 | 0.900 | model | met (stretch) |
 | eye width at the worst neighbour phase, deterministic (UI) | | 0.872 | 0.867 | 0.892 | model | reported |
 | strobe delay monotonic | yes | yes | yes | yes | schematic | met; 10 of 10 mismatch samples monotonic |
-| strobe delay span (ps) | at least 550 | DL_SPAN | schematic | met |
-| largest strobe delay step, composed plus its error (ps) | at most 25 | DL_STEP | schematic | met |
-| strobe delay change for +1% supply, worst of codes 0, 32, 63 (ps per %), project row | at most 8.3 | DL_SUPPLY | schematic | missed, pending |
-| strobe delay change for +1% reference current (ps per %), project row | at most 8.3 | DL_REF | schematic | missed, pending |
-| clkb - clk error from a half period, nominal (ps) | | DL_SKEW | schematic | reported |
+| strobe delay span (ps) | at least 550 | 1145.7 | 1292.6 | 1056.1 | schematic | met |
+| largest strobe delay step, composed plus its error (ps) | at most 25 | 19.6 | 22.6 | 18.9 | schematic | met |
+| strobe delay change for +1% supply, worst of codes 0, 32, 63 (ps per %), project row | at most 8.3 | 59.8 | 91.6 | 36.8 | schematic | missed, pending |
+| strobe delay change for +1% reference current (ps per %), project row | at most 8.3 | 12.4 | 9.2 | 13.5 | schematic | missed, pending |
+| clkb - clk error from a half period, nominal (ps) | | 2.6 | 13.6 | 6.1 | schematic | reported |
 | clkb - clk error over ten mismatch samples, worst / sigma (ps), project rows | at most 20 / 7 | 26.6 / 15.4 | | | schematic | missed, pending |
 | load pins against whole cells, clk and clkb delay (ps), project row | at most 3 | 1.30 | 1.66 | 0.84 | schematic | met |
 | missed deserializer captures of 20 mV slicer decisions, project row | 0 | 0 | 0 | 0 | schematic | met |
@@ -101,19 +101,19 @@ Other targets: `make blocks` runs the block benches that hold no row (serializer
 
 ## 4. Verification and run time
 
-CI runs `signoff run` on signoff/alnstrobe.toml, which runs the benches below at the typical, slow and fast corners, the mismatch samples at typical, and the two planted faults. The CPU minutes are those that each command bench printed in the run of section 2, on a machine running eight benches at a time. The ngspice deck benches print none, so their figures are the wall time of each run in that CI, which on a single-threaded run bounds its CPU time from above. The whole of `bash .ci/run` took CI_CPU CPU minutes (user plus system time of `time bash .ci/run`) and CI_WALL minutes on 8 cores.
+CI runs `signoff run` on signoff/alnstrobe.toml, which runs the benches below at the typical, slow and fast corners, the mismatch samples at typical, and the two planted faults. The CPU minutes are those that each command bench printed in the run of section 2, on a machine running eight benches at a time. The ngspice deck benches print none, so their figures are the wall time of each run in that CI, which on a single-threaded run bounds its CPU time from above. The whole of `bash .ci/run` took 141.8 CPU minutes (141.4 user and 0.5 system, from `time bash .ci/run`) and 35.6 minutes on 8 cores, within the 180 that the repairs were given and the plan's 200. The same benches print different CPU times from one run to the next on this machine: a `signoff run` alone of commit 50025c3 (the same circuits, before the composition change of 805051c), an hour earlier on the same machine, took 163.5.
 
 | Bench | Runs | CPU minutes |
 |---|---|---|
-| lane | model bench steps, then the transistor lane (2,076 transistors, 84 to 93 ns on a 5.5 ps step) and its time-step reference runs | CPU_LANE |
-| model | paired bias wake, block runs, training of the RTL on the model, idle exit, statistical eye and neighbour phase sweep | CPU_MODEL |
-| delay_line | strobe sweep from static runs and a warmed anchor, sensitivity runs, load pins against whole cells; a mismatch sample runs five static runs | CPU_DELAY |
-| vref | Vref and its output resistance at every code, the 16 slicers as eight load pins | CPU_VREF |
-| slicer_resolve | 20 mV decisions at 25, 50 and 75% Vref with the deserializer's flip-flop | CPU_SLICER |
-| idle_current | receive side with the gate closed and the bias parked | CPU_IDLE |
+| lane | model bench steps, then the transistor lane (2,076 transistors, 84 to 93 ns on a 5.5 ps step) and its time-step reference runs | 22.9, 21.2 and 26.8 a corner (typical, slow, fast), 70.8 in all |
+| model | paired bias wake, block runs, training of the RTL on the model, idle exit, statistical eye and neighbour phase sweep | 6.5, 6.4 and 7.2 a corner, 20.1 in all |
+| delay_line | strobe sweep from static runs and a warmed anchor, sensitivity runs, load pins against whole cells; a mismatch sample runs five static runs | 5.7, 5.8 and 3.6 a corner, 0.57 to 0.62 a sample, 21.1 in all |
+| vref | Vref and its output resistance at every code, the 16 slicers as eight load pins | 8 to 10 s a run by wall time, about 1.9 for 13 runs |
+| slicer_resolve | 20 mV decisions at 25, 50 and 75% Vref with the deserializer's flip-flop | 45 to 51 s a corner by wall time, about 2.4 in all |
+| idle_current | receive side with the gate closed and the bias parked | 15 s by wall time |
 | channel | loss and pad capacitance | about 1 s a corner by wall time |
-| logic | cocotb bench on the model and Icarus reset test | CPU_LOGIC |
-| faults | logic_delay_jump on the logic bench, strobe_bias_parked on the model bench's wake at three corners | CPU_FAULTS |
+| logic | cocotb bench on the model and Icarus reset test | 1.0, once |
+| faults | logic_delay_jump on the logic bench, strobe_bias_parked on the model bench's wake at three corners | 1.6 for logic_delay_jump, 6.9, 7.0 and 8.0 for strobe_bias_parked, 23.5 in all |
 
 The previous CI (commit 37d99d8) took 194.5 CPU minutes. This one adds the finer lane step (1.44 times the lane transient's iterations at 5 ps), the time-step reference runs (about 1.5 CPU minutes a lane), the paired wake runs (about 1.7 a model stage against 0.5), the sensitivity runs (about 1.6 a delay_line corner) and the slicer and idle benches. It pays for them with mismatch samples of five static runs (about 1 CPU minute against 3 to 4), a model strobe sweep of four static runs about the anchor (about 1.1 CPU minutes less a model stage), one PRBS7 period after at least 8 zero bits in the lane (8 to 13% less lane time at typical and fast) and the 5.5 ps limit in place of 5 ps.
 
