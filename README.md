@@ -36,7 +36,7 @@ The levels above the leaf blocks (serializer tree, transmit pin, load pins, lane
 
 ## 2. Results
 
-The table gives the specification's rows, and the project's own rows, as measured by `signoff run` in `bash .ci/run` on a clean clone of commit 09f1c81 with ../shared beside it, on 2026-12-21 (36 minutes on 8 cores). That run ended SIGNOFF OPEN: every row that failed is listed in signoff/pending, and both planted faults (one in the logic, one in rx_strobe aimed at the model bench) were caught. The commit after it changes only documents, plots and the wording of signoff/pending, so the table is not rerun for it. Transistor figures come from the schematic with estimated wire loads. Model figures come from the Python model, built at each corner from that corner's transistor block runs.
+The table gives the specification's rows, and the project's own rows, as measured by `signoff run` in `bash .ci/run` on a clean clone of commit 09f1c81 with ../shared beside it, on 2026-12-21 (36 minutes on 8 cores). That run ended SIGNOFF OPEN: every row that failed is listed in signoff/pending, and both planted faults (one in the logic, one in rx_strobe aimed at the model bench) were caught. The commits after it change only documents, plots and the wording of signoff/pending, so the table is not rerun for them. Transistor figures come from the schematic with estimated wire loads. Model figures come from the Python model, built at each corner from that corner's transistor block runs.
 
 | Row | Limit | typical | slow | fast | From | Status |
 |---|---|---|---|---|---|---|
