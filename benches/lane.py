@@ -135,8 +135,8 @@ def words_for(serial_bits):
 # zeros run up to the next 16-bit word boundary, 8 to 23 of them, and each
 # compared bit costs 0.5 ns of lane time. The first PRBS7 edges then arrive
 # 4 to 12 ns after the first strobe edge, while the strobe path still warms.
-# With 9 and 10 zeros (typical and fast) the setup margin came out 1.1 and
-# 2.1 ps below that with 25 and 26 zeros.
+# On the earlier victim pin 3, 9 and 10 zeros (typical and fast) left the
+# setup margin 1.1 and 2.1 ps below that with 25 and 26 zeros.
 
 class Traffic(NamedTuple):
     strobe_word: int
