@@ -113,6 +113,7 @@ plots: layout
 	$(PYTHON) scripts/plot_channel.py
 	@for corner in $(CORNERS); do $(PYTHON) scripts/plot_lane.py --corner $$corner || exit 1; done
 	$(PYTHON) scripts/plot_training.py --corner typical
+	$(PYTHON) scripts/plot_bathtub.py
 
 clean:
 	rm -rf build

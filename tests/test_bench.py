@@ -52,14 +52,16 @@ def test_environment_missing_variable_stops(monkeypatch, tmp_path):
         bench.environment("test")
 
 
-def test_ngspice_good_deck_runs(tmp_path):
+def test_ngspice_good_deck_runs(monkeypatch, tmp_path):
+    monkeypatch.setenv("ALNSTROBE_NGSPICE_CACHE", str(tmp_path / "cache"))
     deck = tmp_path / "good.sp"
     deck.write_text(GOOD)
     bench.ngspice(deck, "test")
     assert "6.000000e-01" in (tmp_path / "good.log").read_text()
 
 
-def test_ngspice_error_stops(tmp_path):
+def test_ngspice_error_stops(monkeypatch, tmp_path):
+    monkeypatch.setenv("ALNSTROBE_NGSPICE_CACHE", str(tmp_path / "cache"))
     deck = tmp_path / "bad.sp"
     deck.write_text(GOOD.replace("r2 out 0 1k", "x2 out 0 nosuchcell"))
     with pytest.raises(SystemExit):
