@@ -139,3 +139,25 @@ def test_library_section_line_is_kept_as_text(tmp_path, simulator):
     first = run_cache.deck_key(deck)
     library.write_text(".lib mos_tt\n.param k=2\n.endl mos_tt\n")
     assert run_cache.deck_key(deck) != first
+
+
+def test_cache_folder_is_the_signoff_runs_own(tmp_path, monkeypatch):
+    monkeypatch.delenv(run_cache.FOLDER_VARIABLE, raising=False)
+    work = tmp_path / "alnstrobe" / "spec" / "lane" / "typical"
+    work.mkdir(parents=True)
+    monkeypatch.setenv("SIGNOFF_DIR", str(work))
+    assert run_cache.run_folder() == (tmp_path / "alnstrobe" / "ngspice_cache").resolve()
+
+
+def test_no_cache_outside_a_signoff_run(tmp_path, monkeypatch, simulator):
+    monkeypatch.delenv(run_cache.FOLDER_VARIABLE, raising=False)
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert run_cache.run_folder() is None
+    odd = tmp_path / "somewhere" / "else"
+    odd.mkdir(parents=True)
+    monkeypatch.setenv("SIGNOFF_DIR", str(odd))
+    assert run_cache.run_folder() is None
+    deck = bench_folder(tmp_path, "model")
+    assert run_cache.run(deck, "divider.log") == (0, False)
+    assert run_cache.run(deck, "divider.log") == (0, False)
+    assert simulator.runs == 2

@@ -2,14 +2,17 @@
 # run_cache.py    ngspice results shared by content between benches
 # ---------------------------------------------------------------------------
 """The lane and model benches characterise the same blocks at the same
-corner, and the planted faults rerun decks that their patch leaves alone.
-A deck's results depend only on its text, the files it reads and the
-simulator, so a run is kept under a hash of exactly those, and a second
-bench that writes the same deck takes the files instead of running it.
+corner. A deck's results depend only on its text, the files it reads and
+the simulator, so within one sign-off run a deck's files are kept under a
+hash of exactly those, and a second bench that writes the same deck takes
+the files instead of running it. The folder lies in the sign-off run's own
+folder, which signoff empties at the start of every run, so nothing is
+carried from one run to the next.
 
 Comment lines and the folders that files are read from do not enter the
 hash, because signoff gives each bench its own copy of the same netlist.
-A deck that names a file which does not exist is run and not kept.
+A deck that names a file which does not exist is run and not kept, and so
+is every deck outside a sign-off run.
 """
 
 import fcntl
@@ -21,7 +24,6 @@ from pathlib import Path
 
 # commands whose first argument is a file that the simulator reads
 READS = {".include", ".inc", ".lib", "pre_osdi", "osdi", "source"}
-ROOT = Path(__file__).resolve().parents[2] / "build" / "ngspice_cache"
 FOLDER_VARIABLE = "ALNSTROBE_NGSPICE_CACHE"
 
 
@@ -83,6 +85,20 @@ def deck_key(deck):
     return hashlib.sha256("\n".join(parts).encode()).hexdigest()
 
 
+def run_folder():
+    """The cache folder of the sign-off run that started this bench, from
+    SIGNOFF_DIR (RUN/spec/BENCH/CORNER), or None outside one."""
+    if os.environ.get(FOLDER_VARIABLE):
+        return Path(os.environ[FOLDER_VARIABLE])
+    work = os.environ.get("SIGNOFF_DIR")
+    if not work:
+        return None
+    parents = Path(work).resolve().parents
+    if len(parents) < 3 or parents[1].name != "spec":
+        return None
+    return parents[2] / "ngspice_cache"
+
+
 def _listing(folder):
     return {entry.name: (entry.stat().st_mtime_ns, entry.stat().st_size)
             for entry in folder.iterdir() if entry.is_file()}
@@ -95,12 +111,14 @@ def run(deck, log_name, root=None):
     deck = Path(deck).resolve()
     folder = deck.parent
     command = ["ngspice", "-b", "-o", log_name, deck.name]
+    root = Path(root) if root else run_folder()
     try:
+        if root is None:
+            raise MissingInput("no sign-off run")
         key = deck_key(deck)
     except MissingInput:
         return subprocess.run(command, cwd=folder).returncode, False
 
-    root = Path(root or os.environ.get(FOLDER_VARIABLE) or ROOT)
     root.mkdir(parents=True, exist_ok=True)
     entry = root / key
     with open(root / f"{key}.lock", "w") as lock:
