@@ -87,10 +87,12 @@ let low    = 0.1*supply
 let high   = 0.9*supply
 
 * driver strength at mid-supply
+* The pull-up copy drives current into the forced pad and the pull-down
+* copy draws it out, so a copy that pulls the wrong way reads negative.
 meas tran i_up   find i(vforceup) at=1n
 meas tran i_down find i(vforcedn) at=1n
-let driver_pullup_ohm   = 0.5*supply/abs(i_up)
-let driver_pulldown_ohm = 0.5*supply/abs(i_down)
+let driver_pullup_ohm   = 0.5*supply/i_up
+let driver_pulldown_ohm = -0.5*supply/i_down
 
 * far-pad edges, 10 to 90 percent
 * Crosstalk from opposing neighbours can put a dip ahead of an edge, so each
