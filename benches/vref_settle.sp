@@ -25,10 +25,17 @@ alter vcodeval dc = 0
 tran 50p 72n
 let error = abs(v(vref) - $target_volts)
 let outside = error gt 3m
-let settle_ns = 1e9 * (vecmax(outside * time) - 2n)
 let window = time ge 69n
 let ripple_mv = 1e3 * (vecmax(v(vref) - 10 * (1 - window)) - vecmin(v(vref) + 10 * (1 - window)))
-echo "settle_ns = $&settle_ns"
+
+* A Vref that never leaves the band made no step, so it gets no settling
+* time rather than a negative one.
+if vecmax(outside) gt 0.5
+  let settle_ns = 1e9 * (vecmax(outside * time) - 2n)
+  echo "settle_ns = $&settle_ns"
+else
+  echo "no step: Vref stays within 3 mV of the code-63 level"
+end
 echo "ripple_mv = $&ripple_mv"
 .endc
 .end
