@@ -76,6 +76,9 @@ set num_threads=1
 
 let vmid = supply/2
 let resolve_worst = 0
+let timed = 0
+let missed_clk = 0
+let missed_clkb = 0
 let errors = 0
 let capture_errors = 0
 let clkb_delay = 1
@@ -96,7 +99,10 @@ let offset_36 = 0
 * ---------------------------------------------------------------------------
 * Cycle 0 only sets the SR latch from its power-up state, so the count
 * starts at cycle 1. The flip-flop on clkb must hold the decision of each
-* cycle just before the next clk edge.
+* cycle just before the next clk edge. A failed meas keeps its last value,
+* so each edge time is cleared first. A cycle without its clk edge counts
+* as a decision and a capture error, and one without its clkb edge as a
+* capture error.
 
 foreach frac 0.25 0.5 0.75
   alterparam vref_frac = $frac
@@ -109,37 +115,54 @@ foreach frac 0.25 0.5 0.75
   let k = 1
   while k < 9
     let start = k*1e-9 + 0.3e-9
+    let clock_edge = 0
+    let capture_edge = 0
     meas tran clock_edge when v(clk)=$&vmid rise=1 td=$&start
-    let before = clock_edge - 20e-12
-    let after = clock_edge + 470e-12
-    let kick_end = clock_edge + 500e-12
-    meas tran level_before find v(out) at=$&before
-    meas tran level_after find v(out) at=$&after
-    meas tran kick integ i(Vkick) from=$&clock_edge to=$&kick_end
-    meas tran capture_edge when v(clkb)=$&vmid rise=1 td=$&clock_edge
-    let held_at = clock_edge + 980e-12
-    meas tran captured find v(capture) at=$&held_at
-    if (captured gt vmid) ne want
-      let const.capture_errors = capture_errors + 1
-    end
-    if capture_edge - clock_edge lt clkb_delay
-      let const.clkb_delay = capture_edge - clock_edge
-    end
-    let got = level_after gt vmid
-    let had = level_before gt vmid
-    if got ne want
+    if clock_edge le start
+      let const.missed_clk = missed_clk + 1
       let const.errors = errors + 1
+      let const.capture_errors = capture_errors + 1
     else
-      if got ne had
-        meas tran out_edge when v(out)=$&vmid cross=1 td=$&clock_edge
-        let resolve = out_edge - clock_edge
-        if resolve gt resolve_worst
-          let const.resolve_worst = resolve
+      let before = clock_edge - 20e-12
+      let after = clock_edge + 470e-12
+      let kick_end = clock_edge + 500e-12
+      meas tran level_before find v(out) at=$&before
+      meas tran level_after find v(out) at=$&after
+      meas tran kick integ i(Vkick) from=$&clock_edge to=$&kick_end
+      meas tran capture_edge when v(clkb)=$&vmid rise=1 td=$&clock_edge
+      if capture_edge gt clock_edge
+        let held_at = clock_edge + 980e-12
+        meas tran captured find v(capture) at=$&held_at
+        if (captured gt vmid) ne want
+          let const.capture_errors = capture_errors + 1
+        end
+        if capture_edge - clock_edge lt clkb_delay
+          let const.clkb_delay = capture_edge - clock_edge
+        end
+      else
+        let const.missed_clkb = missed_clkb + 1
+        let const.capture_errors = capture_errors + 1
+      end
+      let got = level_after gt vmid
+      let had = level_before gt vmid
+      if got ne want
+        let const.errors = errors + 1
+      else
+        if got ne had
+          let out_edge = 0
+          meas tran out_edge when v(out)=$&vmid cross=1 td=$&clock_edge
+          if out_edge gt clock_edge
+            let const.timed = timed + 1
+            let resolve = out_edge - clock_edge
+            if resolve gt resolve_worst
+              let const.resolve_worst = resolve
+            end
+          end
         end
       end
-    end
-    if abs(kick) gt kick_worst
-      let const.kick_worst = abs(kick)
+      if abs(kick) gt kick_worst
+        let const.kick_worst = abs(kick)
+      end
     end
     let want = 1 - want
     let k = k + 1
@@ -171,7 +194,8 @@ destroy all
 * Trim offsets, bisection on the input offset at Vref half the supply
 * ---------------------------------------------------------------------------
 * Eleven halvings of +/-256 mV leave 0.25 mV. The decision of the second edge
-* is used, after the SR latch has left its operating point.
+* is used, after the SR latch has left its operating point. A search that
+* never leaves one end of the range has found no offset.
 
 foreach trim 0 63 28 36
   let low = -0.256
@@ -195,6 +219,7 @@ foreach trim 0 63 28 36
     let step = step + 1
   end
   let offset_{$trim} = (low + high)/2
+  let found_{$trim} = (high lt 0.256) and (low gt -0.256)
 end
 
 * ---------------------------------------------------------------------------
@@ -211,15 +236,39 @@ let energy_fj = energy_worst*1e15
 let kickback_fc = kick_worst*1e15
 let ref_ripple_mv = ripple_worst*1e3
 let input_cap_ff = input_cap*1e15
-echo "resolve_ps = $&resolve_ps"
+if timed gt 0
+  echo "resolve_ps = $&resolve_ps"
+else
+  echo "resolve: no output edge timed"
+end
 echo "decision_errors = $&decision_errors"
 echo "capture_errors = $&capture_errors"
-echo "clkb_delay_ps = $&clkb_delay_ps"
-echo "trim_low_mv = $&trim_low_mv"
-echo "trim_high_mv = $&trim_high_mv"
-echo "trim_step_mv = $&trim_step_mv"
+if missed_clk + missed_clkb eq 0
+  echo "clkb_delay_ps = $&clkb_delay_ps"
+else
+  echo "clkb delay: $&missed_clk clk and $&missed_clkb clkb edges not found"
+end
+if found_0
+  echo "trim_low_mv = $&trim_low_mv"
+else
+  echo "trim low: no offset within +/-256 mV at code 0"
+end
+if found_63
+  echo "trim_high_mv = $&trim_high_mv"
+else
+  echo "trim high: no offset within +/-256 mV at code 63"
+end
+if found_28 and found_36
+  echo "trim_step_mv = $&trim_step_mv"
+else
+  echo "trim step: no offset within +/-256 mV at code 28 or 36"
+end
 echo "energy_fj = $&energy_fj"
-echo "kickback_fc = $&kickback_fc"
+if missed_clk eq 0
+  echo "kickback_fc = $&kickback_fc"
+else
+  echo "kick-back: $&missed_clk clk edges not found"
+end
 echo "ref_ripple_mv = $&ref_ripple_mv"
 echo "input_cap_ff = $&input_cap_ff"
 .endc
