@@ -5,7 +5,7 @@
 from pathlib import Path
 
 import pytest
-from deck_figures import run_figures
+from deck_figures import run_figures, stand_in_deck
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "strobe_span.sp"
@@ -26,16 +26,8 @@ Bout     out      0 v = {select}
 PICK_BY_CODE = "v(code0) > 0.6 ? v(long) : v(short)"
 
 
-def stand_in_deck(short="300p", long="1300p", select=PICK_BY_CODE):
-    lines = []
-    for line in DECK.read_text().splitlines():
-        word = line.split()[0].lower() if line.split() else ""
-        if word.startswith("x"):
-            continue
-        if word == ".control":
-            lines.append(STAND_IN.format(short=short, long=long, select=select))
-        lines.append(line)
-    return "\n".join(lines) + "\n"
+def span_deck(short="300p", long="1300p", select=PICK_BY_CODE):
+    return stand_in_deck(DECK, STAND_IN.format(short=short, long=long, select=select))
 
 
 def figures(tmp_path, text):
@@ -43,21 +35,21 @@ def figures(tmp_path, text):
 
 
 def test_known_delays(tmp_path):
-    found = figures(tmp_path, stand_in_deck())
+    found = figures(tmp_path, span_deck())
     assert found["delay0_ps"] == pytest.approx(300, abs=2)
     assert found["delay63_ps"] == pytest.approx(1300, abs=2)
     assert found["span_ps"] == pytest.approx(1000, abs=3)
 
 
 def test_delay_longer_than_a_period_keeps_its_edge(tmp_path):
-    found = figures(tmp_path, stand_in_deck(short="1700p", long="3400p"))
+    found = figures(tmp_path, span_deck(short="1700p", long="3400p"))
     assert found["delay0_ps"] == pytest.approx(1700, abs=2)
     assert found["delay63_ps"] == pytest.approx(3400, abs=2)
     assert found["span_ps"] == pytest.approx(1700, abs=3)
 
 
 def test_last_pulse_still_in_the_line_gives_no_figure(tmp_path):
-    found = figures(tmp_path, stand_in_deck(short="300p", long="7500p"))
+    found = figures(tmp_path, span_deck(short="300p", long="7500p"))
     assert found["delay0_ps"] == pytest.approx(300, abs=2)
     assert "delay63_ps" not in found
     assert "span_ps" not in found
@@ -65,24 +57,24 @@ def test_last_pulse_still_in_the_line_gives_no_figure(tmp_path):
 
 def test_swapped_codes_give_a_negative_span(tmp_path):
     select = "v(code0) > 0.6 ? v(short) : v(long)"
-    found = figures(tmp_path, stand_in_deck(select=select))
+    found = figures(tmp_path, span_deck(select=select))
     assert found["span_ps"] == pytest.approx(-1000, abs=3)
 
 
 def test_output_that_never_rises_gives_no_figure(tmp_path):
-    found = figures(tmp_path, stand_in_deck(select="0"))
+    found = figures(tmp_path, span_deck(select="0"))
     assert "span_ps" not in found
     assert "delay63_ps" not in found
 
 
 def test_output_lost_at_code_63_gives_no_span(tmp_path):
-    found = figures(tmp_path, stand_in_deck(select="v(code0) > 0.6 ? 0 : v(short)"))
+    found = figures(tmp_path, span_deck(select="v(code0) > 0.6 ? 0 : v(short)"))
     assert "span_ps" not in found
 
 
 def test_pulse_lost_in_the_line_gives_no_figure(tmp_path):
     select = "v(code0) > 0.6 ? v(long) : ((time > 2.5n && time < 3.9n) ? 0 : v(short))"
-    found = figures(tmp_path, stand_in_deck(select=select))
+    found = figures(tmp_path, span_deck(select=select))
     assert "delay0_ps" not in found
     assert "span_ps" not in found
     assert found["delay63_ps"] == pytest.approx(1300, abs=2)
