@@ -33,12 +33,7 @@ Bclk      clk         0 v = 1.2 - v(clock_drive)
 
 * decision, sampled on clk
 Bdecide   decide      0 v = 0.6 + 0.6*tanh((v(in) - v(ref) - ({offset}))/1e-4)
-Bmaster   0 master      i = (v(decide) - v(master))*open_low(v(clk))
-Cmaster   master      0 1p
-Rmaster   master      0 1T
-Bslave    0 slave       i = (v(master) - v(slave))*open_high(v(clk))
-Cslave    slave       0 1p
-Rslave    slave       0 1T
+{slicer_pair}
 
 * output, rising and falling edges delayed apart
 Bcopy     slave_copy  0 v = v(slave)
@@ -60,13 +55,18 @@ Ckick     kicker      ref 1f
 
 * flip-flop on clkb
 {setup}
-Bffm      0 ffm         i = (v(d_late) - v(ffm))*open_low(v(clkb))
-Cffm      ffm         0 1p
-Rffm      ffm         0 1T
-Bffs      0 capture     i = (v(ffm) - v(capture))*open_high(v(clkb))
-Cffs      capture     0 1p
-Rffs      capture     0 1T
+{flop_pair}
 """
+
+
+def sample_pair(data, clock, master, slave):
+    """Master tracking data while clock is low, slave taking it while high."""
+    lines = []
+    for node, source, opening in ((master, data, "open_low"), (slave, master, "open_high")):
+        lines += [f"B{node:<8} 0 {node:<11} i = (v({source}) - v({node}))*{opening}(v({clock}))",
+                  f"C{node:<8} {node:<11} 0 1p",
+                  f"R{node:<8} {node:<11} 0 1T"]
+    return "\n".join(lines)
 
 
 def stand_in(rise=200, fall=150, offset=OFFSET, setup=0, kick="0",
@@ -85,7 +85,9 @@ def stand_in(rise=200, fall=150, offset=OFFSET, setup=0, kick="0",
         setup_line = "Rsetup    out         d_late 1"
     out = out or f"Bout      out         0 v = {join}(v(late_rise), v(late_fall))"
     return STAND_IN.format(clkb=clkb, offset=offset, rise=rise, fall=fall, out=out,
-                           input_cap=input_cap, supply=supply, kick=kick, setup=setup_line)
+                           input_cap=input_cap, supply=supply, kick=kick, setup=setup_line,
+                           slicer_pair=sample_pair("decide", "clk", "master", "slave"),
+                           flop_pair=sample_pair("d_late", "clkb", "ffm", "capture"))
 
 
 def figures(tmp_path, **options):
@@ -180,29 +182,25 @@ def test_flip_flop_setup_missed(tmp_path):
 # Missing inputs
 # ---------------------------------------------------------------------------
 
-def test_stuck_output_gives_errors_and_no_resolve_or_trim(tmp_path):
-    found, output = figures(tmp_path, out="Bout      out         0 v = 0")
-    assert found["decision_errors"] == 12
-    assert found["capture_errors"] == 12
-    for figure in ("resolve_ps", "trim_low_mv", "trim_high_mv", "trim_step_mv"):
-        assert figure not in found
-    assert "no output edge timed" in output
+MISSING = {
+    "stuck output": ("v = min(v(late_rise), v(late_fall))", "v = 0", 12, 12,
+                     ("resolve_ps", "trim_low_mv", "trim_high_mv", "trim_step_mv"),
+                     "no output edge timed"),
+    "no clk": ("1.2 - v(clock_drive)", "0", 24, 24,
+               ("resolve_ps", "clkb_delay_ps", "kickback_fc", "trim_low_mv"),
+               "24 clk and 0 clkb edges not found"),
+    "no clkb": ("1.2 - v(clockb_drive)", "0", 0, 24, ("clkb_delay_ps",),
+                "0 clk and 24 clkb edges not found"),
+}
 
 
-def test_missing_clk_counts_every_cycle_as_an_error(tmp_path):
-    text = stand_in_deck(DECK, stand_in().replace("1.2 - v(clock_drive)", "0"))
+@pytest.mark.parametrize("case", MISSING)
+def test_missing_signal_gives_errors_and_no_figure(tmp_path, case):
+    old, new, decisions, captures, absent, message = MISSING[case]
+    text = stand_in_deck(DECK, stand_in().replace(old, new))
     found, output = run_figures(tmp_path, text, "slicer.sp")
-    assert found["decision_errors"] == 24
-    assert found["capture_errors"] == 24
-    for figure in ("resolve_ps", "clkb_delay_ps", "kickback_fc", "trim_low_mv"):
+    assert found["decision_errors"] == decisions
+    assert found["capture_errors"] == captures
+    for figure in absent:
         assert figure not in found
-    assert "24 clk and 0 clkb edges not found" in output
-
-
-def test_missing_clkb_counts_every_capture_as_an_error(tmp_path):
-    text = stand_in_deck(DECK, stand_in().replace("1.2 - v(clockb_drive)", "0"))
-    found, output = run_figures(tmp_path, text, "slicer.sp")
-    assert found["decision_errors"] == 0
-    assert found["capture_errors"] == 24
-    assert "clkb_delay_ps" not in found
-    assert "0 clk and 24 clkb edges not found" in output
+    assert message in output
