@@ -845,3 +845,38 @@ the core.
 
 With ABC_AREA the synthesised netlist held 12,259 cells, against 9,807 with
 the flow's default mapping, so the default mapping is kept.
+
+10. Sign-off completion
+=======================
+
+10.1 Measurement faults in the block decks
+------------------------------------------
+
+Known-answer runs of the block decks' own measurement lines on stand-in
+circuits found three faults. The driver deck took the magnitude of the
+forced-pad current, so a copy pulling the wrong way still printed a
+plausible output resistance. The figure is now signed, and a wrong-way copy
+reads negative. The vref_settle deck printed a settling time of -2 ns for a
+Vref that never left its 3 mV band, and now prints none. In the
+slicer_resolve deck a failed measurement kept its old value, so with no clk
+edge it printed zero decision and capture errors, which passes the
+slicer_capture row. Every edge time is now cleared before it is measured, a
+cycle without a clk edge counts as a decision and a capture error, and no
+figure is printed from an edge or a search that was never found. The real
+benches print the same figures as before at typical.
+
+10.2 Shared block runs
+----------------------
+
+The lane and model benches ran the same 19 block decks at each corner, 8.4
+CPU minutes a corner each, and delay_line ran three of the model's strobe
+decks again. A deck's results depend only on its text, the files that it
+reads and the simulator, so the benches now keep each run under a hash of
+exactly those, in the sign-off run's own folder, and a bench that writes
+the same deck waits for the first one's files and takes them. Comment
+lines and the folders of the included files do not enter the hash, because
+each bench gets its own copy of the same cell netlist. The folder is emptied
+with the run, so nothing carries from one sign-off run to the next, and a
+bench run alone still runs every deck. delay_line lists the model's cells,
+so that its cell netlist matches the model's. A second model run at typical
+after a first took 0.5 CPU minutes and printed the same figures.
