@@ -14,7 +14,7 @@ RTL := rtl/alnstrobe_pkg.sv rtl/prbs7_generator.sv rtl/prbs7_checker.sv \
 # BLAS threads fight the ngspice runs for the cores and slow the model
 export OPENBLAS_NUM_THREADS := 1
 
-BLOCK_BENCHES := serializer driver rx_clocks vref_settle
+BLOCK_BENCHES := serial_order driver rx_nibbles vref_settle
 CORNERS       := typical slow fast
 
 # crossings of supply, temperature and process outside the locked corners
@@ -79,7 +79,7 @@ crossed: setup extract
 	    signoff sim benches/crossed.toml $$bench --corner $(CROSSED_ALL) --samples 0 \
 	        --out build/run/crossed/$$bench -j 1 || exit 1; \
 	done
-	@for bench in driver slicer_resolve serializer rx_clocks; do \
+	@for bench in driver slicer_resolve serializer serial_order rx_clocks rx_nibbles; do \
 	    signoff sim benches/crossed.toml $$bench --corner $(CROSSED_DEVICE) --samples 0 \
 	        --out build/run/crossed/$$bench -j 1 || exit 1; \
 	done
