@@ -1,11 +1,18 @@
 * ---------------------------------------------------------------------------
-* tx_driver.spice    push-pull pad driver
+* tx_driver.spice    push-pull pad driver with series termination
 * ---------------------------------------------------------------------------
+* The line is left open at the far pad, so a driver well below the line's
+* 49 ohm rings the receive pad past the gate-oxide rating of the slicer's
+* input devices at fast. The poly resistor sets most of the output
+* impedance and varies far less over the corners than the devices do.
 
 .subckt tx_driver inp inn pad vdd vss
 
 * Output devices
-XMP1 pad inp vdd vdd sg13_lv_pmos w=180u l=0.13u ng=40 ad=34.2p  as=35.55p pd=195.2u ps=204.8u  $ 28.5 ohm at ss, 125 C, 1.14 V
-XMN1 pad inn vss vss sg13_lv_nmos w=80u  l=0.13u ng=20 ad=15.2p  as=16.4p  pd=87.6u  ps=96.2u   $ 28.5 ohm at ss, 125 C, 1.14 V
+XMP1 drain inp vdd vdd sg13_lv_pmos w=270u l=0.13u ng=60 ad=51.3p as=52.65p pd=292.8u ps=302.4u $ 19 ohm at ss, 125 C, 1.14 V
+XMN1 drain inn vss vss sg13_lv_nmos w=120u l=0.13u ng=30 ad=22.8p as=24p    pd=131.4u ps=140u   $ 19 ohm at ss, 125 C, 1.14 V
+
+* Series termination
+XRS  drain pad vss rppd w=20u l=1.5u b=0 m=1   $ about 23 ohm, 34 to 37 ohm with the devices at slow; 20 um keeps the peak current under the kit's 1.2 mA/um
 
 .ends tx_driver
