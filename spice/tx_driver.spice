@@ -13,6 +13,6 @@ XMP1 drain inp vdd vdd sg13_lv_pmos w=270u l=0.13u ng=60 ad=51.3p as=52.65p pd=2
 XMN1 drain inn vss vss sg13_lv_nmos w=120u l=0.13u ng=30 ad=22.8p as=24p    pd=131.4u ps=140u   $ 19 ohm at ss, 125 C, 1.14 V
 
 * Series termination
-XRS  drain pad vss rppd w=20u l=1.5u b=0 m=1   $ about 23 ohm, 34 to 37 ohm with the devices at slow; 20 um keeps the peak current under the kit's 1.2 mA/um
+XRS  drain pad vss rppd w=20u l=1.2u b=0 m=1   $ about 19 ohm, 30 to 33 ohm with the devices at slow; 20 um keeps the peak current under the kit's 1.2 mA/um
 
 .ends tx_driver
