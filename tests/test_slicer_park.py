@@ -64,9 +64,9 @@ def test_every_instance_carries_park(path):
 def test_every_slicer_deck_is_read():
     counted = sum(len(instances(path.read_text().splitlines(), "rx_slicer"))
                   for path in DECKS + SOURCES)
-    # lane 2, rx_clocks 16, vref_slicers 16, slicer_resolve 1, idle_current 2,
-    # model_blocks 3, strobe_path 1
-    assert counted == 41
+    # lane 2, rx_clocks 16, vref_slicers 16, slicer_resolve 1, slicer 1,
+    # idle_current 2, model_blocks 3, strobe_path 1
+    assert counted == 42
 
 
 def test_lane_slicers_share_the_strobe_park():
