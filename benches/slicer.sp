@@ -315,6 +315,5 @@ else
   echo "offset_raw_mv = $&offset_raw_mv"
   echo "offset_trimmed_mv = $&offset_trimmed_mv"
 end
-rusage cputime
 .endc
 .end
