@@ -4,6 +4,7 @@
 
 import re
 import subprocess
+from pathlib import Path
 
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
 
@@ -21,3 +22,17 @@ def run_figures(folder, text, name="deck.sp"):
         except ValueError:
             pass
     return found, result.stdout
+
+
+def with_stand_in(deck, stand_in):
+    """Text of `deck` with its instances dropped and `stand_in` placed
+    ahead of its .control block."""
+    lines = []
+    for line in Path(deck).read_text().splitlines():
+        word = line.split()[0].lower() if line.split() else ""
+        if word.startswith("x"):
+            continue
+        if word == ".control":
+            lines.append(stand_in)
+        lines.append(line)
+    return "\n".join(lines) + "\n"

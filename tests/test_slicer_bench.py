@@ -5,7 +5,7 @@
 from pathlib import Path
 
 import pytest
-from deck_figures import run_figures
+from deck_figures import run_figures, with_stand_in
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "slicer.sp"
@@ -24,15 +24,7 @@ Bcapture capture 0 v = (((v(cal) > 0.6) ? (v(ref) + {shift}) : v(in)) - v(ref) -
 
 def stand_in_deck(threshold, shift="0"):
     threshold = threshold.replace("CODE", CODE).replace("REF", "v(ref)")
-    lines = []
-    for line in DECK.read_text().splitlines():
-        word = line.split()[0].lower() if line.split() else ""
-        if word.startswith("x"):
-            continue
-        if word == ".control":
-            lines.append(STAND_IN.format(threshold=threshold, shift=shift))
-        lines.append(line)
-    return "\n".join(lines) + "\n"
+    return with_stand_in(DECK, STAND_IN.format(threshold=threshold, shift=shift))
 
 
 def figures(tmp_path, threshold, shift="0"):

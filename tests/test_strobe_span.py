@@ -5,7 +5,7 @@
 from pathlib import Path
 
 import pytest
-from deck_figures import run_figures
+from deck_figures import run_figures, with_stand_in
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "strobe_span.sp"
@@ -27,15 +27,7 @@ PICK_BY_CODE = "v(code0) > 0.6 ? v(long) : v(short)"
 
 
 def stand_in_deck(short="300p", long="1300p", select=PICK_BY_CODE):
-    lines = []
-    for line in DECK.read_text().splitlines():
-        word = line.split()[0].lower() if line.split() else ""
-        if word.startswith("x"):
-            continue
-        if word == ".control":
-            lines.append(STAND_IN.format(short=short, long=long, select=select))
-        lines.append(line)
-    return "\n".join(lines) + "\n"
+    return with_stand_in(DECK, STAND_IN.format(short=short, long=long, select=select))
 
 
 def figures(tmp_path, text):
