@@ -458,7 +458,7 @@ def budgets(params, delay_code, vref_code, noise_v_rms=1e-3, rj_s_rms=2e-12, dj_
     most, least, nan = "at most", "at least", math.nan
     return [
         Budget("residual offset after trim, half the largest step near code 32", 1e3 * trim_step / 2, "mV", 12.0, most),
-        Budget("trim reach in units of the assumed offset sigma", trim_reach / offset_sigma_v, "sigma", 6.0, least),
+        Budget("trim reach in units of the measured offset sigma", trim_reach / offset_sigma_v, "sigma", 6.0, least),
         Budget("Vref set-point error, 2/3 of the largest step", 1e3 * 2 * vref_step / 3, "mV", 7.0, most),
         Budget("crosstalk from both neighbours, largest swing from quiet in the UI", 1e3 * crosstalk_peak,
                "mV", 150.0, most),
