@@ -31,15 +31,15 @@ XMN5   ntail clk vss vss sg13_lv_nmos w=8u l=0.13u ng=8 ad=1.36p as=1.7p pd=10.7
 * Vref, where the nmos pair is nearly off, or neither drain would fall.
 * XMP5 is off in park. The clkb slicers sit in evaluation while the strobe
 * is stopped, and the bleeds would otherwise carry the pair's current.
-XMP3   drain_in sense ptail vdd sg13_lv_pmos w=4u l=0.13u ng=4 ad=0.68p as=1.02p pd=5.36u ps=8.04u   $ gain at low and mid Vref
-XMP4   drain_ref ref_gate ptail vdd sg13_lv_pmos w=4u l=0.13u ng=4 ad=0.68p as=1.02p pd=5.36u ps=8.04u    $ matched to XMP3
-XMP5   ptail park vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 ad=0.34p as=0.68p pd=2.68u ps=5.36u         $ limits pmos pair current, off in park
-XMN6   drain_in clk vss vss sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.68p as=1.02p pd=5.36u ps=8.04u       $ common-mode bleed
-XMN7   drain_ref clk vss vss sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.68p as=1.02p pd=5.36u ps=8.04u      $ common-mode bleed
+XMP3   drain_in sense ptail vdd sg13_lv_pmos w=8u l=0.13u ng=8 ad=1.36p as=1.7p pd=10.72u ps=13.4u    $ gain at low and mid Vref, wide so that bleed and latch mismatch divide down
+XMP4   drain_ref ref_gate ptail vdd sg13_lv_pmos w=8u l=0.13u ng=8 ad=1.36p as=1.7p pd=10.72u ps=13.4u   $ matched to XMP3
+XMP5   ptail park vdd vdd sg13_lv_pmos w=8u l=0.13u ng=8 ad=1.36p as=1.7p pd=10.72u ps=13.4u          $ pair current for that gain, off in park
+XMN6   drain_in clk vss vss sg13_lv_nmos w=4u l=0.2u ng=4 ad=0.68p as=1.02p pd=5.36u ps=8.04u        $ common-mode bleed, longer for matching at the current 22% Vref needs
+XMN7   drain_ref clk vss vss sg13_lv_nmos w=4u l=0.2u ng=4 ad=0.68p as=1.02p pd=5.36u ps=8.04u       $ matched to XMN6
 
 * regenerative latch
-XMN8   latch_in latch_ref drain_in vss sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.34p as=0.68p pd=2.68u ps=5.36u $ cross-coupled, sized for regeneration
-XMN9   latch_ref latch_in drain_ref vss sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.34p as=0.68p pd=2.68u ps=5.36u $ cross-coupled, sized for regeneration
+XMN8   latch_in latch_ref drain_in vss sg13_lv_nmos w=2u l=0.16u ng=2 ad=0.34p as=0.68p pd=2.68u ps=5.36u $ cross-coupled, longer for matching and less pull on the bleed
+XMN9   latch_ref latch_in drain_ref vss sg13_lv_nmos w=2u l=0.16u ng=2 ad=0.34p as=0.68p pd=2.68u ps=5.36u $ matched to XMN8
 XMP6   latch_in latch_ref vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ cross-coupled pull-up
 XMP7   latch_ref latch_in vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ cross-coupled pull-up
 
@@ -50,35 +50,36 @@ XMP12  drain_in clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p p
 XMP13  drain_ref clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u    $ precharge, minimum that settles in 500 ps
 
 * offset trim
-* Only drain_in is switched. drain_ref carries a fixed copy of the bank
-* with 32 units on and 31 off, so that code 32 balances the two drains.
-* The copy is driven through inverters too, because the channel charge of
-* each capacitor flows through its driver and a stiff rail on one side
-* alone gave about 20 mV of offset.
+* drain_ref carries the complement of the drain_in bank, so that the two
+* banks always hold 63 units between them. The trim is then symmetric
+* about code 31.5 and its step the same at every carry. The complement is
+* driven through a second inverter because the channel charge of each
+* capacitor flows through its driver, and a stiff rail on one side alone
+* gave about 20 mV of offset.
 XI2    trim_b0 trim0 vdd vss sg13g2_inv_1
 XI3    trim_b1 trim1 vdd vss sg13g2_inv_1
 XI4    trim_b2 trim2 vdd vss sg13g2_inv_1
 XI5    trim_b3 trim3 vdd vss sg13g2_inv_1
 XI6    trim_b4 trim4 vdd vss sg13g2_inv_1
 XI7    trim_b5 trim5 vdd vss sg13g2_inv_1
-XI8    fixed_on vdd vdd vss sg13g2_inv_1
-XI9    fixed_off0 vss vdd vss sg13g2_inv_1
-XI10   fixed_off1 vss vdd vss sg13g2_inv_1
-XI11   fixed_off2 vss vdd vss sg13g2_inv_1
-XI12   fixed_off3 vss vdd vss sg13g2_inv_1
-XI13   fixed_off4 vss vdd vss sg13g2_inv_1
+XI8    trim_t0 trim_b0 vdd vss sg13g2_inv_1
+XI9    trim_t1 trim_b1 vdd vss sg13g2_inv_1
+XI10   trim_t2 trim_b2 vdd vss sg13g2_inv_1
+XI11   trim_t3 trim_b3 vdd vss sg13g2_inv_1
+XI12   trim_t4 trim_b4 vdd vss sg13g2_inv_1
+XI13   trim_t5 trim_b5 vdd vss sg13g2_inv_1
 XMC0   trim_b0 drain_in trim_b0 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ unit capacitor, on when trim0 is set
 XMC1   trim_b1 drain_in trim_b1 vss sg13_lv_nmos w=0.3u l=0.13u ng=2 ad=0.051p as=0.102p pd=0.98u ps=1.96u $ 2 units
 XMC2   trim_b2 drain_in trim_b2 vss sg13_lv_nmos w=0.6u l=0.13u ng=4 ad=0.102p as=0.153p pd=1.96u ps=2.94u $ 4 units
 XMC3   trim_b3 drain_in trim_b3 vss sg13_lv_nmos w=1.2u l=0.13u ng=8 ad=0.204p as=0.255p pd=3.92u ps=4.9u $ 8 units
 XMC4   trim_b4 drain_in trim_b4 vss sg13_lv_nmos w=2.4u l=0.13u ng=16 ad=0.408p as=0.459p pd=7.84u ps=8.82u $ 16 units
 XMC5   trim_b5 drain_in trim_b5 vss sg13_lv_nmos w=4.8u l=0.13u ng=32 ad=0.816p as=0.867p pd=15.68u ps=16.66u $ 32 units
-XMC6   fixed_on drain_ref fixed_on vss sg13_lv_nmos w=4.8u l=0.13u ng=32 ad=0.816p as=0.867p pd=15.68u ps=16.66u $ 32 units, always on
-XMC7   fixed_off0 drain_ref fixed_off0 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ unit capacitor, always off
-XMC8   fixed_off1 drain_ref fixed_off1 vss sg13_lv_nmos w=0.3u l=0.13u ng=2 ad=0.051p as=0.102p pd=0.98u ps=1.96u  $ 2 units, always off
-XMC9   fixed_off2 drain_ref fixed_off2 vss sg13_lv_nmos w=0.6u l=0.13u ng=4 ad=0.102p as=0.153p pd=1.96u ps=2.94u  $ 4 units, always off
-XMC10  fixed_off3 drain_ref fixed_off3 vss sg13_lv_nmos w=1.2u l=0.13u ng=8 ad=0.204p as=0.255p pd=3.92u ps=4.9u   $ 8 units, always off
-XMC11  fixed_off4 drain_ref fixed_off4 vss sg13_lv_nmos w=2.4u l=0.13u ng=16 ad=0.408p as=0.459p pd=7.84u ps=8.82u $ 16 units, always off
+XMC6   trim_t0 drain_ref trim_t0 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ unit capacitor, on when trim0 is clear
+XMC7   trim_t1 drain_ref trim_t1 vss sg13_lv_nmos w=0.3u l=0.13u ng=2 ad=0.051p as=0.102p pd=0.98u ps=1.96u $ 2 units
+XMC8   trim_t2 drain_ref trim_t2 vss sg13_lv_nmos w=0.6u l=0.13u ng=4 ad=0.102p as=0.153p pd=1.96u ps=2.94u $ 4 units
+XMC9   trim_t3 drain_ref trim_t3 vss sg13_lv_nmos w=1.2u l=0.13u ng=8 ad=0.204p as=0.255p pd=3.92u ps=4.9u $ 8 units
+XMC10  trim_t4 drain_ref trim_t4 vss sg13_lv_nmos w=2.4u l=0.13u ng=16 ad=0.408p as=0.459p pd=7.84u ps=8.82u $ 16 units
+XMC11  trim_t5 drain_ref trim_t5 vss sg13_lv_nmos w=4.8u l=0.13u ng=32 ad=0.816p as=0.867p pd=15.68u ps=16.66u $ 32 units
 
 * sr latch and output
 * Inverters buffer the latch nodes because a gate whose load depends on the

@@ -63,14 +63,14 @@ XMRP11  vref_pin vdd      gate_r   vdd  sg13_lv_pmos w=4u l=0.13u ng=4 ad=0.68p 
 * With data low its PMOS conducts and sets drain_in and ptail as in the cell.
 XMRN3   din_r   sense_r   ntail_r  vss  sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.68p as=1.02p pd=5.36u ps=8.04u   $ in side, off with data low
 XMRN4   dref_r  gate_r    ntail_r  vss  sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.68p as=1.02p pd=5.36u ps=8.04u   $ ref side, kicks back on Vref
-XMRP3   din_r   sense_r   ptail_r  vdd  sg13_lv_pmos w=4u l=0.13u ng=4 ad=0.68p as=1.02p pd=5.36u ps=8.04u   $ in side, on with data low
-XMRP4   dref_r  gate_r    ptail_r  vdd  sg13_lv_pmos w=4u l=0.13u ng=4 ad=0.68p as=1.02p pd=5.36u ps=8.04u   $ ref side, kicks back on Vref
-XMRP5   ptail_r park      vdd      vdd  sg13_lv_pmos w=2u l=0.13u ng=2 ad=0.34p as=0.68p pd=2.68u ps=5.36u   $ limits the pmos pair, off in park
+XMRP3   din_r   sense_r   ptail_r  vdd  sg13_lv_pmos w=8u l=0.13u ng=8 ad=1.36p as=1.7p pd=10.72u ps=13.4u   $ in side, on with data low
+XMRP4   dref_r  gate_r    ptail_r  vdd  sg13_lv_pmos w=8u l=0.13u ng=8 ad=1.36p as=1.7p pd=10.72u ps=13.4u   $ ref side, kicks back on Vref
+XMRP5   ptail_r park      vdd      vdd  sg13_lv_pmos w=8u l=0.13u ng=8 ad=1.36p as=1.7p pd=10.72u ps=13.4u   $ limits the pmos pair, off in park
 
 * clock devices
 XMRN5   ntail_r clk_pin   vss      vss  sg13_lv_nmos w=8u l=0.13u ng=8 ad=1.36p as=1.7p pd=10.72u ps=13.4u   $ clocked tail
-XMRN6   din_r   clk_pin   vss      vss  sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.68p as=1.02p pd=5.36u ps=8.04u   $ bleed
-XMRN7   dref_r  clk_pin   vss      vss  sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.68p as=1.02p pd=5.36u ps=8.04u   $ bleed
+XMRN6   din_r   clk_pin   vss      vss  sg13_lv_nmos w=4u l=0.2u ng=4 ad=0.68p as=1.02p pd=5.36u ps=8.04u    $ bleed
+XMRN7   dref_r  clk_pin   vss      vss  sg13_lv_nmos w=4u l=0.2u ng=4 ad=0.68p as=1.02p pd=5.36u ps=8.04u    $ bleed
 XMRP8   vdd     clk_pin   vdd      vdd  sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ precharge, latch_in stays high
 XMRP9   dref_r  clk_pin   vdd      vdd  sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ precharge, latch_ref merged with drain_ref
 XMRP12  din_r   clk_pin   vdd      vdd  sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ precharge
@@ -101,14 +101,14 @@ XMFP11  vref_pin vdd      gate_f   vdd  sg13_lv_pmos w=4u l=0.13u ng=4 ad=0.68p 
 * input pairs
 XMFN3   din_f   sense_f   ntail_f  vss  sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.68p as=1.02p pd=5.36u ps=8.04u   $ in side, off with data low
 XMFN4   dref_f  gate_f    ntail_f  vss  sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.68p as=1.02p pd=5.36u ps=8.04u   $ ref side, kicks back on Vref
-XMFP3   din_f   sense_f   ptail_f  vdd  sg13_lv_pmos w=4u l=0.13u ng=4 ad=0.68p as=1.02p pd=5.36u ps=8.04u   $ in side, on with data low
-XMFP4   dref_f  gate_f    ptail_f  vdd  sg13_lv_pmos w=4u l=0.13u ng=4 ad=0.68p as=1.02p pd=5.36u ps=8.04u   $ ref side, kicks back on Vref
-XMFP5   ptail_f park      vdd      vdd  sg13_lv_pmos w=2u l=0.13u ng=2 ad=0.34p as=0.68p pd=2.68u ps=5.36u   $ limits the pmos pair, off in park
+XMFP3   din_f   sense_f   ptail_f  vdd  sg13_lv_pmos w=8u l=0.13u ng=8 ad=1.36p as=1.7p pd=10.72u ps=13.4u   $ in side, on with data low
+XMFP4   dref_f  gate_f    ptail_f  vdd  sg13_lv_pmos w=8u l=0.13u ng=8 ad=1.36p as=1.7p pd=10.72u ps=13.4u   $ ref side, kicks back on Vref
+XMFP5   ptail_f park      vdd      vdd  sg13_lv_pmos w=8u l=0.13u ng=8 ad=1.36p as=1.7p pd=10.72u ps=13.4u   $ limits the pmos pair, off in park
 
 * clock devices
 XMFN5   ntail_f clkb_pin  vss      vss  sg13_lv_nmos w=8u l=0.13u ng=8 ad=1.36p as=1.7p pd=10.72u ps=13.4u   $ clocked tail
-XMFN6   din_f   clkb_pin  vss      vss  sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.68p as=1.02p pd=5.36u ps=8.04u   $ bleed
-XMFN7   dref_f  clkb_pin  vss      vss  sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.68p as=1.02p pd=5.36u ps=8.04u   $ bleed
+XMFN6   din_f   clkb_pin  vss      vss  sg13_lv_nmos w=4u l=0.2u ng=4 ad=0.68p as=1.02p pd=5.36u ps=8.04u    $ bleed
+XMFN7   dref_f  clkb_pin  vss      vss  sg13_lv_nmos w=4u l=0.2u ng=4 ad=0.68p as=1.02p pd=5.36u ps=8.04u    $ bleed
 XMFP8   vdd     clkb_pin  vdd      vdd  sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ precharge, latch_in stays high
 XMFP9   dref_f  clkb_pin  vdd      vdd  sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ precharge, latch_ref merged with drain_ref
 XMFP12  din_f   clkb_pin  vdd      vdd  sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ precharge
