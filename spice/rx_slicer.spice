@@ -31,9 +31,9 @@ XMN5   ntail clk vss vss sg13_lv_nmos w=8u l=0.13u ng=8 ad=1.36p as=1.7p pd=10.7
 * Vref, where the nmos pair is nearly off, or neither drain would fall.
 * XMP5 is off in park. The clkb slicers sit in evaluation while the strobe
 * is stopped, and the bleeds would otherwise carry the pair's current.
-XMP3   drain_in sense ptail vdd sg13_lv_pmos w=8u l=0.13u ng=8 ad=1.36p as=1.7p pd=10.72u ps=13.4u    $ gain at low and mid Vref, wide so that bleed and latch mismatch divide down
-XMP4   drain_ref ref_gate ptail vdd sg13_lv_pmos w=8u l=0.13u ng=8 ad=1.36p as=1.7p pd=10.72u ps=13.4u   $ matched to XMP3
-XMP5   ptail park vdd vdd sg13_lv_pmos w=8u l=0.13u ng=8 ad=1.36p as=1.7p pd=10.72u ps=13.4u          $ pair current for that gain, off in park
+XMP3   drain_in sense ptail vdd sg13_lv_pmos w=4u l=0.13u ng=4 ad=0.68p as=1.02p pd=5.36u ps=8.04u   $ gain at low and mid Vref, no wider for its kickback through the data source
+XMP4   drain_ref ref_gate ptail vdd sg13_lv_pmos w=4u l=0.13u ng=4 ad=0.68p as=1.02p pd=5.36u ps=8.04u    $ matched to XMP3
+XMP5   ptail park vdd vdd sg13_lv_pmos w=8u l=0.13u ng=8 ad=1.36p as=1.7p pd=10.72u ps=13.4u          $ more pair current for gain over the bleeds, off in park
 XMN6   drain_in clk vss vss sg13_lv_nmos w=4u l=0.2u ng=4 ad=0.68p as=1.02p pd=5.36u ps=8.04u        $ common-mode bleed, longer for matching at the current 22% Vref needs
 XMN7   drain_ref clk vss vss sg13_lv_nmos w=4u l=0.2u ng=4 ad=0.68p as=1.02p pd=5.36u ps=8.04u       $ matched to XMN6
 

@@ -63,8 +63,8 @@ XMRP11  vref_pin vdd      gate_r   vdd  sg13_lv_pmos w=4u l=0.13u ng=4 ad=0.68p 
 * With data low its PMOS conducts and sets drain_in and ptail as in the cell.
 XMRN3   din_r   sense_r   ntail_r  vss  sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.68p as=1.02p pd=5.36u ps=8.04u   $ in side, off with data low
 XMRN4   dref_r  gate_r    ntail_r  vss  sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.68p as=1.02p pd=5.36u ps=8.04u   $ ref side, kicks back on Vref
-XMRP3   din_r   sense_r   ptail_r  vdd  sg13_lv_pmos w=8u l=0.13u ng=8 ad=1.36p as=1.7p pd=10.72u ps=13.4u   $ in side, on with data low
-XMRP4   dref_r  gate_r    ptail_r  vdd  sg13_lv_pmos w=8u l=0.13u ng=8 ad=1.36p as=1.7p pd=10.72u ps=13.4u   $ ref side, kicks back on Vref
+XMRP3   din_r   sense_r   ptail_r  vdd  sg13_lv_pmos w=4u l=0.13u ng=4 ad=0.68p as=1.02p pd=5.36u ps=8.04u   $ in side, on with data low
+XMRP4   dref_r  gate_r    ptail_r  vdd  sg13_lv_pmos w=4u l=0.13u ng=4 ad=0.68p as=1.02p pd=5.36u ps=8.04u   $ ref side, kicks back on Vref
 XMRP5   ptail_r park      vdd      vdd  sg13_lv_pmos w=8u l=0.13u ng=8 ad=1.36p as=1.7p pd=10.72u ps=13.4u   $ limits the pmos pair, off in park
 
 * clock devices
@@ -101,8 +101,8 @@ XMFP11  vref_pin vdd      gate_f   vdd  sg13_lv_pmos w=4u l=0.13u ng=4 ad=0.68p 
 * input pairs
 XMFN3   din_f   sense_f   ntail_f  vss  sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.68p as=1.02p pd=5.36u ps=8.04u   $ in side, off with data low
 XMFN4   dref_f  gate_f    ntail_f  vss  sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.68p as=1.02p pd=5.36u ps=8.04u   $ ref side, kicks back on Vref
-XMFP3   din_f   sense_f   ptail_f  vdd  sg13_lv_pmos w=8u l=0.13u ng=8 ad=1.36p as=1.7p pd=10.72u ps=13.4u   $ in side, on with data low
-XMFP4   dref_f  gate_f    ptail_f  vdd  sg13_lv_pmos w=8u l=0.13u ng=8 ad=1.36p as=1.7p pd=10.72u ps=13.4u   $ ref side, kicks back on Vref
+XMFP3   din_f   sense_f   ptail_f  vdd  sg13_lv_pmos w=4u l=0.13u ng=4 ad=0.68p as=1.02p pd=5.36u ps=8.04u   $ in side, on with data low
+XMFP4   dref_f  gate_f    ptail_f  vdd  sg13_lv_pmos w=4u l=0.13u ng=4 ad=0.68p as=1.02p pd=5.36u ps=8.04u   $ ref side, kicks back on Vref
 XMFP5   ptail_f park      vdd      vdd  sg13_lv_pmos w=8u l=0.13u ng=8 ad=1.36p as=1.7p pd=10.72u ps=13.4u   $ limits the pmos pair, off in park
 
 * clock devices
