@@ -64,10 +64,19 @@ save v(capture)
 * operating point a step. A step is one settling cycle and then
 * `decisions` counted cycles, each read from the flip-flop just before the
 * next clkb edge, and it decides 1 on a strict majority as the logic does.
-* The deck adds no noise, so the decisions of a step differ only through
-* what earlier decisions left on the slicer and on Vref. At typical, one
-* counted cycle gave the same codes and thresholds as three, and a 10 ps
-* step the same as 5 ps, where 20 ps moved a threshold by 2.5 mV.
+*
+* The logic takes a majority of 16 decisions a step. The deck adds no
+* noise, so those decisions see the same input and differ only through
+* what the decision before left on the slicer and on Vref. One counted
+* decision after one settling decision therefore stands for the 15 of the
+* 16 that follow a decision at the same input. The settling cycle stays
+* because the slicer remembers its previous decision at 75% Vref. In three
+* mismatch samples at typical, single decisions with the sources changed
+* 300 ps ahead of the clock edge moved two of the three codes there by 2
+* and 3 and the raw thresholds by up to 2 mV, and with the sources changed
+* 150 ps ahead the check at codes 0 and 63 failed in all three. With the
+* slicer before its offset redesign, a 10 ps time step gave the same codes
+* and thresholds as 5 ps, where 20 ps moved a threshold by 2.5 mV.
 *
 * A level's state lives in the const plot. Within the steps the paused
 * transient's plot is current, so a write names the const plot, and only
@@ -210,7 +219,7 @@ foreach level 25 50 75
 * Next step
 * ---------------------------------------------------------------------------
 * A bisection takes eight halvings of +/-64 mV for the raw threshold and
-* seven of +/-32 mV for the trimmed one, both ending within 0.25 mV. A
+* six of +/-16 mV for the trimmed one, both ending within 0.25 mV. A
 * threshold that ends at its bracket's edge is searched again over +/-256
 * mV in ten halvings, and one that ends at that bracket's edge is not
 * printed.
@@ -235,8 +244,8 @@ foreach level 25 50 75
         end
         let const.stage = 2
         let const.index = 0
-        let const.half = 0.032
-        let const.steps = 7
+        let const.half = 0.016
+        let const.steps = 6
         let const.low = -half
         let const.high = half
       end
