@@ -55,19 +55,22 @@ XMP13  drain_ref clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p 
 * about code 31.5 and its step the same at every carry. The complement is
 * driven through a second inverter because the channel charge of each
 * capacitor flows through its driver, and a stiff rail on one side alone
-* gave about 20 mV of offset.
+* gave about 20 mV of offset. The drivers of the two upper bits are inv_4,
+* because with inv_1 their nodes moved under the channel charge of 16 and
+* 32 units and code 29 decided below code 33 at 75% Vref in two of 30
+* mismatch samples.
 XI2    trim_b0 trim0 vdd vss sg13g2_inv_1
 XI3    trim_b1 trim1 vdd vss sg13g2_inv_1
 XI4    trim_b2 trim2 vdd vss sg13g2_inv_1
 XI5    trim_b3 trim3 vdd vss sg13g2_inv_1
-XI6    trim_b4 trim4 vdd vss sg13g2_inv_1
-XI7    trim_b5 trim5 vdd vss sg13g2_inv_1
+XI6    trim_b4 trim4 vdd vss sg13g2_inv_4                                   $ 16 units of channel charge
+XI7    trim_b5 trim5 vdd vss sg13g2_inv_4                                   $ 32 units of channel charge
 XI8    trim_t0 trim_b0 vdd vss sg13g2_inv_1
 XI9    trim_t1 trim_b1 vdd vss sg13g2_inv_1
 XI10   trim_t2 trim_b2 vdd vss sg13g2_inv_1
 XI11   trim_t3 trim_b3 vdd vss sg13g2_inv_1
-XI12   trim_t4 trim_b4 vdd vss sg13g2_inv_1
-XI13   trim_t5 trim_b5 vdd vss sg13g2_inv_1
+XI12   trim_t4 trim_b4 vdd vss sg13g2_inv_4                                 $ 16 units of channel charge
+XI13   trim_t5 trim_b5 vdd vss sg13g2_inv_4                                 $ 32 units of channel charge
 XMC0   trim_b0 drain_in trim_b0 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ unit capacitor, on when trim0 is set
 XMC1   trim_b1 drain_in trim_b1 vss sg13_lv_nmos w=0.3u l=0.13u ng=2 ad=0.051p as=0.102p pd=0.98u ps=1.96u $ 2 units
 XMC2   trim_b2 drain_in trim_b2 vss sg13_lv_nmos w=0.6u l=0.13u ng=4 ad=0.102p as=0.153p pd=1.96u ps=2.94u $ 4 units
