@@ -68,7 +68,7 @@ LATCH_MUXES = ("xm04", "xm15", "xm26", "xm37", "xeven", "xodd", "xlast")
 # slicer search
 SLICER_CODES = (0, 8, 15, 16, 24, 31, 32, 33, 40, 47, 48, 56, 63)
 SLICER_CHECK_CODES = (20, 44)
-SLICER_WIDE = 0.256             # bracket of codes 0, 32 and 63, 11 halvings
+SLICER_WIDE = 0.512             # bracket of codes 0, 32 and 63, 12 halvings
 SLICER_NARROW = 0.048           # bracket about the guess at other codes, 9 halvings
 SLICER_RESOLUTION = 0.25e-3
 
@@ -1129,7 +1129,7 @@ def run_slicer(run, workdir, vref):
     ends = (0, TRIM_MID, CODES - 1)
     brackets = {code: (-SLICER_WIDE, SLICER_WIDE) for code in ends}
     deck = workdir / "slicer_ends.sp"
-    deck.write_text(slicer_deck(run, vref, ends, [brackets[c] for c in ends], 11, polarity))
+    deck.write_text(slicer_deck(run, vref, ends, [brackets[c] for c in ends], 12, polarity))
     bench.ngspice(deck, "model_blocks")
     values = read_figures(deck.with_suffix(".log"), [f"threshold_{c}" for c in ends])
     measured = {code: values[f"threshold_{code}"] for code in ends}
