@@ -51,14 +51,13 @@ XMP13  drain_ref clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p 
 
 * offset trim
 * drain_ref carries the complement of the drain_in bank, so that the two
-* banks always hold 63 units between them. The trim is then symmetric
-* about code 31.5 and its step the same at every carry. The complement is
-* driven through a second inverter because the channel charge of each
-* capacitor flows through its driver, and a stiff rail on one side alone
-* gave about 20 mV of offset. The drivers of the two upper bits are inv_4,
-* because with inv_1 their nodes moved under the channel charge of 16 and
-* 32 units and code 29 decided below code 33 at 75% Vref in two of 30
-* mismatch samples.
+* banks always hold 63 units between them and code 31.5 balances the
+* drains. The complement is driven through a second inverter because the
+* channel charge of each capacitor flows through its driver, and a stiff
+* rail on one side alone gave about 20 mV of offset. The two upper bits
+* have inv_4 drivers. With inv_1 there, code 29 decided below code 33 at
+* 75% Vref in two of 30 mismatch samples, so the check four codes below
+* the final code failed.
 XI2    trim_b0 trim0 vdd vss sg13g2_inv_1
 XI3    trim_b1 trim1 vdd vss sg13g2_inv_1
 XI4    trim_b2 trim2 vdd vss sg13g2_inv_1
