@@ -78,7 +78,7 @@ XMRP13  dref_r  clk_pin   vdd      vdd  sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17
 
 * node loads
 CRDIN   din_r   vss  13f    $ trim bank at code 32 and latch, matched to the cell's drain_in edges
-CRDREF  dref_r  vss  20f    $ fixed trim copy, latch_ref and latch, matched to the cell's edges
+CRDREF  dref_r  vss  20f    $ trim complement, latch_ref and latch, matched with the earlier fixed bank
 
 * ---------------------------------------------------------------------------
 * Slicer on clkb
@@ -116,7 +116,7 @@ XMFP13  dref_f  clkb_pin  vdd      vdd  sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17
 
 * node loads
 CFDIN   din_f   vss  13f    $ trim bank at code 32 and latch, matched to the cell's drain_in edges
-CFDREF  dref_f  vss  20f    $ fixed trim copy, latch_ref and latch, matched to the cell's edges
+CFDREF  dref_f  vss  20f    $ trim complement, latch_ref and latch, matched with the earlier fixed bank
 
 * ---------------------------------------------------------------------------
 * Flip-flop clock inputs
