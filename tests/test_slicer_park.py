@@ -65,8 +65,8 @@ def test_every_slicer_deck_is_read():
     counted = sum(len(instances(path.read_text().splitlines(), "rx_slicer"))
                   for path in DECKS + SOURCES)
     # lane 2, rx_clocks 2, rx_nibbles 16, vref_slicers 16, slicer_resolve 1,
-    # idle_current 2, model_blocks 3, strobe_path 1
-    assert counted == 43
+    # slicer 1, idle_current 2, model_blocks 3, strobe_path 1
+    assert counted == 44
 
 
 def test_lane_slicers_share_the_strobe_park():
