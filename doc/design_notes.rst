@@ -880,3 +880,53 @@ with the run, so nothing carries from one sign-off run to the next, and a
 bench run alone still runs every deck. delay_line lists the model's cells,
 so that its cell netlist matches the model's. A second model run at typical
 after a first took 0.5 CPU minutes and printed the same figures.
+
+10.3 Slicer offset spread
+-------------------------
+
+The first run of the 30-sample slicer bench measured a raw offset sigma of
+46 mV at 25 and 50% Vref, three times the 15 mV that the model had assumed,
+and one sample lay beyond the trim's reach. The common-mode bleeds (1.5 mA
+each at typical, against 75 uA a side in the PMOS pair at 25% Vref) left a
+gain of only about 0.3 ahead of the latch, so the offset moved 4.0 to 4.7 mV
+for each mV of bleed threshold and about 3 mV for each mV of latch NMOS
+threshold. A weaker bleed cannot be used, because near 25% Vref it is also
+the latch's only path to ground (2 by 0.5 um bleeds gave 15 mV sigma and a
+448 ps resolve at slow). The PMOS pair's tail is now 8 um, the bleeds
+0.2 um and the latch NMOS 0.16 um long, which lowers the two sensitivities
+to 2.1 to 3.15 and 1.8 to 2.3 mV per mV and speeds the resolve (232.9 ps at
+typical and 329.5 ps at slow, from 237 and 337). Raw sigma fell to 31 mV.
+An 8 um PMOS pair halved the spread again, but its gate kickback, taken
+unequally by the data source and the Vref network, added an offset in data
+mode that calibration cannot see (both gates on Vref), so the pair stays at
+4 um. The trim bank on drain_ref now carries the complement of the drain_in
+bank, which centres the trim's reach. With inv_1 drivers on the 16 and 32
+unit capacitors, code 29 decided below code 33 in 2 of 30 samples at 75%
+Vref, and calibration's check four codes below failed, so those two bits
+have inv_4 drivers. They also widen the step near code 32 from 4.5 to
+6.25 mV, which brings the worst trimmed offset to 12.25 mV against 12 in
+two samples. The slicer draws 352 fJ a decision at typical, against 224
+before.
+
+The bench keeps one settling decision ahead of every counted one. Single
+decisions at 75% Vref moved the codes found by 2 and 3 and the raw
+thresholds by up to 2 mV, so a memory of the previous decision remains, and
+the bench costs about 40 CPU seconds a sample.
+
+10.4 Receive pad overshoot and the driver's series termination
+---------------------------------------------------------------
+
+The open far end rang the receive pad to 1.71 V and -0.54 V at fast behind
+the 13.6 ohm driver, past the 1.65 V gate rating of the slicer's input pair
+and calibration switches (SG13G2 process specification, sections 2.1 and
+2.2). The driver's output devices are now 1.5 times wider behind a 20 by
+1.2 um rppd series resistor, 23 to 33 ohm in all over the corners, which
+moves less over the corners than the devices do. The pad now peaks at
+1.46 V and -0.27 V at fast. A first resistor of 23 ohm (34 to 37 ohm at
+slow) stretched the slowest far-pad fall of the slow lane to 131 ps, where
+both neighbours rise against the victim, because a wave arriving at the
+open end from so close to the line's 49 ohm barely overshoots its final
+level. At 19 ohm the slowest edges at slow are 90 ps rising and 114 ps
+falling, inside the 120 ps that the timing budget allows. Energy per bit at
+typical rose from 2.37 to 2.52 pJ, most of it in the wider output devices
+on the same predriver.
