@@ -930,3 +930,21 @@ level. At 19 ohm the slowest edges at slow are 90 ps rising and 114 ps
 falling, inside the 120 ps that the timing budget allows. Energy per bit at
 typical rose from 2.37 to 2.52 pJ, most of it in the wider output devices
 on the same predriver.
+
+10.5 Duty cycle of the receive clocks
+-------------------------------------
+
+With a 1 GHz strobe, clkb led clk by 11.6 ps at ff, 1.14 V, 125 C (rx_clocks
+bench), against 8 ps. The strobe gate's series NMOS fall was slower than its
+PMOS rise by 7.5 ps there, and the pass-gate and inverter split after it
+added 2.35 ps. At typical the split had cancelled the gate, but the two drift
+the same way over the corners. A restoring gate, a copy of the strobe gate
+at 1.4 times its width with its gate input tied high, now follows it, so
+each stack fall is followed by a pull-up rise and the two errors cancel at
+every corner. Its 7 um pull-up centres the duty cycle at about 5.5 ps per
+um. The skew is 0.2 to 1.6 ps at typical, slow, fast, ff at 1.14 V and
+125 C and ss cold, and 4.2 and 6.5 ps at sf and fs (schematic). The clocks
+arrive 14 to 30 ps later, and the lane gains three transistors. Narrowing
+the strobe gate's pull-up alone (3.9 um) brought the hot corner to 7.0 ps
+but put ss cold and fs at 9.9 and 9.6 ps, and a 6 um restoring pull-up left
+slow at 9.15 ps.
