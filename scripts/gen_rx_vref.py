@@ -28,7 +28,7 @@ EXTENSION_UM = 0.34
 # wells sit on the middle tap of their row, at rest never more than four
 # steps from either terminal, so only the row switches carry body effect
 # and they are the wider. The two switches add about 430 ohm to the
-# ladder's 290 there, and the 17 pF on vref settles in about 5 RC.
+# ladder's 290 there, and the 21 pF on vref settles in about 5 RC.
 COLUMN_UM = 70
 ROW_UM = 280
 WELL_TAP = 4
@@ -196,10 +196,10 @@ def write(out):
     p(rule)
     p("* Decoupling")
     p(rule)
-    p("* 6 x 1936 um2 at about 1.5 fF/um2, bottom plate on vss. The kick-back")
-    p("* of 16 slicers read 4.6 mV on 10 pF, so 17 pF holds it under 3 mV.")
+    p("* 6 x 2304 um2 at about 1.5 fF/um2, bottom plate on vss. The kick-back")
+    p("* of 16 slicers read 4.6 mV on 10 pF and 3.0 mV on 17 pF at ff, 1.26 V.")
     for i in range(6):
-        p(f"XC{i + 1} vref vss cap_cmim w=44u l=44u")
+        p(f"XC{i + 1} vref vss cap_cmim w=48u l=48u")
     p()
     p(".ends rx_vref")
 
