@@ -25,7 +25,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 
 from alnstrobe import (bench, lane_measure, model_blocks, pad_edges, prbs,  # noqa: E402
-                       strobe_path, timestep, waveform)
+                       strobe_path, timestep, vref_path, waveform)
 from alnstrobe.lane_measure import LaneMeasureError  # noqa: E402
 
 UI = 500e-12
@@ -367,6 +367,7 @@ def write_deck(path, header, netlist, levels, codes, vdd, iref, traffic, seeds, 
         f".include {header}",
         f".include {netlist}",
         model_blocks.kit_subcircuits(BENCH_CELLS, Path(netlist).read_text()),
+        vref_path.at_code(Path(netlist).read_text(), codes["vref"]),
     ] + [f".include {level}" for level in levels] + [
         "",
         "* supplies, booked apart for energy",
@@ -675,6 +676,16 @@ def model_eye(params, traffic, sent, neighbours, delay_code, vref_code, compared
         lane_measure.eye_margins(times, v, vref, fall, UI, start=start, stop=stop))
 
 
+def reduced_vref(deck):
+    """The deck's rx_vref_at_code, as the bench wrote it."""
+    text = Path(deck).read_text()
+    start = text.find(f".subckt {vref_path.NAME} ")
+    end = text.find(f".ends {vref_path.NAME}", start)
+    if start < 0 or end < 0:
+        raise BenchError(f"{deck} holds no {vref_path.NAME}")
+    return text[start:end] + f".ends {vref_path.NAME}\n"
+
+
 def transistor_count(deck):
     """Transistors that ngspice evaluates in the lane, with the bench's buffers.
 
@@ -684,7 +695,7 @@ def transistor_count(deck):
     from alnstrobe import netlist_count
 
     files = sorted((ROOT / "spice").glob("*.spice")) + LEVELS + [KIT_CELLS]
-    text = netlist_count.read_deck(*files)
+    text = netlist_count.read_deck(*files) + "\n" + reduced_vref(deck)
     lane = netlist_count.count_transistors(text, "lane")
     buffer = netlist_count.count_transistors(text, BENCH_CELLS[0])
     stand_ins = sum(1 for line in Path(deck).read_text().splitlines()

@@ -208,7 +208,7 @@ def test_lane_ports_read_across_continuations():
 
 def trial_deck(tmp_path, trims=(31, 31)):
     netlist = tmp_path / "cells.spice"
-    netlist.write_text("* empty\n")
+    netlist.write_text((ROOT / "spice" / "rx_vref.spice").read_text())
     traffic = lane.plan_traffic(LATENCY, RISE_SAMPLE)
     codes = {"delay": 37, "vref": 30, "trims": trims}
     deck = tmp_path / "lane.sp"
@@ -607,10 +607,24 @@ def test_transistor_count_adds_the_stand_in_buffers(tmp_path):
 
     trial_deck(tmp_path)
     files = sorted((ROOT / "spice").glob("*.spice")) + lane.LEVELS + [lane.KIT_CELLS]
-    text = netlist_count.read_deck(*files)
+    text = netlist_count.read_deck(*files) + "\n" + lane.reduced_vref(tmp_path / "lane.sp")
     alone = netlist_count.count_transistors(text, "lane").evaluated
     # eight stand-in buffers for the victim and four for the strobe's last ranks
     assert lane.transistor_count(tmp_path / "lane.sp") == alone + 12 * 4
+
+
+def test_deck_holds_vref_at_the_trained_code(tmp_path):
+    text = trial_deck(tmp_path)[0]
+    assert "* rx_vref at code 30, written by alnstrobe.vref_path" in text
+    assert "xvref " not in text and text.count(".subckt rx_vref_at_code ") == 1
+
+
+def test_transistor_count_needs_the_reduced_vref(tmp_path):
+    trial_deck(tmp_path)
+    deck = tmp_path / "lane.sp"
+    deck.write_text(deck.read_text().replace(".subckt rx_vref_at_code", ".subckt other"))
+    with pytest.raises(lane.BenchError, match="rx_vref_at_code"):
+        lane.transistor_count(deck)
 
 
 # ---------------------------------------------------------------------------

@@ -11,6 +11,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 
+from alnstrobe import vref_path  # noqa: E402
 from alnstrobe.netlist_count import (  # noqa: E402
     Count, NetlistCountError, count_transistors, read_deck)
 
@@ -194,6 +195,7 @@ def test_lane_deck_within_budget():
         ROOT / "spice/levels/tx_serializer.spice", ROOT / "spice/levels/tx_pin.spice",
         ROOT / "spice/channel/data_lines.spice", ROOT / "spice/channel/strobe_pair.spice",
         ROOT / "spice/levels/lane.spice", kit]
-    count = count_transistors(read_deck(*files), "lane")
+    reduced = vref_path.at_code((ROOT / "spice/rx_vref.spice").read_text(), 32)
+    count = count_transistors(read_deck(*files) + "\n" + reduced, "lane")
     assert count.evaluated <= 3000
     assert count.multiplied > count.evaluated

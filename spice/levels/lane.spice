@@ -119,7 +119,10 @@ CDF2    df_in vss 2f                           $ half of 20 um at 0.2 fF/um
 * strobe path and shared receive blocks
 xrxs rpad_p rpad_n park dcode0 dcode1 dcode2 dcode3 dcode4 dcode5 iref sdel vdd_shared vss rx_strobe
 xrxclk sdel gate reset clk clkb clk4 vdd_shared vss rx_clock_buffer
-xvref vcode0 vcode1 vcode2 vcode3 vcode4 vcode5 vref vdd_shared vss rx_vref
+* Vref stays at the trained code for the whole run, so the bench writes
+* rx_vref_at_code from rx_vref with only its switches on vref and on the
+* selected row's bus (alnstrobe.vref_path).
+xvref vcode0 vcode1 vcode2 vcode3 vcode4 vcode5 vref vdd_shared vss rx_vref_at_code
 
 * victim receiver
 xsr slicer_in vref_pin clk_pin cal_pin park trimr0 trimr1 trimr2 trimr3 trimr4 trimr5 dr vdd_pin vss rx_slicer
