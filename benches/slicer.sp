@@ -33,11 +33,11 @@ XCLKB    clkb clockb_drive vdd 0 sg13g2_inv_4
 * ---------------------------------------------------------------------------
 * Reference and a static input
 * ---------------------------------------------------------------------------
-* Cshare is the slicer's share of the 10 pF on Vref (16 slicers).
+* Cshare is the slicer's share of the 20.7 pF on Vref (16 slicers).
 
 Vref     ref_source 0        {vref_level}
 Rref     ref_source ref      1k
-Cshare   ref       0         625f
+Cshare   ref       0         1.29p
 Vdata    data_source 0       {vref_level}
 Rdata    data_source in      50
 

@@ -44,12 +44,12 @@ XCLKB    clkb clockb_drive vdd 0 sg13g2_inv_4
 * ---------------------------------------------------------------------------
 * Reference and data
 * ---------------------------------------------------------------------------
-* Cshare is the slicer's share of the 10 pF on Vref (16 slicers). The data
+* Cshare is the slicer's share of the 20.7 pF on Vref (16 slicers). The data
 * toggles at the falling clk edge, so even cycles see in above ref.
 
 Vref     ref_source 0        {vref_level}
 Rref     ref_source ref_node 1k
-Cshare   ref_node  0         625f
+Cshare   ref_node  0         1.29p
 Vkick    ref_node  ref       0
 
 Vdata    data_source 0       dc {in_high} ac 1

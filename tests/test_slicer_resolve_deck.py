@@ -95,12 +95,22 @@ def figures(tmp_path, **options):
     return run_figures(tmp_path, text, "slicer.sp")
 
 
+def deck_share_f():
+    """Capacitance of the deck's Cshare line, in farads."""
+    line = next(line for line in DECK.read_text().splitlines() if line.startswith("Cshare"))
+    value = line.split()[3]
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9}
+    return float(value[:-1]) * scale[value[-1]] if value[-1] in scale else float(value)
+
+
 def ripple_mv(amplitude, step=0.1e-12):
     """Peak-to-peak of ref for kicks of amplitude[cycle] * 1.2 V through 1 fF.
 
     The kicker follows clk 50 ps late through 50 ohm and 1 pF, and ref is
-    the deck's 1 kohm and 625 fF, so the answer is a pair of RC filters.
+    the deck's 1 kohm and its share of the Vref decoupling, so the answer
+    is a pair of RC filters.
     """
+    share = deck_share_f() + 1e-15
     time = np.arange(0, 9.6e-9, step)
     phase = time - 0.55e-9
     cycle = np.floor(phase / 1e-9).astype(int)
@@ -111,8 +121,8 @@ def ripple_mv(amplitude, step=0.1e-12):
     decay = np.exp(-step / 50e-12)
     for n in range(1, time.size):
         kicker[n] = drive[n] + (kicker[n - 1] - drive[n]) * decay
-    push = np.diff(kicker, prepend=0.0) * 1e-15 / 626e-15
-    relax = np.exp(-step / (1e3 * 626e-15))
+    push = np.diff(kicker, prepend=0.0) * 1e-15 / share
+    relax = np.exp(-step / (1e3 * share))
     level = np.zeros_like(time)
     for n in range(1, time.size):
         level[n] = level[n - 1] * relax + push[n]

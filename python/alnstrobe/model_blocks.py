@@ -319,14 +319,14 @@ def channel_lines():
 def receive_pin_lines(vdd):
     return channel_lines() + [
         "",
-        "* victim slicers on bench clocks, Vref from 1 kohm and 10 pF",
+        "* victim slicers on bench clocks, Vref from 1 kohm and 20.7 pF",
         f"vclk clk_src 0 pulse(0 {vdd} {T0 + 0.25e-9:.4e} 40p 40p 460p 1n)",
         f"vclkb clkb_src 0 pulse(0 {vdd} {T0 + 0.75e-9:.4e} 40p 40p 460p 1n)",
         "rclk clk_src sclk 50",
         "rclkb clkb_src sclkb 50",
         f"vvref vref_src 0 {0.5 * vdd}",
         "rvref vref_src vref 1k",
-        "cvref vref 0 10p",
+        "cvref vref 0 20.7p",
         "vcal cal 0 0",
     ] + code_sources("trim", TRIM_MID, vdd) + [
         "xsr slicer_in vref sclk cal 0 trim0 trim1 trim2 trim3 trim4 trim5 dr vdd 0 rx_slicer",
@@ -811,7 +811,7 @@ def slicer_deck(run, vref, codes, bracket, steps, polarity):
         "rclk clk_src clk 50",
         f"vref ref_src 0 {vref}",
         "rref ref_src ref 1k",
-        "cref ref 0 625f",
+        "cref ref 0 1.29p",
         f"vdata data_src 0 {vref}",
         "rdata data_src in 50",
         "xdut in ref clk cal 0 trim0 trim1 trim2 trim3 trim4 trim5 out vdd 0 rx_slicer",
