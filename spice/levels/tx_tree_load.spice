@@ -177,5 +177,5 @@ XLASTN32   mux  c1tl  mux  vss sg13_lv_nmos w=6u   l=0.13u ng=2 ad=1.14p  as=2.0
 XLASTP42   mux  c1tl  mux  vdd sg13_lv_pmos w=12u  l=0.13u ng=4 ad=2.28p  as=3.18p  pd=13.52u ps=20.12u $ d1 output leg, its data device off, source follows mux
 XLASTN42   mux  c1cl  vss  vss sg13_lv_nmos w=6u   l=0.13u ng=2 ad=1.14p  as=2.04p  pd=6.76u ps=13.36u $ d1 output leg, drives mux low, its data device on
 
-CMUX mux vss 12f                $ output inverter gates left out, 9 um
+CMUX mux vss 8f                 $ predriver input gates left out, 6 um
 .ends tx_tree_last
