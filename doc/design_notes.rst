@@ -948,3 +948,50 @@ arrive 14 to 30 ps later, and the lane gains three transistors. Narrowing
 the strobe gate's pull-up alone (3.9 um) brought the hot corner to 7.0 ps
 but put ss cold and fs at 9.9 and 9.6 ps, and a 6 um restoring pull-up left
 slow at 9.15 ps.
+
+10.6 Vref output resistance, ripple and settling
+------------------------------------------------
+
+At ss, 1.14 V, -40 C both devices of a transmission gate are near threshold
+around 0.62 V, and the six gates in series of the tap tree gave 2.93 kohm.
+The selector is now two levels: a column switch puts one tap of each row of
+eight on the row's bus, and a row switch puts the bus on vref. The column
+PMOS wells sit on their row's middle tap, never more than four steps from
+either terminal, so only the row switches carry body effect. With 70 um
+column and 280 um row gates the largest output resistance is 715 ohm there
+(vref bench at the crossed corner, schematic). The 16 clocked slicers dipped
+Vref by about 3 mV each cycle on 10 pF, and that ripple alone held the
+settling figure at 69 ns, although the step itself was over in about 30 ns.
+The decoupling is now 20.7 pF of cap_cmim, which gives 2.1 mV of ripple at
+typical and 2.6 mV at fast, and settling in 39 to 49 ns (vref_settle bench).
+NAND3 decoders left stack nodes floating in DC, and lone NMOS or PMOS
+switches on the outer rows sent most points of the code sweep into gmin
+stepping at four times the CPU time, so the decoders are pass-gate AND
+stages whose every node is driven, and every switch is a full transmission
+gate. The block holds 316 transistors against 288.
+
+In the lane, Vref stays at the trained code, so the bench reduces rx_vref
+to its 32 switches on vref and on the selected row's bus, with their gates
+on the rails and the far side of each open row switch on the tap that its
+bus passes (alnstrobe.vref_path). The reduced block gives the whole block's
+DC level within 10 uV and its output impedance within 3% at 1 kHz and
+1 GHz (tests/test_vref_path.py), and within about 8% near 100 MHz, where
+the removed column switches' junctions load the ladder taps. The lane loses
+284 transistors.
+
+10.7 Transmit latch-mux and clock energy
+----------------------------------------
+
+The last latch-mux took 125 ps from the clock to its output at slow,
+because the clock edge passed the stacked legs and then the output
+inverter. Legs modelled as uncontacted stacks gained only 2 ps, which rules
+out charge sharing. The inversion now sits ahead of the legs, in an
+inverter that settles in the half period before the clock edge, so the legs
+drive the predriver input directly: 67.1 ps at slow and 72.9 ps at ss,
+1.14 V, -40 C (serial_order bench, schematic). The first two ranks of each
+tree used the last rank's 12/6 um legs, so c4 and c2 carried as much clock
+gate as c1. They now use tx_latch_mux_inner with 2/1 um legs, and the c2
+and c4 stages of the clock buffer are halved. The clock buffer takes 365.5
+fJ/bit at typical and 323.5 at slow, against 300. The estimated 300 um
+routes of ten trees on six clock nets take about 189 fJ/bit of it at
+typical by arithmetic.
