@@ -111,7 +111,11 @@ in netlist order.
      - Function
    * - tx_latch_mux
      - d0 d1 clk clkb q vdd vss
-     - 2:1 latch-mux of the serializer tree
+     - 2:1 latch-mux of the serializer tree's last rank, legs onto the
+       predriver input
+   * - tx_latch_mux_inner
+     - d0 d1 clk clkb q vdd vss
+     - 2:1 latch-mux of the first two ranks, 2/1 um legs
    * - tx_clock_buffer
      - c1 c2 c4 c1t c1c c2t c2c c4t c4c vdd vss
      - true and complement clocks for ten trees
@@ -120,7 +124,8 @@ in netlist order.
      - tapered inverters into the driver gates
    * - tx_driver
      - inp inn pad vdd vss
-     - push-pull driver, unterminated
+     - push-pull driver behind a 20 by 1.2 um rppd series resistor, 23 to
+       33 ohm over the corners, line unterminated
    * - pad_esd
      - pad vdd vss
      - diodevdd_2kv, diodevss_2kv and 98 fF of pad metal
@@ -130,14 +135,16 @@ in netlist order.
        cap_cmim on each bias line
    * - rx_clock_buffer
      - in gate reset clk clkb clk4 vdd vss
-     - strobe gate, clk and clkb, divide-by-four with reset
+     - strobe gate and restoring gate, clk and clkb, divide-by-four with
+       reset
    * - rx_slicer
      - in ref clk cal park trim0..trim5 out vdd vss
      - StrongARM with NMOS and PMOS pairs, PMOS pair off in park, trim,
        output set and cleared directly from the latch
    * - rx_vref
      - code0..code5 vref vdd vss
-     - 113-unit rppd ladder, transmission-gate tree, 10 pF
+     - 113-unit rppd ladder, two-level selector of eight rows of eight
+       taps, 20.7 pF
    * - rx_deserializer
      - d clk clkb clk4 q0 q1 q2 q3 vdd vss
      - 1:4 from kit flip-flops, q0 the earliest bit
@@ -736,7 +743,7 @@ Every rate from the model is an estimate under these assumptions.
    * - deterministic jitter
      - 20 ps peak to peak, dual-Dirac
    * - slicer offset
-     - the transistor slicer's own offset plus a fixed-seed draw of 15 mV rms, independent of the Vref code, until the slicer mismatch bench exists
+     - the transistor slicer's own offset plus a fixed-seed draw of 31 mV rms, the raw offset spread at half the supply from the 30-sample slicer bench, independent of the Vref code
    * - superposition
      - pulse responses add linearly
    * - Vref settling, slicer resolution
