@@ -21,7 +21,7 @@ CORNERS       := typical slow fast
 CROSSED_DEVICE := slow_cold,fast_hot_low,skew_sf,skew_fs
 CROSSED_ALL    := $(CROSSED_DEVICE),slow_bcs,fast_wcs
 
-.PHONY: all setup build channel vref lint layout extract lane blocks idle crossed flow tests signoff pending test plots clean
+.PHONY: all setup build channel vref lint layout extract lane blocks idle crossed flow tests signoff release pending test plots clean
 
 all: build
 
@@ -98,6 +98,12 @@ signoff:
 	@for config in $(CONFIGS); do \
 	    signoff run $$config || exit 1; \
 	done
+
+# the release bars on every configuration, outside CI: nothing may be open
+release: setup build extract
+	@status=0; for config in $(CONFIGS); do \
+	    signoff run $$config --release || status=1; \
+	done; exit $$status
 
 pending:
 	@echo "signoff/pending:"
