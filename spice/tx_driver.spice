@@ -18,6 +18,6 @@ XMN1 drainn inn vss vss sg13_lv_nmos w=120u l=0.13u ng=30 ad=22.8p as=24p    pd=
 * Both resistors are 20 um wide to keep the peak current under the kit's
 * 1.2 mA/um.
 XRP  drainp pad vss rppd w=20u l=0.7u b=0 m=1   $ shorter, as the narrower pull-up spends more of the 33 ohm at slow
-XRN  drainn pad vss rppd w=20u l=1.2u b=0 m=1   $ a narrower pull-down would ring the pad below -0.39 V at fast
+XRN  drainn pad vss rppd w=20u l=1.2u b=0 m=1   $ kept, since a shorter one lowers the pull-down at fast toward the pad-low rating
 
 .ends tx_driver
