@@ -995,3 +995,21 @@ and c4 stages of the clock buffer are halved. The clock buffer takes 365.5
 fJ/bit at typical and 323.5 at slow, against 300. The estimated 300 um
 routes of ten trees on six clock nets take about 189 fJ/bit of it at
 typical by arithmetic.
+
+10.8 Energy of the pad driver
+-----------------------------
+
+Widening the output devices 1.5 times behind one series rppd raised energy
+per bit from 2.37 to 2.52 pJ at typical, against the plan's 2.5. A split of
+the driver bench's supply showed little crowbar current (the pull-up gate
+is at 0.76 V when the pad starts to fall), so the cost was the charge on
+the larger output gates, about 1.7 fJ per bit for each um of gate with a
+1010 pattern. The pull-up sat at 33 ohm at slow while the shared resistor
+held the pull-down at 22.6 ohm at fast, so neither device could shrink
+without moving the other. Each device now has its own 20 um rppd: the
+pull-up PMOS is 198 um behind 0.7 um and the pull-down NMOS keeps 120 um
+behind 1.2 um, and the predriver stage on the pull-up gate is scaled down
+with its load. The pull-up spans 20.5 to 33.0 ohm and the pull-down 22.6 to
+30.0 ohm over the corners. A 180/80 um pair behind one resistor read 36.1
+ohm at slow, and a 180 um pull-up behind 0.42 um left 18.9 ohm at fast, an
+estimated 1.58 V pad peak.
