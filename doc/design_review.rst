@@ -18,7 +18,10 @@ netlists, waveforms and figures, and R22 to R26 from a reading of the plan
 as changed after it. R28 to R35 come from a reading of the trained lane as
 built, and R36 to R40 from a reading of the plan as changed for them. R41
 to R45 were found while rx_strobe was drawn and its extraction simulated,
-from the extracted netlists and the runs named in them. The
+from the extracted netlists and the runs named in them. R46 to R53 were
+found while the last parts were built: the slicer's mismatch bench, the pad
+ratings, the block rows and the CPU budget, from the block benches, the
+known-answer tests of their decks and the runs named in them. The
 table gives each failing case, its severity, the fix, and the test or run
 that covers it. A test marked "not built" does not exist yet, and its part
 stands in signoff/pending.
@@ -439,6 +442,82 @@ stands in signoff/pending.
        layout script alike and rebuilds the extraction; the layout fault
        code_strap_short is caught in rx_strobe's own configuration.
      - Faults strobe_bias_parked (bias_wake) and code_strap_short (LVS).
+   * - R46
+     - The receive pad rang to 1.71 V and -0.54 V at fast behind the
+       13.6 ohm driver, past the 1.65 V gate rating of the slicer's input
+       pair and calibration switches (SG13G2 process specification,
+       sections 2.1 and 2.2).
+     - High
+     - Output devices behind their own rppd series resistors, 20.5 to 33 ohm
+       over the corners. The 30 ohm rule of R9 gives way to the far-pad
+       edge that it was set for, which stays within 120 ps at slow with
+       both neighbours opposing.
+     - Rows pad_peak_high and pad_peak_low on the lane at every corner;
+       driver bench far edges.
+   * - R47
+     - The slicer's raw offset spread was 46 mV, three times the 15 mV that
+       the model assumed, and one sample of 30 lay beyond the trim.
+     - High
+     - Longer bleeds and latch NMOS and a wider PMOS tail (31 mV), a
+       complementary trim bank, stronger drivers on the two upper trim
+       bits; the model draws offsets at the measured 31 mV.
+     - slicer bench, 30 samples with the logic's trim search (row
+       slicer_offset_trimmed, 12.25 mV in two samples against 12, pending
+       after three attempts; slicer_calibration_flags 0).
+   * - R48
+     - Three block decks printed passing figures from measurements that
+       had failed: a driver copy pulling the wrong way, a Vref that never
+       stepped, and a slicer bench with no clk edge (zero errors).
+     - High
+     - Signed driver resistance, no figure from an edge or search never
+       found, a missing clock edge counted as an error.
+     - tests/test_driver_deck.py, test_vref_settle_deck.py,
+       test_slicer_resolve_deck.py and the other deck tests, which run each
+       deck's own measurement lines on stand-in circuits.
+   * - R49
+     - The receive clocks' duty cycle erred by 11.6 ps at ff, 1.14 V,
+       125 C, against 8 ps, from the strobe gate's slow series fall.
+     - Medium
+     - A restoring gate after the strobe gate, whose pull-up rise cancels
+       the stack fall at every corner.
+     - Row rx_clock_skew at every corner; rx_clocks at the crossed corners
+       (make crossed).
+   * - R50
+     - Six transmission gates in series put Vref's output resistance at
+       2.93 kohm at ss, 1.14 V, -40 C, and the slicers' kick-back on 10 pF
+       held the settling past 64 ns.
+     - Medium
+     - Two-level selector with its column wells on the row's middle tap,
+       and 20.7 pF of decoupling.
+     - Row vref_rout; vref_settle bench at every corner (outside CI).
+   * - R51
+     - The inner ranks of the serializer tree carried the last rank's
+       output legs, so c2 and c4 carried as much clock gate as c1, and the
+       last latch-mux took 125 ps at slow against 80.
+     - Medium
+     - tx_latch_mux_inner for the first two ranks, lighter c2 and c4
+       stages, and last-rank legs that drive the predriver input directly.
+     - serial_order bench (clock-to-output, clock energy, order errors);
+       row tree_skew.
+   * - R52
+     - The plan keeps every bench self-contained, and the lane and model
+       benches each ran the same 19 block decks at every corner, 8.4 CPU
+       minutes a corner twice over.
+     - Medium
+     - Runs of byte-identical decks (their text, every file they read and
+       the simulator) are shared within one sign-off run and kept in its own
+       folder, so nothing carries from one run to the next.
+     - tests/test_run_cache.py; a second model run took 0.5 CPU minutes and
+       printed the same figures.
+   * - R53
+     - rx_vref's 316 transistors cost the lane device evaluation at
+       every time point, although its code never moves in a lane run.
+     - Low
+     - The lane holds rx_vref reduced to its 32 switches on vref and on the
+       selected bus at the trained code, written from the block's own
+       netlist.
+     - tests/test_vref_path.py compares the reduced and whole block's DC
+       level and output impedance with the kit's models.
 
 2. Cases that were first checked by arithmetic
 ==============================================
