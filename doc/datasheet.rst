@@ -938,12 +938,17 @@ clock at the typical corner, from the model bench of that run.
 ===============
 
 The benches below run in CI from ``signoff run``, because a specification
-or project row reads their figures. The block benches of section 6
-(serializer, driver and rx_clocks), the Vref step with its kick-back
-ripple (vref_settle) and the idle run hold no row, so ``signoff run`` does
-not run them. ``make blocks`` runs the block
-benches at the three corners, ``make idle`` the idle run at slow, and
-``make crossed`` the block benches at the crossed corners.
+or project row reads their figures. The driver bench, the long serializer
+and deserializer runs (serial_order, rx_nibbles), the Vref step with its
+kick-back ripple (vref_settle) and the idle run hold no row, so ``signoff
+run`` does not run them. ``make blocks`` runs the block benches at the
+three corners, ``make idle`` the idle run at slow, and ``make crossed`` the
+block benches at the crossed corners. Within one sign-off run, a bench that
+writes a deck identical to one that another bench has run, in its text,
+every file that it reads and the simulator, takes that run's files instead
+of running it again (design notes, section 10.2). The lane and model
+benches share their block runs this way, and delay_line shares the model's
+strobe runs.
 
 .. list-table::
    :header-rows: 1
@@ -973,9 +978,20 @@ benches at the three corners, ``make idle`` the idle run at slow, and
        0, 32 and 63 with the supply and the reference current 1% higher;
        ten mismatch samples at typical, each from five static runs and a
        cell fit
+   * - slicer
+     - 30 fixed-seed mismatch samples at typical, each with the logic's
+       trim search (polarity check at codes 0 and 63, binary search with
+       one settling and one counted decision for each majority of 16, end
+       checks four codes away) at 25, 50 and 75% Vref, the raw offset
+       bisected at code 32 and the trimmed offset at the final code
    * - slicer_resolve
      - 20 mV decisions at 25, 50 and 75% Vref, captured by the
        deserializer's flip-flop on a clkb half a period after clk
+   * - serializer
+     - the ten trees' clocks and the skew between them at the last rank
+   * - rx_clocks
+     - clk and clkb at the slicers with their skew, the divider's phase
+       after the gate opens, and clk held while the gate is closed
    * - idle_current
      - the receive side with the strobe stopped, the gate closed and the
        bias parked, at typical
