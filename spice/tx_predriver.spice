@@ -14,8 +14,8 @@ XMN1 a    in vss vss sg13_lv_nmos w=2u  l=0.13u ng=2 ad=0.38p as=0.68p pd=2.76u 
 * PMOS gate branch
 XMP2 bp   a  vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4 ad=2.28p as=3.18p pd=13.52u ps=20.12u  $ fanout 3
 XMN2 bp   a  vss vss sg13_lv_nmos w=8u  l=0.13u ng=4 ad=1.52p as=2.12p pd=9.52u  ps=14.12u  $ strong fall, fast driver turn-off
-XMP3 outp bp vdd vdd sg13_lv_pmos w=30u l=0.13u ng=6 ad=5.7p  as=7.2p  pd=32.28u ps=42.88u  $ strong rise, fast driver turn-off
-XMN3 outp bp vss vss sg13_lv_nmos w=12u l=0.13u ng=4 ad=2.28p as=3.18p pd=13.52u ps=20.12u  $ slower turn-on of the pull-up
+XMP3 outp bp vdd vdd sg13_lv_pmos w=40u l=0.13u ng=8 ad=7.6p  as=9.1p  pd=43.04u ps=53.64u  $ strong rise, fast driver turn-off
+XMN3 outp bp vss vss sg13_lv_nmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u  $ slower turn-on of the pull-up
 
 * NMOS gate branch
 XMP4 bn   a  vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4 ad=2.28p as=3.18p pd=13.52u ps=20.12u  $ strong rise, fast driver turn-off

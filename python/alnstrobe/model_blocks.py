@@ -42,7 +42,7 @@ T0 = 1e-9
 EDGE = 30e-12
 DATA_EDGE = 40e-12
 DATA_LAUNCH = 150e-12
-NEIGHBOUR_SERIES = 30           # ohm, within the driver's 20.5 to 33 over the corners
+NEIGHBOUR_SERIES = 30           # ohm, within the driver's 23 to 33 over the corners
 
 # pulse run
 VICTIM_WORD = 1
