@@ -1000,16 +1000,20 @@ typical by arithmetic.
 -----------------------------
 
 Widening the output devices 1.5 times behind one series rppd raised energy
-per bit from 2.37 to 2.52 pJ at typical, against the plan's 2.5. A split of
-the driver bench's supply showed little crowbar current (the pull-up gate
-is at 0.76 V when the pad starts to fall), so the cost was the charge on
-the larger output gates, about 1.7 fJ per bit for each um of gate with a
-1010 pattern. The pull-up sat at 33 ohm at slow while the shared resistor
-held the pull-down at 22.6 ohm at fast, so neither device could shrink
-without moving the other. Each device now has its own 20 um rppd: the
-pull-up PMOS is 198 um behind 0.7 um and the pull-down NMOS keeps 120 um
-behind 1.2 um, and the predriver stage on the pull-up gate is scaled down
-with its load. The pull-up spans 20.5 to 33.0 ohm and the pull-down 22.6 to
-30.0 ohm over the corners. A 180/80 um pair behind one resistor read 36.1
-ohm at slow, and a 180 um pull-up behind 0.42 um left 18.9 ohm at fast, an
-estimated 1.58 V pad peak.
+per bit from 2.37 to 2.52 pJ at typical (lane bench before the transmit
+clock changes of section 10.7), against the plan's 2.5. A split of the
+driver bench's supply showed little crowbar current (the pull-up gate is at
+0.76 V when the pad starts to fall), so the cost was the charge on the
+larger output gates, about 1.7 fJ per bit for each um of gate with a 1010
+pattern. A pull-up of 198 um behind its own 0.7 um rppd, with the predriver
+stage on its gate scaled down, brought the lane to 2.41 pJ at typical. In
+the whole sign-off run at slow, though, the lane's strobe rise then came
+16.0 ps away from the model's (row strobe_delay_agreement, at most 15) and
+the neighbours' edges 5.35 ps from the victim's (at most 5), and the
+slowest far-pad fall read 120.2 ps, because the model's strobe and
+neighbour sources keep the edge of the driver they were matched to. The
+change was withdrawn, and the driver keeps one 20 by 1.2 um rppd for both
+devices. The transmit clock savings of section 10.7 bring the lane's energy
+back near the budget (README, section 2). A 180/80 um pair behind one
+resistor read 36.1 ohm at slow, and a 180 um pull-up behind 0.42 um left
+18.9 ohm at fast, an estimated 1.58 V pad peak.
