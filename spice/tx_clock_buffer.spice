@@ -42,18 +42,18 @@ XMP21 c2bt c2a  vdd vdd sg13_lv_pmos w=5u  l=0.13u ng=2  ad=0.95p  as=1.7p   pd=
 XMN21 c2bt c2a  vss vss sg13_lv_nmos w=2.5u l=0.13u ng=2 ad=0.475p as=0.85p  pd=3.26u  ps=6.36u   $ true side
 XMP22 c2bc vss  c2a vdd sg13_lv_pmos w=5u  l=0.13u ng=2  ad=0.95p  as=1.7p   pd=5.76u  ps=11.36u  $ pass gate, delay of one inverter
 XMN22 c2bc vdd  c2a vss sg13_lv_nmos w=2.5u l=0.13u ng=2 ad=0.475p as=0.85p  pd=3.26u  ps=6.36u   $ pass gate, delay of one inverter
-XMP23 c2ct c2bt vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2  ad=1.9p   as=3.4p   pd=10.76u ps=21.36u  $ scaled with the c2 load
-XMN23 c2ct c2bt vss vss sg13_lv_nmos w=5u  l=0.13u ng=2  ad=0.95p  as=1.7p   pd=5.76u  ps=11.36u  $ scaled with the c2 load
-XMP24 c2cc c2bc vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2  ad=1.9p   as=3.4p   pd=10.76u ps=21.36u  $ scaled with the c2 load
-XMN24 c2cc c2bc vss vss sg13_lv_nmos w=5u  l=0.13u ng=2  ad=0.95p  as=1.7p   pd=5.76u  ps=11.36u  $ scaled with the c2 load
-XMP25 c2cc c2ct vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1 ad=0.85p  as=0.85p  pd=5.68u  ps=5.68u   $ phase alignment, a quarter of the drive
-XMN25 c2cc c2ct vss vss sg13_lv_nmos w=1.25u l=0.13u ng=1 ad=0.425p as=0.425p pd=3.18u ps=3.18u  $ phase alignment, a quarter of the drive
-XMP26 c2ct c2cc vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1 ad=0.85p  as=0.85p  pd=5.68u  ps=5.68u   $ phase alignment, a quarter of the drive
-XMN26 c2ct c2cc vss vss sg13_lv_nmos w=1.25u l=0.13u ng=1 ad=0.425p as=0.425p pd=3.18u ps=3.18u  $ phase alignment, a quarter of the drive
-XMP27 c2t  c2ct vdd vdd sg13_lv_pmos w=40u l=0.13u ng=8  ad=7.6p   as=9.1p   pd=43.04u ps=53.64u  $ 20 inner latch-muxes and 3 mm of route
-XMN27 c2t  c2ct vss vss sg13_lv_nmos w=20u l=0.13u ng=4  ad=3.8p   as=5.3p   pd=21.52u ps=32.12u  $ 20 inner latch-muxes and 3 mm of route
-XMP28 c2c  c2cc vdd vdd sg13_lv_pmos w=40u l=0.13u ng=8  ad=7.6p   as=9.1p   pd=43.04u ps=53.64u  $ 20 inner latch-muxes and 3 mm of route
-XMN28 c2c  c2cc vss vss sg13_lv_nmos w=20u l=0.13u ng=4  ad=3.8p   as=5.3p   pd=21.52u ps=32.12u  $ 20 inner latch-muxes and 3 mm of route
+XMP23 c2ct c2bt vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4  ad=3.8p   as=5.3p   pd=21.52u ps=32.12u  $ scaled with the c2 load
+XMN23 c2ct c2bt vss vss sg13_lv_nmos w=10u l=0.13u ng=4  ad=1.9p   as=2.65p  pd=11.52u ps=17.12u  $ scaled with the c2 load
+XMP24 c2cc c2bc vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4  ad=3.8p   as=5.3p   pd=21.52u ps=32.12u  $ scaled with the c2 load
+XMN24 c2cc c2bc vss vss sg13_lv_nmos w=10u l=0.13u ng=4  ad=1.9p   as=2.65p  pd=11.52u ps=17.12u  $ scaled with the c2 load
+XMP25 c2cc c2ct vdd vdd sg13_lv_pmos w=4u  l=0.13u ng=2  ad=0.76p  as=1.36p  pd=4.76u  ps=9.36u   $ phase alignment
+XMN25 c2cc c2ct vss vss sg13_lv_nmos w=2u  l=0.13u ng=2  ad=0.38p  as=0.68p  pd=2.76u  ps=5.36u   $ phase alignment
+XMP26 c2ct c2cc vdd vdd sg13_lv_pmos w=4u  l=0.13u ng=2  ad=0.76p  as=1.36p  pd=4.76u  ps=9.36u   $ phase alignment
+XMN26 c2ct c2cc vss vss sg13_lv_nmos w=2u  l=0.13u ng=2  ad=0.38p  as=0.68p  pd=2.76u  ps=5.36u   $ phase alignment
+XMP27 c2t  c2ct vdd vdd sg13_lv_pmos w=80u l=0.13u ng=12 ad=15.2p  as=17.2p  pd=84.56u ps=98.49u  $ 20 latch-muxes and 3 mm of route
+XMN27 c2t  c2ct vss vss sg13_lv_nmos w=40u l=0.13u ng=12 ad=7.6p   as=8.6p   pd=44.56u ps=51.83u  $ 20 latch-muxes and 3 mm of route
+XMP28 c2c  c2cc vdd vdd sg13_lv_pmos w=80u l=0.13u ng=12 ad=15.2p  as=17.2p  pd=84.56u ps=98.49u  $ 20 latch-muxes and 3 mm of route
+XMN28 c2c  c2cc vss vss sg13_lv_nmos w=40u l=0.13u ng=12 ad=7.6p   as=8.6p   pd=44.56u ps=51.83u  $ 20 latch-muxes and 3 mm of route
 
 * ---------------------------------------------------------------------------
 * c4, 0.25 GHz
@@ -65,17 +65,17 @@ XMP41 c4bt c4a  vdd vdd sg13_lv_pmos w=5u  l=0.13u ng=2  ad=0.95p  as=1.7p   pd=
 XMN41 c4bt c4a  vss vss sg13_lv_nmos w=2.5u l=0.13u ng=2 ad=0.475p as=0.85p  pd=3.26u  ps=6.36u   $ true side
 XMP42 c4bc vss  c4a vdd sg13_lv_pmos w=5u  l=0.13u ng=2  ad=0.95p  as=1.7p   pd=5.76u  ps=11.36u  $ pass gate, delay of one inverter
 XMN42 c4bc vdd  c4a vss sg13_lv_nmos w=2.5u l=0.13u ng=2 ad=0.475p as=0.85p  pd=3.26u  ps=6.36u   $ pass gate, delay of one inverter
-XMP43 c4ct c4bt vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2  ad=2.28p  as=4.08p  pd=12.76u ps=25.36u  $ scaled with the c4 load
-XMN43 c4ct c4bt vss vss sg13_lv_nmos w=6u  l=0.13u ng=2  ad=1.14p  as=2.04p  pd=6.76u  ps=13.36u  $ scaled with the c4 load
-XMP44 c4cc c4bc vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2  ad=2.28p  as=4.08p  pd=12.76u ps=25.36u  $ scaled with the c4 load
-XMN44 c4cc c4bc vss vss sg13_lv_nmos w=6u  l=0.13u ng=2  ad=1.14p  as=2.04p  pd=6.76u  ps=13.36u  $ scaled with the c4 load
-XMP45 c4cc c4ct vdd vdd sg13_lv_pmos w=3u  l=0.13u ng=1  ad=1.02p  as=1.02p  pd=6.68u  ps=6.68u   $ phase alignment, a quarter of the drive
-XMN45 c4cc c4ct vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p  as=0.51p  pd=3.68u  ps=3.68u   $ phase alignment, a quarter of the drive
-XMP46 c4ct c4cc vdd vdd sg13_lv_pmos w=3u  l=0.13u ng=1  ad=1.02p  as=1.02p  pd=6.68u  ps=6.68u   $ phase alignment, a quarter of the drive
-XMN46 c4ct c4cc vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p  as=0.51p  pd=3.68u  ps=3.68u   $ phase alignment, a quarter of the drive
-XMP47 c4t  c4ct vdd vdd sg13_lv_pmos w=48u l=0.13u ng=8  ad=9.12p  as=10.92p pd=51.04u ps=63.64u  $ 40 inner latch-muxes and 3 mm of route
-XMN47 c4t  c4ct vss vss sg13_lv_nmos w=24u l=0.13u ng=4  ad=4.56p  as=6.36p  pd=25.52u ps=38.12u  $ 40 inner latch-muxes and 3 mm of route
-XMP48 c4c  c4cc vdd vdd sg13_lv_pmos w=48u l=0.13u ng=8  ad=9.12p  as=10.92p pd=51.04u ps=63.64u  $ 40 inner latch-muxes and 3 mm of route
-XMN48 c4c  c4cc vss vss sg13_lv_nmos w=24u l=0.13u ng=4  ad=4.56p  as=6.36p  pd=25.52u ps=38.12u  $ 40 inner latch-muxes and 3 mm of route
+XMP43 c4ct c4bt vdd vdd sg13_lv_pmos w=24u l=0.13u ng=4  ad=4.56p  as=6.36p  pd=25.52u ps=38.12u  $ scaled with the c4 load
+XMN43 c4ct c4bt vss vss sg13_lv_nmos w=12u l=0.13u ng=4  ad=2.28p  as=3.18p  pd=13.52u ps=20.12u  $ scaled with the c4 load
+XMP44 c4cc c4bc vdd vdd sg13_lv_pmos w=24u l=0.13u ng=4  ad=4.56p  as=6.36p  pd=25.52u ps=38.12u  $ scaled with the c4 load
+XMN44 c4cc c4bc vss vss sg13_lv_nmos w=12u l=0.13u ng=4  ad=2.28p  as=3.18p  pd=13.52u ps=20.12u  $ scaled with the c4 load
+XMP45 c4cc c4ct vdd vdd sg13_lv_pmos w=4u  l=0.13u ng=2  ad=0.76p  as=1.36p  pd=4.76u  ps=9.36u   $ phase alignment
+XMN45 c4cc c4ct vss vss sg13_lv_nmos w=2u  l=0.13u ng=2  ad=0.38p  as=0.68p  pd=2.76u  ps=5.36u   $ phase alignment
+XMP46 c4ct c4cc vdd vdd sg13_lv_pmos w=4u  l=0.13u ng=2  ad=0.76p  as=1.36p  pd=4.76u  ps=9.36u   $ phase alignment
+XMN46 c4ct c4cc vss vss sg13_lv_nmos w=2u  l=0.13u ng=2  ad=0.38p  as=0.68p  pd=2.76u  ps=5.36u   $ phase alignment
+XMP47 c4t  c4ct vdd vdd sg13_lv_pmos w=96u l=0.13u ng=16 ad=18.24p as=20.04p pd=102.1u ps=114.7u  $ 40 latch-muxes and 3 mm of route
+XMN47 c4t  c4ct vss vss sg13_lv_nmos w=48u l=0.13u ng=16 ad=9.12p  as=10.02p pd=54.08u ps=60.68u  $ 40 latch-muxes and 3 mm of route
+XMP48 c4c  c4cc vdd vdd sg13_lv_pmos w=96u l=0.13u ng=16 ad=18.24p as=20.04p pd=102.1u ps=114.7u  $ 40 latch-muxes and 3 mm of route
+XMN48 c4c  c4cc vss vss sg13_lv_nmos w=48u l=0.13u ng=16 ad=9.12p  as=10.02p pd=54.08u ps=60.68u  $ 40 latch-muxes and 3 mm of route
 
 .ends tx_clock_buffer

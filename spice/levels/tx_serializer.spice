@@ -49,14 +49,14 @@ C4cf c4cl vss 30f  $ wire load, half of 300 um at 0.2 fF/um
 * ---------------------------------------------------------------------------
 
 * first rank, c4 inverted, 500 Mb/s out
-Xm04 d0 d4 c4cl c4tl s04 vdd vss tx_latch_mux_inner
-Xm15 d1 d5 c4cl c4tl s15 vdd vss tx_latch_mux_inner
-Xm26 d2 d6 c4cl c4tl s26 vdd vss tx_latch_mux_inner
-Xm37 d3 d7 c4cl c4tl s37 vdd vss tx_latch_mux_inner
+Xm04 d0 d4 c4cl c4tl s04 vdd vss tx_latch_mux
+Xm15 d1 d5 c4cl c4tl s15 vdd vss tx_latch_mux
+Xm26 d2 d6 c4cl c4tl s26 vdd vss tx_latch_mux
+Xm37 d3 d7 c4cl c4tl s37 vdd vss tx_latch_mux
 
 * second rank, c2, 1 Gb/s out
-Xeven s04 s26 c2tl c2cl even vdd vss tx_latch_mux_inner
-Xodd  s15 s37 c2tl c2cl odd  vdd vss tx_latch_mux_inner
+Xeven s04 s26 c2tl c2cl even vdd vss tx_latch_mux
+Xodd  s15 s37 c2tl c2cl odd  vdd vss tx_latch_mux
 
 * last rank, c1, 2 Gb/s out
 Xlast even odd c1tl c1cl q vdd vss tx_latch_mux

@@ -2,12 +2,11 @@
 * tx_tree_load.spice    clock inputs of a serializer tree, as a load
 * ---------------------------------------------------------------------------
 * The clock-input devices of the seven latch-muxes of one tx_serializer,
-* copied from tx_latch_mux_inner (first two ranks) and tx_latch_mux (last
-* rank) with their sizes and junctions, behind the tree's own clock routes.
-* The tree's data inputs are tied alternately low and high (d0 low), so
-* every latch holds and only the last rank's mux node switches. A device
-* whose source or drain sits on a held node is tied to the rail that node
-* holds.
+* copied from tx_latch_mux with their sizes and junctions, behind the
+* tree's own clock routes. The tree's data inputs are tied alternately low
+* and high (d0 low), so every latch holds and only the last rank's mux node
+* switches. A device whose source or drain sits on a held node is tied to
+* the rail that node holds.
 *
 * A tree is two subcircuits: tx_tree_held, its first two ranks on c4 and c2,
 * and tx_tree_last, its last rank on c1. The lane places the seven other
@@ -54,10 +53,10 @@ XM04P22    vdd  c4tl  vdd  vdd sg13_lv_pmos w=1u   l=0.13u ng=1 ad=0.34p  as=0.3
 XM04N22    vdd  c4cl  vdd  vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u  $ d1 slave input, data low, nodes high
 XM04P25    vdd  c4cl  vdd  vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ d1 slave keeper, data low, nodes high
 XM04N25    vdd  c4tl  vdd  vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ d1 slave keeper, data low, nodes high
-XM04P32    vdd  c4tl  vdd  vdd sg13_lv_pmos w=2u   l=0.13u ng=1 ad=0.68p  as=0.68p  pd=4.68u ps=4.68u  $ d0 output leg, data low, nodes high
-XM04N32    vdd  c4cl  vdd  vss sg13_lv_nmos w=1u   l=0.13u ng=1 ad=0.34p  as=0.34p  pd=2.68u ps=2.68u  $ d0 output leg, data low, nodes high
-XM04P42    vdd  c4cl  vdd  vdd sg13_lv_pmos w=2u   l=0.13u ng=1 ad=0.68p  as=0.68p  pd=4.68u ps=4.68u  $ d1 output leg, data low, nodes high
-XM04N42    vdd  c4tl  vdd  vss sg13_lv_nmos w=1u   l=0.13u ng=1 ad=0.34p  as=0.34p  pd=2.68u ps=2.68u  $ d1 output leg, data low, nodes high
+XM04P32    vdd  c4tl  vdd  vdd sg13_lv_pmos w=12u  l=0.13u ng=4 ad=2.28p  as=3.18p  pd=13.52u ps=20.12u $ d0 output leg, data low, nodes high
+XM04N32    vdd  c4cl  vdd  vss sg13_lv_nmos w=6u   l=0.13u ng=2 ad=1.14p  as=2.04p  pd=6.76u ps=13.36u $ d0 output leg, data low, nodes high
+XM04P42    vdd  c4cl  vdd  vdd sg13_lv_pmos w=12u  l=0.13u ng=4 ad=2.28p  as=3.18p  pd=13.52u ps=20.12u $ d1 output leg, data low, nodes high
+XM04N42    vdd  c4tl  vdd  vss sg13_lv_nmos w=6u   l=0.13u ng=2 ad=1.14p  as=2.04p  pd=6.76u ps=13.36u $ d1 output leg, data low, nodes high
 XM15P2     vss  c4cl  vss  vdd sg13_lv_pmos w=1u   l=0.13u ng=1 ad=0.34p  as=0.34p  pd=2.68u ps=2.68u  $ d0 latch input, data high, nodes low
 XM15N2     vss  c4tl  vss  vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u  $ d0 latch input, data high, nodes low
 XM15P5     vss  c4tl  vss  vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ d0 latch keeper, data high, nodes low
@@ -70,10 +69,10 @@ XM15P22    vss  c4tl  vss  vdd sg13_lv_pmos w=1u   l=0.13u ng=1 ad=0.34p  as=0.3
 XM15N22    vss  c4cl  vss  vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u  $ d1 slave input, data high, nodes low
 XM15P25    vss  c4cl  vss  vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ d1 slave keeper, data high, nodes low
 XM15N25    vss  c4tl  vss  vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ d1 slave keeper, data high, nodes low
-XM15P32    vss  c4tl  vss  vdd sg13_lv_pmos w=2u   l=0.13u ng=1 ad=0.68p  as=0.68p  pd=4.68u ps=4.68u  $ d0 output leg, data high, nodes low
-XM15N32    vss  c4cl  vss  vss sg13_lv_nmos w=1u   l=0.13u ng=1 ad=0.34p  as=0.34p  pd=2.68u ps=2.68u  $ d0 output leg, data high, nodes low
-XM15P42    vss  c4cl  vss  vdd sg13_lv_pmos w=2u   l=0.13u ng=1 ad=0.68p  as=0.68p  pd=4.68u ps=4.68u  $ d1 output leg, data high, nodes low
-XM15N42    vss  c4tl  vss  vss sg13_lv_nmos w=1u   l=0.13u ng=1 ad=0.34p  as=0.34p  pd=2.68u ps=2.68u  $ d1 output leg, data high, nodes low
+XM15P32    vss  c4tl  vss  vdd sg13_lv_pmos w=12u  l=0.13u ng=4 ad=2.28p  as=3.18p  pd=13.52u ps=20.12u $ d0 output leg, data high, nodes low
+XM15N32    vss  c4cl  vss  vss sg13_lv_nmos w=6u   l=0.13u ng=2 ad=1.14p  as=2.04p  pd=6.76u ps=13.36u $ d0 output leg, data high, nodes low
+XM15P42    vss  c4cl  vss  vdd sg13_lv_pmos w=12u  l=0.13u ng=4 ad=2.28p  as=3.18p  pd=13.52u ps=20.12u $ d1 output leg, data high, nodes low
+XM15N42    vss  c4tl  vss  vss sg13_lv_nmos w=6u   l=0.13u ng=2 ad=1.14p  as=2.04p  pd=6.76u ps=13.36u $ d1 output leg, data high, nodes low
 XM26P2     vdd  c4cl  vdd  vdd sg13_lv_pmos w=1u   l=0.13u ng=1 ad=0.34p  as=0.34p  pd=2.68u ps=2.68u  $ d0 latch input, data low, nodes high
 XM26N2     vdd  c4tl  vdd  vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u  $ d0 latch input, data low, nodes high
 XM26P5     vdd  c4tl  vdd  vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ d0 latch keeper, data low, nodes high
@@ -86,10 +85,10 @@ XM26P22    vdd  c4tl  vdd  vdd sg13_lv_pmos w=1u   l=0.13u ng=1 ad=0.34p  as=0.3
 XM26N22    vdd  c4cl  vdd  vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u  $ d1 slave input, data low, nodes high
 XM26P25    vdd  c4cl  vdd  vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ d1 slave keeper, data low, nodes high
 XM26N25    vdd  c4tl  vdd  vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ d1 slave keeper, data low, nodes high
-XM26P32    vdd  c4tl  vdd  vdd sg13_lv_pmos w=2u   l=0.13u ng=1 ad=0.68p  as=0.68p  pd=4.68u ps=4.68u  $ d0 output leg, data low, nodes high
-XM26N32    vdd  c4cl  vdd  vss sg13_lv_nmos w=1u   l=0.13u ng=1 ad=0.34p  as=0.34p  pd=2.68u ps=2.68u  $ d0 output leg, data low, nodes high
-XM26P42    vdd  c4cl  vdd  vdd sg13_lv_pmos w=2u   l=0.13u ng=1 ad=0.68p  as=0.68p  pd=4.68u ps=4.68u  $ d1 output leg, data low, nodes high
-XM26N42    vdd  c4tl  vdd  vss sg13_lv_nmos w=1u   l=0.13u ng=1 ad=0.34p  as=0.34p  pd=2.68u ps=2.68u  $ d1 output leg, data low, nodes high
+XM26P32    vdd  c4tl  vdd  vdd sg13_lv_pmos w=12u  l=0.13u ng=4 ad=2.28p  as=3.18p  pd=13.52u ps=20.12u $ d0 output leg, data low, nodes high
+XM26N32    vdd  c4cl  vdd  vss sg13_lv_nmos w=6u   l=0.13u ng=2 ad=1.14p  as=2.04p  pd=6.76u ps=13.36u $ d0 output leg, data low, nodes high
+XM26P42    vdd  c4cl  vdd  vdd sg13_lv_pmos w=12u  l=0.13u ng=4 ad=2.28p  as=3.18p  pd=13.52u ps=20.12u $ d1 output leg, data low, nodes high
+XM26N42    vdd  c4tl  vdd  vss sg13_lv_nmos w=6u   l=0.13u ng=2 ad=1.14p  as=2.04p  pd=6.76u ps=13.36u $ d1 output leg, data low, nodes high
 XM37P2     vss  c4cl  vss  vdd sg13_lv_pmos w=1u   l=0.13u ng=1 ad=0.34p  as=0.34p  pd=2.68u ps=2.68u  $ d0 latch input, data high, nodes low
 XM37N2     vss  c4tl  vss  vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u  $ d0 latch input, data high, nodes low
 XM37P5     vss  c4tl  vss  vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ d0 latch keeper, data high, nodes low
@@ -102,10 +101,10 @@ XM37P22    vss  c4tl  vss  vdd sg13_lv_pmos w=1u   l=0.13u ng=1 ad=0.34p  as=0.3
 XM37N22    vss  c4cl  vss  vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u  $ d1 slave input, data high, nodes low
 XM37P25    vss  c4cl  vss  vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ d1 slave keeper, data high, nodes low
 XM37N25    vss  c4tl  vss  vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ d1 slave keeper, data high, nodes low
-XM37P32    vss  c4tl  vss  vdd sg13_lv_pmos w=2u   l=0.13u ng=1 ad=0.68p  as=0.68p  pd=4.68u ps=4.68u  $ d0 output leg, data high, nodes low
-XM37N32    vss  c4cl  vss  vss sg13_lv_nmos w=1u   l=0.13u ng=1 ad=0.34p  as=0.34p  pd=2.68u ps=2.68u  $ d0 output leg, data high, nodes low
-XM37P42    vss  c4cl  vss  vdd sg13_lv_pmos w=2u   l=0.13u ng=1 ad=0.68p  as=0.68p  pd=4.68u ps=4.68u  $ d1 output leg, data high, nodes low
-XM37N42    vss  c4tl  vss  vss sg13_lv_nmos w=1u   l=0.13u ng=1 ad=0.34p  as=0.34p  pd=2.68u ps=2.68u  $ d1 output leg, data high, nodes low
+XM37P32    vss  c4tl  vss  vdd sg13_lv_pmos w=12u  l=0.13u ng=4 ad=2.28p  as=3.18p  pd=13.52u ps=20.12u $ d0 output leg, data high, nodes low
+XM37N32    vss  c4cl  vss  vss sg13_lv_nmos w=6u   l=0.13u ng=2 ad=1.14p  as=2.04p  pd=6.76u ps=13.36u $ d0 output leg, data high, nodes low
+XM37P42    vss  c4cl  vss  vdd sg13_lv_pmos w=12u  l=0.13u ng=4 ad=2.28p  as=3.18p  pd=13.52u ps=20.12u $ d1 output leg, data high, nodes low
+XM37N42    vss  c4tl  vss  vss sg13_lv_nmos w=6u   l=0.13u ng=2 ad=1.14p  as=2.04p  pd=6.76u ps=13.36u $ d1 output leg, data high, nodes low
 
 * second rank on c2
 XEVENP2    vdd  c2tl  vdd  vdd sg13_lv_pmos w=1u   l=0.13u ng=1 ad=0.34p  as=0.34p  pd=2.68u ps=2.68u  $ d0 latch input, data low, nodes high
@@ -120,10 +119,10 @@ XEVENP22   vdd  c2cl  vdd  vdd sg13_lv_pmos w=1u   l=0.13u ng=1 ad=0.34p  as=0.3
 XEVENN22   vdd  c2tl  vdd  vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u  $ d1 slave input, data low, nodes high
 XEVENP25   vdd  c2tl  vdd  vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ d1 slave keeper, data low, nodes high
 XEVENN25   vdd  c2cl  vdd  vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ d1 slave keeper, data low, nodes high
-XEVENP32   vdd  c2cl  vdd  vdd sg13_lv_pmos w=2u   l=0.13u ng=1 ad=0.68p  as=0.68p  pd=4.68u ps=4.68u  $ d0 output leg, data low, nodes high
-XEVENN32   vdd  c2tl  vdd  vss sg13_lv_nmos w=1u   l=0.13u ng=1 ad=0.34p  as=0.34p  pd=2.68u ps=2.68u  $ d0 output leg, data low, nodes high
-XEVENP42   vdd  c2tl  vdd  vdd sg13_lv_pmos w=2u   l=0.13u ng=1 ad=0.68p  as=0.68p  pd=4.68u ps=4.68u  $ d1 output leg, data low, nodes high
-XEVENN42   vdd  c2cl  vdd  vss sg13_lv_nmos w=1u   l=0.13u ng=1 ad=0.34p  as=0.34p  pd=2.68u ps=2.68u  $ d1 output leg, data low, nodes high
+XEVENP32   vdd  c2cl  vdd  vdd sg13_lv_pmos w=12u  l=0.13u ng=4 ad=2.28p  as=3.18p  pd=13.52u ps=20.12u $ d0 output leg, data low, nodes high
+XEVENN32   vdd  c2tl  vdd  vss sg13_lv_nmos w=6u   l=0.13u ng=2 ad=1.14p  as=2.04p  pd=6.76u ps=13.36u $ d0 output leg, data low, nodes high
+XEVENP42   vdd  c2tl  vdd  vdd sg13_lv_pmos w=12u  l=0.13u ng=4 ad=2.28p  as=3.18p  pd=13.52u ps=20.12u $ d1 output leg, data low, nodes high
+XEVENN42   vdd  c2cl  vdd  vss sg13_lv_nmos w=6u   l=0.13u ng=2 ad=1.14p  as=2.04p  pd=6.76u ps=13.36u $ d1 output leg, data low, nodes high
 XODDP2     vss  c2tl  vss  vdd sg13_lv_pmos w=1u   l=0.13u ng=1 ad=0.34p  as=0.34p  pd=2.68u ps=2.68u  $ d0 latch input, data high, nodes low
 XODDN2     vss  c2cl  vss  vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u  $ d0 latch input, data high, nodes low
 XODDP5     vss  c2cl  vss  vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ d0 latch keeper, data high, nodes low
@@ -136,10 +135,10 @@ XODDP22    vss  c2cl  vss  vdd sg13_lv_pmos w=1u   l=0.13u ng=1 ad=0.34p  as=0.3
 XODDN22    vss  c2tl  vss  vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u  $ d1 slave input, data high, nodes low
 XODDP25    vss  c2tl  vss  vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ d1 slave keeper, data high, nodes low
 XODDN25    vss  c2cl  vss  vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ d1 slave keeper, data high, nodes low
-XODDP32    vss  c2cl  vss  vdd sg13_lv_pmos w=2u   l=0.13u ng=1 ad=0.68p  as=0.68p  pd=4.68u ps=4.68u  $ d0 output leg, data high, nodes low
-XODDN32    vss  c2tl  vss  vss sg13_lv_nmos w=1u   l=0.13u ng=1 ad=0.34p  as=0.34p  pd=2.68u ps=2.68u  $ d0 output leg, data high, nodes low
-XODDP42    vss  c2tl  vss  vdd sg13_lv_pmos w=2u   l=0.13u ng=1 ad=0.68p  as=0.68p  pd=4.68u ps=4.68u  $ d1 output leg, data high, nodes low
-XODDN42    vss  c2cl  vss  vss sg13_lv_nmos w=1u   l=0.13u ng=1 ad=0.34p  as=0.34p  pd=2.68u ps=2.68u  $ d1 output leg, data high, nodes low
+XODDP32    vss  c2cl  vss  vdd sg13_lv_pmos w=12u  l=0.13u ng=4 ad=2.28p  as=3.18p  pd=13.52u ps=20.12u $ d0 output leg, data high, nodes low
+XODDN32    vss  c2tl  vss  vss sg13_lv_nmos w=6u   l=0.13u ng=2 ad=1.14p  as=2.04p  pd=6.76u ps=13.36u $ d0 output leg, data high, nodes low
+XODDP42    vss  c2tl  vss  vdd sg13_lv_pmos w=12u  l=0.13u ng=4 ad=2.28p  as=3.18p  pd=13.52u ps=20.12u $ d1 output leg, data high, nodes low
+XODDN42    vss  c2cl  vss  vss sg13_lv_nmos w=6u   l=0.13u ng=2 ad=1.14p  as=2.04p  pd=6.76u ps=13.36u $ d1 output leg, data high, nodes low
 .ends tx_tree_held
 
 .subckt tx_tree_last c1t c1c vdd vss
@@ -177,5 +176,5 @@ XLASTN32   mux  c1tl  mux  vss sg13_lv_nmos w=6u   l=0.13u ng=2 ad=1.14p  as=2.0
 XLASTP42   mux  c1tl  mux  vdd sg13_lv_pmos w=12u  l=0.13u ng=4 ad=2.28p  as=3.18p  pd=13.52u ps=20.12u $ d1 output leg, its data device off, source follows mux
 XLASTN42   mux  c1cl  vss  vss sg13_lv_nmos w=6u   l=0.13u ng=2 ad=1.14p  as=2.04p  pd=6.76u ps=13.36u $ d1 output leg, drives mux low, its data device on
 
-CMUX mux vss 8f                 $ predriver input gates left out, 6 um
+CMUX mux vss 12f                $ output inverter gates left out, 9 um
 .ends tx_tree_last
