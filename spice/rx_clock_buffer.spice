@@ -8,31 +8,22 @@
 * Strobe gate
 * ---------------------------------------------------------------------------
 * A plain NAND is enough because gate only moves while in is static low, so
-* it can never cut a pulse.
+* it can never cut a pulse. Its pull-up sets the duty cycle of clk, within
+* about 3 ps per 0.25 um at the typical corner.
 XMGN1  gated_n  in       gate_mid vss  sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u  $ 3 um, series pair
 XMGN2  gate_mid gate     vss      vss  sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u  $ 3 um, series pair
-XMGP1  gated_n  in       vdd      vdd  sg13_lv_pmos w=4.25u l=0.13u ng=2 ad=0.8075p as=0.8075p pd=5.01u ps=5.01u  $ 4.25 um, rise near the series fall
+XMGP1  gated_n  in       vdd      vdd  sg13_lv_pmos w=4.25u l=0.13u ng=2 ad=0.8075p as=0.8075p pd=5.01u ps=5.01u  $ 4.25 um, rise equal to the series fall
 XMGP2  gated_n  gate     vdd      vdd  sg13_lv_pmos w=4.25u l=0.13u ng=2 ad=0.8075p as=0.8075p pd=5.01u ps=5.01u  $ 4.25 um, holds gated_n high while closed
-
-* restoring gate
-* A copy of the strobe gate with its gate input tied high follows it, so
-* that the duty-cycle error of one series fall against one pull-up is taken
-* back by the next stage at every corner. Without it, clkb led clk by 11.6 ps
-* at ff, 1.14 V, 125 C. Its pull-up sets the duty cycle of clk, about 5.5 ps
-* per um at the typical corner.
-XMRN1  gated    gated_n  rest_mid vss  sg13_lv_nmos w=4.2u l=0.13u ng=2 ad=0.798p as=0.798p pd=4.96u ps=4.96u  $ 4.2 um, series pair, fanout 1.4 from the first gate
-XMRN2  rest_mid vdd      vss      vss  sg13_lv_nmos w=4.2u l=0.13u ng=2 ad=0.798p as=0.798p pd=4.96u ps=4.96u  $ 4.2 um, series pair, always on
-XMRP1  gated    gated_n  vdd      vdd  sg13_lv_pmos w=7u l=0.13u ng=2 ad=1.33p as=1.33p pd=7.76u ps=7.76u  $ 7 um, centres the duty cycle over the corners
 
 * ---------------------------------------------------------------------------
 * Split into true and complement
 * ---------------------------------------------------------------------------
 * A pass gate that is always on stands in for the extra inverter of the
 * complement path, so that both paths have four equal stages from here.
-XMIN   true1    gated    vss      vss  sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ 1 um, split inverter
-XMIP   true1    gated    vdd      vdd  sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ 2 um, split inverter
-XMSN   comp1    vdd      gated    vss  sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ 1 um, delay matched to the split inverter
-XMSP   comp1    vss      gated    vdd  sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ 2 um, delay matched to the split inverter
+XMSN   true1    vdd      gated_n  vss  sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ 1 um, delay matched to the split inverter
+XMSP   true1    vss      gated_n  vdd  sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ 2 um, delay matched to the split inverter
+XMIN   comp1    gated_n  vss      vss  sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ 1 um, split inverter
+XMIP   comp1    gated_n  vdd      vdd  sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ 2 um, split inverter
 
 * ---------------------------------------------------------------------------
 * Mirrored chains
