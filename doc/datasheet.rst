@@ -111,11 +111,7 @@ in netlist order.
      - Function
    * - tx_latch_mux
      - d0 d1 clk clkb q vdd vss
-     - 2:1 latch-mux of the serializer tree's last rank, legs onto the
-       predriver input
-   * - tx_latch_mux_inner
-     - d0 d1 clk clkb q vdd vss
-     - 2:1 latch-mux of the first two ranks, 2/1 um legs
+     - 2:1 latch-mux of the serializer tree
    * - tx_clock_buffer
      - c1 c2 c4 c1t c1c c2t c2c c4t c4c vdd vss
      - true and complement clocks for ten trees
@@ -135,8 +131,7 @@ in netlist order.
        cap_cmim on each bias line
    * - rx_clock_buffer
      - in gate reset clk clkb clk4 vdd vss
-     - strobe gate and restoring gate, clk and clkb, divide-by-four with
-       reset
+     - strobe gate, clk and clkb, divide-by-four with reset
    * - rx_slicer
      - in ref clk cal park trim0..trim5 out vdd vss
      - StrongARM with NMOS and PMOS pairs, PMOS pair off in park, trim,

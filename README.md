@@ -20,14 +20,13 @@ The table lists the leaf blocks and the logic.
 
 | Block | File | Function |
 |---|---|---|
-| tx_latch_mux | spice/tx_latch_mux.spice | 2:1 latch-mux of the serializer tree's last rank, legs onto the predriver input |
-| tx_latch_mux_inner | spice/tx_latch_mux_inner.spice | 2:1 latch-mux of the first two ranks, small output legs |
+| tx_latch_mux | spice/tx_latch_mux.spice | 2:1 latch-mux of the serializer tree |
 | tx_clock_buffer | spice/tx_clock_buffer.spice | c1, c2, c4 true and complement for ten trees |
 | tx_predriver | spice/tx_predriver.spice | tapered inverters into the driver gates |
 | tx_driver | spice/tx_driver.spice | push-pull pad driver behind an rppd series resistor, 23 to 33 ohm over the corners |
 | pad_esd | spice/pad_esd.spice | kit ESD diodes and pad metal, 150 fF |
 | rx_strobe | spice/rx_strobe.spice | strobe amplifier with park, starved delay line with 64 codes, decoupled bias |
-| rx_clock_buffer | spice/rx_clock_buffer.spice | strobe gate with a restoring gate, clk and clkb, divide-by-four with reset |
+| rx_clock_buffer | spice/rx_clock_buffer.spice | strobe gate, clk and clkb, divide-by-four with reset |
 | rx_slicer | spice/rx_slicer.spice | StrongARM with complementary pairs, capacitive trim, SR latch |
 | rx_vref | spice/rx_vref.spice | 64-tap rppd ladder, 22 to 78% of the supply, two-level selector, 20.7 pF |
 | rx_deserializer | spice/rx_deserializer.spice | 1:4 from kit flip-flops |
