@@ -935,19 +935,20 @@ on the same predriver.
 -------------------------------------
 
 With a 1 GHz strobe, clkb led clk by 11.6 ps at ff, 1.14 V, 125 C (rx_clocks
-bench), against 8 ps. The strobe gate's series NMOS fall was slower than its
-PMOS rise by 7.5 ps there, and the pass-gate and inverter split after it
-added 2.35 ps. At typical the split had cancelled the gate, but the two drift
-the same way over the corners. A restoring gate, a copy of the strobe gate
-at 1.4 times its width with its gate input tied high, now follows it, so
-each stack fall is followed by a pull-up rise and the two errors cancel at
-every corner. Its 7 um pull-up centres the duty cycle at about 5.5 ps per
-um. The skew is 0.2 to 1.6 ps at typical, slow, fast, ff at 1.14 V and
-125 C and ss cold, and 4.2 and 6.5 ps at sf and fs (schematic). The clocks
-arrive 14 to 30 ps later, and the lane gains three transistors. Narrowing
-the strobe gate's pull-up alone (3.9 um) brought the hot corner to 7.0 ps
-but put ss cold and fs at 9.9 and 9.6 ps, and a 6 um restoring pull-up left
-slow at 9.15 ps.
+bench), against the plan's 8 ps. The strobe gate's series NMOS fall was
+slower than its PMOS rise by 7.5 ps there, and the pass-gate and inverter
+split after it added 2.35 ps. At typical the split cancels the gate, but the
+two drift the same way over the corners. A restoring gate, a copy of the
+strobe gate at 1.4 times its width with its gate input tied high, was placed
+after it, so that each stack fall is followed by a pull-up rise. With a
+7 um pull-up the skew read 0.2 to 1.6 ps at typical, slow, fast, ff at
+1.14 V and 125 C and ss cold, and 4.2 and 6.5 ps at sf and fs (schematic),
+and the clocks arrived 14 to 30 ps later. In the whole sign-off run with
+this gate and the transmit changes of section 10.7, the lane's strobe rise
+at slow came 16.0 ps from the model's, against 15, so both were withdrawn
+(README, section 2). Narrowing the strobe gate's pull-up alone (3.9 um)
+brought the hot corner to 7.0 ps but put ss cold and fs at 9.9 and 9.6 ps,
+and a 6 um restoring pull-up left slow at 9.15 ps.
 
 10.6 Vref output resistance, ripple and settling
 ------------------------------------------------
@@ -982,38 +983,34 @@ the removed column switches' junctions load the ladder taps. The lane loses
 10.7 Transmit latch-mux and clock energy
 ----------------------------------------
 
-The last latch-mux took 125 ps from the clock to its output at slow,
-because the clock edge passed the stacked legs and then the output
+The last latch-mux takes 125 ps from the clock to its output at slow,
+because the clock edge passes the stacked legs and then the output
 inverter. Legs modelled as uncontacted stacks gained only 2 ps, which rules
-out charge sharing. The inversion now sits ahead of the legs, in an
-inverter that settles in the half period before the clock edge, so the legs
-drive the predriver input directly: 67.1 ps at slow and 72.9 ps at ss,
-1.14 V, -40 C (serial_order bench, schematic). The first two ranks of each
-tree used the last rank's 12/6 um legs, so c4 and c2 carried as much clock
-gate as c1. They now use tx_latch_mux_inner with 2/1 um legs, and the c2
-and c4 stages of the clock buffer are halved. The clock buffer takes 365.5
-fJ/bit at typical and 323.5 at slow, against 300. The estimated 300 um
-routes of ten trees on six clock nets take about 189 fJ/bit of it at
-typical by arithmetic.
+out charge sharing. With the inversion moved ahead of the legs, into an
+inverter that settles in the half period before the clock edge, the legs
+drove the predriver input directly, and the serial_order bench read 67.1 ps
+at slow and 72.9 ps at ss, 1.14 V, -40 C (schematic). The first two ranks
+of each tree carry the last rank's 12/6 um legs, so c4 and c2 carry as much
+clock gate as c1. A latch-mux with 2/1 um legs for those ranks and c2 and c4
+stages of half the size brought the clock buffer from 397 to 323.5 fJ/bit
+at slow and to 365.5 at typical, against 300. The estimated 300 um routes of
+ten trees on six clock nets take about 189 fJ/bit of it at typical by
+arithmetic. In the whole sign-off run with these changes and the restoring
+gate of section 10.5, the lane's neighbour edges at slow came 5.35 ps from
+the victim's, against 5, so they were withdrawn (README, section 2).
 
 10.8 Energy of the pad driver
 -----------------------------
 
 Widening the output devices 1.5 times behind one series rppd raised energy
-per bit from 2.37 to 2.52 pJ at typical (lane bench before the transmit
-clock changes of section 10.7), against the plan's 2.5. A split of the
-driver bench's supply showed little crowbar current (the pull-up gate is at
-0.76 V when the pad starts to fall), so the cost was the charge on the
-larger output gates, about 1.7 fJ per bit for each um of gate with a 1010
-pattern. A pull-up of 198 um behind its own 0.7 um rppd, with the predriver
-stage on its gate scaled down, brought the lane to 2.41 pJ at typical. In
-the whole sign-off run at slow, though, the lane's strobe rise then came
-16.0 ps away from the model's (row strobe_delay_agreement, at most 15) and
-the neighbours' edges 5.35 ps from the victim's (at most 5), and the
-slowest far-pad fall read 120.2 ps, because the model's strobe and
-neighbour sources keep the edge of the driver they were matched to. The
-change was withdrawn, and the driver keeps one 20 by 1.2 um rppd for both
-devices. The transmit clock savings of section 10.7 bring the lane's energy
-back near the budget (README, section 2). A 180/80 um pair behind one
-resistor read 36.1 ohm at slow, and a 180 um pull-up behind 0.42 um left
-18.9 ohm at fast, an estimated 1.58 V pad peak.
+per bit from 2.37 to 2.52 pJ at typical, against the plan's 2.5. A split of
+the driver bench's supply showed little crowbar current (the pull-up gate
+is at 0.76 V when the pad starts to fall), so the cost was the charge on
+the larger output gates, about 1.7 fJ per bit for each um of gate with a
+1010 pattern. A pull-up of 198 um behind its own 0.7 um rppd, with the
+predriver stage on its gate scaled down, brought the lane to 2.41 pJ at
+typical, but the whole sign-off run then read a slowest far-pad fall of
+120.2 ps at slow, against the 120 ps that the timing budget allows, so it
+was withdrawn and the driver keeps one 20 by 1.2 um rppd for both devices.
+A 180/80 um pair behind one resistor read 36.1 ohm at slow, and a 180 um
+pull-up behind 0.42 um left 18.9 ohm at fast, an estimated 1.58 V pad peak.

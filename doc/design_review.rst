@@ -478,10 +478,11 @@ stands in signoff/pending.
      - The receive clocks' duty cycle erred by 11.6 ps at ff, 1.14 V,
        125 C, against 8 ps, from the strobe gate's slow series fall.
      - Medium
-     - A restoring gate after the strobe gate, whose pull-up rise cancels
-       the stack fall at every corner.
-     - Row rx_clock_skew at every corner; rx_clocks at the crossed corners
-       (make crossed).
+     - None yet. A restoring gate after the strobe gate met it on the block
+       bench at every corner but moved the lane's strobe rise 16 ps from the
+       model's at slow, and was withdrawn.
+     - Row rx_clock_skew at the locked corners; rx_clocks at the crossed
+       corners (make crossed).
    * - R50
      - Six transmission gates in series put Vref's output resistance at
        2.93 kohm at ss, 1.14 V, -40 C, and the slicers' kick-back on 10 pF
@@ -495,8 +496,10 @@ stands in signoff/pending.
        output legs, so c2 and c4 carried as much clock gate as c1, and the
        last latch-mux took 125 ps at slow against 80.
      - Medium
-     - tx_latch_mux_inner for the first two ranks, lighter c2 and c4
-       stages, and last-rank legs that drive the predriver input directly.
+     - None yet. A lighter latch-mux for the first two ranks, lighter c2
+       and c4 stages and last-rank legs on the predriver input met the
+       timing on the block bench, but moved the lane's neighbour edges 5.35
+       ps from the victim's at slow, and were withdrawn.
      - serial_order bench (clock-to-output, clock energy, order errors);
        row tree_skew.
    * - R52
