@@ -904,9 +904,12 @@ bank, which centres the trim's reach. With inv_1 drivers on the 16 and 32
 unit capacitors, code 29 decided below code 33 in 2 of 30 samples at 75%
 Vref, and calibration's check four codes below failed, so those two bits
 have inv_4 drivers. They also widen the step near code 32 from 4.5 to
-6.25 mV, which brings the worst trimmed offset to 12.25 mV against 12 in
-two samples. The slicer draws 352 fJ a decision at typical, against 224
-before.
+6.25 mV, which brought the worst trimmed offset to 12.25 mV against 12 in
+two samples, with the bench's Vref share at 625 fF of the old 10 pF. What
+remained was the data-mode kickback, about +6 mV at 50% Vref. With the
+share at 1.29 pF of the 20.7 pF that rx_vref now carries (section 10.6),
+the worst trimmed offset over the 30 samples is 11.25 mV. The slicer draws
+352 fJ a decision at typical, against 224 before.
 
 The bench keeps one settling decision ahead of every counted one. Single
 decisions at 75% Vref moved the codes found by 2 and 3 and the raw
