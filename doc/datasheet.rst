@@ -258,8 +258,11 @@ with its predriver, driver and pad, because their fixed words leave every
 latch of the first two ranks holding: the held-rank load instance counts
 them (m = 9 against m = 7 for the last ranks), and the bench drives each
 last rank's even and odd inputs through kit buffers (design notes, sections
-4.24 and 7.4). The lane deck holds 2,084 transistors, against 8,964 with
-whole cells. The delay_line bench holds the load pins to the whole
+4.24 and 7.4). Vref stays at the trained code for the whole lane run, so
+the bench writes rx_vref_at_code from rx_vref's own netlist with only its 32
+switches on vref and on the selected row's bus, their gates on the rails
+(design notes, section 10.6). The lane deck holds 1,820 transistors,
+against 8,964 with whole cells. The delay_line bench holds the load pins to the whole
 cells by the clk and clkb delay of the receive clock buffer alone, fed from
 100 ohm with 40 ps edges, because the loads hang after the buffer and the
 code does not reach them.
