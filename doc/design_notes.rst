@@ -1017,3 +1017,50 @@ typical, but the whole sign-off run then read a slowest far-pad fall of
 was withdrawn and the driver keeps one 20 by 1.2 um rppd for both devices.
 A 180/80 um pair behind one resistor read 36.1 ohm at slow, and a 180 um
 pull-up behind 0.42 um left 18.9 ohm at fast, an estimated 1.58 V pad peak.
+
+10.9 Fixed delay of the strobe path
+-----------------------------------
+
+At code 0 the schematic's strobe path takes 3.17 ns at typical in a light
+static run: 120 ps in the amplifier and its squaring, 2.72 ns in the sixteen
+cells, 76 ps in the output stage and 254 ps in the clock buffer. A cell
+takes about 170 ps, and about 111 ps of it remains with every load unit
+removed. The other 59 ps is the charge that the MOS gate units hold while
+switched off. Larger squaring and driving inverters made the line about
+50 ps slower, and twice the starving current with load units twice as wide
+made it 228 ps slower. Load units of cap_cmim behind an NMOS switch cut the
+off-state share to about 17 ps a cell and the path to 2.51 ns at typical,
+but their capacitance does not follow the corner as the MOS gates do, so the
+span fell to 891.9 ps at fast and the slow to fast ratio rose to 1.93. Eight
+cells with twice the units lost a pulse at typical code 47 with MOS gate
+units. With capacitor units the eight-cell path was 1.62 ns at typical and
+1.22 ns at fast, but the span at fast fell to 879.3 ps and the first pulse
+after a rest died at slow code 32. After the 450 ps of the other stages the
+plan's 1.3 ns leaves room for at most seven of these cells, so it needs a
+different fine-delay structure (delay_line bench and stage decks on the
+schematic, attempt records strobe_fixed 1 to 3).
+
+10.10 Window of the clk4 hand-off
+---------------------------------
+
+With one clk4 for both deserializers of a pin, the output register must
+copy between the shift change on clk and the shift change on clkb, so the
+window centre lies half the clk high time plus the shift register's
+clock-to-output after clk. The half period does not scale with the
+process, while every stage of the clk4 driver does, and the short clk high
+time at slow code 63 moves the clkb-side limit 135 ps earlier. A centring
+deck on the rx_clocks loads (schematic) put the early and late margins at
+144.2 and 311.5 ps at typical, 184.4 and 238.5 ps at slow and 102.3 and
+349.9 ps at fast, and 184.0 and 103.4 ps at slow with a 365 ps clk high
+time. An rppd RC in the clk4 driver moved clk4 54 to 65 ps later at every
+corner and halved the fast error, but left 48.4 ps of late margin at slow
+with the short high time, so it was withdrawn. A second clock, clk4b,
+retimed on clkb for the deserializers that shift on clk, gives each output
+register a whole period between its own shift changes. A flip-flop on clkb
+missed count1 at slow and the fall nibbles slipped, because it samples
+count1 only the clk high time less the counter's clock-to-output after it
+moves. With a kit latch open while clkb is high and both clocks driven from
+Q_N, the worst margins were 305.8, 224.9 and 358.2 ps at typical, slow and
+fast and 162.0 ps with the short high time, and a split copy of rx_nibbles
+read no nibble error at slow. clk4b is not built into rx_clock_buffer, the
+lane, the load pins or the model.
