@@ -1048,8 +1048,9 @@ copy between the shift change on clk and the shift change on clkb, so the
 window centre lies half the clk high time plus the shift register's
 clock-to-output after clk. The half period does not scale with the
 process, while every stage of the clk4 driver does, and the short clk high
-time at slow code 63 moves the clkb-side limit 135 ps earlier. A centring
-deck on the rx_clocks loads (schematic) put the early and late margins at
+time at slow code 63 moves the clkb-side limit 135 ps earlier. A working
+deck outside the benches, on the rx_clocks loads (schematic), put the early
+and late margins at
 144.2 and 311.5 ps at typical, 184.4 and 238.5 ps at slow and 102.3 and
 349.9 ps at fast, and 184.0 and 103.4 ps at slow with a 365 ps clk high
 time. An rppd RC in the clk4 driver moved clk4 54 to 65 ps later at every
