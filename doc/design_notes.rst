@@ -1065,3 +1065,27 @@ Q_N, the worst margins were 305.8, 224.9 and 358.2 ps at typical, slow and
 fast and 162.0 ps with the short high time, and a split copy of rx_nibbles
 read no nibble error at slow. clk4b is not built into rx_clock_buffer, the
 lane, the load pins or the model.
+
+10.11 Bias line impedance and the strobe warm-up
+------------------------------------------------
+
+When the strobe starts, the 32 starved-cell sources give up gate charge,
+which moves the p bias line about 1.8 mV down and the n line about 1.1 mV
+up at fast, so the line runs about 13 ps early. The recovery is set by each
+line's 10 pF against its diode, one unit on the n line and two on the p
+line, with time constants of about 41 ns at fast and 49 ns at typical. At
+24 ns the delay is still 7.3 and 5.7 ps short of its settled value. Eight
+diode units on each line bring the time constant to 6.2 and 8.8 ns and the
+shortfall at 24 ns to 0.26 and 0.62 ps, while the amplitude stays the same.
+The extra units must be switched off in park, because eight units always on
+raise the idle draw by about 0.67 mA, and rail switches that degenerate a
+feeder and a diode of each line alike keep the lines within 1 mV between
+park and run. The separate n line reaches the reference through two
+mirrors, and the supply sensitivity rose by about 3 ps per % at fast and 4
+at typical. A 4 pF bridge between the lines cut the amplitude by about 40%
+but doubled the time constant. A code step settles within 0.1 ps 1 to 3 ns
+after the change in every version, inside the 3 ns slot of the strobe
+sweep. These figures come from a start-up deck outside the benches and from
+the delay_line bench, both on the schematic at typical and fast. The
+switched diodes are not in the drawn block, and the planted fault
+strobe_bias_parked would need its patch moved from iref to the new n line.
