@@ -1089,3 +1089,26 @@ sweep. These figures come from a start-up deck outside the benches and from
 the delay_line bench, both on the schematic at typical and fast. The
 switched diodes are not in the drawn block, and the planted fault
 strobe_bias_parked would need its patch moved from iref to the new n line.
+
+10.12 Line bias apart from the reference current
+------------------------------------------------
+
+Every starving source mirrors the reference current, so a 1% rise of it
+shortens the delay by 5.9 ps at code 0 and 12.5 ps at code 63 at typical on
+the schematic, against 8.3. A bias inside rx_strobe that the reference
+current does not set removes that dependence, but the line then takes the
+supply and corner behaviour of that bias. A beta multiplier gave 0.31 ps
+per % and kept its current within 4% over the corners, but its current
+rises 0.84% per % of supply, which put the supply figure at -68.1 against
+-57.7 ps per %. A gate-source voltage across an rppd gave 0.19 ps per %,
+but its current falls to 0.81 of typical at slow, below the 0.9 that the
+slow corner's reference gives, and the first pulse after a rest left the
+line 184 ps wide at code 63 and was lost. With half of each source on the
+reference and half on the gate-source reference the line reads 5.96, 5.15
+and 7.02 ps per % at typical, slow and fast, and -59.2 ps per % of supply at
+typical, with a largest step of 27.1 ps at slow (27.2 ps on the unchanged
+schematic). The slow current must stay at or above the mirror's, and no
+bench measures yet how an internal bias drifts with temperature after
+training. All figures come from the delay_line bench on the schematic with
+no mismatch samples. The split bias is not drawn yet, so the sign-off
+figures of the extracted block are unchanged.
