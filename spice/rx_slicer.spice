@@ -38,16 +38,22 @@ XMN6   drain_in clk vss vss sg13_lv_nmos w=4u l=0.2u ng=4 ad=0.68p as=1.02p pd=5
 XMN7   drain_ref clk vss vss sg13_lv_nmos w=4u l=0.2u ng=4 ad=0.68p as=1.02p pd=5.36u ps=8.04u       $ matched to XMN6
 
 * regenerative latch
+* The pull-ups are 0.5 um. Since the drains are fully precharged, a decision
+* no longer starts from the previous one's residue, and 1 um pull-ups slowed
+* the falling latch node by 20 ps at slow and 50% Vref.
 XMN8   latch_in latch_ref drain_in vss sg13_lv_nmos w=2u l=0.16u ng=2 ad=0.34p as=0.68p pd=2.68u ps=5.36u $ cross-coupled, longer for matching and less pull on the bleed
 XMN9   latch_ref latch_in drain_ref vss sg13_lv_nmos w=2u l=0.16u ng=2 ad=0.34p as=0.68p pd=2.68u ps=5.36u $ matched to XMN8
-XMP6   latch_in latch_ref vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ cross-coupled pull-up
-XMP7   latch_ref latch_in vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ cross-coupled pull-up
+XMP6   latch_in latch_ref vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ cross-coupled pull-up, weak for the nmos side to start the decision
+XMP7   latch_ref latch_in vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ matched to XMP6
 
 * reset while clk is low
+* The drain precharge must fill the whole trim bank by the clk edge at slow.
+* At 0.5 um the loaded drain started its fall about 60 mV low and took
+* back part of the trim, which cut the slow reach above code 32 to half.
 XMP8   latch_in clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u     $ precharge, minimum that settles in 500 ps
 XMP9   latch_ref clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u    $ precharge, minimum that settles in 500 ps
-XMP12  drain_in clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u     $ precharge, minimum that settles in 500 ps
-XMP13  drain_ref clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u    $ precharge, minimum that settles in 500 ps
+XMP12  drain_in clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u       $ precharge, fills the trim bank at slow
+XMP13  drain_ref clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u      $ precharge, fills the trim bank at slow
 
 * offset trim
 * drain_ref carries the complement of the drain_in bank, so that the two
