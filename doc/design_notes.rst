@@ -1133,3 +1133,31 @@ from the model's pulse decks, and a grounded shield between the lines
 15.6 mV at fast from the pulse decks. Both change the interposer routing
 that the plan sets, so neither is adopted here, and the lane has run on the
 wider pitch at fast only.
+
+10.14 Slicer trim reach at slow
+-------------------------------
+
+The trim capacitors load their drain during the precharge as well as during
+evaluation. At slow, with 0.5 um drain precharge devices, the drain carrying
+code 63's bank was about 60 mV below the supply at the clk edge (50% Vref),
+against a few mV on the other drain. That drain then reached the latch
+threshold early and took back part of the trim, so the threshold slope
+above code 32 was about half the slope below it, and the slicer_resolve
+bench read a trim of -128.6 and +81.4 mV at slow. Doubling the bank made the
+reach smaller, because a heavier drain falls further short. With 1 um
+precharge devices both drains are within a few mV of the supply at the clk
+edge, and the trim reads -196.6 / +187.6, -159.4 / +148.6 and -204.6 /
++205.9 mV at typical, slow and fast, with steps near code 32 of 6.53, 5.44
+and 6.59 mV. The short precharge had also left each drain with a residue of
+the previous decision, which the alternating data of the slicer_resolve
+bench turned into a head start at the latch. Without it a 20 mV decision at
+50% Vref and slow took 338 ps in place of 310 ps, and three missed the
+flip-flop. Cross-coupled pull-ups of 0.5 um in place of 1 um let the NMOS
+side pull the falling latch node down sooner, and the 20 mV resolve time is
+231.5, 325.4 and 163.4 ps at typical, slow and fast with no decision or
+capture error. A PMOS capacitor bank made the reach symmetric but smaller,
+because it gives about half the threshold a code at slow. With the full
+precharge the 30-sample slicer bench at typical keeps every trimmed offset
+within 11.75 mV, at a raw sigma of 32.1 mV at 50% of the supply, which the
+model now draws its offsets from. The load pins carry the same precharge
+devices. All figures come from the schematic.

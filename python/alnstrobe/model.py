@@ -46,10 +46,10 @@ BITS_PER_WORD = 8
 
 # Slicer offset spread, cited from the slicer bench's 30 fixed-seed mismatch
 # samples at typical (signoff sim signoff/alnstrobe.toml slicer --corner
-# typical --samples 30, commit 841cd20): the standard deviation of the raw
-# offset at code 32 was 26.9 mV at 25% of the supply, 31.0 mV at 50% and
-# 23.6 mV at 75%. The largest is used.
-OFFSET_SIGMA_V = 31.0e-3
+# typical --samples 30, commit 3ce7ce7): the standard deviation of the raw
+# offset at code 32 was 26.8 mV at 25% of the supply, 32.1 mV at 50% and
+# 24.9 mV at 75%. The largest is used.
+OFFSET_SIGMA_V = 32.1e-3
 
 # The strobe line warms up again after the strobe has been still this long.
 # In use it stops only for idle, which lasts much longer.

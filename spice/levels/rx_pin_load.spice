@@ -73,8 +73,8 @@ XMRN6   din_r   clk_pin   vss      vss  sg13_lv_nmos w=4u l=0.2u ng=4 ad=0.68p a
 XMRN7   dref_r  clk_pin   vss      vss  sg13_lv_nmos w=4u l=0.2u ng=4 ad=0.68p as=1.02p pd=5.36u ps=8.04u    $ bleed
 XMRP8   vdd     clk_pin   vdd      vdd  sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ precharge, latch_in stays high
 XMRP9   dref_r  clk_pin   vdd      vdd  sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ precharge, latch_ref merged with drain_ref
-XMRP12  din_r   clk_pin   vdd      vdd  sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ precharge
-XMRP13  dref_r  clk_pin   vdd      vdd  sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ precharge
+XMRP12  din_r   clk_pin   vdd      vdd  sg13_lv_pmos w=1u   l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ precharge, sized as in the slicer
+XMRP13  dref_r  clk_pin   vdd      vdd  sg13_lv_pmos w=1u   l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ precharge, sized as in the slicer
 
 * node loads
 CRDIN   din_r   vss  13f    $ trim bank at code 32 and latch, matched to the cell's drain_in edges
@@ -111,8 +111,8 @@ XMFN6   din_f   clkb_pin  vss      vss  sg13_lv_nmos w=4u l=0.2u ng=4 ad=0.68p a
 XMFN7   dref_f  clkb_pin  vss      vss  sg13_lv_nmos w=4u l=0.2u ng=4 ad=0.68p as=1.02p pd=5.36u ps=8.04u    $ bleed
 XMFP8   vdd     clkb_pin  vdd      vdd  sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ precharge, latch_in stays high
 XMFP9   dref_f  clkb_pin  vdd      vdd  sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ precharge, latch_ref merged with drain_ref
-XMFP12  din_f   clkb_pin  vdd      vdd  sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ precharge
-XMFP13  dref_f  clkb_pin  vdd      vdd  sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ precharge
+XMFP12  din_f   clkb_pin  vdd      vdd  sg13_lv_pmos w=1u   l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ precharge, sized as in the slicer
+XMFP13  dref_f  clkb_pin  vdd      vdd  sg13_lv_pmos w=1u   l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ precharge, sized as in the slicer
 
 * node loads
 CFDIN   din_f   vss  13f    $ trim bank at code 32 and latch, matched to the cell's drain_in edges
