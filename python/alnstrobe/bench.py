@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import os
+import re
 import resource
 import sys
 from pathlib import Path
@@ -30,6 +31,16 @@ def environment(bench):
     return Run(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
                Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]),
                float(os.environ["SIGNOFF_IREF"]), bool(os.environ.get("SIGNOFF_SEED")))
+
+
+def extracted_cells(netlist):
+    """Names of the cells that signoff's netlist file takes from an extraction."""
+    names = []
+    for line in Path(netlist).read_text().splitlines():
+        match = re.match(r"\*\s+(\S+), extracted\b", line)
+        if match:
+            names.append(match.group(1))
+    return names
 
 
 def progress(bench, step):
