@@ -741,7 +741,7 @@ Every rate from the model is an estimate under these assumptions.
    * - deterministic jitter
      - 20 ps peak to peak, dual-Dirac
    * - slicer offset
-     - the transistor slicer's own offset plus a fixed-seed draw of 31 mV rms, the raw offset spread at half the supply from the 30-sample slicer bench, independent of the Vref code
+     - the transistor slicer's own offset plus a fixed-seed draw of 32.1 mV rms, the raw offset spread at half the supply from the 30-sample slicer bench, independent of the Vref code
    * - superposition
      - pulse responses add linearly
    * - Vref settling, slicer resolution

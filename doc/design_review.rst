@@ -21,7 +21,8 @@ to R45 were found while rx_strobe was drawn and its extraction simulated,
 from the extracted netlists and the runs named in them. R46 to R53 were
 found while the last parts were built: the slicer's mismatch bench, the pad
 ratings, the block rows and the CPU budget, from the block benches, the
-known-answer tests of their decks and the runs named in them. The
+known-answer tests of their decks and the runs named in them, and R54 to
+R56 while the trim reach and the model's parameter files were redone. The
 table gives each failing case, its severity, the fix, and the test or run
 that covers it. A test marked "not built" does not exist yet, and its part
 stands in signoff/pending.
@@ -521,6 +522,30 @@ stands in signoff/pending.
        netlist.
      - tests/test_vref_path.py compares the reduced and whole block's DC
        level and output impedance with the kit's models.
+   * - R54
+     - At slow the 0.5 um drain precharge left the drain that carries the
+       trim bank about 60 mV low at the clk edge, which halved the trim
+       slope above code 32 and put the model's trim reach at 2.85 sigma
+       against 6.
+     - Medium
+     - Drain precharge of 1 um and cross-coupled pull-ups of 0.5 um in the
+       slicer and its load-pin copies.
+     - slicer_resolve bench at every corner; the model bench's trim reach
+       budget; row slicer_offset_trimmed.
+   * - R55
+     - The model's parameter files said they came from the schematic
+       netlist even when signoff had handed the extracted rx_strobe.
+     - Low
+     - The note names the cells that the netlist takes from an extraction.
+     - tests/test_extracted_cells.py.
+   * - R56
+     - With rx_strobe from its schematic, the model_blocks bench at slow
+       stopped on a bias wake of at least 73.0 ns against 64, where the
+       extracted block wakes in 7.4 ns.
+     - Medium
+     - None yet, and the cause is not known. Sign-off runs the extracted
+       block, whose wake is the row bias_wake.
+     - model_blocks bench with --schematic at slow.
 
 2. Cases that were first checked by arithmetic
 ==============================================

@@ -140,4 +140,4 @@ The lane is the costliest run, and its cost is device evaluation: on a 5.5 ps li
 | scripts/ | netlist generators, the merge of the extraction's parallel fingers, the node wiring reader and plots |
 | signoff/ | the configurations of the slice and of the drawn rx_strobe, the locked limits and the pending list |
 | tests/ | pytest tests, with cases/ written here (planted-bug patches, waveform files, model parameter files), faults/ (planted faults of the sign-off) and fixtures/ from elsewhere |
-| doc/ | datasheet, design review, design notes and plots |
+| doc/ | datasheet, design review, design notes, plots, and attempts/ (one record for each recorded attempt on a row out of reach or still open) |
