@@ -68,7 +68,8 @@ tolerance.
 
 The slice has five modes, set by the logic. The table gives what runs in
 each and what the receive side draws, from the idle_current bench and the
-lane bench at typical (schematic).
+lane bench at typical in the clean-clone CI of f6cf49a (rx_strobe
+extracted, every other block from its schematic).
 
 .. list-table::
    :header-rows: 1
@@ -84,7 +85,7 @@ lane bench at typical (schematic).
      - PRBS7, delay and Vref search, word lock
    * - traffic
      - strobe running, bias on
-     - 2.38 pJ per bit for the transmitter and receiver of a pin, with an eighth of the strobe path and shared blocks
+     - 2.62 pJ per bit for the transmitter and receiver of a pin, with an eighth of the strobe path and shared blocks
    * - idle
      - strobe stopped with its true line low, gate closed, bias parked
      - 1.29 mA, 1.15 mA of it the Vref ladder
@@ -753,9 +754,12 @@ Every rate from the model is an estimate under these assumptions.
 6. Block figures
 ================
 
-The figures below were printed by the block benches, run one bench at one
-corner with ``signoff sim signoff/alnstrobe.toml BENCH --corner C`` on the
-schematic with estimated wire loads.
+The table gives the block benches' figures on the schematic with estimated
+wire loads. The rows of slicer_resolve, serializer, rx_clocks, idle_current,
+vref and channel come from the clean-clone CI of commit f6cf49a. The driver,
+serial_order and vref_settle benches hold no row, so they were run with
+``signoff sim signoff/alnstrobe.toml BENCH --corner C`` at each corner on
+commit e1595d7, whose circuits are those of f6cf49a.
 
 .. list-table::
    :header-rows: 1
@@ -767,79 +771,104 @@ schematic with estimated wire loads.
      - fast
    * - driver pull-up / pull-down (ohm)
      - driver
-     - 19.9 / 18.8
-     - 28.5 / 28.0
-     - 13.6 / 13.9
+     - 27.7 / 25.3
+     - 33.0 / 30.0
+     - 23.4 / 22.6
    * - far-pad 10-90% rise / fall into the channel (ps)
      - driver
-     - 37 / 39
-     - 56 / 59
-     - 28 / 28
+     - 49.6 / 50.6
+     - 71.2 / 72.1
+     - 39.2 / 39.2
    * - same, both neighbours opposing (ps)
      - driver
-     - 39 / 47
-     - 63 / 73
-     - 29 / 32
+     - 53.4 / 65.7
+     - 85.3 / 91.5
+     - 42.9 / 49.0
+   * - driver energy with its pad and line (fJ/bit)
+     - driver
+     - 1640
+     - 1457
+     - 1845
    * - last latch-mux clock to output (ps)
-     - serializer
-     - 91
-     - 125
-     - 66
+     - serial_order
+     - 91.6
+     - 125.5
+     - 66.5
+   * - transmit clock buffer energy (fJ/bit)
+     - serial_order
+     - 450
+     - 396
+     - 512
+   * - serial order errors
+     - serial_order
+     - 0
+     - 0
+     - 0
    * - skew over the ten trees (ps)
      - serializer
-     - 0.27
-     - 0.34
-     - 0.24
-   * - serial order errors (of 32 bits)
-     - serializer
-     - 0
-     - 0
-     - 0
+     - 0.012
+     - 0.014
+     - 0.010
    * - clk to clkb skew at the slicers (ps)
      - rx_clocks
-     - 0.5
-     - 1.1
-     - 4.8
+     - 0.55
+     - 0.95
+     - 5.41
    * - divider phase after the gate opens
      - rx_clocks
      - fixed
      - fixed
      - fixed
-   * - deserializer nibble errors (of 48 bits)
-     - rx_clocks
-     - 0
-     - 0
-     - 0
    * - slicer, 20 mV resolved (ps)
      - slicer_resolve
-     - 237
-     - 337
-     - 168
+     - 231.5
+     - 325.4
+     - 163.4
    * - slicer trim at code 0 / 63 (mV)
      - slicer_resolve
-     - -139 / +100
-     - -86 / +47
-     - -136 / +129
+     - -196.6 / +187.6
+     - -159.4 / +148.6
+     - -204.6 / +205.9
    * - slicer trim step near code 32 (mV)
      - slicer_resolve
-     - 3.47
-     - 2.66
-     - 2.84
+     - 6.53
+     - 5.44
+     - 6.59
+   * - slicer input capacitance (fF)
+     - slicer_resolve
+     - 26.8
+     - 24.1
+     - 29.3
+   * - slicer energy per decision (fJ)
+     - slicer_resolve
+     - 351
+     - 246
+     - 537
    * - receive side in idle (mA)
      - idle_current
      - 1.29
-     - 1.15
-     - 1.45
+     - 
+     - 
    * - Vref at code 0 / 63 (% of supply)
      - vref
      - 22.12 / 77.88
-     - 22.14 / 77.89
+     - 22.13 / 77.88
      - 22.12 / 77.88
-   * - Vref output resistance (ohm)
+   * - Vref output resistance, worst code (ohm)
      - vref
-     - 659
-     - 877
-     - 470
+     - 351
+     - 413
+     - 295
+   * - Vref settling within 3 mV after a full-scale step (ns)
+     - vref_settle
+     - 39.3
+     - 45.9
+     - 33.8
+   * - Vref kick-back ripple (mV)
+     - vref_settle
+     - 1.67
+     - 1.34
+     - 2.15
    * - pad capacitance at half the supply (fF)
      - channel
      - 149.8
@@ -848,46 +877,63 @@ schematic with estimated wire loads.
 
 Raising the trim code raises the slicer's input-referred threshold. The
 channel loses 2.00 dB at 1 GHz between 50 ohm ends at every corner, because
-its model has no corner dependence.
+its model has no corner dependence. The receive side's idle current is
+1.15 mA at slow and 1.45 mA at fast in an earlier run, before the slicer's
+drain precharge was widened (design notes, section 7.8).
 
 7. Sign-off figures
 ===================
 
-The specification's rows, as measured by ``signoff run`` in the CI run named
-in section 2 of the README, are tabled there. rx_strobe is simulated from
-its extracted layout and every other block from its schematic. On the codes
-that training found at each corner, the transistor lane compared 127, 129
-and 133 bits (at least 8 zero bits and one PRBS7 period) after the
-deserializers at typical, slow and fast with no error. The lane runs on a
-5.5 ps time step, which holds its strobe within 1.36, 1.01 and 1.62 ps of a
-2.5 ps run at the trained code. Its victim is d2, and its neighbours d1 and
-d3 leave their near pads within 3.1, 3.6 and 2.2 ps of the victim's edges.
-Setup and hold margins at the slicer input were 213.4 and 232.6 ps at
-typical, 187.7 and 248.9 ps at slow and 207.8 and 257.9 ps at fast, and the
-eye at Vref was 0.91, 0.89 and 0.94 UI (extracted). The model's
-deterministic eye agreed with the transistors within 6.2, 10.8 and 5.5%,
-and its strobe time at the trained code within 4.8, 6.6 and 5.2 ps. Energy
-was 2.37 pJ per bit at typical. The receive pad peaked at 1.52 and -0.44 V
-at typical and at 1.71 and -0.54 V at fast.
+The specification's rows, as measured by ``signoff run`` in the clean-clone
+CI of commit f6cf49a, are tabled in section 2 of the README. rx_strobe is
+simulated from its extracted layout and every other block from its
+schematic. On the codes that training found at each corner, the transistor
+lane compared 127, 129 and 133 bits (at least 8 zero bits and one PRBS7
+period) after the deserializers at typical, slow and fast with no error.
+The lane runs on a 5.5 ps time step, which holds its strobe within 1.33,
+1.03 and 1.61 ps of a 2.5 ps run at the trained code. Its victim is d2, and
+its neighbours d1 and d3 leave their near pads within 2.6, 4.1 and 1.9 ps of
+the victim's edges. Setup and hold margins at the slicer input were 216.8
+and 226.6 ps at typical, 198.0 and 242.0 ps at slow and 209.0 and 255.1 ps
+at fast, and the eye at Vref was 0.91, 0.89 and 0.94 UI (extracted). The
+model's deterministic eye agreed with the transistors within 6.6, 8.1 and
+6.0%, and its strobe time at the trained code within 6.7, 3.0 and 4.0 ps.
+Energy was 2.62 pJ per bit at typical, 2.19 at slow and 3.08 at fast. The
+receive pad peaked at 1.32 and -0.19 V at typical and at 1.46 and -0.27 V
+at fast, within the 1.65 V and -0.39 V of the project's rows.
 
 The strobe delay spans 1178, 1367 and 1069 ps, a slow to fast ratio of
-1.28. Its largest step plus the composition error is 20.0, 23.3 and 20.1 ps
-(composition errors of 0.64, 0.28 and 1.58 ps), and the line is monotonic
-at every corner and in the ten mismatch samples at typical. A 1% rise of
-the receive supply shortens the path by 56.3, 87.0 and 34.2 ps at the worst
-of codes 0, 32 and 63, and a 1% rise of the reference current by 11.1, 9.1
-and 12.5 ps, against 8.3 ps per % each (design notes, section 7.6). The
-clkb - clk error from a half period is 2.5, -4.5 and -6.3 ps nominally and
-reaches 34.9 ps over the ten mismatch samples (sigma 21.3 ps), against 20
-and 7 ps (design notes, section 7.7). All of these come from the extracted
-block. rx_strobe alone spans 1178.1, 1365.9 and 1069.7 ps in its own
-configuration, against the 1000 ps that it must reach (section 3.5).
+1.28, after a fixed delay of 2.92 ns at typical (design notes, section
+10.9). Its largest step plus the composition error is 20.0, 23.3 and
+20.1 ps (composition errors of 0.64, 0.28 and 1.58 ps), and the line is
+monotonic at every corner and in the ten mismatch samples at typical. A 1%
+rise of the receive supply shortens the path by 56.5, 87.2 and 34.2 ps at
+the worst of codes 0, 32 and 63, and a 1% rise of the reference current by
+11.1, 9.1 and 12.5 ps, against 8.3 ps per % each (design notes, sections
+7.6 and 10.12). The clkb - clk error from a half period is 2.4, -4.4 and
+-6.2 ps nominally and reaches 34.9 ps over the ten mismatch samples (sigma
+21.3 ps), against 20 and 7 ps (design notes, section 7.7). All of these
+come from the extracted block. rx_strobe alone spans 1178.1, 1365.9 and
+1069.7 ps in its own configuration, against the 1000 ps that it must reach
+(section 3.5).
+
+The slicer bench's 30 mismatch samples at typical (schematic) kept every
+trimmed offset within 11.75 mV against 12, with a raw offset spread of
+32.1 mV rms and no calibration flag. The model draws its slicer offsets
+from that spread, and its budgets read a trim reach of 7.36, 6.01 and 7.45
+sigma at typical, slow and fast against 6, and a largest crosstalk swing of
+139.6, 112.9 and 154.8 mV against the 150 mV of the plan (design notes,
+section 10.13).
 
 The plots in doc/plots/ come from the same run with the extracted
-rx_strobe: lane_eye_typical.png, lane_eye_slow.png and lane_eye_fast.png
+rx_strobe. lane_eye_typical.png, lane_eye_slow.png and lane_eye_fast.png
 show the eye at the victim's slicer input at each corner, and
 delay_line_typical.png, delay_line_slow.png and delay_line_fast.png the
-strobe-path delay and its step at every code.
+strobe-path delay and its step at every code. bathtub.png is the model's
+bathtub at each corner, an estimate with the noise and jitter of section
+5.2. channel_loss.png shows the line's insertion loss, and
+rx_strobe_layout.png and logic_layout.png the drawn strobe receiver and the
+routed logic.
 
 8. Training
 ===========
@@ -907,28 +953,28 @@ other slicers follow the model's drawn offsets.
      - Victim trims (rise, fall)
      - Wake (word clocks)
    * - typical
-     - 46
+     - 44
      - 32
-     - 8
-     - 28, 28
+     - 7
+     - 30, 30
      - 15
    * - slow
-     - 29
      - 32
-     - 10
-     - 28, 27
-     - 15
+     - 32
+     - 9
+     - 30, 30
+     - 14
    * - fast
-     - 39
      - 32
-     - 6
-     - 26, 26
+     - 32
+     - 5
+     - 30, 30
      - 15
 
 At typical the span holds two passing windows of one width, one UI apart,
 and training chose the upper one (design notes, section 7.13).
 
-A training takes about 22,900 word clocks. doc/plots/training_typical.png
+A training takes about 22,900 to 23,100 word clocks. doc/plots/training_typical.png
 shows the delay and Vref codes and the errors counted against the word
 clock at the typical corner, from the model bench of that run.
 

@@ -36,40 +36,48 @@ The levels above the leaf blocks (serializer tree, transmit pin, load pins, lane
 
 ## 2. Results
 
-The table gives the specification's rows, and the project's own rows, as measured by `signoff run` in `bash .ci/run` on a clean clone of commit 429de4c with ../shared beside it, on 2026-12-21 (45 minutes on 8 cores). The slice's configuration ended SIGNOFF OPEN with 36 of its 41 rows met: every row that failed is listed in signoff/pending, and both of its planted faults (one in the logic, one in rx_strobe aimed at the model bench) were caught. rx_strobe's own configuration ended SIGNOFF PASS, with zero DRC errors, an LVS match, its row met and its layout fault caught. The commits after it change only documents and the wording of signoff/pending, so the table is not rerun for them. An earlier clean-clone run of commit a736cd2, the same circuits without the logic's flow, gave the same transistor and model figures. rx_strobe is simulated from its extracted layout (capacitance only, parallel fingers merged) and every other block from its schematic, so a figure marked "extracted" comes from a netlist that holds both. Model figures come from the Python model, built at each corner from that corner's transistor block runs.
+The table gives the specification's rows and the project's own rows, as measured by `signoff run` in `CI=true bash .ci/run` on a clean clone of commit f6cf49a with ../shared beside it, on 2026-12-22. The slice's configuration ended SIGNOFF OPEN with 45 of its 49 rows met, and every row that failed is listed in signoff/pending. Its three planted faults (one in the logic, one in rx_strobe aimed at the model bench's bias wake and one in the receive divider aimed at the rx_clocks bench) were caught. rx_strobe's own configuration ended SIGNOFF PASS, with no DRC violation, an LVS match of 344 devices, its row met and its layout fault caught. rx_strobe is simulated from its extracted layout (capacitance only, parallel fingers merged) and every other block from its schematic, so a figure marked "extracted" comes from a netlist that holds both. Model figures come from the Python model, built at each corner from that corner's transistor block runs.
 
 | Row | Limit | typical | slow | fast | From | Status |
 |---|---|---|---|---|---|---|
 | PRBS7 errors, transistor lane, trained codes | 0 | 0 | 0 | 0 | extracted | met at every corner |
 | PRBS7 bits compared | at least 127 | 127 | 129 | 133 | extracted | met at every corner |
-| setup margin at the slicer input (ps) | at least 100 | 213.4 | 187.7 | 207.8 | extracted | met at every corner |
-| hold margin at the slicer input (ps) | at least 100 | 232.6 | 248.9 | 257.9 | extracted | met at every corner |
-| eye width at the slicer input (UI) | | 0.914 | 0.887 | 0.941 | extracted | reported |
-| model against transistors on eye width (%) | at most 20 | 6.2 | 10.8 | 5.5 | model, extracted | met at every corner |
-| model against transistors on strobe time at the trained code (ps), project row | at most 15 | 4.8 | 6.6 | 5.2 | model, extracted | met at every corner |
-| lane time step against a 2.5 ps run, strobe at the trained code (ps), project row | at most 2 | 1.36 | 1.01 | 1.62 | extracted | met at every corner |
-| neighbour against victim edges at the near pads, lane (ps), project row | at most 5 | 3.1 | 3.6 | 2.2 | extracted | met at every corner |
-| energy (pJ/bit) | at most 12, stretch 8 | 2.37 | 2.00 | 2.74 | extracted | met (typical row) |
-| lane transistors, goal | at most 3,000 | 2,076 | 2,076 | 2,076 | netlist, rx_strobe's fingers merged | met |
+| setup margin at the slicer input (ps) | at least 100 | 216.8 | 198.0 | 209.0 | extracted | met at every corner |
+| hold margin at the slicer input (ps) | at least 100 | 226.6 | 242.0 | 255.1 | extracted | met at every corner |
+| eye width at the slicer input (UI) | | 0.911 | 0.893 | 0.938 | extracted | reported |
+| model against transistors on eye width (%) | at most 20 | 6.6 | 8.1 | 6.0 | model, extracted | met at every corner |
+| model against transistors on strobe time at the trained code (ps), project row | at most 15 | 6.7 | 3.0 | 4.0 | model, extracted | met at every corner |
+| lane time step against a 2.5 ps run, strobe at the trained code (ps), project row | at most 2 | 1.33 | 1.03 | 1.61 | extracted | met at every corner |
+| neighbour against victim edges at the near pads, lane (ps), project row | at most 5 | 2.6 | 4.1 | 1.9 | extracted | met at every corner |
+| receive pad peak, high / low (V), project rows | at most 1.65 / at least -0.39 | 1.32 / -0.19 | 1.20 / -0.11 | 1.46 / -0.27 | extracted | met at every corner |
+| energy (pJ/bit) | at most 12, stretch 8 | 2.62 | 2.19 | 3.08 | extracted | met (typical row); over the plan's 2.5, pending |
+| lane transistors, goal | at most 3,000 | 1,820 | 1,820 | 1,820 | netlist, rx_strobe's fingers merged | met |
 | trained delay code, Vref code, latency (bits) | | 44, 32, 7 | 32, 32, 9 | 32, 32, 5 | model | reported |
 | wake after idle (word clocks) | at most 32 | 15 | 14 | 15 | model | met |
 | bias wake after a park release (ns), project row | at most 64 | 5.1 | 7.4 | 4.3 | extracted block run of the model | met; its planted fault reads over 64 |
-| neighbour against victim edges at the near pads, model (ps), project row | at most 5 | 0.12 | 0.16 | 0.08 | block run of the model | met |
-| eye width at 1e-12, estimate (UI) | stretch, at least 0.3 | 0.879 | 0.890 | 0.900 | model | met (stretch) |
-| eye width at the worst neighbour phase, deterministic (UI) | | 0.872 | 0.867 | 0.892 | model | reported |
+| neighbour against victim edges at the near pads, model (ps), project row | at most 5 | 0.09 | 0.33 | 0.11 | block run of the model | met |
+| eye width at 1e-12, estimate (UI) | stretch, at least 0.3 | 0.880 | 0.869 | 0.901 | model | met (stretch) |
+| eye width at the worst neighbour phase, deterministic (UI) | | 0.867 | 0.857 | 0.884 | model | reported |
+| slicer trim reach in units of the measured offset sigma, plan's budget | at least 6 | 7.36 | 6.01 | 7.45 | model | met |
+| largest crosstalk swing from both neighbours, plan's budget (mV) | at most 150 | 139.6 | 112.9 | 154.8 | model | missed at fast, pending |
 | strobe delay monotonic | yes | yes | yes | yes | extracted | met; 10 of 10 mismatch samples monotonic |
 | strobe delay span (ps) | at least 550 | 1177.8 | 1367.4 | 1069.4 | extracted | met |
 | largest strobe delay step, composed plus its error (ps) | at most 25 | 20.0 | 23.3 | 20.1 | extracted | met |
-| strobe delay change for +1% supply, worst of codes 0, 32, 63 (ps per %), project row | at most 8.3 | 56.3 | 87.0 | 34.2 | extracted | missed, pending |
-| strobe delay change for +1% reference current (ps per %), project row | at most 8.3 | 11.1 | 9.1 | 12.5 | extracted | missed, pending |
-| clkb - clk error from a half period, nominal (ps) | | 2.5 | -4.5 | -6.3 | extracted | reported |
-| clkb - clk error over ten mismatch samples, worst / sigma (ps), project rows | at most 20 / 7 | 34.9 / 21.3 | | | extracted | missed, pending |
-| load pins against whole cells, clk and clkb delay (ps), project row | at most 3 | 1.30 | 1.66 | 0.84 | extracted | met |
+| strobe delay change for +1% supply, worst of codes 0, 32, 63 (ps per %), project row | at most 8.3 | 56.5 | 87.2 | 34.2 | extracted | missed, out of reach after three attempts |
+| strobe delay change for +1% reference current (ps per %), project row | at most 8.3 | 11.1 | 9.1 | 12.5 | extracted | missed, pending; met on the schematic by a split line bias not yet drawn |
+| clkb - clk error from a half period, nominal (ps) | | 2.4 | -4.4 | -6.2 | extracted | reported |
+| clkb - clk error over ten mismatch samples, worst / sigma (ps), project rows | at most 20 / 7 | 34.9 / 21.3 | | | extracted | missed, out of reach after three attempts |
+| load pins against whole cells, clk and clkb delay (ps), project row | at most 3 | 1.20 | 1.71 | 0.73 | extracted | met |
+| slicer offset after trim, worst of 30 samples (mV) | at most 12 | 11.75 | | | schematic | met; raw offset worst 75.25 mV, sigma 32.1 mV, no calibration flag |
 | missed deserializer captures of 20 mV slicer decisions, project row | 0 | 0 | 0 | 0 | schematic | met |
 | receive side in idle (mA), project row | at most 1.5 | 1.29 | | | extracted | met (typical row) |
 | Vref monotonic | yes | yes | yes | yes | schematic | met; 10 of 10 mismatch samples |
-| lowest / highest Vref (% of supply) | at most 25 / at least 75 | 22.12 / 77.88 | 22.14 / 77.89 | 22.12 / 77.88 | schematic | met |
-| largest Vref step (% of supply) | at most 1 | 0.885 | 0.886 | 0.885 | schematic | met |
+| lowest / highest Vref (% of supply) | at most 25 / at least 75 | 22.12 / 77.88 | 22.13 / 77.88 | 22.12 / 77.88 | schematic | met |
+| largest Vref step (% of supply) | at most 1 | 0.885 | 0.885 | 0.885 | schematic | met |
+| Vref output resistance, worst code (ohm), project row | at most 1,200 | 351 | 413 | 295 | schematic | met |
+| transmit tree skew (ps), project row | at most 10 | 0.012 | 0.014 | 0.010 | schematic | met |
+| clk to clkb skew at the slicers (ps), project row | at most 8 | 0.55 | 0.95 | 5.41 | schematic | met |
+| divider phase after the gate opens, clk held while closed, project rows | fixed, none | fixed, none | fixed, none | fixed, none | schematic | met |
 | rx_strobe alone, span from code 0 to 63 (ps), project row of its own configuration | at least 1000 | 1178.1 | 1365.9 | 1069.7 | extracted | met at every corner |
 | rx_strobe DRC errors, LVS | 0, match | 0, match | | | layout | met |
 | channel loss at 1 GHz (dB) | 1.9 to 2.1 | 2.00 | 2.00 | 2.00 | model of the line | met |
@@ -79,13 +87,12 @@ The table gives the specification's rows, and the project's own rows, as measure
 | logic setup and hold slack at the kit's slow corner, 5% derate (ns) | at least 0 | 0.399, 0.217 | | | OpenROAD flow, routed | met |
 | logic setup and hold slack at the kit's fast corner, 5% derate (ns) | at least 0 | 1.961, 0.061 | | | OpenROAD flow, routed | met |
 | routing and antenna violations, derate applied (%) | 0, at least 5 | 0, 5 | | | OpenROAD flow | met |
-| slicer offset after trim | at most 12 | | | | | not built, pending |
 
-The lane carries PRBS7 after zero words on the logic's 16-bit frame, and compares the bits after the deserializers at the latency that word lock recorded on the model, with a correlation search as a cross-check. Each lane run compares at least 8 zero bits and one PRBS7 period, 127 to 133 bits in all, so it shows that those bits were carried and proves no error rate. The model's eye width at 1e-12 is an estimate with 1 mV rms of noise at the slicer, 2 ps rms of random jitter and 20 ps peak to peak of deterministic jitter, with slicer offsets drawn at 15 mV rms by assumption.
+The lane carries PRBS7 after zero words on the logic's 16-bit frame, and compares the bits after the deserializers at the latency that word lock recorded on the model, with a correlation search as a cross-check. Each lane run compares at least 8 zero bits and one PRBS7 period, 127 to 133 bits in all, so it shows that those bits were carried and proves no error rate. The model's eye width at 1e-12 is an estimate with 1 mV rms of noise at the slicer, 2 ps rms of random jitter and 20 ps peak to peak of deterministic jitter, and slicer offsets drawn from the measured 32.1 mV rms spread.
 
-The victim is d2, an interior pin, and its neighbours d1 and d3 start at the victim's own launch for each kind of edge, taken from the corner's pulse run. Against the previous lane, with rx_strobe simulated from its schematic and estimated wire loads (clean-clone CI of commit 09f1c81), setup moved from 211.5, 192.0 and 226.5 ps to 213.4, 187.7 and 207.8 ps at typical, slow and fast, and hold from 235.2, 240.4 and 235.9 ps to 232.6, 248.9 and 257.9 ps. The extracted delay line is 250 to 460 ps shorter than the schematic's and its load units are 0.34 um long in place of 0.3 um (datasheet, section 3.5, and design notes, section 8), so training chose delay codes 44, 32 and 32 in place of 46, 29 and 39. At typical the span still holds two windows of one width (design notes, section 7.13).
+The victim is d2, an interior pin, and its neighbours d1 and d3 start at the victim's own launch for each kind of edge, taken from the corner's pulse run. The far-pad edges of the victim, 10 to 90%, were 63.3 and 80.5 ps at typical, 89.7 and 114.0 ps at slow and 52.7 and 63.4 ps at fast for rise and fall, inside the 120 ps that the timing budget allows. At typical the span holds two windows of one width (design notes, section 7.13).
 
-The strobe delay is composed from static runs of the line, timed on the third strobe pulse, and its largest step is printed with the composition error added. The strobe path's delay falls as the receive supply rises, by about 56 ps per % at typical, and the clkb - clk error spreads by 21 ps rms over ten mismatch samples of the extracted block (15 ps on the schematic's draws before). Both are listed in signoff/pending with their analysis (design notes, sections 7.6 and 7.7).
+The strobe delay is composed from static runs of the line, timed on the third strobe pulse, and its largest step is printed with the composition error added. The strobe path's delay falls as the receive supply rises, by about 56 ps per % at typical, and the clkb - clk error spreads by 21 ps rms over ten mismatch samples of the extracted block. Both are recorded as out of reach after three attempts each (design notes, sections 7.6 and 7.7). The reference-current figure is met on the schematic by a line bias split between the reference and a gate-source reference inside rx_strobe, which is not drawn yet (design notes, section 10.12).
 
 ## 3. Set-up and use
 
@@ -106,27 +113,28 @@ Other targets: `make blocks` runs the block benches that hold no row (serializer
 
 ## 4. Verification and run time
 
-CI draws and extracts rx_strobe, then runs `signoff run` on signoff/alnstrobe.toml, which runs the benches below at the typical, slow and fast corners, the mismatch samples at typical, the logic's flow once, and two planted faults, and on signoff/rx_strobe.toml, which runs DRC, LVS and extraction of the drawn block, its span at the three corners and its layout fault. The CPU minutes are those that each command bench printed in the run of section 2, on a machine running eight benches at a time. The ngspice deck benches print none, so their figures are the wall time of each run in that CI (from its files' times), which on a single-threaded run bounds its CPU time from above. The whole of `bash .ci/run` took 229.1 CPU minutes (227.5 user and 1.7 system, from `time bash .ci/run`) and 44.8 minutes on 8 cores. Without the flow's 36.6 that is 192.5, within the plan's 200, and the run fits the plan's 60 minutes on 8 cores. The same benches print different CPU times from one run to the next on this machine: the run of a736cd2 without the flow took 195.8, and two runs of the identical simulation code before the layout 141.8 and 200.2.
+CI draws and extracts rx_strobe, then runs `signoff run` on signoff/alnstrobe.toml, which runs the benches below at the typical, slow and fast corners, the mismatch samples at typical, the logic's flow once, and three planted faults, and on signoff/rx_strobe.toml, which runs DRC, LVS and extraction of the drawn block, its span at the three corners and its layout fault. Within one sign-off run a deck identical to one already run takes that run's files, so the model bench reuses the lane's block runs and delay_line the model's strobe runs (design notes, section 10.2). The CPU minutes are those that each command bench printed in the run of section 2, on a machine running up to eight benches at a time. The ngspice deck benches print none, so their figures are the wall time of each run in that CI (from its files' times), which on a single-threaded run bounds its CPU time from above. The whole of `CI=true bash .ci/run` took 229.4 CPU minutes (227.8 user and 1.6 system, from `time`) and 54.8 minutes on 8 cores. Without the flow's 44.0 that is 185.4, within the plan's 200, and the run fits the specification's 60 minutes on 8 cores. For its last 12 minutes, while the planted faults ran, the release check of section 5 and three block benches ran beside it on the same machine, which raised the faults' CPU time (11.5 CPU minutes for the fast corner's wake fault against 8.5 and 8.9 at the other two). The same benches print CPU times that vary by up to 40% from one run to the next on this machine under load.
 
 | Bench | Runs | CPU minutes |
 |---|---|---|
-| lane | model bench steps, then the transistor lane (2,076 transistors, 84 to 93 ns on a 5.5 ps step) and its time-step reference runs | 32.3, 30.4 and 34.0 a corner (typical, slow, fast), 96.7 in all |
-| model | paired bias wake, block runs, training of the RTL on the model, idle exit, statistical eye and neighbour phase sweep | 8.8, 8.1 and 9.7 a corner, 26.6 in all |
-| delay_line | strobe sweep from static runs and a warmed anchor, sensitivity runs, load pins against whole cells; a mismatch sample runs five static runs | 7.2, 7.3 and 6.5 a corner, 1.1 to 1.3 a sample, 32.8 in all |
-| vref | Vref and its output resistance at every code, the 16 slicers as eight load pins | 13 to 19 s a run by wall time, about 3.4 for 13 runs |
-| slicer_resolve | 20 mV decisions at 25, 50 and 75% Vref with the deserializer's flip-flop | 59 to 63 s a corner by wall time, about 3.0 in all |
-| idle_current | receive side with the gate closed and the bias parked | 74 s by wall time |
+| lane | model bench steps, then the transistor lane (1,820 transistors, 84 to 93 ns on a 5.5 ps step) and its time-step reference runs | 27.1, 23.1 and 25.1 a corner (typical, slow, fast), 75.3 in all |
+| model | paired bias wake, block runs (mostly shared with the lane), training of the RTL on the model, idle exit, statistical eye and neighbour phase sweep | 1.1, 4.9 and 5.1 a corner, 11.2 in all |
+| delay_line | strobe sweep from static runs and a warmed anchor, sensitivity runs, load pins against whole cells; a mismatch sample runs five static runs | 4.5, 5.2 and 4.9 a corner, 0.96 to 1.08 a sample, 24.8 in all |
+| slicer | 30 mismatch samples at typical, each with the logic's trim search at three Vref levels | 39 to 61 s a sample by wall time, about 21.7 in all |
+| vref | Vref and its output resistance at every code, the 16 slicers as eight load pins | 18 to 26 s a run by wall time, about 4.5 for 13 runs |
+| slicer_resolve | 20 mV decisions at 25, 50 and 75% Vref with the deserializer's flip-flop | 71 to 77 s a corner by wall time, about 3.7 in all |
+| serializer | the ten trees' clocks and their skew | 45 to 111 s a corner by wall time, about 3.4 in all |
+| rx_clocks | clk and clkb skew, divider phase, gate | 17 to 18 s a corner by wall time |
+| idle_current | receive side with the gate closed and the bias parked | 26 s by wall time |
 | channel | loss and pad capacitance | under 1 s a corner by wall time |
-| logic | cocotb bench on the model and Icarus reset test | 1.4, once |
-| flow | the stock OpenROAD flow on the logic, slow and fast corners together, detailed routing on eight threads | 36.6, once (10.8 minutes by wall time) |
-| faults | logic_delay_jump on the logic bench, strobe_bias_parked on the model bench's wake at three corners | 1.6 for logic_delay_jump, 7.2, 7.4 and 7.9 for strobe_bias_parked, 24.0 in all |
-| rx_strobe configuration | DRC (10 s), LVS and extraction (3 s each), strobe_span at three corners (31 s in all by wall time), code_strap_short (4 s) | about 2.3 by `time` of a separate run |
+| logic | cocotb bench on the model and Icarus reset test | 2.4, once |
+| flow | the stock OpenROAD flow on the logic, slow and fast corners together, detailed routing on eight threads | 44.0, once (12.7 minutes by wall time) |
+| faults | logic_delay_jump on the logic bench, clk4_inverted_count on rx_clocks, strobe_bias_parked on the model bench's wake at three corners | 2.4 for logic_delay_jump, 8.5, 8.9 and 11.5 for strobe_bias_parked, about 31 in all with clk4_inverted_count |
+| rx_strobe configuration | DRC, LVS and extraction, strobe_span at three corners, code_strap_short | DRC (30 s), LVS and extraction (8 s each), strobe_span at three corners (73 s in all by wall time), code_strap_short (7 s) |
 
-The extracted rx_strobe costs little by itself: in a 12 ns slice of the slow lane its 1,238 wiring capacitors cost 2.5% against the same deck without them, its merged fingers keep the lane at 2,076 transistors, and the delay_line bench took the same CPU time on the schematic and on the extraction. The lane and delay_line figures above are still 30 to 40% over those of the run of 09f1c81, which those measurements put down to the machine's run-to-run variance under load rather than to the extraction, and the plan's single-run budgets (lane 20, model 6, delay_line 3) are missed, as signoff/pending records.
+The lane is the costliest run, and its cost is device evaluation: on a 5.5 ps limit it is bound by the limit at nearly every time point, 16,400 to 18,000 points and 58,000 to 65,000 iterations a corner. The plan's single-run budgets (lane 20, model 6, delay_line 3 a corner) are still missed by the lane and delay_line, as signoff/pending records. A leaner deserializer flip-flop would save about 12% of the lane, but it needs clk4 re-timed with it (design notes, sections 7.11 and 10.10).
 
-The lane is the costliest run, and its cost is device evaluation: on a 5.5 ps limit it is bound by the limit at nearly every time point, 18,400 to 19,100 points and 60,000 to 65,000 iterations a corner. A leaner deserializer flip-flop would save about 12% more, but it needs clk4 re-timed with it (design notes, section 7.11).
-
-## 5. Layout of the repository
+## 6. Layout of the repository
 
 | Folder | Contents |
 |---|---|
