@@ -134,6 +134,17 @@ CI draws and extracts rx_strobe, then runs `signoff run` on signoff/alnstrobe.to
 
 The lane is the costliest run, and its cost is device evaluation: on a 5.5 ps limit it is bound by the limit at nearly every time point, 16,400 to 18,000 points and 58,000 to 65,000 iterations a corner. The plan's single-run budgets (lane 20, model 6, delay_line 3 a corner) are still missed by the lane and delay_line, as signoff/pending records. A leaner deserializer flip-flop would save about 12% of the lane, but it needs clk4 re-timed with it (design notes, sections 7.11 and 10.10).
 
+## 5. Release check
+
+`make release` runs `signoff run --release` on every configuration in signoff/. It was run once on a clean clone of commit e1595d7, with the circuits of the CI of section 2, on 2026-12-22. It took 80 minutes on 8 cores, most of it beside another CI run, so its CPU time says nothing of the budget.
+
+| Configuration | Verdict | Left open |
+|---|---|---|
+| alnstrobe.toml | SIGNOFF FAIL | the spec check, 45 of 49 rows met: strobe_supply_sensitivity, strobe_reference_sensitivity, clkb_error_mismatch and clkb_error_sigma; every other check passed, and its three planted faults were caught |
+| rx_strobe.toml | SIGNOFF PASS | nothing: DRC, LVS, extraction, its span row at three corners and its layout fault passed |
+
+Three of the slice's unmet rows are recorded as out of reach after three attempts each, with the records in doc/attempts/: strobe_supply_sensitivity (strobe_supply_1 to 3) and the two clkb - clk matching rows (clkb_matching_1 to 3). The sign-off's help says that such a row may stand at a release, but the release run listed all four unmet rows as failures of the spec check, and this run cannot show whether the three alone would pass. strobe_reference_sensitivity is not out of reach. A line bias split between the reference current and a gate-source reference inside rx_strobe meets it at every corner on the schematic (design notes, section 10.12), but the drawn block does not have that bias yet, so the row stays open and the slice is not signed off for release. The plan's own figures in signoff/pending are not judged by `signoff`.
+
 ## 6. Layout of the repository
 
 | Folder | Contents |
