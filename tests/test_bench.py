@@ -53,7 +53,6 @@ def test_environment_missing_variable_stops(monkeypatch, tmp_path):
 
 
 def test_ngspice_good_deck_runs(monkeypatch, tmp_path):
-    monkeypatch.setenv("ALNSTROBE_NGSPICE_CACHE", str(tmp_path / "cache"))
     deck = tmp_path / "good.sp"
     deck.write_text(GOOD)
     bench.ngspice(deck, "test")
@@ -61,7 +60,6 @@ def test_ngspice_good_deck_runs(monkeypatch, tmp_path):
 
 
 def test_ngspice_error_stops(monkeypatch, tmp_path):
-    monkeypatch.setenv("ALNSTROBE_NGSPICE_CACHE", str(tmp_path / "cache"))
     deck = tmp_path / "bad.sp"
     deck.write_text(GOOD.replace("r2 out 0 1k", "x2 out 0 nosuchcell"))
     with pytest.raises(SystemExit):

@@ -5,11 +5,10 @@
 import os
 import re
 import resource
+import subprocess
 import sys
 from pathlib import Path
 from typing import NamedTuple
-
-from alnstrobe import run_cache
 
 NAMES = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_IREF")
 
@@ -53,9 +52,9 @@ def ngspice(deck, bench):
     deck = Path(deck)
     log = deck.with_suffix(".log")
     progress(bench, f"ngspice {deck.name}")
-    returncode, kept = run_cache.run(deck, log.name)
-    if kept:
-        progress(bench, f"{deck.name} taken from an earlier run of the same deck")
+    log.unlink(missing_ok=True)
+    returncode = subprocess.run(["ngspice", "-b", "-o", log.name, deck.name],
+                                cwd=deck.parent).returncode
     text = log.read_text(errors="replace") if log.is_file() else ""
     if returncode != 0 or not text or "error" in text.lower():
         sys.exit(f"{bench}: ngspice failed, see {log}")
