@@ -1161,3 +1161,6 @@ precharge the 30-sample slicer bench at typical keeps every trimmed offset
 within 11.75 mV, at a raw sigma of 32.1 mV at 50% of the supply, which the
 model now draws its offsets from. The load pins carry the same precharge
 devices. All figures come from the schematic.
+
+11. Run time and slicer calibration
+===================================
