@@ -28,9 +28,9 @@ Vref in amplitude for the whole byte.
 This release holds the analog data path, the strobe path and the training
 logic. The logic trains itself on a model whose parameters come from
 transistor block runs at each corner, and the transistor lane runs on the
-codes, trims and bit slip that training found. The slicer mismatch bench,
-the drawn strobe receiver and the logic's place and route are not built
-yet.
+codes, trims and bit slip that training found. The strobe receiver is
+drawn, and the lane runs on its extracted netlist. The logic is placed and
+routed by the kit's stock flow.
 
 2. Operating conditions
 =======================

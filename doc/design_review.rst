@@ -90,9 +90,10 @@ stands in signoff/pending.
      - Medium
      - Calibrate at the middle Vref code, refine Vref in single codes,
        calibrate again at the chosen Vref.
-     - Logic bench runs the sequence. Slicer mismatch bench at 25, 50 and
-       75% of the supply: not built. slicer_resolve bench resolves 20 mV at
-       all three Vref levels.
+     - Logic bench runs the sequence. The slicer bench runs the trim search
+       at 25, 50 and 75% of the supply in 30 mismatch samples (row
+       slicer_offset_trimmed). slicer_resolve bench resolves 20 mV at all
+       three Vref levels.
    * - R7
      - With the trim sense inverted, codes 0 and 63 still differed, the
        search ran to an end and left at least 40 mV unflagged.
@@ -192,8 +193,8 @@ stands in signoff/pending.
        not looked at.
      - Medium
      - The lane prints both peaks at every corner.
-     - lane.pad_peak_high_v and lane.pad_peak_low_v. The row at fast
-       against the ratings of the kit's process specification is not built.
+     - Rows pad_peak_high and pad_peak_low of the lane bench at every
+       corner, against the gate ratings of the kit's process specification.
    * - R18
      - The strobe path has 2.9 ns of fixed delay that the data path does
        not see, so a supply droop during traffic moves the sampling
@@ -224,7 +225,8 @@ stands in signoff/pending.
        read by no row, so CI never runs their benches.
      - Low
      - Shorter benches and project rows for those figures.
-     - Not built. It stands in signoff/pending.
+     - Rows tree_skew (serializer bench), rx_clock_skew, divider_phase and
+       gate_holds_clk (rx_clocks bench) at every corner.
    * - R22
      - The gate closed one word after the strobe stopped, while up to 2.8
        strobe cycles were still on their way at slow, so a word after wake
@@ -508,11 +510,12 @@ stands in signoff/pending.
        benches each ran the same 19 block decks at every corner, 8.4 CPU
        minutes a corner twice over.
      - Medium
-     - Runs of byte-identical decks (their text, every file they read and
-       the simulator) are shared within one sign-off run and kept in its own
-       folder, so nothing carries from one run to the next.
-     - tests/test_run_cache.py; a second model run took 0.5 CPU minutes and
-       printed the same figures.
+     - First, runs of byte-identical decks were shared within one sign-off
+       run. That broke the rule that benches share no results (R58), so the
+       store was removed, and each bench again runs every deck that it
+       measures. The block runs must therefore be made cheaper (R64).
+     - No bench reads a file that another bench wrote. The CPU of each bench
+       is in the README.
    * - R53
      - rx_vref's 316 transistors cost the lane device evaluation at
        every time point, although its code never moves in a lane run.
