@@ -36,7 +36,7 @@ The levels above the leaf blocks (serializer tree, transmit pin, load pins, lane
 
 ## 2. Results
 
-The table gives the specification's rows and the project's own rows, as measured by `signoff run` in `CI=true bash .ci/run` on a clean clone of commit f6cf49a with ../shared beside it, on 2026-12-22. The slice's configuration ended SIGNOFF OPEN with 45 of its 49 rows met, and every row that failed is listed in signoff/pending. Its three planted faults (one in the logic, one in rx_strobe aimed at the model bench's bias wake and one in the receive divider aimed at the rx_clocks bench) were caught. rx_strobe's own configuration ended SIGNOFF PASS, with no DRC violation, an LVS match of 344 devices, its row met and its layout fault caught. rx_strobe is simulated from its extracted layout (capacitance only, parallel fingers merged) and every other block from its schematic, so a figure marked "extracted" comes from a netlist that holds both. Model figures come from the Python model, built at each corner from that corner's transistor block runs.
+The table gives the specification's rows and the project's own rows, as measured by `signoff run` in `CI=true bash .ci/run` on a clean clone of commit f6cf49a with ../shared beside it, on 2026-12-22. The clean-clone CI of commit 27d7059, in which no bench takes another's runs, printed the same figures on 2026-12-22. The slice's configuration ended SIGNOFF OPEN with 45 of its 49 rows met, and every row that failed is listed in signoff/pending. Its three planted faults (one in the logic, one in rx_strobe aimed at the model bench's bias wake and one in the receive divider aimed at the rx_clocks bench) were caught. rx_strobe's own configuration ended SIGNOFF PASS, with no DRC violation, an LVS match of 344 devices, its row met and its layout fault caught. rx_strobe is simulated from its extracted layout (capacitance only, parallel fingers merged) and every other block from its schematic, so a figure marked "extracted" comes from a netlist that holds both. Model figures come from the Python model, built at each corner from that corner's transistor block runs.
 
 | Row | Limit | typical | slow | fast | From | Status |
 |---|---|---|---|---|---|---|
@@ -113,26 +113,24 @@ Other targets: `make blocks` runs the block benches that hold no row (serializer
 
 ## 4. Verification and run time
 
-CI draws and extracts rx_strobe, then runs `signoff run` on signoff/alnstrobe.toml, which runs the benches below at the typical, slow and fast corners, the mismatch samples at typical, the logic's flow once, and three planted faults, and on signoff/rx_strobe.toml, which runs DRC, LVS and extraction of the drawn block, its span at the three corners and its layout fault. Within one sign-off run a deck identical to one already run takes that run's files, so the model bench reuses the lane's block runs and delay_line the model's strobe runs (design notes, section 10.2). The CPU minutes are those that each command bench printed in the run of section 2, on a machine running up to eight benches at a time. The ngspice deck benches print none, so their figures are the wall time of each run in that CI (from its files' times), which on a single-threaded run bounds its CPU time from above. The whole of `CI=true bash .ci/run` took 229.4 CPU minutes (227.8 user and 1.6 system, from `time`) and 54.8 minutes on 8 cores. Without the flow's 44.0 that is 185.4, within the plan's 200, and the run fits the specification's 60 minutes on 8 cores. For its last 12 minutes, while the planted faults ran, the release check of section 5 and three block benches ran beside it on the same machine, which raised the faults' CPU time (11.5 CPU minutes for the fast corner's wake fault against 8.5 and 8.9 at the other two). The same benches print CPU times that vary by up to 40% from one run to the next on this machine under load.
+CI draws and extracts rx_strobe, then runs `signoff run` on signoff/alnstrobe.toml, which runs the benches below at the typical, slow and fast corners, the mismatch samples at typical, the logic's flow once, and three planted faults, and on signoff/rx_strobe.toml, which runs DRC, LVS and extraction of the drawn block, its span at the three corners and its layout fault. Every bench runs every simulation that it measures, and no bench reads a file that another bench wrote, so the model and lane benches each run the block decks at their corner.
 
-| Bench | Runs | CPU minutes |
-|---|---|---|
-| lane | model bench steps, then the transistor lane (1,820 transistors, 84 to 93 ns on a 5.5 ps step) and its time-step reference runs | 27.1, 23.1 and 25.1 a corner (typical, slow, fast), 75.3 in all |
-| model | paired bias wake, block runs (mostly shared with the lane), training of the RTL on the model, idle exit, statistical eye and neighbour phase sweep | 1.1, 4.9 and 5.1 a corner, 11.2 in all |
-| delay_line | strobe sweep from static runs and a warmed anchor, sensitivity runs, load pins against whole cells; a mismatch sample runs five static runs | 4.5, 5.2 and 4.9 a corner, 0.96 to 1.08 a sample, 24.8 in all |
-| slicer | 30 mismatch samples at typical, each with the logic's trim search at three Vref levels | 39 to 61 s a sample by wall time, about 21.7 in all |
-| vref | Vref and its output resistance at every code, the 16 slicers as eight load pins | 18 to 26 s a run by wall time, about 4.5 for 13 runs |
-| slicer_resolve | 20 mV decisions at 25, 50 and 75% Vref with the deserializer's flip-flop | 71 to 77 s a corner by wall time, about 3.7 in all |
-| serializer | the ten trees' clocks and their skew | 45 to 111 s a corner by wall time, about 3.4 in all |
-| rx_clocks | clk and clkb skew, divider phase, gate | 17 to 18 s a corner by wall time |
-| idle_current | receive side with the gate closed and the bias parked | 26 s by wall time |
-| channel | loss and pad capacitance | under 1 s a corner by wall time |
-| logic | cocotb bench on the model and Icarus reset test | 2.4, once |
-| flow | the stock OpenROAD flow on the logic, slow and fast corners together, detailed routing on eight threads | 44.0, once (12.7 minutes by wall time) |
-| faults | logic_delay_jump on the logic bench, clk4_inverted_count on rx_clocks, strobe_bias_parked on the model bench's wake at three corners | 2.4 for logic_delay_jump, 8.5, 8.9 and 11.5 for strobe_bias_parked, about 31 in all with clk4_inverted_count |
-| rx_strobe configuration | DRC, LVS and extraction, strobe_span at three corners, code_strap_short | DRC (30 s), LVS and extraction (8 s each), strobe_span at three corners (73 s in all by wall time), code_strap_short (7 s) |
+The CPU figures below come from the clean-clone CI of commit 27d7059 (`CI=true bash .ci/run` with ../shared beside it, on 2026-12-22) on an 8-core AMD EPYC (family 23, model 1). The command benches print their own CPU minutes. It took 313.1 CPU minutes (310.8 user and 2.3 system, from `time`) and 56.7 minutes on 8 cores. The clean-clone CI of commit 3968a86, which still shared block runs between benches, took 273.2 CPU minutes (271.1 user, 2.1 system) and 56.9 minutes on the same machine while it was otherwise idle, so the unshared benches cost 1.15 times as much. Every figure of the spec table is identical in the two runs. Both are over the plan's 190 CPU minutes, and signoff/pending holds the budget with each bench's figure. The same commit's CI has taken 81.5 CPU minutes on another machine of this kind, so a CPU figure holds only for the machine named with it.
 
-The lane is the costliest run, and its cost is device evaluation: on a 5.5 ps limit it is bound by the limit at nearly every time point, 16,400 to 18,000 points and 58,000 to 65,000 iterations a corner. The plan's single-run budgets (lane 20, model 6, delay_line 3 a corner) are still missed by the lane and delay_line, as signoff/pending records. A leaner deserializer flip-flop would save about 12% of the lane, but it needs clk4 re-timed with it (design notes, sections 7.11 and 10.10).
+The table gives each bench's CPU minutes in the run of 27d7059.
+
+| Bench | Runs | CPU minutes | Plan's line |
+|---|---|---|---|
+| lane | its own block runs and training, then the transistor lane (1,820 transistors, 84 to 93 ns on a 5.5 ps step) and its time-step reference runs | 32.6, 32.7 and 36.2 a corner (typical, slow, fast) | 15 a corner |
+| model | paired bias wake, block runs, training of the RTL on the model, idle exit, statistical eye and neighbour phase sweep | 10.8, 10.3 and 11.7 a corner | 4 a corner |
+| delay_line | strobe sweep from static runs and a warmed anchor, sensitivity runs, load pins against whole cells; a mismatch sample runs five static runs | 9.5, 8.9 and 9.9 a corner, 1.41 to 1.89 a sample, 45.2 in all | 2.5 a corner, 0.6 a sample |
+| flow | the stock OpenROAD flow on the logic, slow and fast corners together, detailed routing on eight threads | 51.6, once | 45 |
+| logic | cocotb bench on the model and Icarus reset test | 2.85, once | 2 |
+| faults | strobe_bias_parked on the model bench's wake, logic_delay_jump on the logic bench, clk4_inverted_count on rx_clocks | 8.3, 8.3 and 8.1 for strobe_bias_parked, 1.78 for logic_delay_jump | 3 a corner for the model-row fault, 2 for the others |
+
+The deck benches (slicer with 30 samples, vref, slicer_resolve, serializer, rx_clocks, idle_current, channel) print no CPU time. In the CI of f6cf49a their wall times added up to about 35 minutes on the machine that ran it, of which the slicer bench took 39 to 61 s a sample.
+
+The lane is the costliest run, and its cost is device evaluation: on a 5.5 ps limit it is bound by the limit at nearly every time point, 16,400 to 18,000 points and 58,000 to 65,000 iterations a corner. Each of these benches is still over its line of the plan, as signoff/pending records. A leaner deserializer flip-flop would save about 12% of the lane, but it needs clk4 re-timed with it (design notes, sections 7.11 and 10.10).
 
 ## 5. Release check
 
