@@ -22,7 +22,11 @@ from the extracted netlists and the runs named in them. R46 to R53 were
 found while the last parts were built: the slicer's mismatch bench, the pad
 ratings, the block rows and the CPU budget, from the block benches, the
 known-answer tests of their decks and the runs named in them, and R54 to
-R56 while the trim reach and the model's parameter files were redone. The
+R56 while the trim reach and the model's parameter files were redone. R57
+to R69 come from a reading of the slice with its drawn strobe receiver,
+from its sign-off figures and from runs made on copies (supplies moved
+after training, the slicer bench on other seeds, the lane at crossed
+corners). The
 table gives each failing case, its severity, the fix, and the test or run
 that covers it. A test marked "not built" does not exist yet, and its part
 stands in signoff/pending.
@@ -549,6 +553,120 @@ stands in signoff/pending.
      - None yet, and the cause is not known. Sign-off runs the extracted
        block, whose wake is the row bias_wake.
      - model_blocks bench with --schematic at slow.
+   * - R57
+     - A 3% supply drift after training broke the lane. With every supply
+       3% higher after training at slow the strobe came 292 ps early and
+       the lane made 21 errors in 129 bits, and at typical a 3% drift left
+       26 ps of hold or 62 ps of setup margin. The drawn path moves 56 ps
+       per % of receive supply at typical and 87 at slow.
+     - High
+     - The delay line and amplifier get a regulated rail inside rx_strobe,
+       and the lane runs on a noisy receive supply at every corner.
+     - Row strobe_supply_sensitivity at codes 0, 32 and 63 at every
+       corner, and a drift run as a make target. Not built yet, so the row
+       stands in signoff/pending with its figures.
+   * - R58
+     - The lane, model and delay_line benches shared ngspice runs through
+       a store of deck results inside the sign-off run's folder, so a
+       bench's printed CPU depended on which bench ran first.
+     - Medium
+     - The store is removed. Each bench runs every deck that it measures.
+     - Clean-clone CI of 27d7059 against that of 3968a86 on one machine,
+       with identical figures (README, section 4).
+   * - R59
+     - The slicer's trimmed offset carries a bias of +5.6 to +6.6 mV at
+       half the supply over three draws of 30 samples, and one draw read
+       12.75 mV against 12.
+     - Medium
+     - The cause between calibration and data mode is to be found and
+       removed.
+     - Slicer bench rows on the mean and the 3-sigma spread of the trimmed
+       offset at each level. Not built yet, in signoff/pending.
+   * - R60
+     - The schematic strobe path at slow did not wake within 73 ns while
+       its extraction woke in 7.4 ns, for a cause not found.
+     - Medium
+     - The cause is to be found before rx_strobe is redrawn, and the two
+       must agree within 20% at every corner.
+     - Model bench's bias wake on the schematic and on the extraction at
+       every corner. Not run yet, see R56.
+   * - R61
+     - The same commit's CI took 81.5 CPU minutes on one eight-core
+       machine and 229 on another, so a two-core machine of the slower
+       kind would run past CI's 120 minutes.
+     - High
+     - A budget of 165 CPU minutes with a line for every CI step, at most
+       190 in any run, judged on the machine that ran it.
+     - The README's CPU table and the `time` of the clean-clone CI, with
+       the machine named. The CI of 27d7059 took 313.1 CPU minutes, over
+       the budget, which stands in signoff/pending.
+   * - R62
+     - The model's bathtub assumes 20 ps of deterministic jitter with no
+       supply term.
+     - Medium
+     - The model carries the strobe path's measured supply sensitivity
+       times the ripple.
+     - Row strobe_delay_agreement on the noisy lane and the estimate's
+       stated jitter. Not built yet.
+   * - R63
+     - On a noisy lane judged against quiet references the ripple is
+       counted twice, so strobe_delay_agreement and lane_neighbour_offset
+       would fail on a compliant circuit.
+     - Medium
+     - Only the receive die ripples, and the model follows the same supply
+       waveform.
+     - The two rows on the noisy lane at every corner. Not built yet.
+   * - R64
+     - The per-bench budgets added up to 183 to 193 CPU minutes before the
+       steps left out of the table, and the model-row fault could not be
+       aimed at a short bench.
+     - Medium
+     - Every CI step has a budget line, the lines add up to 165, and the
+       model-row fault runs the model bench, which stops at its first
+       failed figure within 3 CPU minutes a corner.
+     - README's CPU table. strobe_bias_parked still takes 8.1 to 8.3 CPU
+       minutes a corner, which stands in signoff/pending.
+   * - R65
+     - A fixed delay of 1.3 ns cannot be met with cells that keep about
+       111 ps unloaded.
+     - Low
+     - The fixed delay is no longer a target of its own.
+     - Rows delay_span, delay_step, delay_monotonic and bias_wake at every
+       corner. The strobe_ratio entry of signoff/pending still carries the
+       old target.
+   * - R66
+     - A static supply row can pass while a regulator's rejection at 50
+       MHz is 10 to 20 dB lower.
+     - Medium
+     - The supply figure is the worse of a static 1% step and a 36 mV, 50
+       MHz ripple.
+     - Row strobe_supply_sensitivity. The ripple run is not built yet.
+   * - R67
+     - The reference current can reach the delay through the rail
+       reference and through the starving sources, 10 to 25 ps per % in
+       all.
+     - Medium
+     - The rail's reference and the line's bias do not both follow the
+       reference current, and the row counts every path.
+     - Row strobe_reference_sensitivity at codes 0, 32 and 63 at every
+       corner, in signoff/pending.
+   * - R68
+     - At ss, 1.14 V, -40 C the model bench stops in its block runs,
+       because the slicer's threshold at trim codes 47 and 48 leaves its
+       search bracket, and slicer_resolve misses 12 captures of 24 there.
+     - Medium
+     - The slicer must work at that crossing, and `make crossed` runs the
+       model bench there.
+     - Model bench and slicer_resolve at that crossing in `make crossed`.
+       Not built yet, in signoff/pending.
+   * - R69
+     - At the crossings ff at 1.14 V and 125 C, sf and fs, the model's
+       strobe time missed the lane's by 14.7, 19.6 and 26.1 ps against 15.
+     - Medium
+     - The model's strobe path carries the term that the skewed corners
+       expose.
+     - The lane bench at the four device crossings in `make crossed`. Not
+       built yet.
 
 2. Cases that were first checked by arithmetic
 ==============================================
