@@ -1164,3 +1164,18 @@ devices. All figures come from the schematic.
 
 11. Run time and slicer calibration
 ===================================
+
+11.1 Block runs shared between benches
+--------------------------------------
+
+The store of section 10.2 let one bench take another's ngspice results
+within a sign-off run. That broke the rule that benches share no results,
+and it made a bench's printed CPU depend on the order in which the benches
+ran (the lane printed 8.1 CPU minutes at typical in one CI and 27.1 in
+another). The store is removed, and every bench runs each deck that it
+measures. On one 8-core AMD EPYC (family 23, model 1) the clean-clone CI
+of commit 3968a86, with the store, took 273.2 CPU minutes, and that of
+27d7059, without it, took 313.1, with every figure of the spec table the
+same. The model bench now takes 10.3 to 11.7 CPU minutes a corner, of
+which the block runs are about 7.5, so the block runs must be made cheaper
+before the budget can be met.
