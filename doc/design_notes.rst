@@ -879,7 +879,8 @@ each bench gets its own copy of the same cell netlist. The folder is emptied
 with the run, so nothing carries from one sign-off run to the next, and a
 bench run alone still runs every deck. delay_line lists the model's cells,
 so that its cell netlist matches the model's. A second model run at typical
-after a first took 0.5 CPU minutes and printed the same figures.
+after a first took 0.5 CPU minutes and printed the same figures. The store
+was later removed (section 11.1).
 
 10.3 Slicer offset spread
 -------------------------
