@@ -987,12 +987,9 @@ and deserializer runs (serial_order, rx_nibbles), the Vref step with its
 kick-back ripple (vref_settle) and the idle run hold no row, so ``signoff
 run`` does not run them. ``make blocks`` runs the block benches at the
 three corners, ``make idle`` the idle run at slow, and ``make crossed`` the
-block benches at the crossed corners. Within one sign-off run, a bench that
-writes a deck identical to one that another bench has run, in its text,
-every file that it reads and the simulator, takes that run's files instead
-of running it again (design notes, section 10.2). The lane and model
-benches share their block runs this way, and delay_line shares the model's
-strobe runs.
+block benches at the crossed corners. Every bench runs each simulation
+that it measures, so the lane and model benches both run the block decks
+at their corner, and delay_line runs its own strobe decks.
 
 .. list-table::
    :header-rows: 1
