@@ -63,6 +63,15 @@ tolerance.
      - -40
      - 55
 
+The trained codes hold only while the receive supply stays within about 2%
+of its value at training at typical, 1% at slow and 3% at fast, which is the
+smaller of the setup and hold margins above the specification's 100 ps over
+the delay change per % of supply (section 7). After a larger move the slice
+must be trained again, because drift tracking is not built, and a sag from
+1.2 V to 1.14 V after training at typical fails with every received word
+shifted by one bit (a transistor lane run outside CI on the typical codes of
+section 8 with every supply at 1.14 V, rx_strobe extracted).
+
 2.1 Operating modes
 -------------------
 
@@ -972,7 +981,8 @@ other slicers follow the model's drawn offsets.
      - 15
 
 At typical the span holds two passing windows of one width, one UI apart,
-and training chose the upper one (design notes, section 7.13).
+and training chose the upper one (design notes, section 7.13). The codes
+hold only near the supply at which training ran (section 2).
 
 A training takes about 22,900 to 23,100 word clocks. doc/plots/training_typical.png
 shows the delay and Vref codes and the errors counted against the word

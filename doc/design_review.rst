@@ -23,7 +23,7 @@ found while the last parts were built: the slicer's mismatch bench, the pad
 ratings, the block rows and the CPU budget, from the block benches, the
 known-answer tests of their decks and the runs named in them, and R54 to
 R56 while the trim reach and the model's parameter files were redone. R57
-to R69 come from a reading of the slice with its drawn strobe receiver,
+to R70 come from a reading of the slice with its drawn strobe receiver,
 from its sign-off figures and from runs made on copies (supplies moved
 after training, the slicer bench on other seeds, the lane at crossed
 corners). The
@@ -667,6 +667,13 @@ stands in signoff/pending.
        expose.
      - The lane bench at the four device crossings in `make crossed`. Not
        built yet.
+   * - R70
+     - A sag to 1.14 V after training at typical shifted every received
+       word by one bit, and the datasheet gave no supply window for the
+       trained codes.
+     - Medium
+     - Datasheet, section 2, states the window at each corner.
+     - Documents only.
 
 2. Cases that were first checked by arithmetic
 ==============================================
