@@ -92,7 +92,7 @@ The lane carries PRBS7 after zero words on the logic's 16-bit frame, and compare
 
 The victim is d2, an interior pin, and its neighbours d1 and d3 start at the victim's own launch for each kind of edge, taken from the corner's pulse run. The far-pad edges of the victim, 10 to 90%, were 63.3 and 80.5 ps at typical, 89.7 and 114.0 ps at slow and 52.7 and 63.4 ps at fast for rise and fall, inside the 120 ps that the timing budget allows. At typical the span holds two windows of one width (design notes, section 7.13).
 
-The strobe delay is composed from static runs of the line, timed on the third strobe pulse, and its largest step is printed with the composition error added. The strobe path's delay falls as the receive supply rises, by about 56 ps per % at typical, so trained codes hold only near the supply at which training ran (datasheet, section 2). The clkb - clk error spreads by 21 ps rms over ten mismatch samples of the extracted block. Both are recorded as out of reach after three attempts each (design notes, sections 7.6 and 7.7). The reference-current figure is met on the schematic by a line bias split between the reference and a gate-source reference inside rx_strobe, which is not drawn yet (design notes, section 10.12).
+The strobe delay is composed from static runs of the line, timed on the third strobe pulse, and its largest step is printed with the composition error added. The strobe path's delay falls as the receive supply rises, by about 56 ps per % at typical, and the clkb - clk error spreads by 21 ps rms over ten mismatch samples of the extracted block. Both are recorded as out of reach after three attempts each (design notes, sections 7.6 and 7.7), and trained codes hold only near the supply at which training ran (datasheet, section 2). The reference-current figure is met on the schematic by a line bias split between the reference and a gate-source reference inside rx_strobe, which is not drawn yet (design notes, section 10.12).
 
 ## 3. Set-up and use
 
